@@ -1,0 +1,79 @@
+"""Reading SPICE subcircuits: enough to walk the hierarchy and name every device's nets."""
+
+import re
+from dataclasses import dataclass
+
+
+@dataclass
+class Instance:
+    path: str
+    master: str
+    nets: list
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split("$ ", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing before it")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(text):
+    """Map subcircuit name to (ports, body lines), names in lower case."""
+    result, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            current = (words[1].lower(), ports, [])
+        elif head == ".ends":
+            if current is None:
+                raise ValueError(".ends with no .subckt")
+            result[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return result
+
+
+def instance_words(line):
+    words = [w for w in re.split(r"\s+", line) if w]
+    plain = [w for w in words if "=" not in w]
+    return plain[0].lower(), [w.lower() for w in plain[1:-1]], plain[-1].lower()
+
+
+def flatten(text, top, top_nets, prefix, leaves):
+    """Walk TOP (instantiated as PREFIX on TOP_NETS) down to masters in LEAVES or not defined in TEXT."""
+    library = subcircuits(text)
+    found = []
+
+    def walk(name, nets, path):
+        ports, body = library[name]
+        if len(ports) != len(nets):
+            raise ValueError(f"{path}: {name} has {len(ports)} ports, called with {len(nets)}")
+        mapping = dict(zip(ports, nets))
+        for line in body:
+            if not line.lower().startswith("x"):
+                continue
+            instance, inner, master = instance_words(line)
+            full = f"{path}.{instance}"
+            outer = [mapping.get(n, f"{path}.{n}") if n not in ("0", "gnd!") else n for n in inner]
+            if master in library and master not in leaves:
+                walk(master, outer, full)
+            else:
+                found.append(Instance(full, master, outer))
+
+    walk(top.lower(), [n.lower() for n in top_nets], prefix.lower())
+    return found
