@@ -1,0 +1,132 @@
+"""Operating point of every switchable cell with its switched lines off (review finding R7)."""
+
+import argparse
+import sys
+
+from intrel import netlist, sim
+
+LV_MASTERS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CML_HIGH = "{vcc}"
+
+# each case: cell, the nets tied to supplies or bench lines, and the lines left on
+CASES = {
+    "cml_latch": "d_p d_n ck_p ck_n q_p q_n vcc gnd nbl nbh",
+    "cml_mux2": "a_p a_n b_p b_n s_p s_n y_p y_n vcc gnd nbl nbh",
+    "cmos2cml": "a ab y_p y_n vcc vdd gnd nbl nbh",
+    "predrv": "a_p a_n y_p y_n vcc gnd nbl nbh",
+    "tx_final": ("clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
+                 "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap"),
+    "driver": ("pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long pre0 pre1 pre2 "
+               "main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk nbh_tap"),
+    "bias": "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd",
+}
+
+# how each port is held while the cell is off
+HOLD = {
+    "vcc": "vcc", "vdd": "vdd", "gnd": "0",
+    "nbl": "0", "nbl_dp": "0", "nbl_tap": "0", "nbh_tap": "0",
+    "nbh": "nbh_on", "nbh_clk": "nbh_on", "nbl_clk": "nbl_on", "nbl_drv": "nbl_on",
+    "dp_en": "0", "mode_long": "0", "idle": "vdd",
+}
+
+EXTRA = {"name": "ff_hot_high", "base": "ff_cold", "temp": 105, "vcc": 2.625}
+
+
+def header_for(name):
+    if name != EXTRA["name"]:
+        return sim.corner_header(name)[0]
+    text, _ = sim.corner_header(EXTRA["base"])
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".temp"):
+            line = f".temp {EXTRA['temp']}"
+        elif line.startswith(".param vcc"):
+            line = f".param vcc={EXTRA['vcc']}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def port_tie(port):
+    if port in HOLD:
+        return HOLD[port]
+    if port.endswith(("_p", "_n")) or port in ("txp", "txn"):
+        return "vcc"
+    return "0"
+
+
+def deck(cell, header, cells_text):
+    ports = CASES[cell].split()
+    nets = [port_tie(p) for p in ports]
+    return f"""* {cell} switched off
+{header}
+{cells_text}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+* always-on lines from bench unit devices at 100 uA
+ibl 0 bl 100u
+rbl bl nbl_on 50
+xbl nbl_on nbl_on 0 0 sg13_lv_nmos w=8u l=0.5u
+ibh 0 bh 100u
+rbh bh nbh_on 50
+xbh nbh_on nbh_on 0 0 sg13_hv_nmos w=4u l=0.5u
+xdut {" ".join(nets)} {cell}
+.control
+set num_threads=1
+op
+write off.raw
+.endc
+.end
+"""
+
+
+def worst_lv_voltage(cell, cells_text, raw):
+    ports = CASES[cell].split()
+    nets = [port_tie(p) for p in ports]
+    devices = netlist.flatten(cells_text, cell, nets, "xdut", leaves=())
+
+    def volts(net):
+        if net == "0":
+            return 0.0
+        key = f"v({net})"
+        if key not in raw:
+            raise KeyError(f"no voltage for {net}")
+        return float(raw[key][0])
+
+    worst, where = 0.0, ""
+    for device in devices:
+        if device.master not in LV_MASTERS:
+            continue
+        terminal = [volts(n) for n in device.nets[:4]]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                span = abs(terminal[i] - terminal[j])
+                if span > worst:
+                    worst, where = span, device.path
+    return worst, where
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cells", nargs="*", default=list(CASES))
+    args = parser.parse_args()
+    header = header_for(args.corner)
+    cells_text = sim.cell_netlist(sorted(set(args.cells)))
+    rundir = sim.ROOT / "build" / "run" / "offstate" / args.corner
+    overall = 0.0
+    for cell in args.cells:
+        sim.run(deck(cell, header, cells_text), rundir / cell, "off")
+        raw = sim.read_raw(rundir / cell / "off.raw")
+        worst, where = worst_lv_voltage(cell, cells_text, raw)
+        overall = max(overall, worst)
+        print(f"off_lv_max_{cell}_v = {worst:.4g}")
+        print(f"# {cell}: worst LV device {where}", file=sys.stderr)
+    print(f"off_lv_max_v = {overall:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, KeyError, ValueError) as error:
+        print(f"offstate failed: {error}", file=sys.stderr)
+        sys.exit(1)
