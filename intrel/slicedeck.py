@@ -1,0 +1,157 @@
+"""Decks of the whole slice: supplies, clock, bias, word source, codes, channel and receiver."""
+
+import subprocess
+from dataclasses import dataclass, field
+
+from intrel import netlist, prbs, sim
+
+WORDS = 512
+CELLS = [
+    "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
+    "tx_final", "predrv", "driver", "term", "pad", "bias",
+]
+
+
+@dataclass
+class Setup:
+    """What the bench around the slice does. Codes are fixed until the logic and the model set them."""
+
+    stop_ns: float = 48.0
+    codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
+    term_code: int = 16
+    dcc_code: int = 32
+    mode_long: bool = True
+    reset_word: int = 1
+    idle_exit_word: int = 3
+    dp_en_word: int = 0
+    seed: int = 0x7F
+    word_source: bool = True
+    power_up: bool = False
+    channel: str = "long"
+    extra_saves: tuple = ()
+
+
+def bits_of(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_sources(ctx, setup):
+    lines = ["* static codes through 1 kohm"]
+    fields = [("pre", setup.codes["pre"], 3), ("main", setup.codes["main"], 6),
+              ("post", setup.codes["post"], 4), ("t", setup.term_code, 5), ("dcc", setup.dcc_code, 6)]
+    for name, value, width in fields:
+        for k, bit in enumerate(bits_of(value, width)):
+            lines.append(f"v{name}{k} s{name}{k} 0 {'{vdd}' if bit else 0}")
+            lines.append(f"r{name}{k} s{name}{k} {name}{k} 1k")
+    lines.append(f"vmode smode 0 {'{vdd}' if setup.mode_long else 0}")
+    lines.append("rmode smode mode_long 1k")
+    return "\n".join(lines)
+
+
+def write_word_files(rundir, setup):
+    stream = prbs.prbs7(WORDS * 40, seed=setup.seed)
+    with open(rundir / "words.hex", "w") as handle:
+        for word in prbs.words(stream, 40):
+            handle.write(f"{sum(int(b) << k for k, b in enumerate(word)):010x}\n")
+    with open(rundir / "control.hex", "w") as handle:
+        for value in (setup.reset_word, setup.idle_exit_word, setup.dp_en_word):
+            handle.write(f"{value:08x}\n")
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(rundir / "wordsrc.vvp"), str(sim.ROOT / "benches" / "wordsrc.v")],
+        check=True,
+    )
+
+
+def slice_text(cell_text):
+    return cell_text + (sim.TOP / "tree.spice").read_text() + (sim.TOP / "tx_slice.spice").read_text()
+
+
+def hbt_nets(cell_text):
+    """Collector and emitter nets of every npn13G2 in the slice, as ngspice names them."""
+    text = slice_text(cell_text)
+    ports, _ = netlist.subcircuits(text)["tx_slice"]
+    devices = netlist.flatten(text, "tx_slice", ports, "xslice", leaves=())
+    pairs = [(d.path, d.nets[0], d.nets[2]) for d in devices if d.master == "npn13g2"]
+    if not pairs:
+        raise RuntimeError("no npn13G2 found in the slice")
+    return pairs
+
+
+def supplies(setup):
+    if not setup.power_up:
+        return "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\niib 0 sib 100u"
+    # supplies from zero, then ibias, each with a real edge
+    return ("vvcc vcc 0 pwl(0 0 1n {vcc})\n"
+            "vvdd vdd 0 pwl(0 0 1n {vdd})\n"
+            "iib 0 sib pwl(0 0 1.5n 0 2n 100u)")
+
+
+def logic_inputs(ctx, setup):
+    if setup.word_source:
+        d_digital = " ".join(f"dd{k}" for k in range(40))
+        d_analog = " ".join(f"ad{k}" for k in range(40))
+        resistors = "\n".join(f"rd{k} ad{k} d{k} 200" for k in range(40))
+        return f"""* word source timed from wclk
+aadc [wclk] [dwclk] wclk_bridge
+.model wclk_bridge adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1p fall_delay=1p)
+awords [dwclk] [{d_digital} drst didle dden] wordsrc
+.model wordsrc d_cosim simulation="ivlng" sim_args=["wordsrc.vvp"]
+adac [{d_digital} drst didle dden] [{d_analog} arst aidle aden] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+{resistors}
+rrst arst rst_n 200
+ridle aidle idle 200
+rden aden dp_en 200"""
+    # the logic's reset values: word zero, reset held, idle, data path off
+    lines = ["* logic inputs at their reset values"]
+    lines += [f"rd{k} d{k} 0 200" for k in range(40)]
+    lines += ["rrst rst_n 0 200", "vidle sidle 0 {vdd}", "ridle sidle idle 200", "rden dp_en 0 200"]
+    return "\n".join(lines)
+
+
+def deck(ctx, setup, saves):
+    ports = netlist.subcircuits((sim.TOP / "tx_slice.spice").read_text())["tx_slice"][0]
+    half, edge = 100e-12, 40e-12
+    clock_p = f"pulse({{vcc}} {{vcc-0.8}} 0 {edge} {edge} {half - edge} {2 * half})"
+    clock_n = f"pulse({{vcc-0.8}} {{vcc}} 0 {edge} {edge} {half - edge} {2 * half})"
+    channel = f"channel_{setup.channel}"
+    return f"""* intrel slice, corner {ctx.corner}
+{ctx.header}
+{ctx.netlist}
+.include {sim.TOP / 'tree.spice'}
+.include {sim.TOP / 'tx_slice.spice'}
+.include {sim.ROOT / 'channel' / (setup.channel + '.spice')}
+
+{supplies(setup)}
+rib sib ibias 50
+vrx vrx 0 1.25
+vrxrail vrxrail 0 {{vcc}}
+
+* 5 GHz clock through 50 ohm
+vckp sckp 0 {clock_p}
+vckn sckn 0 {clock_n}
+rckp sckp clk5_p 50
+rckn sckn clk5_n 50
+
+{logic_inputs(ctx, setup)}
+cwclk wclk 0 30f
+{code_sources(ctx, setup)}
+
+xslice {" ".join(ports)} tx_slice
+
+* channel and far-end receiver
+xchan txp txn rxp rxn {channel}
+xrxpadp rxp vrxrail 0 pad
+xrxpadn rxn vrxrail 0 pad
+rrxp rxp vrx 50
+rrxn rxn vrx 50
+
+.options method=gear reltol=1e-3 interp
+.control
+set num_threads=1
+save {" ".join(saves)}
+tran 2p {setup.stop_ns}n
+write slice.raw
+.endc
+.end
+"""
