@@ -29,22 +29,23 @@ def logical_lines(text):
 
 def subcircuits(text):
     """Map subcircuit name to (ports, body lines), names in lower case."""
-    result, current = {}, None
+    # subcircuits nested in a cell are kept by name beside the others
+    result, stack = {}, []
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
-            current = (words[1].lower(), ports, [])
+            stack.append((words[1].lower(), ports, []))
         elif head == ".ends":
-            if current is None:
+            if not stack:
                 raise ValueError(".ends with no .subckt")
-            result[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise ValueError(f"subcircuit {current[0]} has no .ends")
+            name, ports, body = stack.pop()
+            result[name] = (ports, body)
+        elif stack:
+            stack[-1][2].append(line)
+    if stack:
+        raise ValueError(f"subcircuit {stack[-1][0]} has no .ends")
     return result
 
 
