@@ -1,0 +1,417 @@
+import argparse
+import sys
+
+import numpy as np
+
+from intrel import sim
+
+PERIOD = 200e-12
+UI = 100e-12
+EDGE = 25e-12
+SEED = 20260
+SETTLE = 2.0e-9
+BITS = 40
+DELAYS_PS = (30, 150)
+
+PORTS = (
+    "clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
+    "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap"
+)
+SEGMENTS = ("pre", "main", "post")
+
+
+# netlist walk for device voltages
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _parse_subckts(text):
+    """Subcircuit bodies by lower-case name, nested definitions flattened into one table."""
+    table, stack = {}, []
+    for line in _logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            stack.append((words[1], ports, []))
+        elif words[0] == ".ends":
+            name, ports, body = stack.pop()
+            table[name] = (ports, body)
+        elif stack:
+            stack[-1][2].append(words)
+    return table
+
+
+def devices(text, top_name, top_nodes):
+    """Kit devices of one instance as (kind, path, nodes), nodes named as ngspice saves them."""
+    table = _parse_subckts(text)
+    found = []
+
+    def walk(cell, prefix, mapping):
+        ports, body = table[cell]
+        for words in body:
+            name = words[0]
+            if not name.startswith("x"):
+                continue
+            args = [w for w in words[1:] if "=" not in w]
+            model, nodes = args[-1], args[:-1]
+
+            def full(node):
+                if node in mapping:
+                    return mapping[node]
+                if node in ("0", "gnd"):
+                    return "0"
+                return f"{prefix}.{node}"
+
+            nodes = [full(n) for n in nodes]
+            if model in table:
+                walk(model, f"{prefix}.{name}", dict(zip(table[model][0], nodes)))
+            elif model in ("npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"):
+                found.append((model, f"{prefix}.{name}", nodes))
+
+    ports = table[top_name][0]
+    walk(top_name, "x1", dict(zip(ports, top_nodes)))
+    return found
+
+
+# waveform measures
+
+def crossings(time, wave, rising=None):
+    sign = np.sign(wave)
+    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if rising is True:
+        index = index[wave[index] < 0]
+    elif rising is False:
+        index = index[wave[index] > 0]
+    t0, t1 = time[index], time[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 - w0 * (t1 - t0) / (w1 - w0)
+
+
+def duty(time, wave, start):
+    rise = crossings(time, wave, True)
+    fall = crossings(time, wave, False)
+    rise = rise[rise > start]
+    if len(rise) < 3:
+        raise ValueError("clock does not toggle")
+    high = []
+    for r0, r1 in zip(rise[:-1], rise[1:]):
+        f = fall[(fall > r0) & (fall < r1)]
+        if len(f) != 1:
+            raise ValueError("clock has extra crossings")
+        high.append((f[0] - r0) / (r1 - r0))
+    return 100.0 * float(np.mean(high))
+
+
+def eye_phase(time, wave, start):
+    """Circular mean of the data crossings modulo one UI."""
+    cross = crossings(time, wave)
+    cross = cross[cross > start]
+    angle = 2 * np.pi * (cross % UI) / UI
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return (mean % (2 * np.pi)) / (2 * np.pi) * UI
+
+
+def edge_times(time, wave, bits, centres):
+    """20-80 % times of transitions that follow two equal bits."""
+    grid = np.arange(time[0], time[-1], 0.1e-12)
+    fine = np.interp(grid, time, wave)
+    high = np.median(np.interp(centres[bits == 1], time, wave))
+    low = np.median(np.interp(centres[bits == 0], time, wave))
+    lo20, hi80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    result = []
+    for j in range(2, len(bits)):
+        if bits[j] == bits[j - 1] or bits[j - 1] != bits[j - 2]:
+            continue
+        window = (grid > centres[j - 1]) & (grid < centres[j])
+        if bits[j]:
+            seg, first, second = fine[window], lo20, hi80
+        else:
+            seg, first, second = -fine[window], -hi80, -lo20
+        a = np.nonzero(seg > first)[0]
+        b = np.nonzero(seg > second)[0]
+        if len(a) and len(b):
+            result.append(grid[window][b[0]] - grid[window][a[0]])
+    return np.array(result)
+
+
+# deck
+
+def pwl(times, levels):
+    points = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in zip(times, levels))
+    return f"pwl({points})"
+
+
+def data_source(name, node_p, node_n, bits, first_edge, vcc):
+    times, high = [0.0], [bits[0]]
+    for k in range(1, len(bits)):
+        t = first_edge + k * PERIOD
+        times += [t - EDGE / 2, t + EDGE / 2]
+        high += [bits[k - 1], bits[k]]
+    level_p = [vcc if b else vcc - 0.3 for b in high]
+    level_n = [vcc - 0.3 if b else vcc for b in high]
+    return (
+        f"v{name}p {name}_srcp 0 {pwl(times, level_p)}\n"
+        f"r{name}p {name}_srcp {node_p} 300\n"
+        f"v{name}n {name}_srcn 0 {pwl(times, level_n)}\n"
+        f"r{name}n {name}_srcn {node_n} 300\n"
+    )
+
+
+def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=()):
+    vcc, vdd = ctx.vcc, ctx.vdd
+    lines = ["tx_final testbench", ctx.header, ctx.netlist]
+    lines.append(f"vcc vcc 0 {vcc}\nvbench vccb 0 {vcc}\nvdd vdd 0 {vdd}")
+
+    lines.append("* clock source, 50 ohm, open-circuit levels vcc and vcc-0.8")
+    low = vcc - 0.8
+    width = (PERIOD - 2 * EDGE) / 2
+    lines.append(f"vckp ck_srcp 0 pulse({low} {vcc} 0 {EDGE} {EDGE} {width} {PERIOD})")
+    lines.append(f"vckn ck_srcn 0 pulse({vcc} {low} 0 {EDGE} {EDGE} {width} {PERIOD})")
+    lines.append("rckp ck_srcp clk5_p 50\nrckn ck_srcn clk5_n 50")
+
+    lines.append("* bias lines, diode-connected units")
+    for line, device in (
+        ("nbl_clk", "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"),
+        ("nbl_dp", "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"),
+        ("nbl_tap", "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"),
+        ("nbh_clk", "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"),
+    ):
+        if line in off:
+            lines.append(f"r{line} {line} 0 50")
+            continue
+        lines.append(f"i{line} vccb {line}_feed 100u\nr{line} {line}_feed {line} 50")
+        lines.append(f"xd{line} {line} {line} 0 0 {device}")
+
+    lines.append("* dcc code")
+    for bit in range(6):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vdcc{bit} dcc{bit}_src 0 {level}\nrdcc{bit} dcc{bit}_src dcc{bit} 1k")
+
+    lines.append("* data")
+    if even is None:
+        lines.append(f"vep e_p 0 {vcc}\nven e_n 0 {vcc - 0.3}\nvop o_p 0 {vcc}\nvon o_n 0 {vcc - 0.3}")
+    else:
+        lines.append(data_source("e", "e_p", "e_n", even, first_edge, vcc))
+        lines.append(data_source("o", "o_p", "o_n", odd, first_edge, vcc))
+
+    lines.append(f"x1 {PORTS} tx_final")
+
+    lines.append("* loads, two follower bases and wire per side")
+    hv_tail = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
+    for net, units, wire in (("ck5o", 1, "20f"), ("pre", 4, "10f"), ("main", 4, "10f"), ("post", 4, "10f")):
+        for side in "pn":
+            for k in range(2):
+                lines.append(f"xlq_{net}{side}{k} vccb {net}_{side} lf_{net}{side}{k} 0 npn13G2 nx=1")
+                lines.append(f"xlm_{net}{side}{k} lf_{net}{side}{k} nbh_clk 0 0 {hv_tail} m={units}")
+            lines.append(f"cl_{net}{side} {net}_{side} 0 {wire}")
+
+    lines.append(".control\nset num_threads=1\noption method=gear")
+    lines.append("save " + " ".join(save))
+    lines.append(f"tran 0.5p {stop * 1e9:.4f}n 0 1p")
+    lines.append("write tx_final.raw\n.endc\n.end")
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def simulate(ctx, name, text):
+    sim.run(text, ctx.rundir, name=name)
+    raw = ctx.rundir / "tx_final.raw"
+    data = sim.read_raw(raw)
+    (ctx.rundir / f"{name}.raw").write_bytes(raw.read_bytes())
+    return data
+
+
+def voltage(data, node):
+    if node == "0":
+        return 0.0
+    return data[f"v({node})"] if f"v({node})" in data else data[node]
+
+
+def device_limits(data, found, start):
+    """Extreme terminal voltages of the HBTs and LV MOS after START, with the device that set each."""
+    time = data["time"]
+    keep = time > start
+    report = {"min_vce": 9.0, "max_vce": -9.0, "max_vbc": -9.0, "max_reverse_vbe": -9.0, "max_lv": 0.0}
+    worst = {}
+
+    def note(key, value, path):
+        if (value < report[key]) if key == "min_vce" else (value > report[key]):
+            report[key], worst[key] = value, path
+
+    for model, path, nodes in found:
+        v = [(voltage(data, n) + 0 * time)[keep] for n in nodes]
+        if model == "npn13g2":
+            c, b, e = v[:3]
+            note("min_vce", float(np.min(c - e)), path)
+            note("max_vce", float(np.max(c - e)), path)
+            note("max_vbc", float(np.max(b - c)), path)
+            note("max_reverse_vbe", float(np.max(e - b)), path)
+        elif model.startswith("sg13_lv"):
+            terminals = np.array(v)
+            note("max_lv", float(np.max(terminals.max(axis=0) - terminals.min(axis=0))), path)
+    return report, worst
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "tx_final", cells=["tx_final"])
+    found = devices(ctx.netlist, "tx_final", PORTS.lower().split())
+    terminals = sorted({n for _, _, nodes in found for n in nodes if n != "0"})
+
+    signals = ["ck5o_p", "ck5o_n", "clk5_p", "clk5_n", "ck_srcp", "ck_srcn", "i(vcc)", "i(vdd)"]
+    for segment in SEGMENTS:
+        signals += [f"{segment}_p", f"{segment}_n", f"x1.select_{segment}_p", f"x1.select_{segment}_n"]
+    internal = [f"@q.{path}.qnpn13g2[vbc]" for model, path, _ in found if model == "npn13g2"]
+    save = sorted(set(signals + terminals)) + internal
+
+    figures = {}
+    limits = {"min_vce": 9.0, "max_vce": -9.0, "max_vbc": -9.0, "max_reverse_vbe": -9.0, "max_lv": 0.0}
+    where = {}
+
+    def merge(report, worst):
+        for key, value in report.items():
+            better = value < limits[key] if key == "min_vce" else value > limits[key]
+            if better:
+                limits[key], where[key] = value, worst.get(key, "")
+
+    # duty against code, and the ck5o phase
+    duties = {}
+    phase = None
+    for code in (32, 0, 63):
+        data = simulate(ctx, f"duty{code}", deck(ctx, code, 4e-9, save=save))
+        time = data["time"]
+        select = voltage(data, "x1.select_main_p") - voltage(data, "x1.select_main_n")
+        duties[code] = duty(time, select, 1.5e-9)
+        merge(*device_limits(data, found, 1.0e-9))
+        if code == 32:
+            ck5o = voltage(data, "ck5o_p") - voltage(data, "ck5o_n")
+            rise = crossings(time, ck5o, True)
+            rise = rise[rise > 1.5e-9]
+            angle = 2 * np.pi * (rise % PERIOD) / PERIOD
+            phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * PERIOD
+            figures["ck5o_duty_pct"] = duty(time, ck5o, 1.5e-9)
+    figures["ck5o_phase_ps"] = phase * 1e12
+    figures["duty_pct"] = duties[32]
+    figures["duty_code0_pct"] = duties[0]
+    figures["duty_code63_pct"] = duties[63]
+    figures["duty_min_pct"] = min(duties[0], duties[63])
+    figures["duty_max_pct"] = max(duties[0], duties[63])
+
+    # data runs
+    internal_vbc = [-9.0, ""]
+    rng = np.random.default_rng(SEED)
+    errors = compared = 0
+    edges, skews, currents = [], [], []
+    for delay in DELAYS_PS:
+        even = rng.integers(0, 2, BITS)
+        odd = rng.integers(0, 2, BITS)
+        first_edge = phase + delay * 1e-12
+        stop = first_edge + (BITS + 1) * PERIOD
+        data = simulate(ctx, f"data{delay}", deck(ctx, 32, stop, even, odd, first_edge, save))
+        time = data["time"]
+        merge(*device_limits(data, found, 1.0e-9))
+        keep = time > 1.0e-9
+        for name in internal:
+            trace = data.get(f"v({name.lower()})", data.get(name.lower()))
+            if trace is None:
+                raise SystemExit(f"internal vbc of {name} was not saved")
+            value = float(np.max(trace[keep]))
+            if value > internal_vbc[0]:
+                internal_vbc[:] = [value, name.split(".qnpn13g2")[0][3:]]
+
+        waves = {s: voltage(data, f"{s}_p") - voltage(data, f"{s}_n") for s in SEGMENTS}
+        centre = eye_phase(time, waves["main"], SETTLE) + UI / 2
+        first = int(np.ceil((SETTLE - centre) / UI))
+        last = int(np.floor((time[-1] - centre) / UI)) - 1
+        centres = centre + UI * np.arange(first, last + 1)
+        sampled = {s: (np.interp(centres, time, waves[s]) > 0).astype(int) for s in SEGMENTS}
+        stream = np.ravel(np.column_stack([even, odd]))
+
+        # main is the interleaved stream at some latency, pre one UI ahead, post one behind
+        best = None
+        for lag in range(-4, 24):
+            index = np.arange(first, last + 1) - lag
+            ok = (index - 1 >= 0) & (index + 1 < len(stream))
+            if ok.sum() < len(centres) // 2:
+                continue
+            miss = sum(
+                int(np.sum(sampled[s][ok] != stream[index[ok] + shift]))
+                for s, shift in (("pre", 1), ("main", 0), ("post", -1))
+            )
+            if best is None or miss < best[0]:
+                best = (miss, lag, 3 * int(ok.sum()))
+        if best is None:
+            raise SystemExit("no alignment found")
+        errors += best[0]
+        compared += best[2]
+        figures[f"latency_ui_{delay}ps"] = best[1]
+
+        edges.append(edge_times(time, waves["main"], sampled["main"], centres))
+
+        clocks = {s: voltage(data, f"x1.select_{s}_p") - voltage(data, f"x1.select_{s}_n") for s in SEGMENTS}
+        for rising in (True, False):
+            marks = {s: crossings(time, clocks[s], rising) for s in SEGMENTS}
+            marks = {s: m[m > SETTLE] for s, m in marks.items()}
+            count = min(len(m) for m in marks.values())
+            means = [np.mean(marks[s][:count] - marks["main"][:count]) for s in SEGMENTS]
+            skews.append(max(means) - min(means))
+
+        cycles = int((time[-1] - SETTLE) / PERIOD)
+        window = (time > time[-1] - cycles * PERIOD)
+        t = time[window]
+        supply = -data["i(vcc)"][window]
+        into_p = (data["v(ck_srcp)"] - data["v(clk5_p)"])[window] / 50
+        into_n = (data["v(ck_srcn)"] - data["v(clk5_n)"])[window] / 50
+        span = t[-1] - t[0]
+        currents.append(
+            (np.trapezoid(supply + into_p + into_n, t) / span, np.trapezoid(-data["i(vdd)"][window], t) / span)
+        )
+
+    # idle: data path lines off, clock running
+    data = simulate(ctx, "idle", deck(ctx, 32, 2e-9, save=save, off=("nbl_dp", "nbl_tap")))
+    report, _ = device_limits(data, found, 1.0e-9)
+    figures["idle_max_vce_v"] = report["max_vce"]
+    figures["idle_max_reverse_vbe_v"] = report["max_reverse_vbe"]
+    figures["idle_max_lv_mos_v"] = report["max_lv"]
+
+    edges = np.concatenate(edges)
+    figures["final_errors"] = errors
+    figures["final_bits"] = compared
+    figures["mux_edge_ps"] = float(np.mean(edges)) * 1e12
+    figures["mux_edge_max_ps"] = float(np.max(edges)) * 1e12
+    figures["segment_skew_ps"] = float(max(skews)) * 1e12
+    figures["tx_final_vcc_ma"] = float(np.mean([c[0] for c in currents])) * 1e3
+    figures["tx_final_vdd_ma"] = float(np.mean([c[1] for c in currents])) * 1e3
+    figures["min_vce_v"] = limits["min_vce"]
+    figures["max_vce_v"] = limits["max_vce"]
+    figures["max_vbc_v"] = limits["max_vbc"]
+    figures["max_reverse_vbe_v"] = limits["max_reverse_vbe"]
+    figures["max_internal_vbc_v"] = internal_vbc[0]
+    where["max_internal_vbc"] = internal_vbc[1]
+    figures["max_lv_mos_v"] = limits["max_lv"]
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    for key, path in where.items():
+        print(f"# worst {key} at {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sim.SimulationError as failure:
+        print(f"simulation failed: {failure}", file=sys.stderr)
+        sys.exit(1)
