@@ -1,0 +1,295 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from intrel import sim
+
+UI = 100e-12
+EDGE = 25e-12
+CELLS = ["predrv", "driver", "term", "pad"]
+SEGMENTS = ("pre", "main", "post")
+CODE_BITS = {"pre": 3, "main": 6, "post": 4}
+RUN_BITS = 6
+LOAD_OHM = 100.0
+
+
+def code_sources(name, value, width, vdd):
+    return "".join(f"v{name}{k} {name}{k} 0 {vdd if (value >> k) & 1 else 0}\n" for k in range(width))
+
+
+def bias_line(name, kind, on):
+    if not on:
+        return f"v{name} {name} 0 0\n"
+    device = "sg13_lv_nmos w=8u l=0.5u" if kind == "lv" else "sg13_hv_nmos w=4u l=0.5u"
+    return (
+        f"i{name} vbias {name}_in 100u\n"
+        f"r{name} {name}_in {name} 50\n"
+        f"xm{name} {name} {name} 0 0 {device} ad=2.7p as=2.7p pd=16.7u ps=16.7u\n"
+    )
+
+
+def pwl(bits, high, low):
+    points = [(0.0, high if bits[0] else low)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            t = index * UI
+            points.append((t - EDGE / 2, high if bits[index - 1] else low))
+            points.append((t + EDGE / 2, high if bits[index] else low))
+    return "pwl(" + " ".join(f"{t:.4g} {v:.5g}" for t, v in points) + ")"
+
+
+def input_pair(segment, bits, vcc):
+    """collector-level cml from a 300 ohm source, high at vcc and low 300 mV under it"""
+    low = vcc - 0.3
+    inverse = [1 - b for b in bits]
+    return (
+        f"vs{segment}p s{segment}p 0 {pwl(bits, vcc, low)}\n"
+        f"vs{segment}n s{segment}n 0 {pwl(inverse, vcc, low)}\n"
+        f"rs{segment}p s{segment}p a{segment}p 300\n"
+        f"rs{segment}n s{segment}n a{segment}n 300\n"
+    )
+
+
+def slice_deck(
+    ctx,
+    codes,
+    term_code,
+    patterns,
+    long_mode=True,
+    idle=False,
+    load=True,
+    pads=None,
+    control="",
+):
+    """predrivers, driver, terms and pads with bench sources, patterns giving each segment its bits"""
+    vcc, vdd = ctx.vcc, ctx.vdd
+    lines = [ctx.header, ctx.netlist]
+    lines.append(f"vvdrv vccd 0 {vcc}\nvvpd vccp 0 {vcc}\nvvdd vdd 0 {vdd}\nvbias vbias 0 {vcc}\n")
+
+    # bias lines
+    data_on = not idle
+    tap_on = data_on and long_mode
+    lines.append(bias_line("nbl_drv", "lv", True))
+    lines.append(bias_line("nbh_clk", "hv", True))
+    lines.append(bias_line("nbl_dp", "lv", data_on))
+    lines.append(bias_line("nbl_tap", "lv", tap_on))
+    lines.append(bias_line("nbh_tap", "hv", tap_on))
+
+    # predrivers
+    for segment in SEGMENTS:
+        bits = patterns[segment] if data_on else None
+        if bits is None:
+            lines.append(f"vs{segment}p a{segment}p 0 {vcc}\nvs{segment}n a{segment}n 0 {vcc}\n")
+        else:
+            lines.append(input_pair(segment, bits, vcc))
+        line = "nbl_dp" if segment == "main" else "nbl_tap"
+        lines.append(f"xpd{segment} a{segment}p a{segment}n d{segment}p d{segment}n vccp 0 {line} nbh_clk predrv\n")
+
+    # driver
+    for segment in SEGMENTS:
+        lines.append(code_sources(segment, codes[segment], CODE_BITS[segment], vdd))
+    lines.append(f"vidle idle 0 {vdd if idle else 0}\nvlong mode_long 0 {vdd if long_mode else 0}\n")
+    pre = " ".join(f"pre{k}" for k in range(3))
+    main = " ".join(f"main{k}" for k in range(6))
+    post = " ".join(f"post{k}" for k in range(4))
+    lines.append(
+        "xdrv dprep dpren dmainp dmainn dpostp dpostn dtxp dtxn idle mode_long "
+        f"{pre} {main} {post} vccd vdd 0 nbl_drv nbh_clk nbh_tap driver\n"
+    )
+    lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0\n")
+
+    # terminations and pads
+    tbits = " ".join(f"t{k}" for k in range(5))
+    lines.append(code_sources("t", term_code, 5, vdd))
+    lines.append(f"xtermp txp repp {tbits} vccd vdd 0 term\nxtermn txn repn {tbits} vccd vdd 0 term\n")
+    lines.append(f"vrepp repp 0 {vcc - 0.04}\nvrepn repn 0 {vcc - 0.04}\n")
+    lines.append("xpadp txp vccd 0 pad\nxpadn txn vccd 0 pad\n")
+    if load:
+        lines.append(f"rload txp txn {LOAD_OHM}\n")
+    if pads is not None:
+        lines.append(f"vpadp txp 0 {pads[0]}\nvpadn txn 0 {pads[1]}\n")
+    lines.append(control)
+    lines.append(".end\n")
+    return "".join(lines)
+
+
+def term_codes(ctx, targets):
+    """term code nearest each target resistance, by an operating point of all 32 codes at the output common mode"""
+    vcc, vdd = ctx.vcc, ctx.vdd
+    body = [ctx.header, ctx.netlist, f"vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"]
+    for code in range(32):
+        for k in range(5):
+            body.append(f"vt{code}_{k} t{code}_{k} 0 {vdd if (code >> k) & 1 else 0}\n")
+        bits = " ".join(f"t{code}_{k}" for k in range(5))
+        body.append(f"xt{code} pad{code} rep{code} {bits} vcc vdd 0 term\n")
+        body.append(f"vp{code} pad{code} 0 {vcc - 0.4}\nvr{code} rep{code} 0 {vcc - 0.04}\n")
+    body.append(".control\nset num_threads=1\nop\nwrite termcodes.raw all\n.endc\n.end\n")
+    sim.run("".join(body), ctx.rundir, name="termcodes")
+    raw = sim.read_raw(ctx.rundir / "termcodes.raw")
+    ohms = np.array([0.4 / raw[f"i(vp{code})"][0] for code in range(32)])
+    ohms = np.abs(ohms)
+    if not np.all(np.isfinite(ohms)) or np.any(np.diff(ohms) > 0):
+        raise sim.SimulationError("term resistance is not monotonic in its code")
+    return [int(np.argmin(np.abs(ohms - target))) for target in targets], ohms
+
+
+def crossings(t, v):
+    index = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def sample(t, v, when):
+    return np.interp(when, t, v)
+
+
+def run_pattern(ctx, name, codes, term_code, bits):
+    """transient of one pattern, main carrying bits, pre one UI early and post one UI late"""
+    patterns = {"main": bits, "pre": bits[1:] + bits[-1:], "post": bits[:1] + bits[:-1]}
+    stop = len(bits) * UI
+    # a 2 ps step limit ended these runs with "timestep too small" at the stop time, 1.5 ps does not
+    control = (
+        ".control\nset num_threads=1\n"
+        f"tran 1p {stop:.4g} 0 1.5p\n"
+        f"write {name}.raw v(txp) v(txn) i(vvdrv) i(vvpd)\n.endc\n"
+    )
+    deck = slice_deck(ctx, codes, term_code, patterns, control=control)
+    sim.run(deck, ctx.rundir, name=name)
+    raw = sim.read_raw(ctx.rundir / f"{name}.raw")
+    t = np.real(raw["time"])
+    diff = np.real(raw["v(txp)"] - raw["v(txn)"])
+    return t, diff, raw
+
+
+def run_levels(t, diff, settle_from):
+    """transition and settled levels of every run of equal bits after settle_from"""
+    edges = [x for x in crossings(t, diff) if x > settle_from and x + RUN_BITS * UI <= t[-1] + 1e-15]
+    if len(edges) < 2:
+        raise sim.SimulationError("too few output transitions in the pattern")
+    transition = np.array([abs(sample(t, diff, x + 0.5 * UI)) for x in edges])
+    settled = np.array([abs(sample(t, diff, x + (RUN_BITS - 0.5) * UI)) for x in edges])
+    return transition, settled, edges
+
+
+def edge_time(t, diff, edges, high, low):
+    """mean 20 to 80 % time of the output edges"""
+    span = high - low
+    times = []
+    for x in edges:
+        window = (t > x - UI) & (t < x + UI)
+        tw, vw = t[window], diff[window]
+        rising = vw[-1] > vw[0]
+        v20, v80 = low + 0.2 * span, low + 0.8 * span
+        if not rising:
+            vw = -vw
+            v20, v80 = -v80, -v20
+        order = np.argsort(vw)
+        t20 = np.interp(v20, vw[order], tw[order])
+        t80 = np.interp(v80, vw[order], tw[order])
+        times.append(abs(t80 - t20))
+    return float(np.mean(times))
+
+
+def slow_bits(runs=6):
+    return [(index // RUN_BITS) % 2 for index in range(runs * RUN_BITS)]
+
+
+def rout(ctx, term_code, codes, main_high):
+    """small-signal impedance of each side, the bench load taken out by its own admittance"""
+    bits = [1 if main_high else 0] * 4
+    patterns = {"main": bits, "pre": bits, "post": bits}
+    control = (
+        ".control\nset num_threads=1\n"
+        "ac lin 1 10meg 10meg\n"
+        "write routp.raw v(txp) v(txn)\n"
+        "alter iacp acmag=0\nalter iacn acmag=1\n"
+        "ac lin 1 10meg 10meg\n"
+        "write routn.raw v(txp) v(txn)\n.endc\n"
+        "iacp 0 txp dc 0 ac 1\niacn 0 txn dc 0 ac 0\n"
+    )
+    name = "rout_high" if main_high else "rout_low"
+    sim.run(slice_deck(ctx, codes, term_code, patterns, control=control), ctx.rundir, name=name)
+    first = sim.read_raw(ctx.rundir / "routp.raw")
+    second = sim.read_raw(ctx.rundir / "routn.raw")
+    z = np.array(
+        [[first["v(txp)"][0], second["v(txp)"][0]], [first["v(txn)"][0], second["v(txn)"][0]]]
+    )
+    y = np.linalg.inv(z)
+    return float(np.real(1 / (y[0, 0] + y[0, 1]))), float(np.real(1 / (y[1, 1] + y[1, 0])))
+
+
+def idle_check(ctx, term_code, codes, term_ohm):
+    """static operating points active and in idle, with the leg currents at the driver pins"""
+    results = {}
+    for state in ("active", "idle"):
+        bits = [1] * 4
+        patterns = {"main": bits, "pre": bits, "post": bits}
+        control = f".control\nset num_threads=1\nop\nwrite idle_{state}.raw all\n.endc\n"
+        deck = slice_deck(ctx, codes, term_code, patterns, idle=(state == "idle"), control=control)
+        sim.run(deck, ctx.rundir, name=f"idle_{state}")
+        raw = sim.read_raw(ctx.rundir / f"idle_{state}.raw")
+        results[state] = raw
+    idle = results["idle"]
+    residual = abs(idle["v(txp)"][0] - idle["v(txn)"][0])
+    mean_active = (results["active"]["i(vsensep)"][0] + results["active"]["i(vsensen)"][0]) / 2
+    mean_idle = (idle["i(vsensep)"][0] + idle["i(vsensen)"][0]) / 2
+    return float(np.real(residual)), float(np.real(mean_idle - mean_active) * term_ohm)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "driver" / args.corner, CELLS)
+
+    (term_code,), ohms = term_codes(ctx, [50.0])
+    term_ohm = float(ohms[term_code])
+    print(f"term_code = {term_code}")
+    print(f"term_ohm = {term_ohm:.2f}")
+
+    # swing and edges, de-emphasis off
+    codes = {"pre": 0, "main": 50, "post": 0}
+    bits = slow_bits()
+    t, diff, raw = run_pattern(ctx, "swing", codes, term_code, bits)
+    transition, settled, edges = run_levels(t, diff, 2 * RUN_BITS * UI - UI)
+    swing = 2 * float(np.mean(settled))
+    print(f"swing_mvppd = {1000 * swing:.1f}")
+    print(f"edge_ps = {1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2):.1f}")
+    window = t > 2 * RUN_BITS * UI
+    print(f"driver_vcc_ma = {-1000 * np.mean(np.real(raw['i(vvdrv)'])[window]):.2f}")
+    print(f"predrv_vcc_ma = {-1000 * np.mean(np.real(raw['i(vvpd)'])[window]):.2f}")
+
+    rout_p, rout_n = [], []
+    for main_high in (True, False):
+        p, n = rout(ctx, term_code, codes, main_high)
+        rout_p.append(p)
+        rout_n.append(n)
+    print(f"rout_p_ohm = {max(rout_p, key=lambda r: abs(r - 50)):.2f}")
+    print(f"rout_n_ohm = {max(rout_n, key=lambda r: abs(r - 50)):.2f}")
+
+    # de-emphasis ladder
+    ladder = []
+    for post in range(16):
+        codes = {"pre": 0, "main": 50 - post, "post": post}
+        t, diff, _ = run_pattern(ctx, f"deemph{post}", codes, term_code, slow_bits(4))
+        transition, settled, _ = run_levels(t, diff, RUN_BITS * UI - UI)
+        ladder.append(20 * math.log10(np.mean(transition) / np.mean(settled)))
+    steps = np.abs(np.diff(ladder))
+    print("deemph_db = " + " ".join(f"{x:.2f}" for x in ladder), file=sys.stderr)
+    print(f"deemph_min_db = {min(ladder):.3f}")
+    print(f"deemph_max_db = {max(ladder):.3f}")
+    print(f"deemph_step_db = {float(np.max(steps)):.3f}")
+
+    # idle
+    residual, shift = idle_check(ctx, term_code, {"pre": 2, "main": 40, "post": 8}, term_ohm)
+    print(f"residual_mv = {1000 * residual:.2f}")
+    print(f"cm_shift_mv = {1000 * abs(shift):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, KeyError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+.subckt predrv a_p a_n y_p y_n vcc gnd nbl nbh
+
+* data pair and loads
+* nx=10 keeps the collector drop small, so the on device stays near 0.3 V internal vbc
+xq1 y_n a_p tail gnd npn13G2 Nx=10
+xq2 y_p a_n tail gnd npn13G2 Nx=10
+* 82 ohm gives 270 mV at 3.3 mA
+xrl1 vcc y_p gnd rppd w=8u l=2.26u
+xrl2 vcc y_n gnd rppd w=8u l=2.26u
+
+* tail, 33 units of 100 uA from nbl
+* the hv device keeps the lv tail under 1.32 V while the pair floats up with nbl at gnd
+xmc tail cas mid gnd sg13_hv_nmos w=100u l=0.45u ng=10 ad=34p as=34p pd=220u ps=220u
+xmt mid nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=33 ad=2.7p as=2.7p pd=16.7u ps=16.7u
+
+* cascode gate near 0.6 vcc
+xrc1 vcc cas gnd rppd w=0.5u l=40u
+xrc2 cas gnd gnd rppd w=0.5u l=60u
+xcc cas gnd cap_cmim w=5u l=5u
+
+* nbh is not used, because the driver buffers this stage with its own followers
+xcw1 y_p gnd cparasitic c=5f
+xcw2 y_n gnd cparasitic c=5f
+.ends
