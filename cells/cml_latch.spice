@@ -1,0 +1,24 @@
+.subckt cml_latch d_p d_n ck_p ck_n q_p q_n vcc gnd nbl nbh
+
+* clock followers
+xqf1 vcc ck_p ckf_p gnd npn13G2 Nx=1 ; one emitter for 100 uA
+xqf2 vcc ck_n ckf_n gnd npn13G2 Nx=1
+xmf1 ckf_p nbh gnd gnd sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; one nbh unit
+xmf2 ckf_n nbh gnd gnd sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+
+* data and hold pairs
+* two emitters halve the collector drop, so the internal base-collector stays under 0.3 V forward
+xqd1 q_n d_p track gnd npn13G2 Nx=2
+xqd2 q_p d_n track gnd npn13G2 Nx=2
+xqh1 q_n q_p hold gnd npn13G2 Nx=2
+xqh2 q_p q_n hold gnd npn13G2 Nx=2
+
+* clock pair and tail
+xqc1 track ckf_p tail gnd npn13G2 Nx=1 ; its collector sits near its base, so one emitter will do
+xqc2 hold ckf_n tail gnd npn13G2 Nx=1
+xmt tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 400 uA serves 1.25 and 2.5 GHz
+
+* loads
+xrl1 vcc q_p gnd rppd w=1u l=1.65u ; 240 mV at 400 uA, 1 um for the current density
+xrl2 vcc q_n gnd rppd w=1u l=1.65u
+.ends cml_latch

@@ -1,0 +1,13 @@
+# Tree base-collector forward bias
+
+## Failure
+
+With a 310 mV swing and single-emitter pairs, the tree bench showed 0.39 V across the base-collector junction of the data and hold pairs. A top pair whose base is at vcc has its collector at vcc less the swing, so its external Vbc equals the swing. The collector resistance of one emitter adds about 40 mV at 400 uA, and the clock edges add 20 to 30 mV of glitch.
+
+## Fix
+
+The data and hold pairs of cml_latch and div2 use two emitters, the cml_mux2 input pairs and the div2 output pairs three. The loads are sized for about 240 mV at tt. The bench now reads the internal Vbc that the VBIC model reports (`@q.<instance>.qnpn13g2[vbc]`) and prints the largest as `max_vbc_v`.
+
+## Open point
+
+The swing follows the rppd sheet resistance (234 to 286 ohm per square) because the tails carry a fixed current. A 240 mV swing at tt becomes about 267 mV at ss_hot and 214 mV at ff_cold, so the 250 to 300 mV range cannot be held at every corner while internal Vbc stays under 0.3 V. A tail current that tracks the rppd value would close this.
