@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -219,6 +220,45 @@ def rout(ctx, term_code, codes, main_high):
     return float(np.real(1 / (y[0, 0] + y[0, 1]))), float(np.real(1 / (y[1, 1] + y[1, 0])))
 
 
+def code_alters(codes, vdd):
+    lines = []
+    for segment in SEGMENTS:
+        for k in range(CODE_BITS[segment]):
+            level = vdd if (codes[segment] >> k) & 1 else 0
+            lines.append(f"alter @v{segment}{k}[dc] = {level}")
+    return lines
+
+
+def deemph_ladder(ctx, term_code, posts=range(16)):
+    """transition over settled pad voltage in dB, from operating points with the taps held static
+
+    On the first bit after a transition the post pair still holds the previous bit and adds to main.
+    On a run it opposes main.
+    """
+    levels = {}
+    for state in ("run", "transition"):
+        for main_high in (True, False):
+            bit = 1 if main_high else 0
+            post_bit = bit if state == "run" else 1 - bit
+            patterns = {"main": [bit] * 4, "pre": [bit] * 4, "post": [post_bit] * 4}
+            control = [".control", "set num_threads=1", "set numdgt=10"]
+            for post in posts:
+                control += code_alters({"pre": 0, "main": 50 - post, "post": post}, ctx.vdd)
+                control += ["op", "print v(txp)-v(txn)"]
+            control += [".endc", ""]
+            name = f"ladder_{state}_{bit}"
+            first = {"pre": 0, "main": 50 - posts[0], "post": posts[0]}
+            deck = slice_deck(ctx, first, term_code, patterns, control="\n".join(control))
+            log = sim.run(deck, ctx.rundir, name=name)
+            values = [float(v) for v in re.findall(r"^v\(txp\)-v\(txn\) = (\S+)$", log, re.M)]
+            if len(values) != len(posts):
+                raise sim.SimulationError(f"{name}: {len(values)} operating points, {len(posts)} expected")
+            levels[state, main_high] = np.abs(values)
+    transition = (levels["transition", True] + levels["transition", False]) / 2
+    settled = (levels["run", True] + levels["run", False]) / 2
+    return [float(x) for x in 20 * np.log10(transition / settled)]
+
+
 def idle_check(ctx, term_code, codes, term_ohm):
     """static operating points active and in idle, with the leg currents at the driver pins"""
     results = {}
@@ -268,18 +308,23 @@ def main():
     print(f"rout_p_ohm = {max(rout_p, key=lambda r: abs(r - 50)):.2f}")
     print(f"rout_n_ohm = {max(rout_n, key=lambda r: abs(r - 50)):.2f}")
 
-    # de-emphasis ladder
-    ladder = []
-    for post in range(16):
+    # de-emphasis ladder from static tap states
+    ladder = deemph_ladder(ctx, term_code)
+    steps = np.abs(np.diff(ladder))
+    print("deemph_db = " + " ".join(f"{x:.3f}" for x in ladder), file=sys.stderr)
+    print(f"deemph_min_db = {min(ladder):.4f}")
+    print(f"deemph_max_db = {max(ladder):.3f}")
+    print(f"deemph_step_db = {float(np.max(steps)):.3f}")
+
+    # the same ratio read at mid-UI in a transient, with the edge loss of the first bit
+    transient = []
+    for post in (0, 15):
         codes = {"pre": 0, "main": 50 - post, "post": post}
         t, diff, _ = run_pattern(ctx, f"deemph{post}", codes, term_code, slow_bits(4))
         transition, settled, _ = run_levels(t, diff, RUN_BITS * UI - UI)
-        ladder.append(20 * math.log10(np.mean(transition) / np.mean(settled)))
-    steps = np.abs(np.diff(ladder))
-    print("deemph_db = " + " ".join(f"{x:.2f}" for x in ladder), file=sys.stderr)
-    print(f"deemph_min_db = {min(ladder):.3f}")
-    print(f"deemph_max_db = {max(ladder):.3f}")
-    print(f"deemph_step_db = {float(np.max(steps)):.3f}")
+        transient.append(20 * math.log10(np.mean(transition) / np.mean(settled)))
+    print(f"deemph_transient_min_db = {transient[0]:.3f}")
+    print(f"deemph_transient_max_db = {transient[1]:.3f}")
 
     # idle
     residual, shift = idle_check(ctx, term_code, {"pre": 2, "main": 40, "post": 8}, term_ohm)

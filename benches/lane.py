@@ -82,6 +82,7 @@ def analyse(ctx, raw, hbts, bits_wanted):
         "energy_long_pj": energy * 1e12,
         "min_vce_v": vce,
         "latency_ui": result.latency,
+        "eye_start_ns": eye_start * 1e9,
         "wclk_edges": len(edges),
     }
 
@@ -108,7 +109,8 @@ def main():
     setup = slicedeck.Setup(stop_ns=args.stop_ns)
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
-    sim.run(slicedeck.deck(ctx, setup, saves(hbts)), ctx.rundir, "lane")
+    initial = slicedeck.initial_conditions(ctx, setup)
+    sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     raw = sim.read_raw(ctx.rundir / "slice.raw")

@@ -19,14 +19,18 @@ CASES = {
     "driver": ("pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long pre0 pre1 pre2 "
                "main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk nbh_tap"),
     "bias": "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd",
+    "bias_unpowered": "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd",
 }
+
+# cases that are one cell in another state
+MASTER = {"bias_unpowered": "bias"}
 
 # how each port is held while the cell is off
 HOLD = {
     "vcc": "vcc", "vdd": "vdd", "gnd": "0",
     "nbl": "0", "nbl_dp": "0", "nbl_tap": "0", "nbh_tap": "0",
     "nbh": "nbh_on", "nbh_clk": "nbh_on", "nbl_clk": "nbl_on", "nbl_drv": "nbl_on",
-    "dp_en": "0", "mode_long": "0", "idle": "vdd",
+    "dp_en": "0", "mode_long": "0", "idle": "vdd", "ibias": "ibias_in",
 }
 
 EXTRA = {"name": "ff_hot_high", "base": "ff_cold", "temp": 105, "vcc": 2.625}
@@ -57,6 +61,8 @@ def port_tie(port):
 def deck(cell, header, cells_text):
     ports = CASES[cell].split()
     nets = [port_tie(p) for p in ports]
+    # ibias is present for the bias cell's own off state and absent when unpowered
+    feed = "iin 0 ibias_feed 100u\nrin ibias_feed ibias_in 50" if cell == "bias" else ""
     return f"""* {cell} switched off
 {header}
 {cells_text}
@@ -69,7 +75,8 @@ xbl nbl_on nbl_on 0 0 sg13_lv_nmos w=8u l=0.5u
 ibh 0 bh 100u
 rbh bh nbh_on 50
 xbh nbh_on nbh_on 0 0 sg13_hv_nmos w=4u l=0.5u
-xdut {" ".join(nets)} {cell}
+{feed}
+xdut {" ".join(nets)} {MASTER.get(cell, cell)}
 .control
 set num_threads=1
 op
@@ -82,7 +89,7 @@ write off.raw
 def worst_lv_voltage(cell, cells_text, raw):
     ports = CASES[cell].split()
     nets = [port_tie(p) for p in ports]
-    devices = netlist.flatten(cells_text, cell, nets, "xdut", leaves=())
+    devices = netlist.flatten(cells_text, MASTER.get(cell, cell), nets, "xdut", leaves=())
 
     def volts(net):
         if net == "0":
@@ -111,7 +118,7 @@ def main():
     parser.add_argument("--cells", nargs="*", default=list(CASES))
     args = parser.parse_args()
     header = header_for(args.corner)
-    cells_text = sim.cell_netlist(sorted(set(args.cells)))
+    cells_text = sim.cell_netlist(sorted({MASTER.get(c, c) for c in args.cells}))
     rundir = sim.ROOT / "build" / "run" / "offstate" / args.corner
     overall = 0.0
     for cell in args.cells:

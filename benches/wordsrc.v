@@ -9,7 +9,7 @@ module wordsrc #(parameter WORDS = 512) (
     output reg dp_en
 );
   reg [39:0] memory [0:WORDS-1];
-  reg [31:0] control [0:2];
+  reg [31:0] control [0:1];
   integer count;
   time last_edge;
 
@@ -21,7 +21,9 @@ module wordsrc #(parameter WORDS = 512) (
     d = 40'd0;
     rst_n = 1'b0;
     idle = 1'b1;
-    dp_en = 1'b1;
+    dp_en = 1'b0;
+    // data path powered up at once, at least 20 ns before idle falls
+    #100 dp_en = 1'b1;
   end
 
   // the analog side can re-deliver an edge after a rejected time step, so
@@ -32,7 +34,6 @@ module wordsrc #(parameter WORDS = 512) (
       d <= #1000 memory[count % WORDS];
       rst_n <= #1000 (count >= control[0]);
       idle <= #1000 (count < control[1]);
-      dp_en <= #1000 (count >= control[2]);
       count = count + 1;
     end
   end

@@ -12,6 +12,8 @@ xcplv vdd lv_mirror cap_cmim w=26u l=26u $ 1 pF holds the gate while switched le
 * hv feed from vcc
 xnhv hv_cascode ibias gnd gnd sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one unit, 100 uA
 * the diode-connected hv device holds hv_cascode between 0.3 and 0.9 V, so the lv mirror below stays under 1.32 V
+* without ibias the hv diode lets hv_cascode float to 1.45 V, so a weak diode holds it down
+xnclamp hv_cascode hv_cascode gnd gnd sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ a few uA in use
 xnhvc hv_mirror hv_mirror hv_cascode gnd sg13_hv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for a low vgs
 xphv hv_mirror hv_mirror vcc vcc sg13_hv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ hv pmos unit, 100 uA
 xcphv vcc hv_mirror cap_cmim w=18u l=18u $ 0.5 pF gate hold

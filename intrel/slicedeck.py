@@ -22,8 +22,7 @@ class Setup:
     dcc_code: int = 32
     mode_long: bool = True
     reset_word: int = 1
-    idle_exit_word: int = 3
-    dp_en_word: int = 0
+    idle_exit_word: int = 4
     seed: int = 0x7F
     word_source: bool = True
     power_up: bool = False
@@ -54,7 +53,7 @@ def write_word_files(rundir, setup):
         for word in prbs.words(stream, 40):
             handle.write(f"{sum(int(b) << k for k, b in enumerate(word)):010x}\n")
     with open(rundir / "control.hex", "w") as handle:
-        for value in (setup.reset_word, setup.idle_exit_word, setup.dp_en_word):
+        for value in (setup.reset_word, setup.idle_exit_word):
             handle.write(f"{value:08x}\n")
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(rundir / "wordsrc.vvp"), str(sim.ROOT / "benches" / "wordsrc.v")],
@@ -96,8 +95,12 @@ aadc [wclk] [dwclk] wclk_bridge
 .model wclk_bridge adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1p fall_delay=1p)
 awords [dwclk] [{d_digital} drst didle dden] wordsrc
 .model wordsrc d_cosim simulation="ivlng" sim_args=["wordsrc.vvp"]
-adac [{d_digital} drst didle dden] [{d_analog} arst aidle aden] word_bridge
-.model word_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+* the bridges give their undefined level until the first event, so the operating point
+* sees the reset values: word, rst_n and dp_en low, idle high
+adac [{d_digital} drst dden] [{d_analog} arst aden] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p)
+aidle [didle] [aidle] idle_bridge
+.model idle_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=50p t_fall=50p)
 {resistors}
 rrst arst rst_n 200
 ridle aidle idle 200
@@ -109,7 +112,49 @@ rden aden dp_en 200"""
     return "\n".join(lines)
 
 
-def deck(ctx, setup, saves):
+def ic_lines(initial):
+    if not initial:
+        return ""
+    return "\n".join(f".ic v({net})={value:.6g}" for net, value in sorted(initial.items()))
+
+
+def analysis_lines(setup, saves, analysis, initial):
+    if analysis == "op":
+        return "op"
+    # from power-up every node starts at zero with the supplies, which is what uic gives
+    uic = " uic" if setup.power_up else ""
+    return f"save {' '.join(saves)}\ntran 2p {setup.stop_ns}n{uic}"
+
+
+def start_state(vdd):
+    """Node sets for the operating point.
+
+    At t = 0 the clock has not moved, so the trip-point-biased stages of cml2cmos sit at mid-rail
+    and ring5 has no unique state. A start state with ph0 high lets the operating point converge.
+    """
+    levels = {"xc2c.stage1_p": 0, "xc2c.stage2_p": vdd, "xc2c.stage3_p": 0,
+              "xc2c.stage1_n": vdd, "xc2c.stage2_n": 0, "xc2c.stage3_n": vdd,
+              "ckr": vdd, "ckrb": 0, "ph0": vdd, "ph1": 0, "ph2": 0, "ph3": 0, "ph4": 0}
+    return "\n".join(f".nodeset v(xslice.{net})={value}" for net, value in levels.items())
+
+
+def initial_conditions(ctx, setup):
+    """Operating point of the slice with every logic input at its reset value, for the transient.
+
+    The mixed-signal word source upsets the operating point of the full deck, so the state is
+    found once without it and handed to the transient as initial conditions. Without uic they
+    only pin the transient's own operating point, which then converges at once.
+    """
+    quiet = Setup(**{**setup.__dict__, "word_source": False, "power_up": False})
+    text = deck(ctx, quiet, [], analysis="op")
+    rundir = ctx.rundir / "op"
+    sim.run(text, rundir, "op")
+    raw = sim.read_raw(rundir / "slice.raw")
+    return {name[2:-1]: float(values[0]) for name, values in raw.items()
+            if name.startswith("v(") and "#" not in name}
+
+
+def deck(ctx, setup, saves, analysis="tran", initial=None):
     ports = netlist.subcircuits((sim.TOP / "tx_slice.spice").read_text())["tx_slice"][0]
     half, edge = 100e-12, 40e-12
     clock_p = f"pulse({{vcc}} {{vcc-0.8}} 0 {edge} {edge} {half - edge} {2 * half})"
@@ -146,11 +191,12 @@ xrxpadn rxn vrxrail 0 pad
 rrxp rxp vrx 50
 rrxn rxn vrx 50
 
+{'' if setup.power_up else start_state(ctx.vdd)}
 .options method=gear reltol=1e-3 interp
+{ic_lines(initial)}
 .control
 set num_threads=1
-save {" ".join(saves)}
-tran 2p {setup.stop_ns}n
+{analysis_lines(setup, saves, analysis, initial)}
 write slice.raw
 .endc
 .end

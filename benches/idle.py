@@ -1,0 +1,191 @@
+import argparse
+import resource
+import sys
+
+import numpy as np
+
+from benches.driver import term_codes
+from benches.tx_final import PERIOD, data_source
+from intrel import prbs, sim, slicedeck
+
+CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
+CODES = {"pre": 2, "main": 40, "post": 8}
+UI = 100e-12
+WORD = 20 * PERIOD
+FIRST_EDGE = 120e-12
+START = FIRST_EDGE + 5 * PERIOD
+CONTROL_EDGE = 50e-12
+SETTLE = 2e-9
+ECHO = 5e-9
+AFTER_EXIT = 3e-9
+SEED = 0x5B
+
+# word boundaries, counted from START
+# the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
+# and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
+ACTIVE_WORD = 0
+ENTRY_WORD = 2
+WAKE_WORD = 4
+EXIT_WORD = 5
+
+
+def boundary(word):
+    return START + word * WORD
+
+
+def control_source(name, node, initial, changes, vdd):
+    """cmos control through 200 ohm, switched at word boundaries"""
+    points = [(0.0, initial)]
+    for word in sorted(changes):
+        t = boundary(word)
+        points += [(t, points[-1][1]), (t + CONTROL_EDGE, changes[word])]
+    text = " ".join(f"{t * 1e12:.1f}p {vdd if high else 0}" for t, high in points)
+    return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {node} 200"
+
+
+def deck(ctx, term_code, stop):
+    vcc, vdd = ctx.vcc, ctx.vdd
+    setup = slicedeck.Setup(codes=CODES, term_code=term_code, dcc_code=32, mode_long=True)
+    stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
+    even, odd = stream[0::2], stream[1::2]
+    half, edge = PERIOD / 2, 40e-12
+    lines = [
+        "idle testbench",
+        ctx.header,
+        ctx.netlist,
+        f".include {sim.ROOT / 'channel' / 'long.spice'}",
+        slicedeck.supplies(setup),
+        "rib sib ibias 50",
+        "vrx vrx 0 1.25",
+        f"vrxrail vrxrail 0 {vcc}",
+    ]
+
+    lines.append("* 5 GHz clock through 50 ohm")
+    lines.append(f"vckp sckp 0 pulse({vcc} {vcc - 0.8} 0 {edge} {edge} {half - edge} {PERIOD})")
+    lines.append(f"vckn sckn 0 pulse({vcc - 0.8} {vcc} 0 {edge} {edge} {half - edge} {PERIOD})")
+    lines.append("rckp sckp clk5_p 50\nrckn sckn clk5_n 50")
+
+    lines.append("* idle and data-path enable")
+    lines.append(control_source("idle", "idle", 1, {ACTIVE_WORD: 0, ENTRY_WORD: 1, EXIT_WORD: 0}, vdd))
+    lines.append(control_source("dpen", "dp_en", 1, {ENTRY_WORD: 0, WAKE_WORD: 1}, vdd))
+    lines.append(slicedeck.code_sources(ctx, setup))
+
+    lines.append("* e and o from the 4:2 rank")
+    lines.append(data_source("e", "e_p", "e_n", even, FIRST_EDGE, vcc))
+    lines.append(data_source("o", "o_p", "o_n", odd, FIRST_EDGE, vcc))
+
+    lines.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd 0 bias")
+    dcc = " ".join(f"dcc{k}" for k in range(6))
+    lines.append(
+        "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
+        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap tx_final"
+    )
+    lines.append("xprdpre pre_p pre_n dpre_p dpre_n vcc 0 nbl_tap nbh_clk predrv")
+    lines.append("xprdmain main_p main_n dmain_p dmain_n vcc 0 nbl_dp nbh_clk predrv")
+    lines.append("xprdpost post_p post_n dpost_p dpost_n vcc 0 nbl_tap nbh_clk predrv")
+    pre = " ".join(f"pre{k}" for k in range(3))
+    main = " ".join(f"main{k}" for k in range(6))
+    post = " ".join(f"post{k}" for k in range(4))
+    lines.append(
+        f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long {pre} {main} {post} "
+        "vcc vdd 0 nbl_drv nbh_clk nbh_tap driver"
+    )
+    lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0")
+    tbits = " ".join(f"t{k}" for k in range(5))
+    lines.append(f"xtermp txp repp {tbits} vcc vdd 0 term\nxtermn txn repn {tbits} vcc vdd 0 term")
+    lines.append("xpadp txp vcc 0 pad\nxpadn txn vcc 0 pad")
+
+    lines.append("* ck5o into div2, two follower bases a side")
+    hv_unit = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
+    for side in "pn":
+        for k in range(2):
+            lines.append(f"xlq{side}{k} vcc ck5o_{side} lf{side}{k} 0 npn13G2 nx=1")
+            lines.append(f"xlm{side}{k} lf{side}{k} nbh_clk 0 0 {hv_unit}")
+
+    lines.append("* wire loads between blocks, as in the slice")
+    for net, load in (("ck5o", "20f"), ("pre", "10f"), ("main", "10f"), ("post", "10f"),
+                      ("dpre", "10f"), ("dmain", "10f"), ("dpost", "10f")):
+        for side in "pn":
+            lines.append(f"xcw_{net}{side} {net}_{side} 0 cparasitic c={load}")
+    lines.append("xcw_txp txp 0 cparasitic c=20f\nxcw_txn txn 0 cparasitic c=20f")
+
+    lines.append("* long channel and far-end receiver")
+    lines.append("xchan txp txn rxp rxn channel_long")
+    lines.append("xrxpadp rxp vrxrail 0 pad\nxrxpadn rxn vrxrail 0 pad")
+    lines.append("rrxp rxp vrx 50\nrrxn rxn vrx 50")
+
+    # 1 gohm from every node lets the operating point converge under mismatch, where half the seeds
+    # failed with a nan in the hbt self-heating of the tx_final clock buffer
+    lines.append(".options method=gear reltol=1e-3 rshunt=1e9")
+    lines.append(".control\nset num_threads=1")
+    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn)")
+    # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
+    lines.append(f"tran 2p {stop * 1e9:.4f}n 0 4p")
+    lines.append("write idle.raw\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def mean(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise sim.SimulationError("too few time points in a measuring window")
+    t, w = time[keep], wave[keep]
+    return float(np.trapezoid(w, t) / (t[-1] - t[0]))
+
+
+def peak(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise sim.SimulationError("too few time points in a measuring window")
+    return float(np.max(np.abs(wave[keep])))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "idle" / args.corner, CELLS)
+
+    (term_code,), ohms = term_codes(ctx, [50.0])
+    term_ohm = float(ohms[term_code])
+
+    stop = boundary(EXIT_WORD) + AFTER_EXIT
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.run(deck(ctx, term_code, stop), ctx.rundir, name="idle")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    raw = sim.read_raw(ctx.rundir / "idle.raw")
+    time = np.real(raw["time"])
+    txp, txn = np.real(raw["v(txp)"]), np.real(raw["v(txn)"])
+    diff, common = txp - txn, (txp + txn) / 2
+    leg = np.real(raw["i(vsensep)"] + raw["i(vsensen)"]) / 2
+    if time[-1] < stop * (1 - 1e-6):
+        raise sim.SimulationError(f"transient ended at {time[-1]:.4g} s")
+
+    # the idle window opens after the far-end echo of the last active bits, twice the 2 ns flight delay
+    active = (boundary(ACTIVE_WORD) + SETTLE, boundary(ENTRY_WORD))
+    idle = (boundary(ENTRY_WORD) + ECHO, boundary(WAKE_WORD))
+    wake = (boundary(WAKE_WORD), boundary(EXIT_WORD))
+    shift = (mean(time, leg, *active) - mean(time, leg, *idle)) * term_ohm
+
+    print(f"term_code = {term_code}")
+    print(f"term_ohm = {term_ohm:.2f}")
+    print(f"residual_mv = {1000 * peak(time, diff, *idle):.2f}")
+    print(f"cm_shift_mv = {1000 * abs(shift):.2f}")
+    print(f"cm_shift_signed_mv = {1000 * shift:.2f}")
+    print(f"pad_cm_active_v = {mean(time, common, *active):.4f}")
+    print(f"pad_cm_idle_v = {mean(time, common, *idle):.4f}")
+    print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")
+    print(f"active_peak_mv = {1000 * peak(time, diff, *active):.1f}")
+    print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
+    print(f"bits = {int(round(stop / UI))}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, KeyError) as failure:
+        print(f"idle bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
