@@ -20,6 +20,11 @@ ECHO = 5e-9
 AFTER_EXIT = 3e-9
 SEED = 0x5B
 
+# the operating point can end in a nan in the hbt self-heating of the tx_final clock buffer.
+# 1 gohm shunts on every node cured it for every mismatch seed tried but broke ff_cold, which
+# converges without them, so each set is tried in turn
+OPERATING_POINT_OPTIONS = ("rshunt=1e9", "")
+
 # word boundaries, counted from START
 # the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
 # and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
@@ -43,7 +48,7 @@ def control_source(name, node, initial, changes, vdd):
     return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {node} 200"
 
 
-def deck(ctx, term_code, stop):
+def deck(ctx, term_code, stop, options=""):
     vcc, vdd = ctx.vcc, ctx.vdd
     setup = slicedeck.Setup(codes=CODES, term_code=term_code, dcc_code=32, mode_long=True)
     stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
@@ -114,9 +119,7 @@ def deck(ctx, term_code, stop):
     lines.append("xrxpadp rxp vrxrail 0 pad\nxrxpadn rxn vrxrail 0 pad")
     lines.append("rrxp rxp vrx 50\nrrxn rxn vrx 50")
 
-    # 1 gohm from every node lets the operating point converge under mismatch, where half the seeds
-    # failed with a nan in the hbt self-heating of the tx_final clock buffer
-    lines.append(".options method=gear reltol=1e-3 rshunt=1e9")
+    lines.append(f".options method=gear reltol=1e-3 {options}")
     lines.append(".control\nset num_threads=1")
     lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn)")
     # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
@@ -151,7 +154,13 @@ def main():
 
     stop = boundary(EXIT_WORD) + AFTER_EXIT
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sim.run(deck(ctx, term_code, stop), ctx.rundir, name="idle")
+    for attempt, options in enumerate(OPERATING_POINT_OPTIONS, 1):
+        try:
+            sim.run(deck(ctx, term_code, stop, options), ctx.rundir, name="idle")
+            break
+        except sim.SimulationError as failure:
+            if "operating point" not in str(failure) or attempt == len(OPERATING_POINT_OPTIONS):
+                raise
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -180,6 +189,7 @@ def main():
     print(f"active_peak_mv = {1000 * peak(time, diff, *active):.1f}")
     print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
     print(f"bits = {int(round(stop / UI))}")
+    print(f"operating_point_attempts = {attempt}")
     print(f"cpu_s = {cpu:.1f}")
 
 

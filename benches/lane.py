@@ -2,7 +2,6 @@
 
 import argparse
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -101,7 +100,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=127)
-    parser.add_argument("--stop-ns", type=float, default=48.0)
+    parser.add_argument("--stop-ns", type=float, default=44.0)
     args = parser.parse_args()
 
     rundir = args.rundir or sim.ROOT / "build" / "run" / "lane" / args.corner
@@ -125,6 +124,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, RuntimeError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+    except (sim.SimulationError, RuntimeError, ValueError, KeyError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,7 +45,8 @@ mirror, in multiples set by ``m``.
    * - ``nbh_clk``
      - ``sg13_hv_nmos w=4u l=0.5u``
      - ibias present
-     - every emitter-follower tail, in every cell
+     - every emitter-follower tail, the div2 output buffers, and the small
+       sinks that hold a switched-off cml_latch or cml_mux2 tail node
    * - ``nbl_dp``
      - ``sg13_lv_nmos w=8u l=0.5u``
      - ``dp_en``
@@ -64,9 +65,12 @@ mirror, in multiples set by ``m``.
      - driver tail DACs (0.32 mA units)
 
 A line that is off is pulled to gnd. Emitter followers stay biased from
-``nbh_clk`` while the pair below them is off, so the follower outputs hold
-the pair bases near 1.5 V and the LV nMOS tail under a switched-off pair sees
-well under 1.32 V. The off-state run checks this for every switchable cell.
+``nbh_clk`` while the pair below them is off, and cml_latch and cml_mux2
+keep about 19 uA on their tail node from the same line, so the LV nMOS tail
+under a switched-off pair stays under 1.32 V. The off-state run
+(``benches/offstate.py``) checks this for every switchable cell at every
+corner and at vcc 2.625 V and 105 C. The predriver's ``nbh`` port is not used
+inside the cell, because the driver's own followers take its outputs.
 
 Cells
 -----

@@ -104,15 +104,12 @@ def run(deck_text, rundir, name="run", timeout_steps=None):
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["PDK"] = "ihp-sg13g2"
     env["OMP_NUM_THREADS"] = "1"
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=rundir,
-        env=env,
-        capture_output=True,
-        text=True,
-    )
-    log = result.stdout + result.stderr
-    (rundir / f"{name}.log").write_text(log)
+    # the log is written as ngspice runs, so a long run can be followed with tail
+    log_path = rundir / f"{name}.log"
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    log = log_path.read_text(errors="replace")
     fatal = [
         line
         for line in log.splitlines()

@@ -1,6 +1,5 @@
 """Decks of the whole slice: supplies, clock, bias, word source, codes, channel and receiver."""
 
-import subprocess
 from dataclasses import dataclass, field
 
 from intrel import netlist, prbs, sim
@@ -16,7 +15,8 @@ CELLS = [
 class Setup:
     """What the bench around the slice does. Codes are fixed until the logic and the model set them."""
 
-    stop_ns: float = 48.0
+    stop_ns: float = 44.0
+    step_ps: float = 4.0
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 16
     dcc_code: int = 32
@@ -48,17 +48,17 @@ def code_sources(ctx, setup):
 
 
 def write_word_files(rundir, setup):
+    """State file of the word source: state k holds what the logic drives after k wclk edges."""
     stream = prbs.prbs7(WORDS * 40, seed=setup.seed)
-    with open(rundir / "words.hex", "w") as handle:
-        for word in prbs.words(stream, 40):
-            handle.write(f"{sum(int(b) << k for k, b in enumerate(word)):010x}\n")
-    with open(rundir / "control.hex", "w") as handle:
-        for value in (setup.reset_word, setup.idle_exit_word):
-            handle.write(f"{value:08x}\n")
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(rundir / "wordsrc.vvp"), str(sim.ROOT / "benches" / "wordsrc.v")],
-        check=True,
-    )
+    words = prbs.words(stream, 40)
+    states = int(setup.stop_ns / 4) + 4
+    lines = []
+    for state in range(states):
+        word = words[state - 1] if state >= 1 else [0] * 40
+        controls = [state >= setup.reset_word, state < setup.idle_exit_word, True]
+        outputs = " ".join(f"{int(bit)}s" for bit in list(word) + controls)
+        lines.append(f"{state} {outputs} 0 -> {min(state + 1, states - 1)}")
+    (rundir / "words.state").write_text("\n".join(lines) + "\n")
 
 
 def slice_text(cell_text):
@@ -90,17 +90,14 @@ def logic_inputs(ctx, setup):
         d_digital = " ".join(f"dd{k}" for k in range(40))
         d_analog = " ".join(f"ad{k}" for k in range(40))
         resistors = "\n".join(f"rd{k} ad{k} d{k} 200" for k in range(40))
-        return f"""* word source timed from wclk
-aadc [wclk] [dwclk] wclk_bridge
+        return f"""* word source timed from wclk: a clocked state machine that changes 1 ns after each rise
+aadc [wclk zero] [dwclk dzero] wclk_bridge
 .model wclk_bridge adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1p fall_delay=1p)
-awords [dwclk] [{d_digital} drst didle dden] wordsrc
-.model wordsrc d_cosim simulation="ivlng" sim_args=["wordsrc.vvp"]
-* the bridges give their undefined level until the first event, so the operating point
-* sees the reset values: word, rst_n and dp_en low, idle high
-adac [{d_digital} drst dden] [{d_analog} arst aden] word_bridge
-.model word_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p)
-aidle [didle] [aidle] idle_bridge
-.model idle_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=50p t_fall=50p)
+vzero zero 0 0
+awords [dzero] dwclk dzero [{d_digital} drst didle dden] wordsrc
+.model wordsrc d_state(clk_delay=1n reset_delay=1n state_file="words.state" reset_state=0)
+adac [{d_digital} drst didle dden] [{d_analog} arst aidle aden] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 {resistors}
 rrst arst rst_n 200
 ridle aidle idle 200
@@ -123,7 +120,7 @@ def analysis_lines(setup, saves, analysis, initial):
         return "op"
     # from power-up every node starts at zero with the supplies, which is what uic gives
     uic = " uic" if setup.power_up else ""
-    return f"save {' '.join(saves)}\ntran 2p {setup.stop_ns}n{uic}"
+    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
 
 
 def start_state(vdd):
@@ -192,7 +189,7 @@ rrxp rxp vrx 50
 rrxn rxn vrx 50
 
 {'' if setup.power_up else start_state(ctx.vdd)}
-.options method=gear reltol=1e-3 interp
+.options method=gear reltol=1e-3 interp rshunt=1e9
 {ic_lines(initial)}
 .control
 set num_threads=1
