@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	$(PYTHON) -m pip install --quiet --no-build-isolation -e .
+	$(PYTHON) -m pip install --quiet -e .
 
 lane:
 	$(PYTHON) benches/lane.py --corner $(CORNER)

@@ -48,9 +48,9 @@ def control_source(name, node, initial, changes, vdd):
     return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {node} 200"
 
 
-def deck(ctx, term_code, stop, options=""):
+def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     vcc, vdd = ctx.vcc, ctx.vdd
-    setup = slicedeck.Setup(codes=CODES, term_code=term_code, dcc_code=32, mode_long=True)
+    setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long)
     stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
     even, odd = stream[0::2], stream[1::2]
     half, edge = PERIOD / 2, 40e-12
@@ -121,7 +121,7 @@ def deck(ctx, term_code, stop, options=""):
 
     lines.append(f".options method=gear reltol=1e-3 {options}")
     lines.append(".control\nset num_threads=1")
-    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn)")
+    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd)")
     # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
     lines.append(f"tran 2p {stop * 1e9:.4f}n 0 4p")
     lines.append("write idle.raw\n.endc\n.end\n")
@@ -143,6 +143,29 @@ def peak(time, wave, start, stop):
     return float(np.max(np.abs(wave[keep])))
 
 
+def run(ctx, name, make_deck):
+    """Run a deck with each set of operating-point options in turn; return the attempt that served."""
+    for attempt, options in enumerate(OPERATING_POINT_OPTIONS, 1):
+        try:
+            sim.run(make_deck(options), ctx.rundir, name=name)
+            return attempt
+        except sim.SimulationError as failure:
+            if "operating point" not in str(failure) or attempt == len(OPERATING_POINT_OPTIONS):
+                raise
+    raise sim.SimulationError("no operating-point options to try")
+
+
+def active_power(ctx, term_code, codes, mode_long):
+    """Mean supply power of the final muxes, predrivers and driver over the active words."""
+    stop = boundary(ENTRY_WORD)
+    name = "modes_long" if mode_long else "modes_short"
+    run(ctx, name, lambda options: deck(ctx, term_code, stop, options, codes, mode_long))
+    raw = sim.read_raw(ctx.rundir / "idle.raw")
+    time = np.real(raw["time"])
+    power = -(ctx.vcc * np.real(raw["i(vvcc)"]) + ctx.vdd * np.real(raw["i(vvdd)"]))
+    return mean(time, power, boundary(ACTIVE_WORD) + SETTLE, stop)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -154,13 +177,7 @@ def main():
 
     stop = boundary(EXIT_WORD) + AFTER_EXIT
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, options in enumerate(OPERATING_POINT_OPTIONS, 1):
-        try:
-            sim.run(deck(ctx, term_code, stop, options), ctx.rundir, name="idle")
-            break
-        except sim.SimulationError as failure:
-            if "operating point" not in str(failure) or attempt == len(OPERATING_POINT_OPTIONS):
-                raise
+    attempt = run(ctx, "idle", lambda options: deck(ctx, term_code, stop, options))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 

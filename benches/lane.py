@@ -1,15 +1,18 @@
 """Lane bench: the whole transistor slice sending PRBS7 through the long channel."""
 
 import argparse
+import copy
 import resource
 import sys
 
 import numpy as np
 
+from benches import idle
 from intrel import measure, sim, slicedeck
 
 UI = 100e-12
 BIT_RATE = 1 / UI
+SHORT_CODES = {"pre": 0, "main": 31, "post": 0}
 
 
 def rising_edges(time_s, volts, level):
@@ -115,6 +118,15 @@ def main():
     raw = sim.read_raw(ctx.rundir / "slice.raw")
 
     figures = analyse(ctx, raw, hbts, args.bits)
+
+    # short mode: the long-mode figure less the saving that the final muxes and driver show
+    modes = copy.copy(ctx)
+    modes.rundir = ctx.rundir / "modes"
+    modes.rundir.mkdir(exist_ok=True)
+    long_power = idle.active_power(modes, setup.term_code, setup.codes, True)
+    short_power = idle.active_power(modes, setup.term_code, SHORT_CODES, False)
+    figures["mode_saving_mw"] = (long_power - short_power) * 1e3
+    figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / (setup.stop_ns * 1e-9 / UI)
     for name, value in figures.items():

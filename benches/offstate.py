@@ -58,7 +58,7 @@ def port_tie(port):
     return "0"
 
 
-def deck(cell, header, cells_text):
+def deck(cell, header, cells_text, options=""):
     ports = CASES[cell].split()
     nets = [port_tie(p) for p in ports]
     # ibias is present for the bias cell's own off state and absent when unpowered
@@ -77,6 +77,7 @@ rbh bh nbh_on 50
 xbh nbh_on nbh_on 0 0 sg13_hv_nmos w=4u l=0.5u
 {feed}
 xdut {" ".join(nets)} {MASTER.get(cell, cell)}
+.options {options}
 .control
 set num_threads=1
 op
@@ -122,7 +123,12 @@ def main():
     rundir = sim.ROOT / "build" / "run" / "offstate" / args.corner
     overall = 0.0
     for cell in args.cells:
-        sim.run(deck(cell, header, cells_text), rundir / cell, "off")
+        # a node with only junction leakage to hold it can stall the operating point, so a
+        # failed one is tried again with 1 gohm shunts on every node
+        try:
+            sim.run(deck(cell, header, cells_text), rundir / cell, "off")
+        except sim.SimulationError:
+            sim.run(deck(cell, header, cells_text, "rshunt=1e9"), rundir / cell, "off")
         raw = sim.read_raw(rundir / cell / "off.raw")
         worst, where = worst_lv_voltage(cell, cells_text, raw)
         overall = max(overall, worst)

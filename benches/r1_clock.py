@@ -11,7 +11,7 @@ from intrel import sim, slicedeck
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stop-ns", type=float, default=24.0)
+    parser.add_argument("--stop-ns", type=float, default=40.0)
     args = parser.parse_args()
 
     ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "r1_clock" / args.corner, slicedeck.CELLS)
@@ -25,9 +25,9 @@ def main():
     time_s, wclk = raw["time"], raw["v(wclk)"]
     above = wclk > 0.5 * ctx.vdd
     rises = time_s[1:][~above[:-1] & above[1:]]
-    late = rises[rises > 10e-9]
+    late = rises[rises > 0.5 * args.stop_ns * 1e-9]
     print(f"wclk_edges = {len(rises)}")
-    print(f"wclk_edges_after_10ns = {len(late)}")
+    print(f"wclk_edges_second_half = {len(late)}")
     print(f"first_wclk_ns = {rises[0] * 1e9 if len(rises) else -1:.4g}")
     if len(late) >= 2:
         print(f"wclk_period_ns = {np.mean(np.diff(late)) * 1e9:.4g}")

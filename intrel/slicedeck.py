@@ -18,7 +18,7 @@ class Setup:
     stop_ns: float = 44.0
     step_ps: float = 4.0
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
-    term_code: int = 16
+    term_code: int = 13
     dcc_code: int = 32
     mode_long: bool = True
     reset_word: int = 1
