@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from intrel import netlist, prbs, sim
 
 WORDS = 512
+SETTLE_NS = 30.0
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -26,6 +27,8 @@ class Setup:
     seed: int = 0x7F
     word_source: bool = True
     power_up: bool = False
+    clock_running: bool = True
+    static_dp_en: bool = False
     channel: str = "long"
     extra_saves: tuple = ()
 
@@ -105,7 +108,8 @@ rden aden dp_en 200"""
     # the logic's reset values: word zero, reset held, idle, data path off
     lines = ["* logic inputs at their reset values"]
     lines += [f"rd{k} d{k} 0 200" for k in range(40)]
-    lines += ["rrst rst_n 0 200", "vidle sidle 0 {vdd}", "ridle sidle idle 200", "rden dp_en 0 200"]
+    lines += ["rrst rst_n 0 200", "vidle sidle 0 {vdd}", "ridle sidle idle 200"]
+    lines += ["vden sden 0 {vdd}", "rden sden dp_en 200"] if setup.static_dp_en else ["rden dp_en 0 200"]
     return "\n".join(lines)
 
 
@@ -116,8 +120,9 @@ def ic_lines(initial):
 
 
 def analysis_lines(setup, saves, analysis, initial):
-    if analysis == "op":
-        return "op"
+    if analysis == "settle":
+        # every node saved, at a coarse step: only the last point is used
+        return f"tran 100p {setup.stop_ns}n 0 100p uic"
     # from power-up every node starts at zero with the supplies, which is what uic gives
     uic = " uic" if setup.power_up else ""
     return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
@@ -136,18 +141,23 @@ def start_state(vdd):
 
 
 def initial_conditions(ctx, setup):
-    """Operating point of the slice with every logic input at its reset value, for the transient.
+    """Start state of the lane: the slice settled from power-up with the clock held still.
 
-    The mixed-signal word source upsets the operating point of the full deck, so the state is
-    found once without it and handed to the transient as initial conditions. Without uic they
-    only pin the transient's own operating point, which then converges at once.
+    A DC operating point of the whole slice is unreliable, since many latches and the
+    trip-point-biased clock converter have several solutions, and gmin and source stepping
+    failed at some corners. Instead the supplies and ibias are ramped from zero with every
+    logic input at its start value, the data path powered and the clock held, and the state
+    after the bias lines have settled is handed to the lane's transient as initial conditions.
     """
-    quiet = Setup(**{**setup.__dict__, "word_source": False, "power_up": False})
-    text = deck(ctx, quiet, [], analysis="op")
-    rundir = ctx.rundir / "op"
-    sim.run(text, rundir, "op")
+    settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True,
+                      "clock_running": False, "static_dp_en": True, "stop_ns": SETTLE_NS})
+    text = deck(ctx, settle, [], analysis="settle")
+    rundir = ctx.rundir / "settle"
+    sim.run(text, rundir, "settle")
     raw = sim.read_raw(rundir / "slice.raw")
-    return {name[2:-1]: float(values[0]) for name, values in raw.items()
+    if raw["time"][-1] < SETTLE_NS * 1e-9 * (1 - 1e-6):
+        raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
+    return {name[2:-1]: float(values[-1]) for name, values in raw.items()
             if name.startswith("v(") and "#" not in name}
 
 
@@ -156,6 +166,8 @@ def deck(ctx, setup, saves, analysis="tran", initial=None):
     half, edge = 100e-12, 40e-12
     clock_p = f"pulse({{vcc}} {{vcc-0.8}} 0 {edge} {edge} {half - edge} {2 * half})"
     clock_n = f"pulse({{vcc-0.8}} {{vcc}} 0 {edge} {edge} {half - edge} {2 * half})"
+    if not setup.clock_running:
+        clock_p, clock_n = "{vcc}", "{vcc-0.8}"
     channel = f"channel_{setup.channel}"
     return f"""* intrel slice, corner {ctx.corner}
 {ctx.header}
@@ -188,8 +200,8 @@ xrxpadn rxn vrxrail 0 pad
 rrxp rxp vrx 50
 rrxn rxn vrx 50
 
-{'' if setup.power_up else start_state(ctx.vdd)}
-.options method=gear reltol=1e-3 interp rshunt=1e9
+{'' if setup.power_up or initial else start_state(ctx.vdd)}
+.options method=gear reltol=1e-3 interp
 {ic_lines(initial)}
 .control
 set num_threads=1
