@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 from intrel import netlist, prbs, sim
 
 WORDS = 512
-SETTLE_NS = 30.0
+SETTLE_NS = 40.0
+RECEIVER_BIAS = 1.25
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -149,7 +150,7 @@ def initial_conditions(ctx, setup):
     logic input at its start value, the data path powered and the clock held, and the state
     after the bias lines have settled is handed to the lane's transient as initial conditions.
     """
-    settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True,
+    settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True, "channel": None,
                       "clock_running": False, "static_dp_en": True, "stop_ns": SETTLE_NS})
     text = deck(ctx, settle, [], analysis="settle")
     rundir = ctx.rundir / "settle"
@@ -157,8 +158,30 @@ def initial_conditions(ctx, setup):
     raw = sim.read_raw(rundir / "slice.raw")
     if raw["time"][-1] < SETTLE_NS * 1e-9 * (1 - 1e-6):
         raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
-    return {name[2:-1]: float(values[-1]) for name, values in raw.items()
-            if name.startswith("v(") and "#" not in name}
+    state = {name[2:-1]: float(values[-1]) for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name}
+    state.update(line_state(setup.channel))
+    return state
+
+
+def line_state(channel):
+    """The channel carries no DC, so every node behind its coupling capacitors sits at the receiver's bias.
+
+    The settling run leaves the channel out, because a capacitor charged from zero while the
+    supplies ramp would hold the line far from its bias for microseconds.
+    """
+    library = netlist.subcircuits((sim.ROOT / "channel" / f"{channel}.spice").read_text())
+    ports, body = library[f"channel_{channel}_side"]
+    nets = set()
+    for line in body:
+        words = line.split()
+        count = 4 if words[0][0].lower() == "t" else 2
+        nets.update(w.lower() for w in words[1:1 + count])
+    nets -= {"0", ports[0]}
+    state = {"rxp": RECEIVER_BIAS, "rxn": RECEIVER_BIAS}
+    for side in ("xp", "xn"):
+        state.update({f"xchan.{side}.{net}": RECEIVER_BIAS for net in nets if net != ports[1]})
+    return state
 
 
 def deck(ctx, setup, saves, analysis="tran", initial=None):
@@ -168,17 +191,23 @@ def deck(ctx, setup, saves, analysis="tran", initial=None):
     clock_n = f"pulse({{vcc-0.8}} {{vcc}} 0 {edge} {edge} {half - edge} {2 * half})"
     if not setup.clock_running:
         clock_p, clock_n = "{vcc}", "{vcc-0.8}"
-    channel = f"channel_{setup.channel}"
+    far_end = f"""* channel and far-end receiver
+xchan txp txn rxp rxn channel_{setup.channel}
+xrxpadp rxp vrxrail 0 pad
+xrxpadn rxn vrxrail 0 pad
+rrxp rxp vrx 50
+rrxn rxn vrx 50""" if setup.channel else "* no channel while settling"
+    channel_include = f".include {sim.ROOT / 'channel' / (setup.channel + '.spice')}" if setup.channel else ""
     return f"""* intrel slice, corner {ctx.corner}
 {ctx.header}
 {ctx.netlist}
 .include {sim.TOP / 'tree.spice'}
 .include {sim.TOP / 'tx_slice.spice'}
-.include {sim.ROOT / 'channel' / (setup.channel + '.spice')}
+{channel_include}
 
 {supplies(setup)}
 rib sib ibias 50
-vrx vrx 0 1.25
+vrx vrx 0 {RECEIVER_BIAS}
 vrxrail vrxrail 0 {{vcc}}
 
 * 5 GHz clock through 50 ohm
@@ -193,12 +222,7 @@ cwclk wclk 0 30f
 
 xslice {" ".join(ports)} tx_slice
 
-* channel and far-end receiver
-xchan txp txn rxp rxn {channel}
-xrxpadp rxp vrxrail 0 pad
-xrxpadn rxn vrxrail 0 pad
-rrxp rxp vrx 50
-rrxn rxn vrx 50
+{far_end}
 
 {'' if setup.power_up or initial else start_state(ctx.vdd)}
 .options method=gear reltol=1e-3 interp
