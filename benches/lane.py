@@ -72,8 +72,9 @@ def analyse(ctx, raw, hbts, bits_wanted):
         time_s, [(ctx.vcc, raw["i(vvcc)"]), (ctx.vdd, raw["i(vvdd)"])], eye_start, stop, BIT_RATE)
     window = (time_s >= exits[0]) & (time_s <= stop)
 
+    # ngspice takes gnd as the ground node, so it has no vector of its own
     def volts(net):
-        return raw[f"v({net})"][window] if net != "0" else 0.0
+        return raw[f"v({net})"][window] if net not in ("0", "gnd") else 0.0
 
     vce = min(np.min(volts(c) - volts(e)) for _, c, e in hbts)
     return {
@@ -94,7 +95,7 @@ def saves(hbts):
     nets.update(f"d{k}" for k in range(40))
     for _, collector, emitter in hbts:
         nets.update((collector, emitter))
-    nets.discard("0")
+    nets -= {"0", "gnd"}
     return [f"v({n})" for n in sorted(nets)] + ["i(vvcc)", "i(vvdd)"]
 
 
