@@ -27,9 +27,9 @@ def main():
     time_s = raw["time"]
     far = raw["v(rxp)"] - raw["v(rxn)"]
     start = args.start_ns * 1e-9
-    grid = np.linspace(0, 2 * UI, 200)
+    grid = np.linspace(0, 2 * UI, 81)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     for k in range(args.bits - 1):
         instants = start + (k - 0.5) * UI + grid
         if instants[0] < time_s[0] or instants[-1] > time_s[-1]:
