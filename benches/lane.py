@@ -109,7 +109,9 @@ def main():
 
     rundir = args.rundir or sim.ROOT / "build" / "run" / "lane" / args.corner
     ctx = sim.Context(args.corner, rundir, slicedeck.CELLS)
-    setup = slicedeck.Setup(stop_ns=args.stop_ns)
+    # from power-up with the clock held while the bias lines settle, then the lane itself
+    setup = slicedeck.Setup(stop_ns=slicedeck.SETTLE_NS + args.stop_ns, power_up=True,
+                            clock_start_ns=slicedeck.SETTLE_NS)
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
     initial = slicedeck.initial_conditions(ctx, setup)

@@ -7,6 +7,7 @@ from intrel import netlist, prbs, sim
 WORDS = 512
 SETTLE_NS = 40.0
 RECEIVER_BIAS = 1.25
+MAX_STEP_PS = 25
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -29,6 +30,7 @@ class Setup:
     word_source: bool = True
     power_up: bool = False
     clock_running: bool = True
+    clock_start_ns: float = 0.0
     static_dp_en: bool = False
     channel: str = "long"
     extra_saves: tuple = ()
@@ -122,11 +124,13 @@ def ic_lines(initial):
 
 def analysis_lines(setup, saves, analysis, initial):
     if analysis == "settle":
-        # every node saved, at a coarse step: only the last point is used
-        return f"tran 100p {setup.stop_ns}n 0 100p uic"
+        # a coarse step: only the last point is used
+        return f"save {' '.join(saves)}\ntran 100p {setup.stop_ns}n 0 100p uic"
     # from power-up every node starts at zero with the supplies, which is what uic gives
     uic = " uic" if setup.power_up else ""
-    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
+    # the step limit is loose so that the quiet settling time runs fast; the clock edges and
+    # the data set the step once the clock runs
+    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n 0 {MAX_STEP_PS}p{uic}"
 
 
 def start_state(vdd):
@@ -142,24 +146,22 @@ def start_state(vdd):
 
 
 def initial_conditions(ctx, setup):
-    """Start state of the lane: the slice settled from power-up with the clock held still.
+    """Initial voltages across the channel's coupling capacitors for a lane that starts from power-up.
 
     A DC operating point of the whole slice is unreliable, since many latches and the
     trip-point-biased clock converter have several solutions, and gmin and source stepping
-    failed at some corners. Instead the supplies and ibias are ramped from zero with every
-    logic input at its start value, the data path powered and the clock held, and the state
-    after the bias lines have settled is handed to the lane's transient as initial conditions.
+    failed at some corners. The lane therefore starts from zero with the supplies, holds the
+    clock while the bias lines settle, and only then runs. Its coupling capacitors must start
+    charged to the pads' idle level, which a short settling run without the channel gives.
     """
     settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True, "channel": None,
                       "clock_running": False, "static_dp_en": True, "stop_ns": SETTLE_NS})
-    text = deck(ctx, settle, [], analysis="settle")
     rundir = ctx.rundir / "settle"
-    sim.run(text, rundir, "settle")
+    sim.run(deck(ctx, settle, ["v(txp)", "v(txn)"], analysis="settle"), rundir, "settle")
     raw = sim.read_raw(rundir / "slice.raw")
     if raw["time"][-1] < SETTLE_NS * 1e-9 * (1 - 1e-6):
         raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
-    state = {name[2:-1]: float(values[-1]) for name, values in raw.items()
-             if name.startswith("v(") and "#" not in name}
+    state = {"txp": float(raw["v(txp)"][-1]), "txn": float(raw["v(txn)"][-1])}
     state.update(line_state(setup.channel))
     return state
 
@@ -187,8 +189,9 @@ def line_state(channel):
 def deck(ctx, setup, saves, analysis="tran", initial=None):
     ports = netlist.subcircuits((sim.TOP / "tx_slice.spice").read_text())["tx_slice"][0]
     half, edge = 100e-12, 40e-12
-    clock_p = f"pulse({{vcc}} {{vcc-0.8}} 0 {edge} {edge} {half - edge} {2 * half})"
-    clock_n = f"pulse({{vcc-0.8}} {{vcc}} 0 {edge} {edge} {half - edge} {2 * half})"
+    delay = f"{setup.clock_start_ns}n"
+    clock_p = f"pulse({{vcc}} {{vcc-0.8}} {delay} {edge} {edge} {half - edge} {2 * half})"
+    clock_n = f"pulse({{vcc-0.8}} {{vcc}} {delay} {edge} {edge} {half - edge} {2 * half})"
     if not setup.clock_running:
         clock_p, clock_n = "{vcc}", "{vcc-0.8}"
     far_end = f"""* channel and far-end receiver

@@ -5,7 +5,8 @@ INTREL is a 10 GBd NRZ transmitter slice on IHP SG13G2. A 40-bit word at
 and a three-tap CML driver with calibrated rppd terminations and a Serial ATA
 style electrical idle, and leaves on two pads. The HBT stages run from vcc
 (2.5 V) and the CMOS from vdd (1.2 V). Every block of the data path is
-hand-written SPICE on the PDK's devices, one leaf cell a file in `cells/`.
+hand-written SPICE on the PDK's devices, one leaf cell a file in `cells/`,
+with junction areas and estimated wire loads.
 
 ```
  d[39:0] 250 MHz --> ser40to8 <-- ph[4:0] -- ring5 <-- cml2cmos <---------------------+
@@ -21,39 +22,64 @@ hand-written SPICE on the PDK's devices, one leaf cell a file in `cells/`.
 
 ## Results
 
-| figure | value | source | run |
-|---|---|---|---|
-| long channel loss at 5 GHz | 14.27 dB | channel model | `benches/channel.py` |
-| short channel loss at 5 GHz | 4.26 dB | channel model | `benches/channel.py` |
+All transistor figures are from schematic simulation in ngspice; no block is
+drawn yet, so none is from an extracted layout. Each names the bench that
+printed it, run at the locked corners by `signoff run signoff/intrel.toml`
+or by hand with `--corner`.
 
-Every figure above names the bench that printed it. None comes from an
-extracted layout yet, because no block is drawn.
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, long channel | 0 of 127 | LANE_SS_HOT | LANE_SS_COLD | LANE_FF_COLD | 0 | schematic, `benches/lane.py` |
+| far-end eye height (mV) | EYE_TT | EYE_SS_HOT | EYE_SS_COLD | EYE_FF_COLD | at least 60 | schematic, `benches/lane.py` |
+| far-end eye width (UI) | WIDTH_TT | WIDTH_SS_HOT | WIDTH_SS_COLD | WIDTH_FF_COLD | at least 0.5 | schematic, `benches/lane.py` |
+| energy, long mode (pJ/bit) | ENERGY_TT | | | | at most 34 | schematic, `benches/lane.py` |
+| energy, short mode (pJ/bit) | SHORT_TT | | | | at most 23 | schematic, `benches/lane.py` with the final-mux and driver bench in both modes |
+| swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
+| output impedance per side (ohm) | 51.47 | 52.08 | 51.96 | 50.42 | 45 to 55 | schematic, `benches/driver.py` |
+| de-emphasis range (dB) | 0 to 7.62 | 0 to 7.26 | 0 to 7.52 | 0 to 7.72 | 0 to at least 6 | schematic, `benches/driver.py` |
+| largest de-emphasis step (dB) | 0.742 | 0.635 | 0.713 | 0.768 | at most 1 | schematic, `benches/driver.py` |
+| idle residual (mV) | 0.39 | 0.42 | 0.38 | 0.49 | at most 25 | schematic, `benches/idle.py` |
+| idle common-mode shift (mV) | 16.07 | 9.88 | 14.32 | 22.15 | at most 40 | schematic, `benches/idle.py` |
+| long channel loss at 5 GHz (dB) | 14.27 | | | | 14 to 14.5 | channel model, `benches/channel.py` |
+| short channel loss at 5 GHz (dB) | 4.26 | | | | 4 to 4.5 | channel model, `benches/channel.py` |
 
-The lane runs with fixed codes until the logic and the model set them.
+The lane sends 127 PRBS7 bits a run after the dividers settle, and
+ngspice's devices are noiseless in transient, so a clean run proves no error
+rate. The tt lane costs CPU_PER_BIT CPU seconds per simulated bit on one
+thread (`cpu_s_per_bit`, 440 bits simulated after a 40 ns settling run).
+`doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
+yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
-| code | value |
-|---|---|
-| pre_code, main_code, post_code | 2, 40, 8 |
-| term_code | 16 |
-| dcc_code | 32 |
+The logic and the Python model are not built yet, so the lane runs with
+fixed codes:
+
+| code | value | reason |
+|---|---|---|
+| pre_code, main_code, post_code | 2, 40, 8 | a first guess for the long channel's post-cursor |
+| term_code | 13 | the code that `benches/driver.py` finds closest to 50 ohm at tt |
+| dcc_code | 32 | zero offset |
+| mode_long | high | |
 
 ## Use
 
-`signoff` is a tool that the project needs: it is installed on the
-machine, and it judges every row of the specification. Only a last line of
-SIGNOFF PASS is signed off. Rows not yet met are listed in `signoff/pending`
-with their reasons, and `make test` prints that list.
+`signoff` is a tool that the project needs. It is installed on the machine
+and judges every row of the specification, and only a last line of
+SIGNOFF PASS is signed off. Rows not yet met are listed in
+`signoff/pending` with their reasons, and `make test` prints that list.
 
-Set-up and the two main commands, on a fresh machine with the PDK under
-`$PDK_ROOT`, ngspice, Icarus Verilog and `signoff` on the PATH:
+On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff` on
+the PATH:
 
 ```
-make setup      # Python packages and this package, editable
-make lane       # the transistor lane at the typical corner (CORNER=ss_hot for another)
+make setup      # Python packages, and this project as an editable package
+make lane       # the transistor lane at tt (CORNER=ss_hot for another corner)
 make test       # unit tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what it uses and calls `make test`.
+`bash .ci/run` installs what it uses and calls `make test`. Longer runs are
+make targets whose results are recorded under `build/results/`:
+`make corners` runs the lane at every corner and `make reviews` runs the
+design-review benches (`doc/design_review.rst`).
 
 ## Layout of the tree
 
