@@ -191,8 +191,11 @@ termination, because the coupling capacitors do not settle in a short run.
      - 20.3
      -
 
-With the PDK's mismatch sections, three seeds at tt gave a residual of 5.65,
-9.93 and 5.16 mV. The 20-sample rows are run by signoff. Most of the
+With the PDK's mismatch sections at tt, signoff's 20 fixed-seed samples of
+``benches/idle.py`` gave a residual of at most 19.27 mV and a common-mode
+shift of at most 17.59 mV over the 18 samples that ran. Samples 15 and 20
+failed the idle deck's operating point, so both mismatch rows stay on the
+pending list. Most of the
 common-mode shift is a recovery of the bias mirror after dp_en switches
 (doc/notes/idle-bias-kick.md), not the idle pairs.
 

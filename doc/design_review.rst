@@ -40,7 +40,8 @@ test. A run marked as later comes with the part that it needs.
      - Data-pair bases pulled at least 0.5 V below the idle-pair bases, idle
        pairs degenerated with rppd.
      - ``benches/idle.py``: the idle_residual_mismatch row with 20 samples
-       (three seeds by hand: 5.2 to 9.9 mV). The planted broken idle pair
+       (at most 19.27 mV over the 18 of 20 samples whose operating point
+       converged). The planted broken idle pair
        is not built yet and is on the pending list.
    * - R4
      - With the pair bases at the predriver collectors the on device
