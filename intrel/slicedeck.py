@@ -5,9 +5,8 @@ from dataclasses import dataclass, field
 from intrel import netlist, prbs, sim
 
 WORDS = 512
-SETTLE_NS = 40.0
+SETTLE_NS = 20.0
 RECEIVER_BIAS = 1.25
-MAX_STEP_PS = 25
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -128,9 +127,9 @@ def analysis_lines(setup, saves, analysis, initial):
         return f"save {' '.join(saves)}\ntran 100p {setup.stop_ns}n 0 100p uic"
     # from power-up every node starts at zero with the supplies, which is what uic gives
     uic = " uic" if setup.power_up else ""
-    # the step limit is loose so that the quiet settling time runs fast; the clock edges and
-    # the data set the step once the clock runs
-    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n 0 {MAX_STEP_PS}p{uic}"
+    # the step stays at most the output step: with 25 ps the channel ladder's 3 ps sections
+    # rang up to tens of volts under the gear method
+    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
 
 
 def start_state(vdd):

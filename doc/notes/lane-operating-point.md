@@ -15,3 +15,9 @@ start value, and after 30 ns, when the bias lines have settled, the node
 voltages become initial conditions of the lane. They pin the lane's own
 operating point, which then converges at once. The settling run takes about
 30 s at each corner.
+
+A first lane from power-up used a 25 ps step limit so that the quiet settling
+time would run fast. Its far-end and word-pin voltages reached tens to
+hundreds of volts: the channel ladder's 3 ps sections rang numerically with
+steps that long. The step limit is back at the 4 ps output step, and the
+clock now starts 20 ns after the supplies.
