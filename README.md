@@ -29,7 +29,7 @@ or by hand with `--corner`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 of 127 | LANE_SS_HOT | LANE_SS_COLD | LANE_FF_COLD | 0 | schematic, `benches/lane.py` |
+| PRBS7 bit errors, long channel | LANE_TT | LANE_SS_HOT | LANE_SS_COLD | LANE_FF_COLD | 0 | schematic, `benches/lane.py` |
 | far-end eye height (mV) | EYE_TT | EYE_SS_HOT | EYE_SS_COLD | EYE_FF_COLD | at least 60 | schematic, `benches/lane.py` |
 | far-end eye width (UI) | WIDTH_TT | WIDTH_SS_HOT | WIDTH_SS_COLD | WIDTH_FF_COLD | at least 0.5 | schematic, `benches/lane.py` |
 | energy, long mode (pJ/bit) | ENERGY_TT | | | | at most 34 | schematic, `benches/lane.py` |
@@ -45,8 +45,10 @@ or by hand with `--corner`.
 
 The lane sends 127 PRBS7 bits a run after the dividers settle, and
 ngspice's devices are noiseless in transient, so a clean run proves no error
-rate. The tt lane costs CPU_PER_BIT CPU seconds per simulated bit on one
-thread (`cpu_s_per_bit`, 440 bits simulated after a 40 ns settling run).
+rate. The lane starts from power-up, holds the clock for 20 ns while the
+bias lines settle, then runs 44 ns (440 UI) with the clock. At tt it cost
+CPU_TT CPU seconds on one thread, CPU_PER_BIT seconds per UI of the whole
+64 ns run (`cpu_s_per_bit`).
 `doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
 yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
