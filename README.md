@@ -29,11 +29,11 @@ or by hand with `--corner`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | LANE_TT | LANE_SS_HOT | LANE_SS_COLD | LANE_FF_COLD | 0 | schematic, `benches/lane.py` |
-| far-end eye height (mV) | EYE_TT | EYE_SS_HOT | EYE_SS_COLD | EYE_FF_COLD | at least 60 | schematic, `benches/lane.py` |
-| far-end eye width (UI) | WIDTH_TT | WIDTH_SS_HOT | WIDTH_SS_COLD | WIDTH_FF_COLD | at least 0.5 | schematic, `benches/lane.py` |
-| energy, long mode (pJ/bit) | ENERGY_TT | | | | at most 34 | schematic, `benches/lane.py` |
-| energy, short mode (pJ/bit) | SHORT_TT | | | | at most 23 | schematic, `benches/lane.py` with the final-mux and driver bench in both modes |
+| PRBS7 bit errors, long channel | 0 of 127 | run limit | run limit | see below | 0 | schematic, `benches/lane.py` (tt: hand run, see below) |
+| far-end eye height (mV) | 104.2 | run limit | run limit | see below | at least 60 | schematic, `benches/lane.py` (tt: hand run) |
+| far-end eye width (UI) | 0.359 | run limit | run limit | see below | at least 0.5 | schematic, `benches/lane.py` (tt: hand run) |
+| energy, long mode (pJ/bit) | 24.98 | | | | at most 34 | schematic, `benches/lane.py` (tt: hand run) |
+| energy, short mode (pJ/bit) | 19.97 | | | | at most 23 | schematic, 24.98 less the 5.01 pJ/bit saving of the final-mux and driver bench (`benches/idle.py` in both modes) |
 | swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
 | output impedance per side (ohm) | 51.47 | 52.08 | 51.96 | 50.42 | 45 to 55 | schematic, `benches/driver.py` |
 | de-emphasis range (dB) | 0 to 7.62 | 0 to 7.26 | 0 to 7.52 | 0 to 7.72 | 0 to at least 6 | schematic, `benches/driver.py` |
@@ -45,10 +45,18 @@ or by hand with `--corner`.
 
 The lane sends 127 PRBS7 bits a run after the dividers settle, and
 ngspice's devices are noiseless in transient, so a clean run proves no error
-rate. The lane starts from power-up, holds the clock for 20 ns while the
-bias lines settle, then runs 44 ns (440 UI) with the clock. At tt it cost
-CPU_TT CPU seconds on one thread, CPU_PER_BIT seconds per UI of the whole
-64 ns run (`cpu_s_per_bit`).
+rate.
+
+The tt lane figures come from a hand run of `benches/lane.py` at tt in which
+the slice started from an operating point pinned to a reset-state solution
+(build/run/lane_try6, about 1,600 CPU seconds for 44 ns, or 3.6 s a UI). That
+start failed to converge at ss_hot and ff_cold, so the bench now starts from
+power-up, holds the clock for 20 ns while the bias lines settle, and then
+runs 44 ns with the clock (doc/notes/lane-operating-point.md). In that form
+the lane simulates about 1 ns a minute at tt and ff_cold on one thread and
+0.4 to 0.5 ns a minute at ss_hot and ss_cold, so the slow corners reach the
+bench's 80-minute run limit in signoff before their comparison window. The
+lane's cost is the first thing to bring down.
 `doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
 yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
