@@ -96,6 +96,20 @@ Pins
      - out
      - pads, 200 fF each with ESD
 
+Lane
+----
+
+From a hand run of ``benches/lane.py`` at tt (schematic, every block as
+transistors, the long channel and the far-end receiver), with fixed codes
+pre 2, main 40, post 8, term 13 and dcc 32: 0 errors in 127 PRBS7 bits, a
+far-end eye 104.2 mV high and 0.359 UI wide, 24.98 pJ/bit in long mode and a
+smallest HBT Vce of 0.38 V while data ran. The final-mux and driver bench
+(``benches/idle.py`` in both modes) saves 50.1 mW in short mode, which gives
+19.97 pJ/bit. The slow corners do not reach their comparison window within
+the lane's run limit yet.
+
+.. image:: plots/eye_long_tt.png
+
 Driver
 ------
 
