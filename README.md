@@ -29,9 +29,9 @@ or by hand with `--corner`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 of 127 | run limit | run limit | see below | 0 | schematic, `benches/lane.py` (tt: hand run, see below) |
-| far-end eye height (mV) | 104.2 | run limit | run limit | see below | at least 60 | schematic, `benches/lane.py` (tt: hand run) |
-| far-end eye width (UI) | 0.359 | run limit | run limit | see below | at least 0.5 | schematic, `benches/lane.py` (tt: hand run) |
+| PRBS7 bit errors, long channel | 0 of 127 | see below | run limit | see below | 0 | schematic, `benches/lane.py` (tt: hand run, see below) |
+| far-end eye height (mV) | 104.2 | see below | run limit | see below | at least 60 | schematic, `benches/lane.py` (tt: hand run) |
+| far-end eye width (UI) | 0.359 | see below | run limit | see below | at least 0.5 | schematic, `benches/lane.py` (tt: hand run) |
 | energy, long mode (pJ/bit) | 24.98 | | | | at most 34 | schematic, `benches/lane.py` (tt: hand run) |
 | energy, short mode (pJ/bit) | 19.97 | | | | at most 23 | schematic, 24.98 less the 5.01 pJ/bit saving of the final-mux and driver bench (`benches/idle.py` in both modes) |
 | swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
@@ -53,10 +53,10 @@ the slice started from an operating point pinned to a reset-state solution
 start failed to converge at ss_hot and ff_cold, so the bench now starts from
 power-up, holds the clock for 20 ns while the bias lines settle, and then
 runs 44 ns with the clock (doc/notes/lane-operating-point.md). In that form
-the lane simulates about 1 ns a minute at tt and ff_cold on one thread and
-0.4 to 0.5 ns a minute at ss_hot and ss_cold, so the slow corners reach the
-bench's 80-minute run limit in signoff before their comparison window. The
-lane's cost is the first thing to bring down.
+the lane simulates about 1 to 1.5 ns a minute on one thread at tt, ss_hot
+and ff_cold, and about 0.3 ns a minute at ss_cold, which reaches the bench's
+80-minute run limit in signoff before its comparison window. The lane's cost
+is the first thing to bring down.
 `doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
 yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
