@@ -99,14 +99,47 @@ Pins
 Lane
 ----
 
-From a hand run of ``benches/lane.py`` at tt (schematic, every block as
-transistors, the long channel and the far-end receiver), with fixed codes
-pre 2, main 40, post 8, term 13 and dcc 32: 0 errors in 127 PRBS7 bits, a
-far-end eye 104.2 mV high and 0.359 UI wide, 24.98 pJ/bit in long mode and a
-smallest HBT Vce of 0.38 V while data ran. The final-mux and driver bench
-(``benches/idle.py`` in both modes) saves 50.1 mW in short mode, which gives
-19.97 pJ/bit. The slow corners do not reach their comparison window within
-the lane's run limit yet.
+From ``benches/lane.py`` in one ``signoff run`` on a clean clone
+(schematic, every block as transistors, the long channel and the far-end
+receiver), with fixed codes pre 2, main 40, post 8, term 13 and dcc 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff_cold
+     - limit
+   * - PRBS7 errors in 127 bits
+     - 0
+     - 0
+     - 0
+   * - far-end eye height (mV)
+     - 100.5
+     - 120.6
+     - at least 60
+   * - far-end eye width (UI)
+     - 0.375
+     - 0.609
+     - at least 0.5
+   * - energy, long mode (pJ/bit)
+     - 23.08
+     - 27.70
+     - at most 34 (tt)
+   * - energy, short mode (pJ/bit)
+     - 18.07
+     - 21.73
+     - at most 23 (tt)
+   * - smallest HBT Vce while data ran (V)
+     - 0.39
+     - 0.42
+     -
+
+Short mode is the long-mode figure less the saving that the final-mux and
+driver deck of ``benches/idle.py`` shows between modes (50.1 mW at tt). The
+slow corners did not reach their comparison window within the lane's run
+limit. The plotted eye is from an earlier hand run at tt with the same codes
+(0 errors, 104.2 mV, 0.359 UI).
 
 .. image:: plots/eye_long_tt.png
 

@@ -29,11 +29,11 @@ or by hand with `--corner`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 of 127 | see below | run limit | see below | 0 | schematic, `benches/lane.py` (tt: hand run, see below) |
-| far-end eye height (mV) | 104.2 | see below | run limit | see below | at least 60 | schematic, `benches/lane.py` (tt: hand run) |
-| far-end eye width (UI) | 0.359 | see below | run limit | see below | at least 0.5 | schematic, `benches/lane.py` (tt: hand run) |
-| energy, long mode (pJ/bit) | 24.98 | | | | at most 34 | schematic, `benches/lane.py` (tt: hand run) |
-| energy, short mode (pJ/bit) | 19.97 | | | | at most 23 | schematic, 24.98 less the 5.01 pJ/bit saving of the final-mux and driver bench (`benches/idle.py` in both modes) |
+| PRBS7 bit errors, long channel | 0 of 127 | not run to the end | run limit | 0 of 127 | 0 | schematic, `benches/lane.py` in `signoff run` |
+| far-end eye height (mV) | 100.5 | not run to the end | run limit | 120.6 | at least 60 | schematic, `benches/lane.py` in `signoff run` |
+| far-end eye width (UI) | 0.375 | not run to the end | run limit | 0.609 | at least 0.5 | schematic, `benches/lane.py` in `signoff run` |
+| energy, long mode (pJ/bit) | 23.08 | | | | at most 34 | schematic, `benches/lane.py` in `signoff run` |
+| energy, short mode (pJ/bit) | 18.07 | | | | at most 23 | schematic, `benches/lane.py`: 23.08 less the 50.1 mW saving of the final-mux and driver deck in both modes |
 | swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
 | output impedance per side (ohm) | 51.47 | 52.08 | 51.96 | 50.42 | 45 to 55 | schematic, `benches/driver.py` |
 | de-emphasis range (dB) | 0 to 7.62 | 0 to 7.26 | 0 to 7.52 | 0 to 7.72 | 0 to at least 6 | schematic, `benches/driver.py` |
@@ -47,16 +47,17 @@ The lane sends 127 PRBS7 bits a run after the dividers settle, and
 ngspice's devices are noiseless in transient, so a clean run proves no error
 rate.
 
-The tt lane figures come from a hand run of `benches/lane.py` at tt in which
-the slice started from an operating point pinned to a reset-state solution
-(build/run/lane_try6, about 1,600 CPU seconds for 44 ns, or 3.6 s a UI). That
-start failed to converge at ss_hot and ff_cold, so the bench now starts from
-power-up, holds the clock for 20 ns while the bias lines settle, and then
-runs 44 ns with the clock (doc/notes/lane-operating-point.md). In that form
-the lane simulates about 1 to 1.5 ns a minute on one thread at tt, ss_hot
-and ff_cold, and about 0.3 ns a minute at ss_cold, which reaches the bench's
-80-minute run limit in signoff before its comparison window. The lane's cost
-is the first thing to bring down.
+The lane figures come from one `signoff run signoff/intrel.toml` on a clean
+clone, whose lane run at the time had a 60-minute limit. The bench starts the
+slice from power-up, holds the clock for 20 ns while the bias lines settle,
+and then runs 44 ns with the clock (doc/notes/lane-operating-point.md). At
+tt it cost 3,190 CPU seconds on one thread, 4.98 s a UI of the whole 64 ns
+(`cpu_s_per_bit`), and ff_cold cost 3,321 s. ss_hot ran about 1.5 ns a
+minute and was stopped at the limit just before its end, and ss_cold ran
+about 0.3 ns a minute. The lane's limit is now 80 minutes, which ss_hot
+should meet and ss_cold will not. The lane's cost is the first thing to
+bring down. The smallest HBT Vce while data ran was 0.39 V at tt and 0.42 V
+at ff_cold.
 `doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
 yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
