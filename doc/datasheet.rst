@@ -138,8 +138,7 @@ receiver), with fixed codes pre 2, main 40, post 8, term 13 and dcc 32.
 Short mode is the long-mode figure less the saving that the final-mux and
 driver deck of ``benches/idle.py`` shows between modes (50.1 mW at tt). The
 slow corners did not reach their comparison window within the lane's run
-limit. The plotted eye is from an earlier hand run at tt with the same codes
-(0 errors, 104.2 mV, 0.359 UI).
+limit. The plot is the tt eye of the same run.
 
 .. image:: plots/eye_long_tt.png
 
