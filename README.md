@@ -29,9 +29,9 @@ or by hand with `--corner`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 of 127 | not run to the end | run limit | 0 of 127 | 0 | schematic, `benches/lane.py` in `signoff run` |
-| far-end eye height (mV) | 100.5 | not run to the end | run limit | 120.6 | at least 60 | schematic, `benches/lane.py` in `signoff run` |
-| far-end eye width (UI) | 0.375 | not run to the end | run limit | 0.609 | at least 0.5 | schematic, `benches/lane.py` in `signoff run` |
+| PRBS7 bit errors, long channel | 0 of 127 | 0 of 127 | run limit | 0 of 127 | 0 | schematic, `benches/lane.py` in `signoff run` |
+| far-end eye height (mV) | 100.5 | 35.3 | run limit | 120.6 | at least 60 | schematic, `benches/lane.py` in `signoff run` |
+| far-end eye width (UI) | 0.375 | 0.109 | run limit | 0.609 | at least 0.5 | schematic, `benches/lane.py` in `signoff run` |
 | energy, long mode (pJ/bit) | 23.08 | | | | at most 34 | schematic, `benches/lane.py` in `signoff run` |
 | energy, short mode (pJ/bit) | 18.07 | | | | at most 23 | schematic, `benches/lane.py`: 23.08 less the 50.1 mW saving of the final-mux and driver deck in both modes |
 | swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
@@ -52,12 +52,11 @@ clone, whose lane run at the time had a 60-minute limit. The bench starts the
 slice from power-up, holds the clock for 20 ns while the bias lines settle,
 and then runs 44 ns with the clock (doc/notes/lane-operating-point.md). At
 tt it cost 3,190 CPU seconds on one thread, 4.98 s a UI of the whole 64 ns
-(`cpu_s_per_bit`), and ff_cold cost 3,321 s. ss_hot ran about 1.5 ns a
-minute and was stopped at the limit just before its end, and ss_cold ran
-about 0.3 ns a minute. The lane's limit is now 80 minutes, which ss_hot
-should meet and ss_cold will not. The lane's cost is the first thing to
-bring down. The smallest HBT Vce while data ran was 0.39 V at tt and 0.42 V
-at ff_cold.
+(`cpu_s_per_bit`), and ff_cold cost 3,321 s. ss_hot finished, and ss_cold
+ran about 0.3 ns a minute and was stopped at the limit. The lane's limit is
+now 80 minutes, which ss_cold will still not meet. The lane's cost is the first thing to
+bring down. The smallest HBT Vce while data ran was 0.39 V at tt, 0.31 V at ss_hot
+and 0.42 V at ff_cold.
 `doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
 yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
 
