@@ -32,7 +32,6 @@ class Setup:
     clock_start_ns: float = 0.0
     static_dp_en: bool = False
     channel: str = "long"
-    extra_saves: tuple = ()
 
 
 def bits_of(value, width):
@@ -121,7 +120,7 @@ def ic_lines(initial):
     return "\n".join(f".ic v({net})={value:.6g}" for net, value in sorted(initial.items()))
 
 
-def analysis_lines(setup, saves, analysis, initial):
+def analysis_lines(setup, saves, analysis):
     if analysis == "settle":
         # a coarse step: only the last point is used
         return f"save {' '.join(saves)}\ntran 100p {setup.stop_ns}n 0 100p uic"
@@ -130,18 +129,6 @@ def analysis_lines(setup, saves, analysis, initial):
     # the step stays at most the output step: with 25 ps the channel ladder's 3 ps sections
     # rang up to tens of volts under the gear method
     return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
-
-
-def start_state(vdd):
-    """Node sets for the operating point.
-
-    At t = 0 the clock has not moved, so the trip-point-biased stages of cml2cmos sit at mid-rail
-    and ring5 has no unique state. A start state with ph0 high lets the operating point converge.
-    """
-    levels = {"xc2c.stage1_p": 0, "xc2c.stage2_p": vdd, "xc2c.stage3_p": 0,
-              "xc2c.stage1_n": vdd, "xc2c.stage2_n": 0, "xc2c.stage3_n": vdd,
-              "ckr": vdd, "ckrb": 0, "ph0": vdd, "ph1": 0, "ph2": 0, "ph3": 0, "ph4": 0}
-    return "\n".join(f".nodeset v(xslice.{net})={value}" for net, value in levels.items())
 
 
 def initial_conditions(ctx, setup):
@@ -226,12 +213,11 @@ xslice {" ".join(ports)} tx_slice
 
 {far_end}
 
-{'' if setup.power_up or initial else start_state(ctx.vdd)}
 .options method=gear reltol=1e-3 interp
 {ic_lines(initial)}
 .control
 set num_threads=1
-{analysis_lines(setup, saves, analysis, initial)}
+{analysis_lines(setup, saves, analysis)}
 write slice.raw
 .endc
 .end
