@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from intrel import sim
+from intrel import measure, sim
 
 UI = 100e-12
 EDGE = 25e-12
@@ -256,7 +256,7 @@ def deemph_ladder(ctx, term_code, posts=range(16)):
             levels[state, main_high] = np.abs(values)
     transition = (levels["transition", True] + levels["transition", False]) / 2
     settled = (levels["run", True] + levels["run", False]) / 2
-    return [float(x) for x in 20 * np.log10(transition / settled)]
+    return measure.deemphasis_ladder(transition, settled)
 
 
 def idle_check(ctx, term_code, codes, term_ohm):
@@ -292,29 +292,29 @@ def main():
     codes = {"pre": 0, "main": 50, "post": 0}
     bits = slow_bits()
     t, diff, raw = run_pattern(ctx, "swing", codes, term_code, bits)
-    transition, settled, edges = run_levels(t, diff, 2 * RUN_BITS * UI - UI)
-    swing = 2 * float(np.mean(settled))
+    settle_from = 2 * RUN_BITS * UI - UI
+    _, _, edges = run_levels(t, diff, settle_from)
+    swing = measure.settled_swing(t, diff, settle_from, (RUN_BITS - 0.5) * UI)
     print(f"swing_mvppd = {1000 * swing:.1f}")
     print(f"edge_ps = {1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2):.1f}")
-    window = t > 2 * RUN_BITS * UI
-    print(f"driver_vcc_ma = {-1000 * np.mean(np.real(raw['i(vvdrv)'])[window]):.2f}")
-    print(f"predrv_vcc_ma = {-1000 * np.mean(np.real(raw['i(vvpd)'])[window]):.2f}")
+    for name, source in (("driver", "i(vvdrv)"), ("predrv", "i(vvpd)")):
+        current = measure.mean_over(t, np.real(raw[source]), 2 * RUN_BITS * UI, t[-1])
+        print(f"{name}_vcc_ma = {-1000 * current:.2f}")
 
     rout_p, rout_n = [], []
     for main_high in (True, False):
         p, n = rout(ctx, term_code, codes, main_high)
         rout_p.append(p)
         rout_n.append(n)
-    print(f"rout_p_ohm = {max(rout_p, key=lambda r: abs(r - 50)):.2f}")
-    print(f"rout_n_ohm = {max(rout_n, key=lambda r: abs(r - 50)):.2f}")
+    print(f"rout_p_ohm = {measure.worst_resistance(rout_p, 50.0):.2f}")
+    print(f"rout_n_ohm = {measure.worst_resistance(rout_n, 50.0):.2f}")
 
     # de-emphasis ladder from static tap states
     ladder = deemph_ladder(ctx, term_code)
-    steps = np.abs(np.diff(ladder))
-    print("deemph_db = " + " ".join(f"{x:.3f}" for x in ladder), file=sys.stderr)
-    print(f"deemph_min_db = {min(ladder):.4f}")
-    print(f"deemph_max_db = {max(ladder):.3f}")
-    print(f"deemph_step_db = {float(np.max(steps)):.3f}")
+    print("deemph_db = " + " ".join(f"{x:.3f}" for x in ladder.db), file=sys.stderr)
+    print(f"deemph_min_db = {ladder.minimum:.4f}")
+    print(f"deemph_max_db = {ladder.maximum:.3f}")
+    print(f"deemph_step_db = {ladder.step:.3f}")
 
     # the same ratio read at mid-UI in a transient, with the edge loss of the first bit
     transient = []
