@@ -184,6 +184,11 @@ def align(time, far, sent, start, count, bits_wanted, ui, phases=20):
     sliced stream at latencies 0 .. count - bits_wanted with compare_bits. The fewest errors
     win, and a tie goes to the earliest phase, then the earliest offset, then the earliest
     latency. An inverted far end is never matched. Returns Alignment(phase, offset, comparison).
+
+    With no errors the matched phase lies inside the eye, so an eye started at
+    start + (comparison.latency + phase - 0.5) * ui finds it at 0.5 UI and its whole
+    opening within the default eye window. Started at start + comparison.latency * ui,
+    an eye whose opening runs across a slot edge can reach the window edge and is refused.
     """
     time, far = _record(time, far, "far")
     sent = _bits("sent bits", sent)
@@ -221,7 +226,8 @@ def eye(time, volts, start, ui, bits, phases=64, window=EYE_WINDOW):
     only when every 1 reads above 0 V and every 0 below. An offset that a 0 V slicer
     would misread therefore closes the eye.
 
-    height is the largest opening in volts, at best_phase (the earliest on a tie).
+    height is the largest opening in volts, at best_phase (the earliest on a tie),
+    which is in UI from the start of the slot and can lie outside 0 .. 1.
     width_ui is the length of the run of open phases through best_phase. Each end of
     the run is placed where the opening, interpolated linearly between the last open
     phase and the first closed one, crosses zero. A closed eye has width 0 and a

@@ -185,6 +185,55 @@ def test_eye_of_linear_edges_does_not_move_with_the_start(shift):
     assert 0.1 - shift <= result.best_phase <= 0.9 - shift
 
 
+def lag_record(bits, amplitude, tau_ui, points=200):
+    """NRZ of +-amplitude from t = 0 through a first-order lag, evaluated exactly, settled low before."""
+    phase = np.arange(points) / points
+    level = -amplitude
+    pieces = []
+    for bit in bits:
+        target = amplitude if bit else -amplitude
+        pieces.append(target + (level - target) * np.exp(-phase / tau_ui))
+        level = target + (level - target) * np.exp(-1 / tau_ui)
+    time = (np.arange(len(bits))[:, None] + phase).ravel() * UI
+    return time, np.concatenate(pieces)
+
+
+# a lone 1 after a long run of 0s reads A (1 - 2 exp(-2p)) at phase p of its slot, open from
+# p = ln(2) / 2, and falls towards -A from A (1 - 2 exp(-2)) when a 0 follows, so the eye
+# peaks at p = 1 and closes at p = 1 + ln(2 - 2 exp(-2)) / 2
+LAG_HEIGHT = 2 * 0.35 * (1 - 2 * np.exp(-2))
+LAG_WIDTH = 1 + np.log(2 - 2 * np.exp(-2)) / 2 - np.log(2) / 2
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.45, -0.45])
+def test_eye_through_a_lag_does_not_move_with_the_start(shift):
+    bits = prbs7(3 * 127)
+    time, volts = lag_record(bits, 0.35, 0.5)
+    assert LAG_HEIGHT == pytest.approx(0.5105, abs=1e-4)
+    assert LAG_WIDTH == pytest.approx(0.9273, abs=1e-4)
+    result = eye(time, volts, (127 + 0.3 + shift) * UI, UI, bits[127:254])
+    # the peak is a cusp, so a phase grid of 1/64 UI can miss it by up to 1 %
+    assert result.height == pytest.approx(LAG_HEIGHT, rel=0.01)
+    assert result.width_ui == pytest.approx(LAG_WIDTH, abs=2e-4)
+    assert result.best_phase + 0.3 + shift == pytest.approx(1.0, abs=1 / 64)
+
+
+def test_eye_started_from_an_alignment():
+    sent = prbs7(3 * 127)
+    time, far = lag_record(sent, 0.35, 0.5)
+    start = 127 * UI
+    phase, offset, comparison = align(time, far, sent, start, 200, 127, UI)
+    # the open phases run from 0.35 to 1.27 UI of the slot, so phase 0 of the next slot is the earliest
+    assert (phase, offset, comparison.latency, comparison.errors) == (0.0, 0, 1, 0)
+    expected = sent[offset:offset + 127]
+
+    centred = eye(time, far, start + (comparison.latency + phase - 0.5) * UI, UI, expected)
+    assert centred.width_ui == pytest.approx(LAG_WIDTH, abs=2e-4)
+    assert centred.height == pytest.approx(LAG_HEIGHT, rel=0.01)
+    with pytest.raises(ValueError, match="edge of the phase window"):
+        eye(time, far, start + comparison.latency * UI, UI, expected)
+
+
 @pytest.mark.parametrize("rise_delay", [0.2, -0.2])
 def test_eye_of_skewed_edges(rise_delay):
     bits = prbs7(127)
@@ -394,6 +443,15 @@ def test_align_with_a_later_clean_phase():
     result = align(time, far, sent, T0, stream.size, 127, UI, phases=ALIGN_PHASES)
     assert result.phase == pytest.approx(17 / 20)
     assert (result.offset, result.comparison.latency, result.comparison.errors) == (40, 4, 0)
+
+
+def test_align_offsets_fall_on_word_boundaries():
+    sent = prbs7(400)
+    stream = np.concatenate((np.ones(6, dtype=np.uint8), sent[100:250]))
+    time, far = far_record(stream, clean=slice(0, 20))
+    # the stream starts 100 bits into sent, so the first whole window on a 40-bit word is at 120
+    result = align(time, far, sent, T0, stream.size, 127, UI, phases=ALIGN_PHASES)
+    assert (result.phase, result.offset, result.comparison.latency, result.comparison.errors) == (0.0, 120, 26, 0)
 
 
 def test_align_never_matches_an_inverted_stream():
