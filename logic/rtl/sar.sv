@@ -19,8 +19,11 @@ module sar #(
     logic [COUNT_WIDTH-1:0] count;
     logic end_check;
     logic keep;
+    logic [WIDTH-1:0] decided;
 
+    // the present trial bit, kept or cleared
     assign keep = (compare == KEEP);
+    assign decided = keep ? code : (code & ~(WIDTH'(1) << bit_index));
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -48,10 +51,6 @@ module sar #(
                     done <= 1'b1;
                     range_fail <= !keep;
                 end else begin
-                    // decide the present trial bit
-                    logic [WIDTH-1:0] decided;
-                    decided = keep ? code : (code & ~(WIDTH'(1) << bit_index));
-
                     if (bit_index != 0) begin
                         bit_index <= bit_index - 1'b1;
                         code <= decided | (WIDTH'(1) << (bit_index - 1'b1));

@@ -9,7 +9,7 @@ module slice_model (
     output logic       dcc_out
 );
     // decisions from intrel/plant.py: 32 for cal_out by term_code, then 64 for dcc_out by dcc_code
-    logic decision [0:95];
+    logic [3:0] decision [0:95];
     string table_path;
     int cal_delay_ps = 100_300;
     int dcc_delay_ps = 400_700;
@@ -22,10 +22,10 @@ module slice_model (
             $finish;
         end
         for (int i = 0; i < 96; i++)
-            decision[i] = 1'bx;
+            decision[i] = 4'bx;
         $readmemh(table_path, decision);
         for (int i = 0; i < 96; i++)
-            if (decision[i] !== 1'b0 && decision[i] !== 1'b1) begin
+            if (decision[i] !== 4'd0 && decision[i] !== 4'd1) begin
                 $display("error: table %s entry %0d is not 0 or 1", table_path, i);
                 $finish;
             end
@@ -55,9 +55,9 @@ module slice_model (
 
     always @(term_code)
         if (!$isunknown(term_code))
-            cal_out <= #(cal_delay_ps * 1ps) decision[term_code];
+            cal_out <= #(cal_delay_ps * 1ps) decision[term_code][0];
 
     always @(dcc_code)
         if (!$isunknown(dcc_code))
-            dcc_out <= #(dcc_delay_ps * 1ps) decision[32 + dcc_code];
+            dcc_out <= #(dcc_delay_ps * 1ps) decision[32 + dcc_code][0];
 endmodule
