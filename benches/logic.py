@@ -277,8 +277,8 @@ def main():
         # power-on from the reset values
         plant = slice_plant.Plant()
         results, events, leads = bench.bring_up("power_on", plant, hands_off=1)
-        bench.figures["bringup_us"] = edges(events, "state", RUN)[0] / 1000 if edges(events, "state", RUN) else 0
-        bench.figures["power_on_wake_lead_ns"] = min(lead for lead in leads if lead is not None) if leads else 0
+        if edges(events, "state", RUN):
+            bench.figures["bringup_us"] = edges(events, "state", RUN)[0] / 1000
 
         bench.spread()
         bench.calibration_faults()

@@ -1,0 +1,149 @@
+# INTREL logic
+
+The logic is synthesisable SystemVerilog clocked by wclk (250 MHz) from the slice. Its state machines,
+the calibration loops and the PRBS generator step on every second wclk edge (a 125 MHz tick), so the
+design has one clock. The 80-bit word made each tick is sent as two 40-bit words on d[39:0], bits 39:0
+first, and d[0] of each word is sent first. The idle and burst control runs on every wclk edge, so idle
+moves only at 40-bit word boundaries.
+
+| module | file | function |
+|---|---|---|
+| intrel_logic | rtl/intrel_logic.sv | top level, reset synchroniser, 125 MHz tick, output flops to the slice |
+| regs | rtl/regs.sv | register block |
+| sequencer | rtl/sequencer.sv | bring-up steps and their time-outs |
+| sar | rtl/sar.sv | successive approximation on an asynchronous comparator, used for term_code and dcc_code |
+| sync2 | rtl/sync2.sv | two-flop synchroniser for cal_out and dcc_out |
+| line | rtl/line.sv | idle, dp_en and the OOB burst sequences |
+| prbs | rtl/prbs.sv | PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 80 bits a tick |
+| word2to1 | rtl/word2to1.sv | 2:1 stage to d[39:0] |
+
+## Ports
+
+| port | dir | function |
+|---|---|---|
+| wclk | in | word clock from the slice. It stops while the clock chain has no bias |
+| por_n | in | power-on reset, asserted asynchronously and released on wclk |
+| reg_address[3:0], reg_write_data[15:0], reg_write_enable | in | register port, sampled on the rising edge of wclk |
+| reg_read_data[15:0] | out | register read data, combinational from reg_address |
+| word_in[79:0] | in | external word, sampled on the tick when the pattern is 3 |
+| d[39:0] | out | word to the slice |
+| rst_n, dp_en, idle, mode_long | out | slice controls |
+| pre_code[2:0], main_code[5:0], post_code[3:0], term_code[4:0], dcc_code[5:0] | out | slice codes |
+| cal_out, dcc_out | in | comparator results, asynchronous |
+
+Every output to the slice leaves a wclk flop with an asynchronous reset, so the outputs are defined as
+soon as por_n falls, before wclk runs. d leaves its 40 flops with no gate after them
+(`logic/synth.ys` asserts it). The flow must hold d within 0.2 ns and 2.2 ns of the rising edge of wclk,
+which is an output delay of 1.8 ns (max) and -0.2 ns (min) against a 4 ns clock.
+
+## Bring-up
+
+The sequencer starts by itself when reset is released. Every step has a limit counted in ticks of 8 ns,
+and a step that reaches its limit sends the sequencer to the fault state with timed_out and the step
+number in STATUS.
+
+| step | state | action | leaves when | limit |
+|---|---|---|---|---|
+| reset | 0 | every control at its reset value | next tick | |
+| bias | 1 | dp_en high | 32 ticks (256 ns) | the wait itself |
+| cal | 2 | SAR on cal_out, 64 ticks (512 ns) a compare | SAR done | 404 ticks (3.23 us) |
+| release | 3 | rst_n high | 16 ticks (128 ns) | the wait itself |
+| dcc | 4 | SAR on dcc_out, 128 ticks (1.02 us) a compare | SAR done | 918 ticks (7.34 us) |
+| load | 5 | tap codes of the chosen mode loaded | next tick | |
+| wake | 6 | line leaves idle | line active, or held idle by request | 16 ticks |
+| run | 7 | | restart | |
+| fault | 15 | idle high, dp_en and rst_n low | restart | |
+
+The termination resistance falls as term_code rises, and cal_out is high while the replica leg is above
+the reference resistor, so the termination SAR keeps a trial bit when cal_out is high. It lands on the
+highest code still above the reference. A higher dcc_code raises the duty and dcc_out is high while the
+duty is above 50 % plus the detector offset, so the duty SAR keeps a bit when dcc_out is low. Each
+compare waits its settling count after the code changes, which includes the two synchroniser flops.
+
+A loop whose comparator never changes over its code range fails. For the SAR that is a result of all
+ones, or a result of zero after which code 0 is compared once more and still asks for a lower code. A
+failed termination calibration leaves term_code at the TERM register (reset 16) and a failed duty loop
+leaves dcc_code at 32. Both stop the sequencer in the fault state with cal_failed or dcc_failed set.
+
+## Idle and OOB
+
+Once bring-up has loaded the codes, the line leaves idle unless idle_request is set. dp_en must have
+been high for 6 words (24 ns) before idle may fall, which keeps the 20 ns wake bound with one word of
+margin. With power_down set, dp_en falls one word after idle rises and returns before the next exit.
+
+An OOB start sends six bursts of 27 words (108 ns) with idle low, each followed by a gap with idle high,
+of 27 words (108 ns) for COMWAKE or 80 words (320 ns) for COMRESET and COMINIT. These follow the burst
+and gap lengths of Implementation of 1.5Gbps Serial ATA, Table 1 (106.7 ns and 320 ns) to the nearest
+word. The line stays idle after the sixth burst and then follows idle_request.
+
+## Registers
+
+Addresses not listed read as zero. Reset values are in parentheses.
+
+| address | name | bits |
+|---|---|---|
+| 0x0 | CONTROL | 0 mode_long (1), 1 restart (write 1), 2 idle_request (0), 3 power_down (0), 5:4 pattern (0): 0 PRBS7, 1 PRBS31, 2 clock 1010, 3 word_in, 6 oob_start (write 1), 7 oob_long_gap (0) |
+| 0x1 | LONG_TAPS | 2:0 pre (2), 7:4 post (8), 13:8 main, read only, 50 less pre and post |
+| 0x2 | SHORT_TAPS | 5:0 main (31) |
+| 0x3 | TERM | 4:0 term_code after a failed calibration (16) |
+| 0x4 | FORCE | 0 term_code, 1 dcc_code, 2 tap codes (all 0) |
+| 0x5 | FORCED_CODES | 4:0 term_code (16), 13:8 dcc_code (32) |
+| 0x6 | FORCED_TAPS | 2:0 pre (0), 8:3 main (31), 12:9 post (0) |
+| 0x8 | STATUS | 3:0 state, 4 line settled, 5 fault, 6 cal_failed, 7 dcc_failed, 8 timed_out, 12:9 step that timed out, 13 oob_busy, 14 idle, 15 dp_en |
+| 0x9 | RESULTS | 4:0 term_code, 13:8 dcc_code, as driven |
+| 0xa | CODES | 2:0 pre_code, 8:3 main_code, 12:9 post_code, 13 mode_long, as driven |
+
+In long mode main_code is 50 less pre and post, so the tail stays at 50 units. In short mode pre_code
+and post_code are 0 and main_code comes from SHORT_TAPS. The tap codes follow the registers from the
+load step on. A forced code overrides the sequencer in every state, the fault state included.
+
+## Testbench
+
+`tb/tb_logic.sv` closes the logic around `tb/slice_model.sv`, which answers cal_out and dcc_out from a
+decision table written by `intrel/plant.py` with delays of 100.3 ns and 400.7 ns, unrelated to wclk.
+The model starts wclk 20 ns after ibias and stops it when ibias falls. The testbench counts every output
+bit that is x or z at any wclk falling edge once por_n has fallen, and prints the count as
+reset_unknown_outputs.
+
+`benches/logic.py` runs the cases below, prints each case's result on stderr and the figures on stdout.
+`intrel.plant.train()` runs the same testbench once around one plant and returns the codes the logic
+drives, in about 1.2 CPU seconds.
+
+| case | checks |
+|---|---|
+| power_on | bring-up from the register reset values reaches run with no time-out, codes as the plant predicts |
+| spread (9 runs) | term_ohm scaled by 235/260, 1 and 285/260 against cal_cmp offsets of -3, 0 and +3 sigma, dcc_det offsets of -3, 0 and +3 sigma spread over them, codes as the plant predicts |
+| rref_above_range, rref_below_range | fault within the calibration limit, cal_failed, term_code 16, line in idle |
+| calibration_timeout | the SAR's done held low, fault by time-out in step 2 within its limit |
+| comwake, comreset | six bursts, burst and gap lengths within 2 ns of nominal, last gap at least nominal |
+| idle_power_down | dp_en falls in idle and leads the next exit by at least 20 ns |
+| prbs7, prbs31 | 5120 bits of d against `intrel.prbs.prbs7` and `benches.logic.prbs31`, no error |
+| registers | read back, forced codes, main_code for every pre 0 to 7 and post 0 to 15, short mode |
+| short_mode | mode_long 0, pre 0, main 31, post 0 |
+
+Every case also checks that d and idle move only on a rising edge of wclk, that idle never falls less
+than 20 ns after dp_en rises, and that no output is unknown after reset. The comparator sigmas are
+placeholders (`--cal-sigma`, `--dcc-sigma`, 1 % of resistance and 1 % of duty by default).
+
+Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, on the RTL (no gate-level
+run), 19.1 CPU seconds:
+
+| figure | value |
+|---|---|
+| failures | 0 |
+| reset_unknown_outputs | 0 |
+| bring-up to run (us) | 9.28 |
+| calibrated termination over the spread, model (ohm) | 48.71 to 52.07 |
+| largest duty error after the loop, model (%) | 3.17 |
+| fault after calibration began, unreachable reference (ns) | 2616 and 3136 |
+| burst, COMWAKE gap, COMRESET gap (ns) | 108, 108, 320 |
+| dp_en lead at idle exit after power-down (ns) | 28 |
+
+The duty error exceeds the 2 % budget at the final muxes because a 3 sigma detector offset of 3 %
+is carried into the loop (doc/notes/logic-dcc-offset.md).
+
+## Make targets
+
+Run from `logic/`: `make synth` (Yosys with read_slang, 1712 generic cells), `make bench`,
+`make fault` (the planted calibration-sense bug on a copy of the committed tree, which must give
+failures above zero) and `make unit`.
