@@ -252,6 +252,14 @@ class Bench:
             misses.append("the register test did not report")
         self.judge("registers", misses[:8])
 
+    def restart(self):
+        results, events, _ = self.bring_up("restart", slice_plant.Plant(), restart=1)
+        if len(edges(events, "state", 0)) < 2 or len(edges(events, "state", RUN)) < 2:
+            self.failures.append("restart_sequence")
+            print("case restart_sequence fail: bring-up did not run twice", file=sys.stderr)
+        else:
+            print("case restart_sequence pass", file=sys.stderr)
+
     def short_mode(self):
         results, _, _ = self.bring_up("short_mode", slice_plant.Plant(), mode_long=0)
         codes = (results["mode_long"], results["pre_code"], results["main_code"], results["post_code"])
@@ -287,6 +295,7 @@ def main():
         bench.idle_power_down()
         bench.patterns()
         bench.registers()
+        bench.restart()
         bench.short_mode()
     except (RuntimeError, OSError, KeyError, ValueError, slice_plant.PlantError) as failure:
         sys.exit(f"error: logic bench could not run: {failure}")

@@ -140,7 +140,8 @@ module tb_logic;
     endtask
 
     int mode_long_arg = 1, pre_arg = -1, post_arg = -1, pattern_arg = 0, capture = 0;
-    int limit_ns = 40_000, oob = 0, force_timeout = 0, registers = 0, idle_cycle = 0, hands_off = 0;
+    int limit_ns = 40_000, oob = 0, force_timeout = 0, registers = 0, idle_cycle = 0, hands_off = 0,
+        restart = 0;
     logic [15:0] status, results, codes;
     time active_at;
 
@@ -156,6 +157,7 @@ module tb_logic;
         void'($value$plusargs("registers=%d", registers));
         void'($value$plusargs("idle_cycle=%d", idle_cycle));
         void'($value$plusargs("hands_off=%d", hands_off));
+        void'($value$plusargs("restart=%d", restart));
 
         // power-on: bias first, wclk follows, por_n released before the clock runs
         #0.5 por_n = 1'b0;
@@ -182,6 +184,17 @@ module tb_logic;
 
         if (registers)
             register_test();
+
+        // bring-up again from the register port
+        if (restart) begin
+            write_register(4'h0, 16'(pattern_arg << 4 | 4'b0011));
+            wait (dut.state != 4'd7);
+            fork
+                wait (dut.state == 4'd7 && dut.settled);
+                #(limit_ns * 1ns);
+            join_any
+            disable fork;
+        end
 
         if (capture > 0) begin
             @(posedge wclk);

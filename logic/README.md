@@ -119,6 +119,7 @@ drives, in about 1.2 CPU seconds.
 | idle_power_down | dp_en falls in idle and leads the next exit by at least 20 ns |
 | prbs7, prbs31 | 5120 bits of d against `intrel.prbs.prbs7` and `benches.logic.prbs31`, no error |
 | registers | read back, forced codes, main_code for every pre 0 to 7 and post 0 to 15, short mode |
+| restart | a restart written after bring-up runs every step again and returns to run |
 | short_mode | mode_long 0, pre 0, main 31, post 0 |
 
 Every case also checks that d and idle move only on a rising edge of wclk, that idle never falls less
@@ -126,7 +127,7 @@ than 20 ns after dp_en rises, and that no output is unknown after reset. The com
 placeholders (`--cal-sigma`, `--dcc-sigma`, 1 % of resistance and 1 % of duty by default).
 
 Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, on the RTL (no gate-level
-run), 19.1 CPU seconds:
+run), 21.3 CPU seconds:
 
 | figure | value |
 |---|---|
