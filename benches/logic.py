@@ -260,6 +260,20 @@ class Bench:
         else:
             print("case restart_sequence pass", file=sys.stderr)
 
+    def gates(self):
+        plant = slice_plant.Plant()
+        results = slice_plant.run_gates(plant, self.rundir / "gates")
+        self.unknown += results["reset_unknown_outputs"]
+        misses = []
+        if results["reset_unknown_outputs"]:
+            misses.append(f"{results['reset_unknown_outputs']} output bits unknown after reset")
+        if results["state"] != RUN or results["timed_out"]:
+            misses.append(f"bring-up ended in state {results['state']}")
+        codes = (results["term_code"], results["dcc_code"])
+        if codes != (plant.expected_term_code(), plant.expected_dcc_code()):
+            misses.append(f"codes {codes}")
+        self.judge("gates_power_on", misses)
+
     def short_mode(self):
         results, _, _ = self.bring_up("short_mode", slice_plant.Plant(), mode_long=0)
         codes = (results["mode_long"], results["pre_code"], results["main_code"], results["post_code"])
@@ -297,6 +311,7 @@ def main():
         bench.registers()
         bench.restart()
         bench.short_mode()
+        bench.gates()
     except (RuntimeError, OSError, KeyError, ValueError, slice_plant.PlantError) as failure:
         sys.exit(f"error: logic bench could not run: {failure}")
 

@@ -117,7 +117,11 @@ WORD = re.compile(r"^word ([0-9a-f]{10})$")
 CHECK = re.compile(r"^check (\S+) (pass|fail)")
 
 
-def parse_output(text):
+REQUIRED = ("state", "term_code", "dcc_code", "pre_code", "main_code", "post_code", "mode_long",
+            "reset_unknown_outputs")
+
+
+def parse_output(text, required=REQUIRED):
     """results, events (name, value, time in ps), captured words and register checks of one run"""
     results, events, words, checks = {}, [], [], []
     for line in text.splitlines():
@@ -133,11 +137,45 @@ def parse_output(text):
             checks.append(line)
         elif line.startswith(("event", "word", "result")):
             raise RuntimeError(f"unparsed bench line: {line}")
-    for name in ("state", "term_code", "dcc_code", "pre_code", "main_code", "post_code",
-                 "mode_long", "reset_unknown_outputs"):
+    for name in required:
         if name not in results:
             raise RuntimeError(f"bench printed no {name}")
     return results, events, words, checks
+
+
+def gate_netlist(rundir):
+    """the logic synthesised by Yosys to generic gates, as Verilog"""
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise RuntimeError("yosys is not on the path")
+    netlist = Path(rundir).resolve() / "intrel_logic_gates.v"
+    command = [yosys, "-q", "-p", f"script synth.ys; write_verilog -noattr {netlist}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=LOGIC)
+    if done.returncode != 0 or not netlist.exists():
+        raise RuntimeError(f"yosys failed: {done.stderr.strip() or done.stdout.strip()}")
+    return netlist
+
+
+def run_gates(plant, rundir):
+    """power-on of the synthesised logic around this plant"""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    netlist = gate_netlist(rundir)
+    image = rundir / "tb_reset_gates.vvp"
+    sources = [LOGIC / "tb/tb_reset_gates.sv", LOGIC / "tb/slice_model.sv", netlist]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in sources],
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed on the gates: {done.stderr.strip()}")
+    table = rundir / "plant.mem"
+    write_table(plant, table)
+    done = subprocess.run(["vvp", "-n", str(image), f"+table={table}"], capture_output=True, text=True,
+                          timeout=120, cwd=rundir)
+    if done.returncode != 0:
+        raise RuntimeError(f"vvp failed on the gates: {done.stderr.strip()}")
+    results, _, _, _ = parse_output(done.stdout, ("state", "timed_out", "term_code", "dcc_code",
+                                                  "reset_unknown_outputs"))
+    return results
 
 
 def run_bench(plant, rundir=None, image=None, **plusargs):

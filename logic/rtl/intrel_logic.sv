@@ -38,8 +38,8 @@ module intrel_logic #(
     logic force_term, force_dcc, force_taps;
 
     logic cal_compare, dcc_compare;
-    logic cal_start, cal_busy, cal_done, cal_fail;
-    logic dcc_start, dcc_busy, dcc_done, dcc_fail;
+    logic cal_start, cal_abort, cal_busy, cal_done, cal_fail;
+    logic dcc_start, dcc_abort, dcc_busy, dcc_done, dcc_fail;
     logic [4:0] cal_code;
     logic [5:0] dcc_trial;
 
@@ -84,15 +84,19 @@ module intrel_logic #(
 
     // termination resistance falls as the code rises, and cal_out high asks for a higher code
     sar #(.WIDTH(5), .SETTLE(CAL_SETTLE), .KEEP(1'b1)) calibration (
-        .clk(wclk), .reset_n, .tick, .start(cal_start), .compare(cal_compare),
+        .clk(wclk), .reset_n, .tick, .start(cal_start), .abort(cal_abort), .compare(cal_compare),
         .code(cal_code), .busy(cal_busy), .done(cal_done), .range_fail(cal_fail)
     );
 
     // dcc_out high means the duty is above target, and a higher code raises the duty
     sar #(.WIDTH(6), .SETTLE(DCC_SETTLE), .KEEP(1'b0)) duty_cycle (
-        .clk(wclk), .reset_n, .tick, .start(dcc_start), .compare(dcc_compare),
+        .clk(wclk), .reset_n, .tick, .start(dcc_start), .abort(dcc_abort), .compare(dcc_compare),
         .code(dcc_trial), .busy(dcc_busy), .done(dcc_done), .range_fail(dcc_fail)
     );
+
+    // a loop left by a time-out or a restart stops where it is
+    assign cal_abort = (state != 4'd2);
+    assign dcc_abort = (state != 4'd4);
 
     sequencer #(
         .CAL_LIMIT(6 * (CAL_SETTLE + 2) + 8),

@@ -7,6 +7,7 @@ module sar #(
     input  logic             reset_n,
     input  logic             tick,
     input  logic             start,
+    input  logic             abort,
     input  logic             compare,
     output logic [WIDTH-1:0] code,
     output logic             busy,
@@ -35,7 +36,11 @@ module sar #(
             range_fail <= 1'b0;
             end_check <= 1'b0;
         end else if (tick) begin
-            if (start) begin
+            if (abort) begin
+                busy <= 1'b0;
+                done <= 1'b0;
+                end_check <= 1'b0;
+            end else if (start) begin
                 code <= WIDTH'(1) << (WIDTH - 1);
                 bit_index <= WIDTH - 1;
                 count <= COUNT_WIDTH'(SETTLE);

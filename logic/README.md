@@ -121,13 +121,15 @@ drives, in about 1.2 CPU seconds.
 | registers | read back, forced codes, main_code for every pre 0 to 7 and post 0 to 15, short mode |
 | restart | a restart written after bring-up runs every step again and returns to run |
 | short_mode | mode_long 0, pre 0, main 31, post 0 |
+| gates_power_on | the Yosys netlist of `synth.ys` in `tb/tb_reset_gates.sv`: power-on to run, codes as the plant predicts, no unknown output |
 
-Every case also checks that d and idle move only on a rising edge of wclk, that idle never falls less
-than 20 ns after dp_en rises, and that no output is unknown after reset. The comparator sigmas are
+Every RTL case also checks that d and idle move only on a rising edge of wclk, that idle never falls
+less than 20 ns after dp_en rises, and that no output is unknown after reset. reset_unknown_outputs is
+the sum over every run, the gate-level one included. The comparator sigmas are
 placeholders (`--cal-sigma`, `--dcc-sigma`, 1 % of resistance and 1 % of duty by default).
 
-Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, on the RTL (no gate-level
-run), 21.3 CPU seconds:
+Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 23.5 CPU seconds. All
+are from the RTL except the gates_power_on case, which runs the generic-gate netlist with zero delays:
 
 | figure | value |
 |---|---|
@@ -145,6 +147,6 @@ is carried into the loop (doc/notes/logic-dcc-offset.md).
 
 ## Make targets
 
-Run from `logic/`: `make synth` (Yosys with read_slang, 1712 generic cells), `make bench`,
+Run from `logic/`: `make synth` (Yosys with read_slang, 1736 generic cells), `make bench`,
 `make fault` (the planted calibration-sense bug on a copy of the committed tree, which must give
 failures above zero) and `make unit`.
