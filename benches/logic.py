@@ -12,12 +12,12 @@ from intrel.prbs import prbs7
 WORD_NS = 4.0
 TICK_NS = 8.0
 WAKE_NS = 20.0
-BURST_NS = 106.7
-LONG_GAP_NS = 320.0
-SHORT_GAP_NS = 106.7
 BURSTS = 6
-# our own bound on burst and gap lengths, half a 4 ns word either way
-OOB_TOLERANCE_NS = 2.0
+# gap bounds from Implementation of 1.5Gbps Serial ATA, Table 1 (COMRESET and COMWAKE spacing). The
+# table gives no burst length, so bursts are held to the COMWAKE window, which is the same nominal length
+BURST_NS = (103.0, 109.0)
+LONG_GAP_NS = (310.0, 329.0)
+SHORT_GAP_NS = (103.0, 109.0)
 SHEET_SCALES = (235 / 260, 1.0, 285 / 260)
 FAULT_TERM_CODE = 16
 RUN = 7
@@ -192,7 +192,7 @@ class Bench:
             misses.append(f"status timed_out {results['timed_out']}, step {results['timeout_step']}")
         self.judge("calibration_timeout", misses)
 
-    def burst_sequence(self, name, oob, gap_ns):
+    def burst_sequence(self, name, oob, gap_window):
         results, events, _, _ = self.run(name, slice_plant.Plant(), oob=oob)
         misses = []
         self.common(results, events, misses)
@@ -206,15 +206,17 @@ class Bench:
         rises = edges(events, "idle", 1, busy[0] * 1000)
         if len(bursts) != BURSTS:
             misses.append(f"{len(bursts)} bursts")
-        if any(abs(burst - BURST_NS) > OOB_TOLERANCE_NS for burst in bursts):
+        if not all(BURST_NS[0] <= burst <= BURST_NS[1] for burst in bursts):
             misses.append(f"bursts of {sorted(set(bursts))} ns")
-        if any(abs(gap - gap_ns) > OOB_TOLERANCE_NS for gap in gaps):
+        if len(gaps) != BURSTS - 1 or not all(gap_window[0] <= gap <= gap_window[1] for gap in gaps):
             misses.append(f"gaps of {sorted(set(gaps))} ns")
-        if after and rises and after[0] - max(r for r in rises if r < after[0]) < gap_ns - OOB_TOLERANCE_NS:
+        if after and rises and after[0] - max(r for r in rises if r < after[0]) < gap_window[0]:
             misses.append("the last gap is short")
-        self.figures[f"{name}_burst_ns"] = max(bursts, key=lambda burst: abs(burst - BURST_NS))
+        self.figures[f"{name}_burst_min_ns"] = min(bursts)
+        self.figures[f"{name}_burst_max_ns"] = max(bursts)
         if gaps:
-            self.figures[f"{name}_gap_ns"] = max(gaps, key=lambda gap: abs(gap - gap_ns))
+            self.figures[f"{name}_gap_min_ns"] = min(gaps)
+            self.figures[f"{name}_gap_max_ns"] = max(gaps)
         if results["state"] != RUN or results["idle"] != 0:
             misses.append("the line did not return to active")
         self.judge(name, misses)

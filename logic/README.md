@@ -72,9 +72,10 @@ been high for 6 words (24 ns) before idle may fall, which keeps the 20 ns wake b
 margin. With power_down set, dp_en falls one word after idle rises and returns before the next exit.
 
 An OOB start sends six bursts of 27 words (108 ns) with idle low, each followed by a gap with idle high,
-of 27 words (108 ns) for COMWAKE or 80 words (320 ns) for COMRESET and COMINIT. These follow the burst
-and gap lengths of Implementation of 1.5Gbps Serial ATA, Table 1 (106.7 ns and 320 ns) to the nearest
-word. The line stays idle after the sixth burst and then follows idle_request.
+of 27 words (108 ns) for COMWAKE or 80 words (320 ns) for COMRESET and COMINIT. Implementation of
+1.5Gbps Serial ATA, Table 1, bounds the COMRESET gap to 310 to 329 ns and the COMWAKE gap to 103 to
+109 ns. It gives no burst length, so the 106.7 ns burst is held to the COMWAKE window. The line stays
+idle after the sixth burst and then follows idle_request.
 
 ## Registers
 
@@ -115,7 +116,7 @@ drives, in about 1.2 CPU seconds.
 | spread (9 runs) | term_ohm scaled by 235/260, 1 and 285/260 against cal_cmp offsets of -3, 0 and +3 sigma, dcc_det offsets of -3, 0 and +3 sigma spread over them, codes as the plant predicts |
 | rref_above_range, rref_below_range | fault within the calibration limit, cal_failed, term_code 16, line in idle |
 | calibration_timeout | the SAR's done held low, fault by time-out in step 2 within its limit |
-| comwake, comreset | six bursts, burst and gap lengths within 2 ns of nominal, last gap at least nominal |
+| comwake, comreset | six bursts, bursts of 103 to 109 ns, gaps within the window of their sequence, the line idle at least that long after the last burst |
 | idle_power_down | dp_en falls in idle and leads the next exit by at least 20 ns |
 | prbs7, prbs31 | 5120 bits of d against `intrel.prbs.prbs7` and `benches.logic.prbs31`, no error |
 | registers | read back, forced codes, main_code for every pre 0 to 7 and post 0 to 15, short mode |
@@ -128,7 +129,7 @@ less than 20 ns after dp_en rises, and that no output is unknown after reset. re
 the sum over every run, the gate-level one included. The comparator sigmas are
 placeholders (`--cal-sigma`, `--dcc-sigma`, 1 % of resistance and 1 % of duty by default).
 
-Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 23.5 CPU seconds. All
+Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 21.2 CPU seconds. All
 are from the RTL except the gates_power_on case, which runs the generic-gate netlist with zero delays:
 
 | figure | value |
