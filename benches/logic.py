@@ -1,7 +1,6 @@
 import argparse
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -233,14 +232,14 @@ class Bench:
         self.judge("idle_power_down", misses)
 
     def patterns(self):
-        for name, pattern, reference in (("prbs7", 0, prbs7(4 * 127 + 5200)), ("prbs31", 1, prbs31(400_000))):
+        # the reference holds the PRBS31 stream from its seed far past the end of bring-up
+        references = {"prbs7": np.tile(prbs7(127), 50), "prbs31": prbs31(400_000)}
+        for pattern, name in enumerate(("prbs7", "prbs31")):
             results, events, words, _ = self.run(name, slice_plant.Plant(), pattern=pattern, capture=128)
             misses = []
             self.common(results, events, misses)
             stream = word_bits(words)
-            if name == "prbs7":
-                reference = np.tile(prbs7(127), -(-(stream.size + 127) // 127))
-            errors = stream_errors(stream, reference)
+            errors = stream_errors(stream, references[name])
             if errors is None or errors:
                 misses.append(f"{stream.size} bits, errors {errors}")
             self.figures[f"{name}_bits"] = stream.size

@@ -1,7 +1,6 @@
 """The slice as the logic sees it: comparator decisions against the codes, and a bench run around the RTL."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
