@@ -139,7 +139,7 @@ are from the RTL except the gates_power_on case, which runs the generic-gate net
 | bring-up to run (us) | 9.28 |
 | calibrated termination over the spread, model (ohm) | 48.71 to 52.07 |
 | largest duty error after the loop, model (%) | 3.17 |
-| fault after calibration began, unreachable reference (ns) | 2616 and 3136 |
+| fault after calibration began, reference above and below the range (ns) | 3136, 2616 |
 | burst, COMWAKE gap, COMRESET gap (ns) | 108, 108, 320 |
 | dp_en lead at idle exit after power-down (ns) | 28 |
 
