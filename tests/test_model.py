@@ -1,0 +1,237 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from intrel import channel, model
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = model.UI
+STEP = model.STEP
+
+
+def rectangle(levels, lead=3, tail=6, step=STEP):
+    """Pulse that holds each level for one whole UI, with lead and tail UI of zero around it."""
+    per_ui = int(round(UI / step))
+    values = np.concatenate([np.zeros(lead), np.asarray(levels, dtype=float), np.zeros(tail)])
+    return np.repeat(values, per_ui)
+
+
+def smooth_pulse(start, amplitude, length, tau=15e-12):
+    t = np.arange(length) * STEP
+
+    def rise(x):
+        return np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / tau), 0.0)
+
+    return amplitude * (rise(t - start) - rise(t - start - UI))
+
+
+# channel fits
+@pytest.mark.parametrize("gain, tau", [(0.8, 20e-12), (0.5, 40e-12)])
+def test_first_order_lag(gain, tau):
+    delay = 500e-12
+    f = np.linspace(10e6, 40e9, 400)
+    s21 = gain / (1 + 2j * np.pi * f * tau) * np.exp(-2j * np.pi * f * delay)
+    fit = model.fit_s21(f, s21, delay, poles_real=1, poles_complex=0)
+
+    t = np.arange(1500) * STEP
+    start = 50e-12
+    wave = ((t >= start) & (t < start + UI)).astype(float)
+    out = fit.apply(wave, STEP)
+
+    # by hand: charging for one UI after the delay, then discharging
+    x = t - delay - start
+    expected = np.where(x >= 0, gain * (1 - np.exp(-np.clip(x, 0, None) / tau)), 0.0)
+    top = gain * (1 - np.exp(-UI / tau))
+    expected = np.where(x >= UI, top * np.exp(-np.clip(x - UI, 0, None) / tau), expected)
+    assert np.max(np.abs(out - expected)) < 0.01 * gain
+    assert fit.delay == delay
+
+
+def test_pure_delay_and_gain():
+    delay, gain = 730e-12, 0.6
+    f = np.linspace(10e6, 40e9, 400)
+    fit = model.fit_s21(f, gain * np.exp(-2j * np.pi * f * delay), delay, poles_real=1, poles_complex=0)
+    t = np.arange(1200) * STEP
+    wave = ((t >= 100e-12) & (t < 200e-12)).astype(float)
+    out = fit.apply(wave, STEP)
+    shifted = ((t >= 100e-12 + delay) & (t < 200e-12 + delay)).astype(float)
+    # one sample of slack at each edge for the rounding of the delay onto the grid
+    inside = np.abs(np.convolve(np.abs(np.diff(shifted, prepend=0)), np.ones(3), "same")) == 0
+    assert np.max(np.abs(out - gain * shifted)[inside]) < 0.01 * gain
+
+
+def source_spectrum(f, start, edge):
+    centre = start + (UI + edge) / 2
+    return UI * np.sinc(f * UI) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * centre)
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_fit_pulse_against_fft_of_s21(name):
+    start, edge = 100e-12, 25e-12
+    length = 8000
+    step_hz = 20e6
+    f = np.arange(1, 2500 + 1) * step_hz
+    s21 = model.far_end_s21(channel.CHANNELS[name], f)
+    bins = int(round(1 / (step_hz * STEP)))
+    spectrum = np.zeros(bins // 2 + 1, dtype=complex)
+    # the coupling corner is far below one bin, so DC takes the first bin's magnitude
+    spectrum[0] = np.abs(s21[0]) * source_spectrum(0.0, start, edge)
+    spectrum[1:f.size + 1] = s21 * source_spectrum(f, start, edge)
+    reference = (np.fft.irfft(spectrum, n=bins) * bins * step_hz)[:length]
+
+    t = np.arange(length) * STEP
+    wave = np.interp(t, [0, start, start + edge, start + UI, start + UI + edge, 1], [0, 0, 1, 1, 0, 0])
+    # held samples lag the ramp by half a step
+    out = model.channel_fit(name).apply(np.interp(t + STEP / 2, t, wave), STEP)
+
+    peak = reference.max()
+    anchor = np.argmax(reference)
+    assert abs(out.max() - peak) < 0.02 * peak
+    assert abs(int(np.argmax(out)) - anchor) * STEP <= 3e-12
+    cursors = anchor + np.arange(-2, 15) * 100
+    assert np.max(np.abs(out[cursors] - reference[cursors])) < 0.01 * peak
+
+
+def test_far_end_pad_lowers_the_high_band():
+    f = np.array([1e9, 10e9])
+    bare = np.abs(model.far_end_s21(channel.SHORT, f, pad=0.0))
+    loaded = np.abs(model.far_end_s21(channel.SHORT, f))
+    assert loaded[0] == pytest.approx(bare[0], rel=0.01)
+    assert loaded[1] < bare[1]
+
+
+# eyes with known answers
+def test_single_cursor_eye():
+    pulse = rectangle([0.3])
+    eye = model.stat_eye(pulse, rj=0.0, dj=0.0)
+    assert eye.height == pytest.approx(0.6, abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+    height, _ = model.prbs_eye(pulse)
+    assert height == pytest.approx(0.6, abs=1e-9)
+
+
+def test_jitter_closes_the_width_by_hand():
+    sigma, dj = 0.5e-12, 6e-12
+    # near an edge, an error needs the jitter to cross it (a quarter of the dual-Dirac mass
+    # reaching over with the Gaussian tail) and the neighbouring bit to differ (one half)
+    reach = dj / 2 + sigma * norm.isf(model.BER / 0.25)
+    expected = 1 - 2 * reach / UI
+    eye = model.stat_eye(rectangle([0.3]), rj=sigma, dj=dj)
+    assert eye.width_ui == pytest.approx(expected, abs=0.01)
+    assert eye.height == pytest.approx(0.6, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("levels", [[0.1, 1.0, 0.2], [0.2, 1.0, 0.1]])
+def test_three_cursor_eyes(levels):
+    pulse = rectangle(levels)
+    eye = model.stat_eye(pulse, rj=0.0, dj=0.0)
+    assert eye.height == pytest.approx(2 * (1.0 - 0.3), abs=0.5e-3)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+    # PRBS7 holds an isolated one, so the noise-free eye sees the same worst pattern
+    height, _ = model.prbs_eye(pulse)
+    assert height == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, expected", [([0.0, 1.0, 0.25], 1.5), ([0.25, 1.0, 0.0], 1.5), ([0.0, 1.0, -0.25], 1.5)])
+def test_prbs_eye_single_neighbour(levels, expected):
+    height, _ = model.prbs_eye(rectangle(levels))
+    assert height == pytest.approx(expected, abs=1e-9)
+
+
+def test_stat_eye_at_ber_below_worst_case():
+    # forty equal cursors: the worst pattern has a probability of 2**-40, under 1e-12,
+    # so the eye at 1e-12 opens beyond the worst case by two cursors
+    levels = [0.01] * 20 + [1.0] + [0.01] * 20
+    eye = model.stat_eye(rectangle(levels, lead=3, tail=3), rj=0.0, dj=0.0)
+    assert eye.height == pytest.approx(2 * (1.0 - 0.40 + 0.02), abs=0.5e-3)
+
+
+def test_inverted_pulse_closes_the_eye():
+    height, _ = model.prbs_eye(rectangle([-0.3]))
+    assert height == pytest.approx(-0.6, abs=1e-9)
+    assert model.stat_eye(rectangle([-0.3]), rj=0.0, dj=0.0).width_ui == 0.0
+
+
+def test_jitter_weights():
+    offsets, weights = model.jitter_weights(0.25e-12)
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.sum(offsets * weights) == pytest.approx(0.0, abs=1e-9)
+    spread = np.sqrt(np.sum((offsets * 0.25e-12) ** 2 * weights))
+    # dual Dirac at +-3 ps with 0.5 ps rms, plus the grid's own quantisation
+    assert spread == pytest.approx(np.sqrt(3e-12**2 + 0.5e-12**2), rel=0.02)
+
+
+# tap search
+def synthetic_pulses(post_sign=-1):
+    length = 1200
+    main = smooth_pulse(300e-12, 8e-3, length)
+    pre = -smooth_pulse(200e-12, 8e-3, length)
+    post = post_sign * smooth_pulse(400e-12, 8e-3, length)
+    return {"step": STEP, "ui": UI, "pre": pre, "main": main, "post": post}
+
+
+def test_swapped_post_sign_lowers_the_eye():
+    good = model.choose_taps(synthetic_pulses(-1), "long")
+    swapped = model.choose_taps(synthetic_pulses(+1), "long")
+    assert good.codes["post"] > 0
+    assert good.codes["main"] == 50 - good.codes["pre"] - good.codes["post"]
+    assert swapped.eye_height < good.eye_height - 0.03
+    assert swapped.width_ui < good.width_ui
+
+
+def test_short_channel_uses_main_only():
+    choice = model.choose_taps(synthetic_pulses(), "short")
+    assert choice.codes == {"pre": 0, "main": 31, "post": 0}
+    assert choice.eye_height > 0
+
+
+# refused inputs
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda p: p.pop("post"),
+        lambda p: p.pop("step"),
+        lambda p: p.update(step=0.0),
+        lambda p: p.update(step=float("nan")),
+        lambda p: p.update(ui=200e-12),
+        lambda p: p.update(main=np.full(1200, np.nan)),
+        lambda p: p.update(pre=["a"] * 1200),
+        lambda p: p.update(post=np.zeros(1200)),
+        lambda p: p.update(post=p["post"][:600]),
+        lambda p: p.update(main=np.zeros((2, 600))),
+    ],
+)
+def test_garbled_pulses_fail(change):
+    pulses = synthetic_pulses()
+    change(pulses)
+    with pytest.raises(ValueError):
+        model.choose_taps(pulses, "long")
+
+
+def test_unknown_channel_fails():
+    with pytest.raises((ValueError, KeyError)):
+        model.choose_taps(synthetic_pulses(), "nochannel")
+
+
+def test_command_fails_on_a_missing_or_garbled_file(tmp_path):
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"not an npz file")
+    for path in (tmp_path / "missing.npz", garbled):
+        result = subprocess.run(
+            [sys.executable, "-m", "intrel.model", "--pulses", str(path), "--channel", "short"],
+            capture_output=True, text=True, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+        )
+        assert result.returncode != 0
+        assert "model_eye_height_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("name", ["long", "short"])
+def test_fit_follows_s21_at_5ghz(name):
+    f = np.array([1e9, 5e9])
+    exact = model.far_end_s21(channel.CHANNELS[name], f)
+    assert np.max(np.abs(model.channel_fit(name).response(f) - exact)) < 0.005
