@@ -4,6 +4,7 @@ import argparse
 import functools
 import math
 import sys
+import zipfile
 from dataclasses import dataclass
 
 import numpy as np
@@ -187,17 +188,21 @@ def cursor_table(pulse, step, phases):
     return table, before
 
 
+def stretch(mask, index):
+    """First and last index of the run of true values in mask that holds index."""
+    left = right = index
+    while left > 0 and mask[left - 1]:
+        left -= 1
+    while right < len(mask) - 1 and mask[right + 1]:
+        right += 1
+    return left, right
+
+
 def centre(pulse):
     """Middle of the main lobe, where the pulse stays above half its largest magnitude."""
     pulse = np.asarray(pulse, dtype=float)
     peak = int(np.argmax(np.abs(pulse)))
-    inside = np.sign(pulse) * np.sign(pulse[peak]) * np.abs(pulse) >= np.abs(pulse[peak]) / 2
-    left = peak
-    while left > 0 and inside[left - 1]:
-        left -= 1
-    right = peak
-    while right < pulse.size - 1 and inside[right + 1]:
-        right += 1
+    left, right = stretch(np.sign(pulse[peak]) * pulse >= np.abs(pulse[peak]) / 2, peak)
     return (left + right) // 2
 
 
@@ -243,8 +248,8 @@ def jitter_weights(step, rj=RJ_RMS, dj=DJ_PP):
     offsets = np.arange(-reach, reach + 1)
     edges = (offsets[:, None] + np.array([-0.5, 0.5])[None, :]) * step
     weights = np.zeros(offsets.size)
-    for centre in (-dj / 2, dj / 2):
-        mass = ndtr((edges - centre) / rj)
+    for mean in (-dj / 2, dj / 2):
+        mass = ndtr((edges - mean) / rj)
         weights += 0.5 * (mass[:, 1] - mass[:, 0])
     return offsets, weights / weights.sum()
 
@@ -288,7 +293,7 @@ def stat_eye(pulse, step=STEP, grid=FINE, rj=RJ_RMS, dj=DJ_PP, ber=BER):
         else:
             spectrum *= np.cos(omega[None, :] * column[:, None])
     density = np.fft.irfft(spectrum, n=size, axis=1)
-    # lattice index k sits at k volts-bins, the upper half wrapping to negative values
+    # the upper half of the lattice holds the negative levels
     density = np.roll(density, size // 2, axis=1)
     # no clipping: round-off is zero-mean and cancels in the sum, while clipped it adds up to 1e-12
     cumulative = np.cumsum(density, axis=1)
@@ -301,17 +306,11 @@ def stat_eye(pulse, step=STEP, grid=FINE, rj=RJ_RMS, dj=DJ_PP, ber=BER):
     inner = np.argmax(mixed > ber, axis=1) - size // 2
     heights = 2 * inner * bin_volts
     best = int(np.argmax(heights))
-    height = float(heights[best])
-    open_ = heights > 0
-    if not open_[best]:
-        return StatEye(height=height, width_ui=0.0, phase=int(phases[reach + best]))
-    left = best
-    while left > 0 and open_[left - 1]:
-        left -= 1
-    right = best
-    while right < count - 1 and open_[right + 1]:
-        right += 1
-    return StatEye(height=height, width_ui=(right - left + 1) * phase_step / UI, phase=int(phases[reach + best]))
+    phase = int(phases[reach + best])
+    if heights[best] <= 0:
+        return StatEye(height=float(heights[best]), width_ui=0.0, phase=phase)
+    left, right = stretch(heights > 0, best)
+    return StatEye(height=float(heights[best]), width_ui=(right - left + 1) * phase_step / UI, phase=phase)
 
 
 # tap search
@@ -320,7 +319,7 @@ class Choice:
     channel: str
     codes: dict
     eye_height: float
-    stat_height: float
+    ber_height: float
     width_ui: float
     rj: float = RJ_RMS
     dj: float = DJ_PP
@@ -328,7 +327,7 @@ class Choice:
     def figures(self, prefix="model"):
         return {
             f"{prefix}_eye_height_mv": 1000 * self.eye_height,
-            f"{prefix}_ber_eye_height_mv": 1000 * self.stat_height,
+            f"{prefix}_ber_eye_height_mv": 1000 * self.ber_height,
             f"{prefix}_eye_width_ui": self.width_ui,
             f"{prefix}_pre_code": self.codes["pre"],
             f"{prefix}_main_code": self.codes["main"],
@@ -353,10 +352,11 @@ def choose_taps(pulses, channel="long"):
     The search ranks every candidate by its statistical eye on the coarse grid, and the figures
     of the winner come from the fine grid.
     """
+    options = candidates(channel)
     units = check_pulses(pulses)
     far = far_end_units(units, channel_fit(channel))
     best = None
-    for codes in candidates(channel):
+    for codes in options:
         eye = stat_eye(combine(far, codes), grid=COARSE)
         rank = (eye.height, eye.width_ui)
         if best is None or rank > best[0]:
@@ -365,7 +365,7 @@ def choose_taps(pulses, channel="long"):
     pulse = combine(far, codes)
     eye = stat_eye(pulse)
     height, _ = prbs_eye(pulse)
-    return Choice(channel=channel, codes=dict(codes), eye_height=height, stat_height=eye.height, width_ui=eye.width_ui)
+    return Choice(channel=channel, codes=dict(codes), eye_height=height, ber_height=eye.height, width_ui=eye.width_ui)
 
 
 def figure_lines(choice, prefix="model"):
@@ -385,7 +385,7 @@ def load_pulses(path):
     try:
         with np.load(path) as data:
             return {key: data[key] for key in data.files}
-    except (OSError, ValueError) as failure:
+    except (OSError, ValueError, zipfile.BadZipFile) as failure:
         raise ValueError(f"cannot read pulses from {path}: {failure}") from None
 
 

@@ -214,14 +214,17 @@ def test_garbled_pulses_fail(change):
 
 
 def test_unknown_channel_fails():
-    with pytest.raises((ValueError, KeyError)):
+    with pytest.raises(ValueError):
         model.choose_taps(synthetic_pulses(), "nochannel")
 
 
 def test_command_fails_on_a_missing_or_garbled_file(tmp_path):
     garbled = tmp_path / "garbled.npz"
     garbled.write_bytes(b"not an npz file")
-    for path in (tmp_path / "missing.npz", garbled):
+    cut = tmp_path / "cut.npz"
+    np.savez(cut, **synthetic_pulses())
+    cut.write_bytes(cut.read_bytes()[:300])
+    for path in (tmp_path / "missing.npz", garbled, cut):
         result = subprocess.run(
             [sys.executable, "-m", "intrel.model", "--pulses", str(path), "--channel", "short"],
             capture_output=True, text=True, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
@@ -235,3 +238,17 @@ def test_fit_follows_s21_at_5ghz(name):
     f = np.array([1e9, 5e9])
     exact = model.far_end_s21(channel.CHANNELS[name], f)
     assert np.max(np.abs(model.channel_fit(name).response(f) - exact)) < 0.005
+
+
+def test_command_prints_figures(tmp_path):
+    path = tmp_path / "pulses.npz"
+    np.savez(path, **synthetic_pulses())
+    result = subprocess.run(
+        [sys.executable, "-m", "intrel.model", "--pulses", str(path), "--channel", "short"],
+        capture_output=True, text=True, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+    )
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["model_short_main_code"] == "31"
+    assert float(lines["model_short_rj_ps"]) == 0.5
+    assert float(lines["model_short_dj_ps"]) == 6.0
