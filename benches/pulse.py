@@ -29,7 +29,7 @@ SOLVE_CODES = (
     {"pre": 0, "main": 35, "post": 15},
 )
 CHECK_CODES = {"pre": 4, "main": 38, "post": 8}
-TAPS = ("pre", "main", "post")
+TAPS = model.TAPS
 
 
 def stream():
@@ -165,10 +165,6 @@ def unit_pulses(responses):
     return dict(zip(TAPS, units))
 
 
-def combine(units, codes):
-    return sum(codes[tap] * units[tap] for tap in TAPS)
-
-
 def pulse_responses(ctx, term_code):
     """Per-unit differential pulse of each tap at the pads into the channel's port impedance."""
     responses, launch = [], None
@@ -181,7 +177,7 @@ def pulse_responses(ctx, term_code):
 
     grid, wave = simulate(ctx, "pulse_check", CHECK_CODES, term_code)
     simulated = step_pulse(grid, wave, launch)
-    predicted = combine(units, CHECK_CODES)
+    predicted = model.combine(units, CHECK_CODES)
     linearity = 100 * float(np.max(np.abs(simulated - predicted)) / np.max(np.abs(simulated)))
 
     result = {"step": STEP, "ui": UI, "ohms": PORT_OHMS, "linearity_pct": linearity}
