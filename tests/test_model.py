@@ -252,3 +252,73 @@ def test_command_prints_figures(tmp_path):
     assert lines["model_short_main_code"] == "31"
     assert float(lines["model_short_rj_ps"]) == 0.5
     assert float(lines["model_short_dj_ps"]) == 6.0
+
+
+# pulse bench arithmetic
+def bench_wave(pulse_of, t0):
+    """Output of a linear driver for the bench's stream: the sum of +-pulse(t - t0 - n UI)."""
+    from benches import pulse as bench
+
+    bits = bench.stream()
+    grid = np.arange(0.0, t0 + (bits.size + 6) * UI, STEP)
+    wave = np.zeros(grid.size)
+    # the stream's zeros also run on before it starts
+    for n in range(-20, bits.size + 6):
+        symbol = 2.0 * bits[n] - 1 if 0 <= n < bits.size else -1.0
+        wave += symbol * pulse_of(grid - t0 - n * UI)
+    return grid, wave
+
+
+def shaped(t, amplitude=0.3, fast=12e-12, slow=60e-12, share=0.05):
+    """One UI of a step through a fast lag with a small slow share, so runs settle to flat levels."""
+    def step(x):
+        x = np.clip(x, 0, None)
+        return np.where(x > 0, 1 - (1 - share) * np.exp(-x / fast) - share * np.exp(-x / slow), 0.0)
+
+    return amplitude * (step(t) - step(t - UI))
+
+
+def test_step_pulse_recovers_a_known_pulse():
+    from benches import pulse as bench
+
+    t0 = 400e-12
+    grid, wave = bench_wave(shaped, t0)
+    launch = bench.launch_time(grid, wave)
+    # the first crossing of the mid level lies where the lag reaches half of the step
+    assert launch == pytest.approx(t0 + bench.LEAD_BITS * UI + 12e-12 * np.log(2), abs=1.5e-12)
+    recovered = bench.step_pulse(grid, wave, launch)
+    start = launch - bench.PRECURSOR_BITS * UI
+    expected = shaped(start + np.arange(recovered.size) * STEP - t0 - bench.LEAD_BITS * UI)
+    assert np.max(np.abs(recovered - expected)) < 0.002 * 0.3
+
+
+def test_step_pulse_refuses_an_unsettled_start():
+    from benches import pulse as bench
+    from intrel import sim
+
+    grid, wave = bench_wave(shaped, 400e-12)
+    launch = bench.launch_time(grid, wave)
+    drift = wave + 0.05 * (grid < launch - bench.PRECURSOR_BITS * UI) * grid / grid[-1] * 20
+    with pytest.raises(sim.SimulationError):
+        bench.step_pulse(grid, drift, launch)
+
+
+def test_flat_output_did_not_launch():
+    from benches import pulse as bench
+    from intrel import sim
+
+    grid = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(sim.SimulationError):
+        bench.launch_time(grid, np.full(grid.size, -0.2))
+
+
+def test_unit_pulses_solve_the_code_sets():
+    from benches import pulse as bench
+
+    t = np.arange(800) * STEP
+    units = {"pre": -shaped(t - 100e-12, 0.0084), "main": shaped(t - 200e-12, 0.0088),
+             "post": -shaped(t - 300e-12, 0.0086)}
+    responses = [model.combine(units, codes) for codes in bench.SOLVE_CODES]
+    solved = bench.unit_pulses(responses)
+    for tap in model.TAPS:
+        assert np.max(np.abs(solved[tap] - units[tap])) < 1e-12
