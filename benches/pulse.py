@@ -106,6 +106,7 @@ def deck(ctx, codes, term_code, options=""):
     lines.append(f".options method=gear reltol=1e-3 {options}")
     lines.append(".control\nset num_threads=1")
     lines.append("save v(txp) v(txn)")
+    # a 12 ps step limit ended at tt with timestep too small
     lines.append(f"tran 1p {stop * 1e9:.4f}n 0 6p")
     lines.append("write pulse.raw\n.endc\n.end\n")
     return "\n".join(lines), stop
