@@ -277,44 +277,36 @@ def idle_check(ctx, term_code, codes, term_ohm):
     return float(np.real(residual)), float(np.real(mean_idle - mean_active) * term_ohm)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args()
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "driver" / args.corner, CELLS)
-
-    (term_code,), ohms = term_codes(ctx, [50.0])
-    term_ohm = float(ohms[term_code])
-    print(f"term_code = {term_code}")
-    print(f"term_ohm = {term_ohm:.2f}")
+def figures(ctx, term_code, ohms):
+    """swing, edge, supply currents, rout, de-emphasis ladder and idle figures at one term code"""
+    result = {"term_code": term_code, "term_ohm": float(ohms[term_code])}
 
     # swing and edges, de-emphasis off
     codes = {"pre": 0, "main": 50, "post": 0}
-    bits = slow_bits()
-    t, diff, raw = run_pattern(ctx, "swing", codes, term_code, bits)
+    t, diff, raw = run_pattern(ctx, "swing", codes, term_code, slow_bits())
     settle_from = 2 * RUN_BITS * UI - UI
     _, _, edges = run_levels(t, diff, settle_from)
     swing = measure.settled_swing(t, diff, settle_from, (RUN_BITS - 0.5) * UI)
-    print(f"swing_mvppd = {1000 * swing:.1f}")
-    print(f"edge_ps = {1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2):.1f}")
+    result["swing_mvppd"] = 1000 * swing
+    result["edge_ps"] = 1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2)
     for name, source in (("driver", "i(vvdrv)"), ("predrv", "i(vvpd)")):
         current = measure.mean_over(t, np.real(raw[source]), 2 * RUN_BITS * UI, t[-1])
-        print(f"{name}_vcc_ma = {-1000 * current:.2f}")
+        result[f"{name}_vcc_ma"] = -1000 * current
 
     rout_p, rout_n = [], []
     for main_high in (True, False):
         p, n = rout(ctx, term_code, codes, main_high)
         rout_p.append(p)
         rout_n.append(n)
-    print(f"rout_p_ohm = {measure.worst_resistance(rout_p, 50.0):.2f}")
-    print(f"rout_n_ohm = {measure.worst_resistance(rout_n, 50.0):.2f}")
+    result["rout_p_ohm"] = measure.worst_resistance(rout_p, 50.0)
+    result["rout_n_ohm"] = measure.worst_resistance(rout_n, 50.0)
 
     # de-emphasis ladder from static tap states
     ladder = deemph_ladder(ctx, term_code)
     print("deemph_db = " + " ".join(f"{x:.3f}" for x in ladder.db), file=sys.stderr)
-    print(f"deemph_min_db = {ladder.minimum:.4f}")
-    print(f"deemph_max_db = {ladder.maximum:.3f}")
-    print(f"deemph_step_db = {ladder.step:.3f}")
+    result["deemph_min_db"] = ladder.minimum
+    result["deemph_max_db"] = ladder.maximum
+    result["deemph_step_db"] = ladder.step
 
     # the same ratio read at mid-UI in a transient, with the edge loss of the first bit
     transient = []
@@ -323,13 +315,25 @@ def main():
         t, diff, _ = run_pattern(ctx, f"deemph{post}", codes, term_code, slow_bits(4))
         transition, settled, _ = run_levels(t, diff, RUN_BITS * UI - UI)
         transient.append(20 * math.log10(np.mean(transition) / np.mean(settled)))
-    print(f"deemph_transient_min_db = {transient[0]:.3f}")
-    print(f"deemph_transient_max_db = {transient[1]:.3f}")
+    result["deemph_transient_min_db"] = transient[0]
+    result["deemph_transient_max_db"] = transient[1]
 
     # idle
-    residual, shift = idle_check(ctx, term_code, {"pre": 2, "main": 40, "post": 8}, term_ohm)
-    print(f"residual_mv = {1000 * residual:.2f}")
-    print(f"cm_shift_mv = {1000 * abs(shift):.2f}")
+    residual, shift = idle_check(ctx, term_code, {"pre": 2, "main": 40, "post": 8}, result["term_ohm"])
+    result["residual_mv"] = 1000 * residual
+    result["cm_shift_mv"] = 1000 * abs(shift)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "driver" / args.corner, CELLS)
+
+    (term_code,), ohms = term_codes(ctx, [50.0])
+    for name, value in figures(ctx, term_code, ohms).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
