@@ -126,6 +126,13 @@ def cal_offset(ctx, code):
     return flip, replica
 
 
+def resistance_error_pct(flip_ohm, replica_ohm):
+    """how far the replica resistance at the comparator's flip sits from a tenth of the reference"""
+    if not (flip_ohm > 0 and replica_ohm > 0):
+        raise ValueError("resistances must be positive")
+    return 100 * (10 * replica_ohm / flip_ohm - 1)
+
+
 def logic_pwl(before, after, vdd, at):
     return (f"pwl(0 {vdd if before else 0} {at:.4g} {vdd if before else 0} "
             f"{at + LOGIC_EDGE:.4g} {vdd if after else 0})")
@@ -166,7 +173,7 @@ def pulse_pair(ctx, duty):
     """complementary trapezoids whose mid-level high time is duty of the period"""
     low, high = ctx.vcc - CLOCK_SWING, ctx.vcc
     width = duty * PERIOD - CLOCK_EDGE
-    timing = f"0 {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.5g} {PERIOD:.4g}"
+    timing = f"0 {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.8g} {PERIOD:.4g}"
     return f"pulse({low} {high} {timing})", f"pulse({high} {low} {timing})"
 
 
@@ -174,17 +181,17 @@ def duty_pwl(ctx, duties, stop):
     """complementary clock whose duty moves from duties[0] to duties[1] at DCC_STEP_AT"""
     low, high = ctx.vcc - CLOCK_SWING, ctx.vcc
     points_p, points_n = [(0.0, low)], [(0.0, high)]
-    start = 0.0
-    while start < stop:
-        duty = duties[0] if start < DCC_STEP_AT else duties[1]
+    step_cycle = round(DCC_STEP_AT / PERIOD)
+    for cycle in range(int(np.ceil(stop / PERIOD))):
+        start = cycle * PERIOD
+        duty = duties[0] if cycle < step_cycle else duties[1]
         fall = start + CLOCK_EDGE + duty * PERIOD - CLOCK_EDGE
         for when, level in ((start, low), (start + CLOCK_EDGE, high), (fall, high), (fall + CLOCK_EDGE, low)):
             points_p.append((when, level))
             points_n.append((when, high + low - level))
-        start += PERIOD
     text = []
     for points in (points_p, points_n):
-        body = " ".join(f"{t:.6g} {v:.5g}" for t, v in points[1:] if t > 0)
+        body = " ".join(f"{t:.9g} {v:.6g}" for t, v in points[1:] if t > 0)
         text.append(f"pwl(0 {points[0][1]:.5g} {body})")
     return text
 
@@ -250,7 +257,7 @@ def comparator_figures(ctx):
 
     # offset at the chosen code
     flip, replica = cal_offset(ctx, code)
-    error = 100 * (10 * replica / flip - 1)
+    error = resistance_error_pct(flip, replica)
     figures["cal_offset_pct"] = error
     figures["cal_offset_ohm"] = error / 100 * TARGET_OHM
     if code < 31:
