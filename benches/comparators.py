@@ -15,8 +15,9 @@ SWEEP_STEP = 1.0
 LOGIC_EDGE = 100e-12
 LOGIC_SOURCE = 1000
 CAL_STEP_AT = 20e-9
-CAL_STOP = 300e-9
+CAL_STOP = 600e-9
 
+# ck5o stand-in, the tx_final driver's 200 ohm loads at 1.2 mA with the tree's inputs as a lump
 PERIOD = 200e-12
 CLOCK_EDGE = 30e-12
 CLOCK_SWING = 0.24
@@ -185,7 +186,7 @@ def duty_pwl(ctx, duties, stop):
     for cycle in range(int(np.ceil(stop / PERIOD))):
         start = cycle * PERIOD
         duty = duties[0] if cycle < step_cycle else duties[1]
-        fall = start + CLOCK_EDGE + duty * PERIOD - CLOCK_EDGE
+        fall = start + duty * PERIOD
         for when, level in ((start, low), (start + CLOCK_EDGE, high), (fall, high), (fall + CLOCK_EDGE, low)):
             points_p.append((when, level))
             points_n.append((when, high + low - level))
@@ -197,6 +198,7 @@ def duty_pwl(ctx, duties, stop):
 
 
 def dcc_deck(ctx, sources, duty, control):
+    # the filter starts at the clock's mean for a duty, so a short run shows where the output rests
     low = ctx.vcc - CLOCK_SWING
     initial = (f".ic v(xdcc.lp_p)={low + CLOCK_SWING * duty:.6g} "
                f"v(xdcc.lp_n)={low + CLOCK_SWING * (1 - duty):.6g}\n")
@@ -245,13 +247,7 @@ def comparator_figures(ctx):
     figures = {}
 
     # calibration by sar, comparator in the loop
-    states = {}
-
-    def above(code):
-        states[code] = cal_op(ctx, code)
-        return states[code][0]
-
-    code = sar(above)
+    code = sar(lambda trial: cal_op(ctx, trial)[0])
     figures["cal_code"] = code
     figures["rout_cal_ohm"] = cal_op(ctx, code)[1]
 

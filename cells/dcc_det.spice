@@ -1,30 +1,31 @@
 .subckt dcc_det ck5o_p ck5o_n dcc_out vcc vdd gnd nbh_clk
 
-* low-pass, 5 ns
+* low-pass
+* the preamplifier's gates give about 0.5 pF of the filter, so tau is about 7 ns
 * the narrow input resistor keeps its own capacitance on ck5o to a few fF
-xrp ck5o_p lp_p gnd rppd w=0.5u l=48u
-xrn ck5o_n lp_n gnd rppd w=0.5u l=48u
-xcp lp_p gnd cap_cmim w=11.5u l=11.5u $ 0.2 pF
-xcn lp_n gnd cap_cmim w=11.5u l=11.5u
+xrp ck5o_p lp_p gnd rppd w=0.5u l=23u $ 12 kohm
+xrn ck5o_n lp_n gnd rppd w=0.5u l=23u
+xcp lp_p gnd cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xcn lp_n gnd cap_cmim w=8.2u l=8.2u
 
 * preamplifier
 * resistor loads leave the pair room under an input near vcc, and match far better than hv pmos
-xm1 a_n lp_n tail_a gnd sg13_hv_nmos w=40u l=2u ad=13.6p as=13.6p pd=80.7u ps=80.7u
-xm2 a_p lp_p tail_a gnd sg13_hv_nmos w=40u l=2u ad=13.6p as=13.6p pd=80.7u ps=80.7u
+xm1 a_n lp_n tail_a gnd sg13_hv_nmos w=80u l=2u ng=4 ad=13.6p as=20.4p pd=87.4u ps=124.1u
+xm2 a_p lp_p tail_a gnd sg13_hv_nmos w=80u l=2u ng=4 ad=13.6p as=20.4p pd=87.4u ps=124.1u
 xr1 vcc a_n gnd rppd w=1u l=77u $ 20 kohm, 0.5 V at 25 uA
 xr2 vcc a_p gnd rppd w=1u l=77u
 xmta tail_a nbh_clk gnd gnd sg13_hv_nmos w=1u l=0.5u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 50 uA
 
 * second stage
-xm3 b_n a_n tail_b gnd sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xm4 b_p a_p tail_b gnd sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xm5 b_n b_n vcc vcc sg13_hv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xm6 b_p b_n vcc vcc sg13_hv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+xm3 b_n a_n tail_b gnd sg13_hv_nmos w=32u l=2u ng=2 ad=5.44p as=10.9p pd=34.7u ps=65.4u
+xm4 b_p a_p tail_b gnd sg13_hv_nmos w=32u l=2u ng=2 ad=5.44p as=10.9p pd=34.7u ps=65.4u
+xm5 b_n b_n vcc vcc sg13_hv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+xm6 b_p b_n vcc vcc sg13_hv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u
 xmtb tail_b nbh_clk gnd gnd sg13_hv_nmos w=1u l=0.5u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 50 uA
 
 * gain stage and shift to vdd
 * the sink carries half the tail, so c flips where b_p sits at the mirror voltage
-xm7 c b_p vcc vcc sg13_hv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+xm7 c b_p vcc vcc sg13_hv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u
 xm8 c nbh_clk gnd gnd sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm9 z c gnd gnd sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ takes c up to vcc on its gate
 xm10 z gnd vdd vdd sg13_lv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ weak pull-up
