@@ -1,0 +1,112 @@
+"""Blocks bench: the leaf blocks at one corner, the taps that the model picks and the codes that the logic finds."""
+
+import os
+
+# scikit-rf's fit would otherwise take every core
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse
+import dataclasses
+import resource
+import sys
+
+import numpy as np
+
+from benches import comparators, driver, pulse, tx_final
+from intrel import model, plant, sim
+
+CELLS = [
+    "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
+    "tx_final", "predrv", "driver", "term", "pad", "bias", "cal_cmp", "dcc_det",
+]
+DUTY_CODES = (0, 32, 63)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def duty_table(measured):
+    """duty for every dcc code, linear between the measured codes"""
+    codes = sorted(measured)
+    return tuple(float(x) for x in np.interp(np.arange(plant.DCC_CODES), codes, [measured[c] for c in codes]))
+
+
+def slice_plant(ohms, figures, duties, taps=None):
+    """the slice as the logic sees it at this corner, from this run's block figures"""
+    values = dict(
+        term_ohm=tuple(float(x) for x in ohms),
+        rref_ohm=comparators.RREF,
+        replica_ratio=comparators.RREF / comparators.TARGET_OHM,
+        cal_offset=figures["cal_offset_pct"],
+        duty_pct=duty_table(duties),
+        dcc_offset_pct=figures["dcc_offset_pct"],
+    )
+    if taps:
+        values.update(pre_code=taps["pre"], post_code=taps["post"])
+    return plant.Plant(**values)
+
+
+def train(ctx, slice_model, name, mode_long=True):
+    codes = plant.train(slice_model, mode_long=mode_long, rundir=ctx.rundir / name)
+    status = codes.pop("status")
+    if not status["active"] or status["fault"]:
+        raise RuntimeError(f"the logic did not reach active around the {name} plant: {status}")
+    return codes
+
+
+def run(ctx):
+    """every block figure at the corner, the codes the logic drives, and the model's pulses"""
+    figures = {}
+    (_,), ohms = driver.term_codes(ctx, [50.0])
+
+    figures.update(comparators.comparator_figures(ctx))
+    duties = tx_final.duty_codes(ctx, DUTY_CODES)
+    for code, value in duties.items():
+        figures[f"duty_code{code}_pct"] = value
+
+    # calibration first, since the pulses depend on the termination
+    first = slice_plant(ohms, figures, duties)
+    calibrated = train(ctx, first, "logic_cal")
+    term_code = calibrated["term_code"]
+
+    pulses = pulse.pulse_responses(ctx, term_code)
+    figures["pulse_linearity_pct"] = pulses["linearity_pct"]
+    long = model.choose_taps(pulses, "long")
+    short = model.choose_taps(pulses, "short")
+    figures.update(long.figures("model"))
+    figures.update(short.figures("model_short"))
+
+    # the model's taps loaded through the register block
+    codes = train(ctx, dataclasses.replace(first, pre_code=long.codes["pre"], post_code=long.codes["post"]),
+                  "logic_taps")
+    if codes["term_code"] != term_code:
+        raise RuntimeError(f"term_code moved from {term_code} to {codes['term_code']} between bring-ups")
+    for tap in model.TAPS:
+        if codes[f"{tap}_code"] != long.codes[tap]:
+            raise RuntimeError(f"the logic drives {tap}_code {codes[f'{tap}_code']}, the model chose {long.codes[tap]}")
+    figures.update({f"logic_{name}": value for name, value in codes.items()})
+
+    figures.update(driver.figures(ctx, term_code, ohms))
+    return figures, codes, pulses, long
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "blocks" / args.corner, CELLS)
+    figures, _, _, _ = run(ctx)
+    figures["blocks_cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, plant.PlantError, RuntimeError, ValueError, KeyError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
