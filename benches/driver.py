@@ -77,6 +77,7 @@ def slice_deck(
     lines.append(bias_line("nbl_dp", "lv", data_on))
     lines.append(bias_line("nbl_tap", "lv", tap_on))
     lines.append(bias_line("nbh_tap", "hv", tap_on))
+    lines.append(bias_line("nbh_idle", "hv", True))
 
     # predrivers
     for segment in SEGMENTS:
@@ -97,7 +98,7 @@ def slice_deck(
     post = " ".join(f"post{k}" for k in range(4))
     lines.append(
         "xdrv dprep dpren dmainp dmainn dpostp dpostn dtxp dtxn idle mode_long "
-        f"{pre} {main} {post} vccd vdd 0 nbl_drv nbh_clk nbh_tap driver\n"
+        f"{pre} {main} {post} vccd vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver\n"
     )
     lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0\n")
 

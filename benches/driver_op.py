@@ -3,6 +3,7 @@ import re
 import sys
 
 from benches.driver import CELLS, slice_deck, term_codes
+from benches.tx_final import print_window
 from intrel import sim
 
 CODE_SETS = (
@@ -70,24 +71,24 @@ def main():
     print(f"term_code_45 = {code_45}")
     print(f"term_code_55 = {code_55}")
     devices = hbts()
-    vce_all, vbc_all, tails_all = [], [], []
-    worst = None
+    names = [name for name, _, _ in devices]
+    vce_all, tails_all = [], []
+    vbc_by_device = {name: [] for name in names}
+    vce_by_device = {name: [] for name in names}
     for term_code in (code_45, code_55):
         for codes in CODE_SETS:
             for main_high in (True, False):
                 vce, vbc, tails = operating_point(ctx, codes, term_code, main_high, devices)
                 vce_all += vce
-                vbc_all += vbc
                 tails_all += list(tails.values())
-                index = max(range(len(vbc)), key=vbc.__getitem__)
-                if worst is None or vbc[index] > worst[0]:
-                    worst = (vbc[index], devices[index][0], term_code, codes["post"], main_high)
+                for name, value in zip(names, vbc):
+                    vbc_by_device[name].append(value)
+                for name, value in zip(names, vce):
+                    vce_by_device[name].append(value)
     print(f"vce_max_v = {max(vce_all):.3f}")
-    print(f"vce_min_v = {min(vce_all):.3f}")
-    print(f"vbc_int_max_v = {max(vbc_all):.3f}")
+    print_window(ctx.corner, vbc_by_device, vce_by_device, names=("vbc_int_max_v", "vce_min_v"))
     print(f"tail_min_v = {min(tails_all):.3f}")
     print(f"tail_max_v = {max(tails_all):.3f}")
-    print(f"largest internal vbc in {worst[1]} (term code {worst[2]}, post {worst[3]}, main high {worst[4]})", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 
 from benches.driver import term_codes
 from benches.tx_final import PERIOD, data_source
-from intrel import prbs, sim, slicedeck
+from intrel import netlist, prbs, sim, slicedeck
 
 CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
 CODES = {"pre": 2, "main": 40, "post": 8}
@@ -19,11 +19,14 @@ SETTLE = 2e-9
 ECHO = 5e-9
 AFTER_EXIT = 3e-9
 SEED = 0x5B
+TREE_TAIL_UNITS = 172
+TREE_TAIL_DRAIN = 0.7
+VALID_FRACTION = 0.5
+VALID_BITS_AFTER = 10
 
-# the operating point can end in a nan in the hbt self-heating of the tx_final clock buffer.
-# 1 gohm shunts on every node cured it for every mismatch seed tried but broke ff_cold, which
-# converges without them, so each set is tried in turn
-OPERATING_POINT_OPTIONS = ("rshunt=1e9", "")
+# 1 gohm shunts on every node are kept as a second try, because an earlier clock buffer put a nan
+# in an hbt self-heating node at two mismatch seeds; they break ff_cold, which converges without them
+OPERATING_POINT_OPTIONS = ("", "rshunt=1e9")
 
 # word boundaries, counted from START
 # the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
@@ -46,6 +49,22 @@ def control_source(name, node, initial, changes, vdd):
         points += [(t, points[-1][1]), (t + CONTROL_EDGE, changes[word])]
     text = " ".join(f"{t * 1e12:.1f}p {vdd if high else 0}" for t, high in points)
     return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {node} 200"
+
+
+def bias_instance(ctx):
+    """The bias cell on its own port names, with a testbench feed for nbh_idle where the cell has none."""
+    ports, _ = netlist.subcircuits(ctx.netlist)["bias"]
+    nets = ["0" if port == "gnd" else port for port in ports]
+    line = f"xbias {' '.join(nets)} bias"
+    if "nbh_idle" in ports:
+        return line
+    print("note: the bias cell has no nbh_idle output, so the testbench feeds that line", file=sys.stderr)
+    return (
+        f"{line}\n"
+        "inbh_idle vcc nbh_idle_feed 100u\n"
+        "rnbh_idle nbh_idle_feed nbh_idle 50\n"
+        "xdnbh_idle nbh_idle nbh_idle 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
+    )
 
 
 def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
@@ -79,7 +98,14 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     lines.append(data_source("e", "e_p", "e_n", even, FIRST_EDGE, vcc))
     lines.append(data_source("o", "o_p", "o_n", odd, FIRST_EDGE, vcc))
 
-    lines.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd 0 bias")
+    lines.append(bias_instance(ctx))
+
+    lines.append("* tail units of the tree on nbl_dp, drains held at their operating level")
+    lines.append(f"vtreetail treetail 0 {TREE_TAIL_DRAIN}")
+    lines.append(
+        f"xtreetail treetail nbl_dp 0 0 sg13_lv_nmos w=8u l=0.5u m={TREE_TAIL_UNITS} "
+        "ad=2.72p as=2.72p pd=16.68u ps=16.68u"
+    )
     dcc = " ".join(f"dcc{k}" for k in range(6))
     lines.append(
         "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
@@ -93,7 +119,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     post = " ".join(f"post{k}" for k in range(4))
     lines.append(
         f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long {pre} {main} {post} "
-        "vcc vdd 0 nbl_drv nbh_clk nbh_tap driver"
+        "vcc vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver"
     )
     lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0")
     tbits = " ".join(f"t{k}" for k in range(5))
@@ -121,7 +147,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
 
     lines.append(f".options method=gear reltol=1e-3 {options}")
     lines.append(".control\nset num_threads=1")
-    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd)")
+    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd) v(nbh_clk)")
     # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
     lines.append(f"tran 2p {stop * 1e9:.4f}n 0 4p")
     lines.append("write idle.raw\n.endc\n.end\n")
@@ -141,6 +167,63 @@ def peak(time, wave, start, stop):
     if np.count_nonzero(keep) < 10:
         raise sim.SimulationError("too few time points in a measuring window")
     return float(np.max(np.abs(wave[keep])))
+
+
+def moving_mean(time, wave, width):
+    """Mean of WAVE over a window of WIDTH centred on each time point, where the window fits."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    low, high = time - width / 2, time + width / 2
+    fits = (low >= time[0]) & (high <= time[-1])
+    if not np.any(fits):
+        raise sim.SimulationError("the run is shorter than the averaging window")
+    means = (np.interp(high, time, integral) - np.interp(low, time, integral)) / width
+    return time[fits], means[fits]
+
+
+def bit_phase(time, wave, start, stop):
+    """Circular mean of the zero crossings between START and STOP, modulo one UI."""
+    keep = (time >= start) & (time <= stop)
+    t, w = time[keep], wave[keep]
+    index = np.nonzero(np.sign(w[:-1]) * np.sign(w[1:]) < 0)[0]
+    if len(index) < 4:
+        raise sim.SimulationError("too few data crossings to find the bit phase")
+    cross = t[index] - w[index] * (t[index + 1] - t[index]) / (w[index + 1] - w[index])
+    angle = 2 * np.pi * (cross % UI) / UI
+    return float((np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * UI)
+
+
+def valid_from(time, wave, stream, active, after):
+    """Centre of the first bit after AFTER from which the pads carry the stream to the end of the run.
+
+    The stream is aligned on the active window, where every bit must be right. A bit is valid when
+    its sign is right and its level is at least VALID_FRACTION of the smallest active level.
+    """
+    start = bit_phase(time, wave, *active) + UI / 2
+    centres = start + UI * np.arange(int((time[-1] - start) / UI) + 1)
+    centres = centres[(centres >= time[0]) & (centres <= time[-1])]
+    levels = np.interp(centres, time, wave)
+    sent = np.asarray(stream)
+    in_active = np.nonzero((centres >= active[0]) & (centres <= active[1]))[0]
+    if len(in_active) < 20:
+        raise sim.SimulationError("too few active bits to align the stream")
+    lag = None
+    for trial in range(-int(in_active[0]), len(sent) - int(in_active[-1])):
+        if np.all((levels[in_active] > 0) == (sent[in_active - trial] == 1)):
+            lag = trial
+            break
+    if lag is None:
+        raise sim.SimulationError("the active pad data matches the sent stream at no latency")
+    threshold = VALID_FRACTION * float(np.min(np.abs(levels[in_active])))
+
+    later = np.nonzero(centres > after)[0]
+    later = later[later - lag < len(sent)]
+    expected = np.where(sent[later - lag] == 1, 1.0, -1.0)
+    good = expected * levels[later] >= threshold
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else int(bad[-1]) + 1
+    if len(later) - first < VALID_BITS_AFTER:
+        raise sim.SimulationError("the pads carry no valid data by the end of the run")
+    return float(centres[later[first]])
 
 
 def run(ctx, name, make_deck):
@@ -194,12 +277,22 @@ def main():
     idle = (boundary(ENTRY_WORD) + ECHO, boundary(WAKE_WORD))
     wake = (boundary(WAKE_WORD), boundary(EXIT_WORD))
     shift = (mean(time, leg, *active) - mean(time, leg, *idle)) * term_ohm
+    # averaged over one UI, so the crossing spikes of bits still in flight at entry are left out
+    smooth_time, smooth_common = moving_mean(time, common, UI)
+    excursion = peak(smooth_time, smooth_common - mean(time, common, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
+    stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
+    wake_time = valid_from(time, diff, stream, active, boundary(EXIT_WORD)) - (boundary(WAKE_WORD) + CONTROL_EDGE / 2)
 
     print(f"term_code = {term_code}")
     print(f"term_ohm = {term_ohm:.2f}")
     print(f"residual_mv = {1000 * peak(time, diff, *idle):.2f}")
     print(f"cm_shift_mv = {1000 * abs(shift):.2f}")
     print(f"cm_shift_signed_mv = {1000 * shift:.2f}")
+    print(f"cm_entry_excursion_mv = {1000 * excursion:.2f}")
+    clock_line = np.real(raw["v(nbh_clk)"])
+    kick = peak(time, clock_line - mean(time, clock_line, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
+    print(f"nbh_clk_entry_mv = {1000 * kick:.2f}")
+    print(f"wake_ns = {1e9 * wake_time:.3f}")
     print(f"pad_cm_active_v = {mean(time, common, *active):.4f}")
     print(f"pad_cm_idle_v = {mean(time, common, *idle):.4f}")
     print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")

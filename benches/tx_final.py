@@ -18,6 +18,12 @@ PORTS = (
     "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap"
 )
 SEGMENTS = ("pre", "main", "post")
+LINES = {"pre": "nbl_tap", "main": "nbl_dp", "post": "nbl_tap"}
+FOLLOWERS = {"pre": (1, 4), "main": (3, 12), "post": (1, 4)}
+
+
+def predrv_nodes(segment):
+    return [f"{segment}_p", f"{segment}_n", f"d{segment}_p", f"d{segment}_n", "vccb", "0", LINES[segment], "nbh_clk"]
 
 
 # netlist walk for device voltages
@@ -51,7 +57,7 @@ def _parse_subckts(text):
     return table
 
 
-def devices(text, top_name, top_nodes):
+def devices(text, top_name, top_nodes, prefix="x1"):
     """Kit devices of one instance as (kind, path, nodes), nodes named as ngspice saves them."""
     table = _parse_subckts(text)
     found = []
@@ -79,8 +85,32 @@ def devices(text, top_name, top_nodes):
                 found.append((model, f"{prefix}.{name}", nodes))
 
     ports = table[top_name][0]
-    walk(top_name, "x1", dict(zip(ports, top_nodes)))
+    walk(top_name, prefix, dict(zip(ports, top_nodes)))
     return found
+
+
+def worst_hbt(vbc, vce):
+    """Device with the largest internal Vbc and device with the smallest Vce, each as (name, volts).
+
+    VBC and VCE map device names to a value or an array of values over time.
+    """
+    if not vbc or not vce:
+        raise ValueError("no device voltages to judge")
+    peaks = {name: float(np.max(value)) for name, value in vbc.items()}
+    lows = {name: float(np.min(value)) for name, value in vce.items()}
+    if not all(np.isfinite(v) for v in list(peaks.values()) + list(lows.values())):
+        raise ValueError("a device voltage is not a number")
+    high = max(peaks, key=peaks.get)
+    low = min(lows, key=lows.get)
+    return (high, peaks[high]), (low, lows[low])
+
+
+def print_window(corner, vbc, vce, names=("max_internal_vbc_v", "min_vce_v")):
+    """Figures and device names of the worst HBTs."""
+    (high, peak), (low, least) = worst_hbt(vbc, vce)
+    print(f"{names[0]} = {peak:.4f}")
+    print(f"{names[1]} = {least:.4f}")
+    print(f"# {corner}: largest internal vbc {peak:.3f} V in {high}, smallest vce {least:.3f} V in {low}")
 
 
 # waveform measures
@@ -206,14 +236,23 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=()):
 
     lines.append(f"x1 {PORTS} tx_final")
 
-    lines.append("* loads, two follower bases and wire per side")
+    lines.append("* ck5o into two div2 follower bases a side")
     hv_tail = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-    for net, units, wire in (("ck5o", 1, "20f"), ("pre", 4, "10f"), ("main", 4, "10f"), ("post", 4, "10f")):
+    for side in "pn":
+        for k in range(2):
+            lines.append(f"xlq_ck5o{side}{k} vccb ck5o_{side} lf_ck5o{side}{k} 0 npn13G2 nx=1")
+            lines.append(f"xlm_ck5o{side}{k} lf_ck5o{side}{k} nbh_clk 0 0 {hv_tail}")
+        lines.append(f"xcl_ck5o{side} ck5o_{side} 0 cparasitic c=20f")
+
+    lines.append("* predrivers, each into the driver's followers of its segment")
+    for segment in SEGMENTS:
+        lines.append(f"xprd{segment} {' '.join(predrv_nodes(segment))} predrv")
+        nx, units = FOLLOWERS[segment]
         for side in "pn":
-            for k in range(2):
-                lines.append(f"xlq_{net}{side}{k} vccb {net}_{side} lf_{net}{side}{k} 0 npn13G2 nx=1")
-                lines.append(f"xlm_{net}{side}{k} lf_{net}{side}{k} nbh_clk 0 0 {hv_tail} m={units}")
-            lines.append(f"cl_{net}{side} {net}_{side} 0 {wire}")
+            lines.append(f"xcl_{segment}{side} {segment}_{side} 0 cparasitic c=10f")
+            lines.append(f"xcl_d{segment}{side} d{segment}_{side} 0 cparasitic c=15f")
+            lines.append(f"xlq_{segment}{side} vccb d{segment}_{side} lf_{segment}{side} 0 npn13G2 nx={nx}")
+            lines.append(f"xlm_{segment}{side} lf_{segment}{side} nbh_clk 0 0 {hv_tail} m={units}")
 
     lines.append(".control\nset num_threads=1\noption method=gear")
     lines.append("save " + " ".join(save))
@@ -267,8 +306,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "tx_final", cells=["tx_final"])
+    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "tx_final", cells=["tx_final", "predrv"])
     found = devices(ctx.netlist, "tx_final", PORTS.lower().split())
+    for segment in SEGMENTS:
+        found += devices(ctx.netlist, "predrv", predrv_nodes(segment), prefix=f"xprd{segment}")
     terminals = sorted({n for _, _, nodes in found for n in nodes if n != "0"})
 
     signals = ["ck5o_p", "ck5o_n", "clk5_p", "clk5_n", "ck_srcp", "ck_srcn", "i(vcc)", "i(vdd)"]
@@ -281,11 +322,27 @@ def main():
     limits = {"min_vce": 9.0, "max_vce": -9.0, "max_vbc": -9.0, "max_reverse_vbe": -9.0, "max_lv": 0.0}
     where = {}
 
+    hbt_vbc, hbt_vce = {}, {}
+
     def merge(report, worst):
         for key, value in report.items():
             better = value < limits[key] if key == "min_vce" else value > limits[key]
             if better:
                 limits[key], where[key] = value, worst.get(key, "")
+
+    def note_window(data):
+        keep = data["time"] > 1.0e-9
+        for model, path, nodes in found:
+            if model != "npn13g2":
+                continue
+            name = f"@q.{path}.qnpn13g2[vbc]"
+            trace = data.get(f"v({name})", data.get(name))
+            if trace is None:
+                raise SystemExit(f"internal vbc of {path} was not saved")
+            vbc = float(np.max(trace[keep]))
+            vce = float(np.min((voltage(data, nodes[0]) - voltage(data, nodes[2]) + 0 * data["time"])[keep]))
+            hbt_vbc[path] = max(vbc, hbt_vbc.get(path, -9.0))
+            hbt_vce[path] = min(vce, hbt_vce.get(path, 9.0))
 
     # duty against code, and the ck5o phase
     duties = {}
@@ -296,6 +353,7 @@ def main():
         select = voltage(data, "x1.select_main_p") - voltage(data, "x1.select_main_n")
         duties[code] = duty(time, select, 1.5e-9)
         merge(*device_limits(data, found, 1.0e-9))
+        note_window(data)
         if code == 32:
             ck5o = voltage(data, "ck5o_p") - voltage(data, "ck5o_n")
             rise = crossings(time, ck5o, True)
@@ -311,7 +369,6 @@ def main():
     figures["duty_max_pct"] = max(duties[0], duties[63])
 
     # data runs
-    internal_vbc = [-9.0, ""]
     rng = np.random.default_rng(SEED)
     errors = compared = 0
     edges, skews, currents = [], [], []
@@ -323,14 +380,7 @@ def main():
         data = simulate(ctx, f"data{delay}", deck(ctx, 32, stop, even, odd, first_edge, save))
         time = data["time"]
         merge(*device_limits(data, found, 1.0e-9))
-        keep = time > 1.0e-9
-        for name in internal:
-            trace = data.get(f"v({name.lower()})", data.get(name.lower()))
-            if trace is None:
-                raise SystemExit(f"internal vbc of {name} was not saved")
-            value = float(np.max(trace[keep]))
-            if value > internal_vbc[0]:
-                internal_vbc[:] = [value, name.split(".qnpn13g2")[0][3:]]
+        note_window(data)
 
         waves = {s: voltage(data, f"{s}_p") - voltage(data, f"{s}_n") for s in SEGMENTS}
         centre = eye_phase(time, waves["main"], SETTLE) + UI / 2
@@ -395,18 +445,16 @@ def main():
     figures["segment_skew_ps"] = float(max(skews)) * 1e12
     figures["tx_final_vcc_ma"] = float(np.mean([c[0] for c in currents])) * 1e3
     figures["tx_final_vdd_ma"] = float(np.mean([c[1] for c in currents])) * 1e3
-    figures["min_vce_v"] = limits["min_vce"]
     figures["max_vce_v"] = limits["max_vce"]
     figures["max_vbc_v"] = limits["max_vbc"]
     figures["max_reverse_vbe_v"] = limits["max_reverse_vbe"]
-    figures["max_internal_vbc_v"] = internal_vbc[0]
-    where["max_internal_vbc"] = internal_vbc[1]
     figures["max_lv_mos_v"] = limits["max_lv"]
 
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
-    for key, path in where.items():
-        print(f"# worst {key} at {path}")
+    print_window(ctx.corner, hbt_vbc, hbt_vce)
+    for key in ("max_vce", "max_vbc", "max_reverse_vbe", "max_lv"):
+        print(f"# worst {key} at {where[key]}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 .subckt driver pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3
-+ vcc vdd gnd nbl_drv nbh_clk nbh_tap
++ vcc vdd gnd nbl_drv nbh_clk nbh_tap nbh_idle
 
 * output cascodes, 10 x nx=10 a side
 * sized for low vbe and collector drop at 16 mA, so vce stays under 1.2 V with the pad at vcc
@@ -45,11 +45,12 @@ xmfmn fmn nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7
 
 * main level shift, about 0.2 mA in 630 ohm
 * the 1 pF mim across it carries the edges, at five times the pair input capacitance
+* rfcmim with its bottom plate on the follower emitter, which drives the plate's substrate capacitance
 * the 7.2 kohm pull-down makes the shift grow with vcc, which narrows the spread of the tail node over corners
 xrsmp fmp bmp gnd rppd w=2u l=4.59u
 xrsmn fmn bmn gnd rppd w=2u l=4.59u
-xcsmp fmp bmp cap_cmim w=26u l=26u
-xcsmn fmn bmn cap_cmim w=26u l=26u
+xcsmp bmp fmp gnd cap_rfcmim w=26u l=26u
+xcsmn bmn fmn gnd cap_rfcmim w=26u l=26u
 xrpmp bmp gnd gnd rppd w=0.5u l=13.7u
 xrpmn bmn gnd gnd rppd w=0.5u l=13.7u
 
@@ -75,8 +76,8 @@ xmfpn fpn nbh_tap gnd gnd sg13_hv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.7u
 * its resistor pull-down keeps the pair bases low while the segment is off
 xrspp fpp bpp gnd rppd w=2u l=4.59u
 xrspn fpn bpn gnd rppd w=2u l=4.59u
-xcspp fpp bpp cap_cmim w=14u l=14u
-xcspn fpn bpn cap_cmim w=14u l=14u
+xcspp bpp fpp gnd cap_rfcmim w=14u l=14u
+xcspn bpn fpn gnd cap_rfcmim w=14u l=14u
 xrppp bpp gnd gnd rppd w=0.5u l=13.7u
 xrppn bpn gnd gnd rppd w=0.5u l=13.7u
 
@@ -96,8 +97,8 @@ xmfqn fqn nbh_tap gnd gnd sg13_hv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.7u
 * post level shift, mim scaled to the post pair
 xrsqp fqp bqp gnd rppd w=2u l=4.59u
 xrsqn fqn bqn gnd rppd w=2u l=4.59u
-xcsqp fqp bqp cap_cmim w=18u l=18u
-xcsqn fqn bqn cap_cmim w=18u l=18u
+xcsqp bqp fqp gnd cap_rfcmim w=18u l=18u
+xcsqn bqn fqn gnd cap_rfcmim w=18u l=18u
 xrpqp bqp gnd gnd rppd w=0.5u l=13.7u
 xrpqn bqn gnd gnd rppd w=0.5u l=13.7u
 
@@ -107,12 +108,13 @@ xqqn cen bqn tpost gnd npn13G2 Nx=6
 
 * idle pull-down of every data-pair base, 1.2 mA in 630 ohm
 * lv switches under the line units, which hold their drains near 0.4 V when off
-xmsmp bmp nbh_clk imp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmsmn bmn nbh_clk imn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmspp bpp nbh_clk ipp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmspn bpn nbh_clk ipn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmsqp bqp nbh_clk iqp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmsqn bqn nbh_clk iqn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+* the units hang on their own line, because switching 72 of them kicked nbh_clk by 45 mV
+xmsmp bmp nbh_idle imp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmsmn bmn nbh_idle imn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmspp bpp nbh_idle ipp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmspn bpn nbh_idle ipn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmsqp bqp nbh_idle iqp gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmsqn bqn nbh_idle iqn gnd sg13_hv_nmos w=4u l=0.5u m=12 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 xmimp imp idle gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21u ps=21u
 xmimn imn idle gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21u ps=21u
 xmipp ipp idle gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21u ps=21u

@@ -4,9 +4,9 @@
 * nx=10 keeps the collector drop small, so the on device stays near 0.3 V internal vbc
 xq1 y_n a_p tail gnd npn13G2 Nx=10
 xq2 y_p a_n tail gnd npn13G2 Nx=10
-* 82 ohm gives 270 mV at 3.3 mA
-xrl1 vcc y_p gnd rppd w=8u l=2.26u
-xrl2 vcc y_n gnd rppd w=8u l=2.26u
+* 74 ohm gives 245 mV at 3.3 mA, which keeps the pair inside 0.3 V of internal vbc
+xrl1 vcc y_p gnd rppd w=8u l=2.01u
+xrl2 vcc y_n gnd rppd w=8u l=2.01u
 
 * tail, 33 units of 100 uA from nbl
 * the hv device keeps the lv tail under 1.32 V while the pair floats up with nbl at gnd

@@ -5,7 +5,7 @@
 .subckt amplifier a_p a_n y_p y_n cascode vcc gnd nbl units=12 length=1.3u emitters=1
 xq1 y_n a_p top gnd npn13G2 nx={emitters} ; two emitters where vbc is tight, else one near peak ft
 xq2 y_p a_n top gnd npn13G2 nx={emitters}
-xq3 top cascode tail gnd npn13G2 nx=1 ; keeps the tail under 1 V and the pair vce under 1.4 V
+xq3 top cascode tail gnd npn13G2 nx=2 ; keeps the tail under 1 V and the pair vce under 1.4 V, two emitters for vbc
 xr1 vcc y_p gnd rppd w=2u l={length} ; 200 ohm at l=1.3u, 2 um for electromigration margin
 xr2 vcc y_n gnd rppd w=2u l={length}
 xm1 tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.72p as=2.72p pd=16.68u ps=16.68u ; unit tail
@@ -19,6 +19,18 @@ xm1 y_p nbh gnd gnd sg13_hv_nmos w=4u l=0.5u m={units} ad=1.36p as=1.36p pd=8.68
 xm2 y_n nbh gnd gnd sg13_hv_nmos w=4u l=0.5u m={units} ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends follower
 
+* emitter-follower pair on a switched lv line, under hv cascodes
+.subckt switched_follower a_p a_n y_p y_n cascode vcc gnd nbl units=4
+xq1 vcc a_p y_p gnd npn13G2 nx=1
+xq2 vcc a_n y_n gnd npn13G2 nx=1
+xm1 y_p cascode s_p gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u ; holds s_p under 1.2 V while the line is off
+xm2 y_n cascode s_n gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm3 s_p nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm4 s_n nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xr1 s_p gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, pulls an idle source further below 1.32 V
+xr2 s_n gnd gnd rhigh w=0.5u l=40u
+.ends switched_follower
+
 * latch, transparent while ck_p is high
 .subckt latch d_p d_n ck_p ck_n q_p q_n vcc gnd nbl
 xq1 q_n d_p sample gnd npn13G2 nx=2 ; two emitters halve the collector drop that adds to vbc
@@ -27,22 +39,22 @@ xq3 q_n q_p hold gnd npn13G2 nx=2
 xq4 q_p q_n hold gnd npn13G2 nx=2
 xq5 sample ck_p tail gnd npn13G2 nx=1 ; 0.6 mA, well inside one emitter
 xq6 hold ck_n tail gnd npn13G2 nx=1
-xr1 vcc q_p gnd rppd w=1u l=1.12u ; 360 ohm, 240 mV at the 0.66 mA that the tail gives at 0.7 V
-xr2 vcc q_n gnd rppd w=1u l=1.12u
+xr1 vcc q_p gnd rppd w=1u l=0.85u ; 290 ohm, 190 mV at the 0.66 mA that the tail gives at 0.7 V
+xr2 vcc q_n gnd rppd w=1u l=0.85u
 xm1 tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 0.6 mA
 xr3 tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle cell's internal nodes defined
 .ends latch
 
 * 2:1 mux, y follows a while s_p is high
 .subckt mux a_p a_n b_p b_n s_p s_n y_p y_n vcc gnd nbl
-xq1 y_n a_p left gnd npn13G2 nx=2 ; two emitters keep vbc down at 1.6 mA
-xq2 y_p a_n left gnd npn13G2 nx=2
-xq3 y_n b_p right gnd npn13G2 nx=2
-xq4 y_p b_n right gnd npn13G2 nx=2
-xq5 left s_p tail gnd npn13G2 nx=1 ; one emitter near peak ft
-xq6 right s_n tail gnd npn13G2 nx=1
-xr1 vcc y_p gnd rppd w=2u l=0.9u ; 150 ohm, 270 mV at 1.6 mA
-xr2 vcc y_n gnd rppd w=2u l=0.9u
+xq1 y_n a_p left gnd npn13G2 nx=3 ; three emitters keep the collector drop out of vbc at 1.6 mA
+xq2 y_p a_n left gnd npn13G2 nx=3
+xq3 y_n b_p right gnd npn13G2 nx=3
+xq4 y_p b_n right gnd npn13G2 nx=3
+xq5 left s_p tail gnd npn13G2 nx=2
+xq6 right s_n tail gnd npn13G2 nx=2
+xr1 vcc y_p gnd rppd w=2u l=0.54u ; 105 ohm, 170 mV at 1.6 mA, which the predriver pair still switches fully
+xr2 vcc y_n gnd rppd w=2u l=0.54u
 xm1 tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.6 mA for the 25 ps edge into the predriver pair
 xr3 tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle cell's internal nodes defined
 .ends mux
@@ -53,13 +65,15 @@ xrt2 clk5_n vcc gnd rppd w=10u l=1.65u
 xcw1 clk5_p gnd cparasitic c=10f
 xcw2 clk5_n gnd cparasitic c=10f
 
-* cascode bias, one vbe below vcc
-xqb1 vcc vcc cascode gnd npn13G2 nx=1
+* cascode bias, one vbe and 50 mV below vcc
+* the 50 mV keeps the cascode internal vbc under 0.3 V while the pair inputs cross
+xqb1 vcc vcc cascode_top gnd npn13G2 nx=1
+xrb1 cascode_top cascode gnd rppd w=1u l=0.7u
 xmb1 cascode nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.2 mA covers the cascode base currents
 xcb1 cascode gnd cap_cmim w=10u l=10u ; 150 fF holds the node against clock feedthrough
 
 * input stage, dcc offset enters its loads
-xa1 clk5_p clk5_n buffer_p buffer_n cascode vcc gnd nbl_clk amplifier units=10 length=1.27u emitters=2 ; 200 ohm and two emitters leave vbc room for the dac current
+xa1 clk5_p clk5_n buffer_p buffer_n cascode vcc gnd nbl_clk amplifier units=10 length=0.8u emitters=4 ; 140 ohm and four emitters leave vbc room for the dac current at codes 0 and 63
 xcs1 buffer_p gnd cap_cmim w=4.1u l=4.1u ; 25 fF slows the edge so the dac range covers 5 % duty
 xcs2 buffer_n gnd cap_cmim w=4.1u l=4.1u
 xcw3 buffer_p gnd cparasitic c=5f
@@ -113,19 +127,20 @@ xmk1 buffer_n cascode dac_n gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=3
 xmk2 buffer_p cascode dac_p gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * ck5o driver
-xa2 buffer_p buffer_n ck5o_p ck5o_n cascode vcc gnd nbl_clk amplifier units=12 length=1.3u ; one emitter near peak ft at 1.3 mA
+xa2 buffer_p buffer_n ck5o_p ck5o_n cascode vcc gnd nbl_clk amplifier units=12 length=0.9u emitters=3 ; 150 ohm and three emitters for vbc
 xcw5 ck5o_p gnd cparasitic c=10f
 xcw6 ck5o_n gnd cparasitic c=10f
 
 * internal clock driver
-xa3 buffer_p buffer_n clock_p clock_n cascode vcc gnd nbl_clk amplifier units=12 length=1.3u
+xa3 buffer_p buffer_n clock_p clock_n cascode vcc gnd nbl_clk amplifier units=12 length=0.9u emitters=3
 xcw7 clock_p gnd cparasitic c=20f
 xcw8 clock_n gnd cparasitic c=20f
 
 * mux select followers, one per segment
-xfs1 clock_p clock_n select_pre_p select_pre_n vcc gnd nbh_clk follower units=4
+* pre and post run from the tap line, so they stop with their segments in short mode and idle
+xfs1 clock_p clock_n select_pre_p select_pre_n cascode vcc gnd nbl_tap switched_follower units=4
 xfs2 clock_p clock_n select_main_p select_main_n vcc gnd nbh_clk follower units=4
-xfs3 clock_p clock_n select_post_p select_post_n vcc gnd nbh_clk follower units=4
+xfs3 clock_p clock_n select_post_p select_post_n cascode vcc gnd nbl_tap switched_follower units=4
 xcw9 select_pre_p gnd cparasitic c=5f
 xcw10 select_pre_n gnd cparasitic c=5f
 xcw11 select_main_p gnd cparasitic c=5f

@@ -1,0 +1,29 @@
+import numpy as np
+import pytest
+
+from benches.tx_final import worst_hbt
+
+
+def test_worst_device_in_either_order():
+    vbc = {"x1.xm1.xq1": np.array([0.10, 0.31, 0.20]), "x1.xl2.xq3": np.array([0.28, 0.05])}
+    vce = {"x1.xm1.xq1": np.array([0.90, 0.42]), "x1.xl2.xq3": np.array([0.61, 0.70])}
+    assert worst_hbt(vbc, vce) == (("x1.xm1.xq1", 0.31), ("x1.xm1.xq1", 0.42))
+    flipped = {name: vbc[name] for name in reversed(list(vbc))}
+    assert worst_hbt(flipped, vce)[0] == ("x1.xm1.xq1", 0.31)
+    vce["x1.xl2.xq3"] = np.array([0.21, 0.70])
+    assert worst_hbt(vbc, vce)[1] == ("x1.xl2.xq3", 0.21)
+    assert worst_hbt(vbc, dict(reversed(list(vce.items()))))[1] == ("x1.xl2.xq3", 0.21)
+
+
+def test_plain_values_and_signs():
+    # a reverse-biased junction is negative and must not win over a smaller forward one
+    (high, peak), (low, least) = worst_hbt({"a": -0.6, "b": 0.02}, {"a": 1.1, "b": 0.5})
+    assert (high, peak) == ("b", 0.02)
+    assert (low, least) == ("b", 0.5)
+
+
+def test_missing_or_garbled_input_fails():
+    with pytest.raises(ValueError):
+        worst_hbt({}, {"a": 1.0})
+    with pytest.raises(ValueError):
+        worst_hbt({"a": np.array([0.1, np.nan])}, {"a": 1.0})
