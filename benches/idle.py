@@ -207,7 +207,7 @@ def valid_from(time, wave, stream, active, after):
     if len(in_active) < 20:
         raise sim.SimulationError("too few active bits to align the stream")
     lag = None
-    for trial in range(-int(in_active[0]), len(sent) - int(in_active[-1])):
+    for trial in range(0, min(int(in_active[0]), len(sent) - 1 - int(in_active[-1])) + 1):
         if np.all((levels[in_active] > 0) == (sent[in_active - trial] == 1)):
             lag = trial
             break
