@@ -5,3 +5,9 @@ In idle the data-pair bases must sit at least 0.5 V under the idle-pair base. Th
 A 300 ohm rppd in the emitter of the idle-base follower also lowers the idle tails by about 0.1 V, so they stay near the active tails.
 
 The pre and post idle pairs were made smaller (nx=1 and nx=2 per instance) to raise their current density at low codes. A pre segment at code 2 still puts its tail at 0.78 V in idle at ff_cold, above the 0.75 V bound, while the main tail stays between 0.40 V and 0.70 V.
+
+## Own bias line
+
+The 72 pull-down units (six switches of twelve units) first hung on nbh_clk, which also feeds the main followers, the cascode bias and the tx_final clock followers. Switching them at idle entry pulled 7.2 mA through the line in a few tens of ps, which moved nbh_clk by about -45 mV at entry and +40 mV at exit in the earlier idle runs, and the pad common mode followed within 0.6 ns. The units now hang on their own port, nbh_idle, the last port of the driver, and the bias cell provides that line. Every testbench that instantiates the driver feeds it: benches/driver.py (and through it benches/driver_op.py) from a bench line unit, and benches/idle.py from the bias cell, or from a bench line unit while the bias cell has no such output. benches/idle.py prints nbh_clk_entry_mv, the largest move of nbh_clk from its active mean between entry and wake, and cm_entry_excursion_mv (see idle-bias-load.md).
+
+In the idle runs of the present cells (signoff sim of the idle bench, schematic, with the testbench feeding nbh_idle) the largest move of nbh_clk between entry and wake is 1.2 to 1.8 mV over the four corners.

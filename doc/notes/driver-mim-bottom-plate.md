@@ -6,4 +6,4 @@ The six capacitors are now the kit's cap_rfcmim, whose model carries the bottom 
 
 Every other MIM in the cells owned here has one plate on a supply or on gnd (pad capacitors, bias and cascode holds, the clock buffer's edge capacitors), so cap_cmim stays there.
 
-Checked with the schematic: benches/driver_op.py and benches/driver.py at the corners listed in the driver notes, after the change.
+After the change, benches/driver.py at ss_hot gives a swing of 762.6 mVppd, a 25.7 ps edge and a de-emphasis ladder of 0 to 7.26 dB in steps of at most 0.63 dB (schematic). The change to the predriver loads entered the same run (driver-predrv-swing.md), and the edge was not compared on its own.

@@ -3,3 +3,9 @@
 With the kit's mismatch sections the operating point of the idle deck failed for two of the first four seeds. The self-heating node of an HBT in the tx_final clock buffer received a NaN, and gmin and source stepping then ran for up to 3 CPU minutes before giving up. The nominal deck also passes through a NaN on its way, but recovers.
 
 A 1 Gohm shunt from every node (rshunt) made all six seeds tried converge in 5 to 7 s, and the shunts move the pad voltages by well under 1 uV. The same shunts made ff_cold fail, which converges without them. The bench therefore runs with the shunts first and repeats the run without them when the operating point fails, which costs about 30 s at ff_cold. A robust fix belongs in tx_final, whose operating point was already found fragile with the data path off.
+
+## Samples 15 and 20
+
+With the shunts tried first, samples 15 and 20 of the 20-sample mismatch run still failed, with and without the shunts. An operating point alone of the idle deck with the header of sample 15 reproduced the failure on the earlier cells: the self-heating limiter received a NaN on the first iteration, dynamic and true gmin stepping and source stepping failed, and ngspice went on to a transient operating point. The same deck with only tx_final.spice replaced by the present cell (the clock buffer with its cascode base 50 mV lower, a two-emitter cascode and four- and three-emitter pairs, see tx_final-vbc.md) converged directly in 16 s. With those cells, operating points of all 20 sample headers converged without the shunts, in 7 to 47 s each. The bench now tries the deck without shunts first and keeps the shunts as the second try.
+
+The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. The failure therefore follows the clock buffer's sizing at particular mismatch draws, and it is still open. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
