@@ -1,4 +1,5 @@
 import argparse
+import resource
 import sys
 
 import numpy as np
@@ -7,27 +8,40 @@ from intrel import sim
 
 SOURCE_OHMS = 50
 EDGE = 100e-12
-ENABLE = 200e-9
-TAP_OFF = 400e-9
-STOP = 520e-9
+IBIAS_START = 1.5e-9
+ENABLE = 60e-9
+TAP_OFF = 120e-9
+STOP = 160e-9
 SETTLE_BAND = 0.01
 CASCODE_GATE = 1.6
 
-# line, unit device, units on the line, drop across the bench resistor
-LINES = (
-    ("nbl_clk", "lv", 60, 0.5),
-    ("nbh_clk", "hv", 70, 1.0),
-    ("nbl_dp", "lv", 100, 0.5),
-    ("nbl_tap", "lv", 40, 0.5),
-    ("nbh_tap", "hv", 15, 1.0),
-    ("nbl_drv", "lv", 50, 0.5),
+# line, unit device, units on the line in the slice, current of one unit, drop across the bench resistor
+LV_UNIT = "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"
+LV_DCC_CELL = "sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u"
+LV_DAC_UNIT = "sg13_lv_nmos w=22u l=0.5u ad=7.5p as=7.5p pd=45u ps=45u"
+HV_UNIT = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
+HV_SINK = "sg13_hv_nmos w=1.5u l=1u ad=0.5p as=0.5p pd=3.7u ps=3.7u"
+HV_CASCODE = "sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"
+
+LOADS = (
+    ("nbl_clk", "clock", "lv", LV_UNIT, 56, 100e-6, 0.5),
+    ("nbl_clk", "dcc", "lv", LV_DCC_CELL, 66, 8e-6, 0.5),
+    ("nbh_clk", "follower", "hv", HV_UNIT, 175, 100e-6, 1.0),
+    ("nbh_clk", "sink", "hv", HV_SINK, 32, 19e-6, 1.0),
+    ("nbl_dp", "tree", "lv", LV_UNIT, 172, 100e-6, 0.5),
+    ("nbl_dp", "final", "lv", LV_UNIT, 58, 100e-6, 0.5),
+    ("nbl_dp", "predriver", "lv", LV_UNIT, 33, 100e-6, 0.5),
+    ("nbl_tap", "final", "lv", LV_UNIT, 44, 100e-6, 0.5),
+    ("nbl_tap", "predriver", "lv", LV_UNIT, 66, 100e-6, 0.5),
+    ("nbh_tap", "follower", "hv", HV_UNIT, 16, 100e-6, 1.0),
+    ("nbl_drv", "dac", "lv", LV_DAC_UNIT, 85, 320e-6, 0.5),
+    ("nbh_idle", "pulldown", "hv", HV_UNIT, 72, 100e-6, 1.0),
 )
+LINES = ("nbl_clk", "nbh_clk", "nbl_dp", "nbl_tap", "nbh_tap", "nbl_drv", "nbh_idle")
+ALWAYS_ON = ("nbl_clk", "nbh_clk", "nbl_drv", "nbh_idle")
 SWITCHED = ("nbl_dp", "nbl_tap", "nbh_tap")
 TAP_LINES = ("nbl_tap", "nbh_tap")
-
-LV_UNIT = "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"
-HV_UNIT = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-HV_CASCODE = "sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"
+PORTS = "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd 0"
 
 
 def pwl(points):
@@ -45,43 +59,60 @@ def step_source(node, points):
             f"r{node} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def line_load(line, kind, units, drop):
-    resistance = drop / (units * 100e-6)
-    text = [f"rload_{line} vcc_load {line}_top {resistance:.6g}\n"]
+def line_load(line, group, kind, device, units, unit_current, drop):
+    name = f"{line}_{group}"
+    resistance = drop / (units * unit_current)
+    text = [f"rload_{name} vcc_load {name}_top {resistance:.6g}\n"]
     if kind == "lv":
         # the cascode keeps the lv units under 1.32 V when their line is off
-        text.append(f"xcas_{line} {line}_top cascode_gate {line}_mid 0 {HV_CASCODE} m={units}\n")
-        text.append(f"vsense_{line} {line}_mid {line}_drain 0\n")
-        text.append(f"xunit_{line} {line}_drain {line} 0 0 {LV_UNIT} m={units}\n")
+        text.append(f"xcas_{name} {name}_top cascode_gate {name}_mid 0 {HV_CASCODE} m={units}\n")
+        text.append(f"vsense_{name} {name}_mid {name}_drain 0\n")
     else:
-        text.append(f"vsense_{line} {line}_top {line}_drain 0\n")
-        text.append(f"xunit_{line} {line}_drain {line} 0 0 {HV_UNIT} m={units}\n")
+        text.append(f"vsense_{name} {name}_top {name}_drain 0\n")
+    text.append(f"xunit_{name} {name}_drain {line} 0 0 {device} m={units}\n")
     return "".join(text)
+
+
+def line_current(raw, line):
+    groups = [group for name, group, *_ in LOADS if name == line]
+    if not groups:
+        raise KeyError(f"no load on {line}")
+    return sum(raw[f"i(vsense_{line}_{group})"] for group in groups)
 
 
 def deck(ctx):
     vdd, vcc = ctx.vdd, ctx.vcc
-    text = ["bias lines under their tail loads\n", ctx.header, ctx.netlist]
-    text.append(f"vvcc vcc 0 {vcc:g}\nvvdd vdd 0 {vdd:g}\nvvcc_load vcc_load 0 {vcc:g}\n")
-    text.append(f"vcascode cascode_gate 0 {CASCODE_GATE:g}\n")
+    text = ["bias lines under the tail loads of the slice\n", ctx.header, ctx.netlist]
 
-    # inputs
-    text.append(f"iibias 0 ibias_source 100u\nribias ibias_source ibias {SOURCE_OHMS}\n")
+    # supplies from zero as in the lane's settling run, then ibias
+    text.append(f"vvcc vcc 0 pwl(0 0 1n {vcc:g})\nvvdd vdd 0 pwl(0 0 1n {vdd:g})\n")
+    text.append(f"vvcc_load vcc_load 0 pwl(0 0 1n {vcc:g})\n")
+    text.append(f"vcascode cascode_gate 0 pwl(0 0 1n {CASCODE_GATE:g})\n")
+    start = IBIAS_START
+    text.append(f"iibias 0 ibias_source pwl(0 0 {start:.6g} 0 {start + 0.5e-9:.6g} 100u)\n"
+                f"ribias ibias_source ibias {SOURCE_OHMS}\n")
+
+    # enables
     text.append(step_source("dp_en", [(0, 0), (ENABLE, vdd)]))
-    text.append(step_source("mode_long", [(0, vdd), (TAP_OFF, 0)]))
+    text.append(step_source("mode_long", [(0, 0), (2e-9, vdd), (TAP_OFF, 0)]))
 
     # tail loads
-    for line, kind, units, drop in LINES:
-        text.append(line_load(line, kind, units, drop))
+    for load in LOADS:
+        text.append(line_load(*load))
 
-    text.append("xdut ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv "
-                "vcc vdd 0 bias\n")
+    text.append(f"xdut {PORTS} bias\n")
 
     text.append(".control\nset num_threads=1\n")
-    text.append(f"tran 20p {STOP:.6g} 0 200p\n")
+    text.append(f"tran 20p {STOP:.6g} 0 200p uic\n")
     text.append("write bias.raw\n")
     text.append(".endc\n.end\n")
     return "".join(text)
+
+
+def cpu_seconds():
+    """CPU time of every finished child process, which is where ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def at(raw, name, time):
@@ -119,38 +150,51 @@ def crossing(time, wave, level, after):
 def measure(raw, vdd):
     time = raw["time"]
     figures = {}
-    units = {line: count for line, _, count, _ in LINES}
+    current = {line: line_current(raw, line) for line in LINES}
+
+    def mean_current(line, start, stop):
+        window = (time >= start) & (time <= stop)
+        if window.sum() < 2:
+            raise ValueError(f"no samples of {line} between {start} and {stop}")
+        return float(np.trapezoid(current[line][window], time[window]) / (time[window][-1] - time[window][0]))
 
     # all lines on
-    on_start, on_stop = TAP_OFF - 60e-9, TAP_OFF - 10e-9
-    for line, *_ in LINES:
-        current = mean_over(raw, f"i(vsense_{line})", on_start, on_stop)
-        figures[f"i_{line}_ua"] = current / units[line] * 1e6
+    on_start, on_stop = TAP_OFF - 40e-9, TAP_OFF - 5e-9
+    for line in LINES:
+        figures[f"i_{line}_ma"] = mean_current(line, on_start, on_stop) * 1e3
     figures["bias_vcc_ma"] = -mean_over(raw, "i(vvcc)", on_start, on_stop) * 1e3
     figures["bias_vdd_ma"] = -mean_over(raw, "i(vvdd)", on_start, on_stop) * 1e3
 
+    # always-on lines from power-up, timed from the start of the supply ramp
+    for line in ALWAYS_ON:
+        final = mean_current(line, ENABLE - 20e-9, ENABLE - 2e-9)
+        settle = settle_time(time, current[line], 0.0, ENABLE - 2e-9, final, SETTLE_BAND)
+        figures[f"powerup_{line}_ns"] = settle * 1e9
+    figures["powerup_settle_ns"] = max(figures[f"powerup_{line}_ns"] for line in ALWAYS_ON)
+
     # off lines
     for line in SWITCHED:
-        figures[f"v_off_{line}_mv"] = at(raw, f"v({line})", ENABLE - 10e-9) * 1e3
+        figures[f"v_off_{line}_mv"] = at(raw, f"v({line})", ENABLE - 2e-9) * 1e3
     for line in TAP_LINES:
-        figures[f"v_off_{line}_mode_short_mv"] = at(raw, f"v({line})", STOP - 5e-9) * 1e3
-    figures["bias_vdd_ma_dp_off"] = -mean_over(raw, "i(vvdd)", ENABLE - 60e-9, ENABLE - 10e-9) * 1e3
+        figures[f"v_off_{line}_mode_short_mv"] = at(raw, f"v({line})", STOP - 2e-9) * 1e3
+    figures["bias_vdd_ma_dp_off"] = -mean_over(raw, "i(vvdd)", ENABLE - 20e-9, ENABLE - 2e-9) * 1e3
 
-    # settling after dp_en
+    # wake after dp_en, to 90 % and to within 1 % for good
     enable = crossing(time, raw["v(dp_en)"], vdd / 2, ENABLE - 5e-9)
     worst = 0.0
     for line in SWITCHED:
-        wave = raw[f"i(vsense_{line})"]
-        final = mean_over(raw, f"i(vsense_{line})", on_start, on_stop)
-        settle = settle_time(time, wave, enable, on_stop, final, SETTLE_BAND)
-        figures[f"settle_{line}_ns"] = settle * 1e9
+        final = mean_current(line, on_start, on_stop)
+        figures[f"wake90_{line}_ns"] = (crossing(time, current[line], 0.9 * final, enable) - enable) * 1e9
+        settle = settle_time(time, current[line], enable, on_stop, final, SETTLE_BAND)
+        figures[f"wake99_{line}_ns"] = settle * 1e9
         worst = max(worst, settle)
     figures["dp_en_settle_ns"] = worst * 1e9
 
-    # disturbance of the clock line at the enable
-    reference = at(raw, "v(nbl_clk)", ENABLE - 10e-9)
-    window = (time >= ENABLE - 10e-9) & (time <= ENABLE + 100e-9)
-    figures["nbl_clk_bump_mv"] = float(np.max(np.abs(raw["v(nbl_clk)"][window] - reference))) * 1e3
+    # disturbance of the always-on lines by the enable
+    window = (time >= ENABLE - 2e-9) & (time <= ENABLE + 40e-9)
+    for line in ALWAYS_ON:
+        reference = at(raw, f"v({line})", ENABLE - 2e-9)
+        figures[f"{line}_bump_mv"] = float(np.max(np.abs(raw[f"v({line})"][window] - reference))) * 1e3
     return figures
 
 
@@ -199,11 +243,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "bias" / args.corner, ["bias"])
+    started = cpu_seconds()
     sim.run(deck(ctx), ctx.rundir, "bias")
     raw = sim.read_raw(ctx.rundir / "bias.raw")
     figures = measure(raw, ctx.vdd)
-    ports = ("ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd 0").split()
-    figures["bias_lv_max_v"], _ = lv_stress(raw, ctx.netlist, "bias", "xdut", ports)
+    figures["bias_lv_max_v"], _ = lv_stress(raw, ctx.netlist, "bias", "xdut", PORTS.split())
+    figures["bias_cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"bias bench: {name} did not settle", file=sys.stderr)

@@ -8,19 +8,8 @@ from intrel import netlist, sim
 LV_MASTERS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CML_HIGH = "{vcc}"
 
-# each case: cell, the nets tied to supplies or bench lines, and the lines left on
-CASES = {
-    "cml_latch": "d_p d_n ck_p ck_n q_p q_n vcc gnd nbl nbh",
-    "cml_mux2": "a_p a_n b_p b_n s_p s_n y_p y_n vcc gnd nbl nbh",
-    "cmos2cml": "a ab y_p y_n vcc vdd gnd nbl nbh",
-    "predrv": "a_p a_n y_p y_n vcc gnd nbl nbh",
-    "tx_final": ("clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-                 "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap"),
-    "driver": ("pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long pre0 pre1 pre2 "
-               "main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk nbh_tap"),
-    "bias": "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd",
-    "bias_unpowered": "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd",
-}
+# each case is a cell with its switched lines off, its ports read from the cell itself
+CASES = ("cml_latch", "cml_mux2", "cmos2cml", "predrv", "tx_final", "driver", "bias", "bias_unpowered")
 
 # cases that are one cell in another state
 MASTER = {"bias_unpowered": "bias"}
@@ -29,7 +18,7 @@ MASTER = {"bias_unpowered": "bias"}
 HOLD = {
     "vcc": "vcc", "vdd": "vdd", "gnd": "0",
     "nbl": "0", "nbl_dp": "0", "nbl_tap": "0", "nbh_tap": "0",
-    "nbh": "nbh_on", "nbh_clk": "nbh_on", "nbl_clk": "nbl_on", "nbl_drv": "nbl_on",
+    "nbh": "nbh_on", "nbh_clk": "nbh_on", "nbh_idle": "nbh_on", "nbl_clk": "nbl_on", "nbl_drv": "nbl_on",
     "dp_en": "0", "mode_long": "0", "idle": "vdd", "ibias": "ibias_in",
 }
 
@@ -58,8 +47,16 @@ def port_tie(port):
     return "0"
 
 
+def cell_ports(cell, cells_text):
+    master = MASTER.get(cell, cell)
+    library = netlist.subcircuits(cells_text)
+    if master not in library:
+        raise KeyError(f"no subcircuit {master}")
+    return library[master][0]
+
+
 def deck(cell, header, cells_text, options=""):
-    ports = CASES[cell].split()
+    ports = cell_ports(cell, cells_text)
     nets = [port_tie(p) for p in ports]
     # ibias is present for the bias cell's own off state and absent when unpowered
     feed = "iin 0 ibias_feed 100u\nrin ibias_feed ibias_in 50" if cell == "bias" else ""
@@ -88,7 +85,7 @@ write off.raw
 
 
 def worst_lv_voltage(cell, cells_text, raw):
-    ports = CASES[cell].split()
+    ports = cell_ports(cell, cells_text)
     nets = [port_tie(p) for p in ports]
     devices = netlist.flatten(cells_text, MASTER.get(cell, cell), nets, "xdut", leaves=())
 

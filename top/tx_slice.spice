@@ -5,7 +5,7 @@
 + txp txn
 
 * bias lines
-xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd gnd bias
+xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd gnd bias
 
 * word clock and 40:8
 xring ckr ckrb ph0 ph1 ph2 ph3 ph4 wclk vdd gnd ring5
@@ -30,7 +30,7 @@ xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv
 * driver, terminations and pads
 xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long pre0 pre1 pre2
 + main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk
-+ nbh_tap driver
++ nbh_tap nbh_idle driver
 xtermp txp repp t0 t1 t2 t3 t4 vcc vdd gnd term
 xtermn txn repn t0 t1 t2 t3 t4 vcc vdd gnd term
 xpadp txp vcc gnd pad
