@@ -19,9 +19,10 @@ HBT_NETS = ("follow_p", "follow_n", "base_p", "base_n", "collector_p", "collecto
 # forced start states, the phases held high at time zero
 START_STATES = ((), (0, 1), (0, 2), (1, 3), (2, 4), (0, 3), (1, 4))
 
-LOAD_INVERTER = ("xn{name} {out} {net} 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u\n"
-                 "xp{name} {out} {net} vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u "
-                 "ad=0.68p as=0.68p pd=4.68u ps=4.68u\n")
+# gate width that ser40to8 hangs on each phase, one third nMOS and two thirds pMOS
+PHASE_GATE_UM = (22.6, 15.6, 15.6, 15.6, 22.6)
+LOAD_INVERTER = ("xn{name} {out} {net} 0 0 sg13_lv_nmos w={n:.3g}u l=0.13u\n"
+                 "xp{name} {out} {net} vdd_load vdd_load sg13_lv_pmos w={p:.3g}u l=0.13u\n")
 
 
 def cml_source(node, vcc, inverted):
@@ -43,7 +44,7 @@ def deck(ctx, high, rawname):
     # bias with the data path off
     text.append(f"iibias 0 ibias_source 100u\nribias ibias_source ibias {SOURCE_OHMS}\n")
     text.append(f"rdp_en dp_en 0 {SOURCE_OHMS}\nrmode_long mode_long 0 {SOURCE_OHMS}\n")
-    text.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv "
+    text.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle "
                 "vcc_bias vdd_bias 0 bias\n")
 
     # clock from div2
@@ -54,8 +55,8 @@ def deck(ctx, high, rawname):
 
     # ser40to8 phase inverters and the logic
     for p in range(PHASES):
-        for k in range(4):
-            text.append(LOAD_INVERTER.format(name=f"load{p}_{k}", net=f"ph{p}", out=f"load{p}_{k}"))
+        width = PHASE_GATE_UM[p]
+        text.append(LOAD_INVERTER.format(name=f"load{p}", net=f"ph{p}", out=f"load{p}", n=width / 3, p=2 * width / 3))
         text.append(f"xcwload{p} ph{p} 0 cparasitic c=20f\n")
     text.append("xcwlogic wclk 0 cparasitic c=30f\n")
 

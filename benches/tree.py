@@ -152,10 +152,10 @@ rtck5n ck5_n vcc 50
 * selector lanes
 {lane_sources(ctx, groups, edges, launch)}
 
-xtree {ports} ck5_p ck5_n e_p e_n o_p o_n ck1g25_p ck1g25_n vcc_tree vdd 0 nbl_clk nbh_clk nbl_dp tree
+xtree {ports} ck5_p ck5_n e_p e_n o_p o_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc_tree vdd 0 nbl_clk nbh_clk nbl_dp tree
 
 * next stages, cml2cmos input and the retiming latches
-xload_ck vcc vcc ck1g25_p ck1g25_n ckload_p ckload_n vcc 0 nbl_clk nbh_clk cml_latch
+xload_ck vcc vcc ck1g25q_p ck1g25q_n ckload_p ckload_n vcc 0 nbl_clk nbh_clk cml_latch
 xload_e1 e_p e_n ck5_p ck5_n eload1_p eload1_n vcc 0 nbl_dp nbh_clk cml_latch
 xload_e2 e_p e_n ck5_n ck5_p eload2_p eload2_n vcc 0 nbl_dp nbh_clk cml_latch
 xload_o1 o_p o_n ck5_p ck5_n oload1_p oload1_n vcc 0 nbl_dp nbh_clk cml_latch

@@ -1,7 +1,10 @@
 .subckt tree s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 ck5_p ck5_n e_p e_n o_p o_n
-+ ck1g25_p ck1g25_n vcc vdd gnd nbl_clk nbh_clk nbl_dp
++ ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc vdd gnd nbl_clk nbh_clk nbl_dp
 
 * dividers
+* ck1g25q comes from the master of the second divider and leads ck1g25 by 200 ps. It clocks
+* ring5, so the selectors move 200 ps earlier against the rank 1 edge and the ss_cold delay
+* of the cmos clock path fits the rank 1 window.
 xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n ck2g5q_p ck2g5q_n vcc gnd nbl_clk nbh_clk div2
 xdiv2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc gnd nbl_clk nbh_clk div2
 
@@ -59,6 +62,8 @@ xmuxo half15_p half15_n back37_p back37_n ck2g5_p ck2g5_n o_p o_n vcc gnd nbl_dp
 * wire loads
 xcw1 ck1g25_p gnd cparasitic c=40f
 xcw2 ck1g25_n gnd cparasitic c=40f
+xcwq1 ck1g25q_p gnd cparasitic c=15f
+xcwq2 ck1g25q_n gnd cparasitic c=15f
 xcw3 ck2g5_p gnd cparasitic c=20f
 xcw4 ck2g5_n gnd cparasitic c=20f
 xcw5 ck5_p gnd cparasitic c=10f

@@ -9,14 +9,14 @@ xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_i
 
 * word clock and 40:8
 xring ckr ckrb ph0 ph1 ph2 ph3 ph4 wclk vdd gnd ring5
-xc2c ck1g25_p ck1g25_n ckr ckrb vcc vdd gnd nbl_clk nbh_clk cml2cmos
+xc2c ck1g25q_p ck1g25q_n ckr ckrb vcc vdd gnd nbl_clk nbh_clk cml2cmos
 xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 ph0 ph1 ph2 ph3 ph4
 + rst_n s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd gnd ser40to8
 
 * dividers, rank 1, 8:4 and 4:2
 xtree s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 ck5o_p ck5o_n e_p e_n o_p
-+ o_n ck1g25_p ck1g25_n vcc vdd gnd nbl_clk nbh_clk nbl_dp tree
++ o_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc vdd gnd nbl_clk nbh_clk nbl_dp tree
 
 * clock buffer, retiming and final muxes
 xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n
@@ -41,8 +41,8 @@ xcw_ck5op ck5o_p gnd cparasitic c=20f
 xcw_ck5on ck5o_n gnd cparasitic c=20f
 xcw_ckr ckr gnd cparasitic c=10f
 xcw_ckrb ckrb gnd cparasitic c=10f
-xcw_c2cp ck1g25_p gnd cparasitic c=25f
-xcw_c2cn ck1g25_n gnd cparasitic c=25f
+xcw_c2cp ck1g25q_p gnd cparasitic c=25f
+xcw_c2cn ck1g25q_n gnd cparasitic c=25f
 xcw_ep e_p gnd cparasitic c=15f
 xcw_en e_n gnd cparasitic c=15f
 xcw_op o_p gnd cparasitic c=15f
