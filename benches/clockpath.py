@@ -1,4 +1,5 @@
 import argparse
+import resource
 import sys
 
 import numpy as np
@@ -187,6 +188,8 @@ def main():
         worst = max(worst, recovery(raw, ctx.vdd, figures["_delay"]))
 
     print(f"ring_recover_cycles = {worst}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"clockpath_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
     for name, value in figures.items():
         if not name.startswith("_"):
             print(f"{name} = {value:.4g}")

@@ -141,14 +141,14 @@ cpost_n post_n gnd 20f
 
 
 def start_deck(ctx):
-    """The slice from power-up in the state the lane starts from: reset word, rst_n low, data path on."""
+    """The slice from power-up in the state the lane starts from: long mode, reset word, rst_n low, idle, data path on."""
     stop = HOLD_NS + RUN_AFTER_CLOCK_NS
     ports = sim.TOP.joinpath("tx_slice.spice").read_text().split(".subckt tx_slice", 1)[1]
     ports = ports.split("\n*", 1)[0].replace("\n+", " ").split()
     half, edge = 100e-12, 40e-12
     clock_p = f"pulse({{vcc}} {{vcc-0.8}} {HOLD_NS}n {edge} {edge} {half - edge} {2 * half})"
     clock_n = f"pulse({{vcc-0.8}} {{vcc}} {HOLD_NS}n {edge} {edge} {half - edge} {2 * half})"
-    codes = {"pre": (0, 3), "main": (31, 6), "post": (0, 4), "t": (13, 5), "dcc": (32, 6)}
+    codes = {"pre": (2, 3), "main": (40, 6), "post": (8, 4), "t": (13, 5), "dcc": (32, 6)}
     code_lines = []
     for name, (value, width) in codes.items():
         for k in range(width):
@@ -174,14 +174,14 @@ vckn sckn 0 {clock_n}
 rckp sckp clk5_p 50
 rckn sckn clk5_n 50
 
-* logic at reset with the data path enabled, as in the lane
+* logic inputs as the lane starts, with the data path enabled
 {words}
 rrst rst_n 0 200
 vidle sidle 0 {{vdd}}
 ridle sidle idle 200
 vden sden 0 {{vdd}}
 rden sden dp_en 200
-vmode smode 0 0
+vmode smode 0 {{vdd}}
 rmode smode mode_long 1k
 {chr(10).join(code_lines)}
 cwclk wclk 0 30f

@@ -24,12 +24,17 @@ xcplv vdd lv_mirror cap_cmim w=18u l=18u $ 0.5 pF holds the gate through a feed 
 * below stays under 1.32 V. Without ibias the node would float to 1.45 V, so a weak diode holds it down.
 xnhclk hv_clock_cascode ibias gnd gnd sg13_lv_nmos w=8u l=0.5u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 200 uA
 xnclampclk hv_clock_cascode hv_clock_cascode gnd gnd sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ a few uA in use
+* the stack of two diodes only conducts near 1 V, where the vcc ramp lifts the node before ibias arrives
+xnstackclk1 hv_clock_cascode hv_clock_cascode clock_stack gnd sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off in use
+xnstackclk2 clock_stack clock_stack gnd gnd sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off in use
 xnhvcclk hv_clock hv_clock hv_clock_cascode gnd sg13_hv_nmos w=20u l=0.5u m=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for a low vgs
 xphclkref hv_clock hv_clock vcc vcc sg13_hv_pmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ hv pmos unit, 100 uA each
 xcphclk vcc hv_clock cap_cmim w=9u l=9u $ 0.12 pF
 
 xnhv hv_cascode ibias gnd gnd sg13_lv_nmos w=8u l=0.5u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 200 uA
 xnclamp hv_cascode hv_cascode gnd gnd sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ a few uA in use
+xnstack1 hv_cascode hv_cascode mirror_stack gnd sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off in use
+xnstack2 mirror_stack mirror_stack gnd gnd sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off in use
 xnhvc hv_mirror hv_mirror hv_cascode gnd sg13_hv_nmos w=20u l=0.5u m=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for a low vgs
 xphv hv_mirror hv_mirror vcc vcc sg13_hv_pmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ hv pmos unit, 100 uA each
 xcphv vcc hv_mirror cap_cmim w=13u l=13u $ 0.25 pF gate hold
