@@ -19,7 +19,7 @@ BIAS_PORTS = "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_d
 HOLD_NS = 20.0
 RUN_AFTER_CLOCK_NS = 10.0
 START_CELLS = ["bias", "tx_final", "div2", "cml_latch", "cml_mux2", "cmos2cml", "cml2cmos", "ring5",
-               "ser40to8", "predrv", "term", "pad"]
+               "ser40to8", "term", "pad"]
 
 # rank 1: a ck1g25 source at the div2 output level, cycles before and during the measurement
 RANK1_CELLS = ["bias", "div2", "cml2cmos", "ring5", "ser40to8", "cmos2cml", "cml_latch"]
@@ -117,8 +117,23 @@ def bias_lines(vdd_node="vdd"):
 
 
 def driver_load():
-    """The driver as the gates it hangs on the bias lines; its data path is not part of the clock chain."""
-    return """.subckt driver pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long
+    """The predrivers and the driver as the loads they put on tx_final and on the bias lines.
+
+    Their data paths play no part in the clock start, and with the real predrivers the run
+    stalled on a post predriver pair 50 ps after the clock started at tt and ss_hot.
+    """
+    return """.subckt predrv a_p a_n y_p y_n vcc gnd nbl nbh
+ca_p a_p gnd 40f
+ca_n a_n gnd 40f
+xtail tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=33 ad=2.7p as=2.7p pd=16.7u ps=16.7u
+xcascode top cas tail gnd sg13_hv_nmos w=100u l=0.45u ng=10 ad=34p as=34p pd=220u ps=220u
+rcas1 vcc cas 40k
+rcas2 cas gnd 60k
+rtail vcc top 150
+ry_p vcc y_p 82
+ry_n vcc y_n 82
+.ends predrv
+.subckt driver pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3
 + vcc vdd gnd nbl_drv nbh_clk nbh_tap nbh_idle
 xfollow follow nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=29 ad=1.36p as=1.36p pd=8.7u ps=8.7u
@@ -140,7 +155,7 @@ cpost_n post_n gnd 20f
 """
 
 
-def start_deck(ctx):
+def start_deck(ctx, data_path=True, method="gear"):
     """The slice from power-up in the state the lane starts from: long mode, reset word, rst_n low, idle, data path on."""
     stop = HOLD_NS + RUN_AFTER_CLOCK_NS
     ports = sim.TOP.joinpath("tx_slice.spice").read_text().split(".subckt tx_slice", 1)[1]
@@ -174,12 +189,12 @@ vckn sckn 0 {clock_n}
 rckp sckp clk5_p 50
 rckn sckn clk5_n 50
 
-* logic inputs as the lane starts, with the data path enabled
+* logic inputs as the lane starts
 {words}
 rrst rst_n 0 200
 vidle sidle 0 {{vdd}}
 ridle sidle idle 200
-vden sden 0 {{vdd}}
+vden sden 0 {"{vdd}" if data_path else 0}
 rden sden dp_en 200
 vmode smode 0 {{vdd}}
 rmode smode mode_long 1k
@@ -188,7 +203,8 @@ cwclk wclk 0 30f
 
 xslice {" ".join(ports)} tx_slice
 
-.options method=gear reltol=1e-3 klu
+* under KLU the run stalled on the post-tap pairs 50 ps after the clock started at tt and ss_hot
+.options method={method} reltol=1e-3
 .control
 set num_threads=1
 save v(wclk) v(xslice.ck1g25_p) v(xslice.ck1g25_n) v(xslice.ck1g25q_p) v(xslice.ck1g25q_n) v(xslice.ckr) v(xslice.ph0) v(xslice.ph1) v(xslice.ph2) v(xslice.ph3) v(xslice.ph4) v(xslice.nbl_clk) v(xslice.nbh_clk) i(vvcc) i(vvdd)
@@ -199,11 +215,15 @@ write start.raw
 """
 
 
-def clock_start(ctx):
-    """Time from the first 5 GHz edge to the first wclk edge, and the wclk period after it."""
-    rundir = ctx.rundir / "clock_start"
+def clock_start(ctx, data_path=True, method="gear"):
+    """Time from the first 5 GHz edge to the first wclk edge, and the wclk period after it.
+
+    With DATA_PATH false, dp_en stays low as in bring-up, where the clock chain runs before
+    the sequencer enables the data path.
+    """
+    rundir = ctx.rundir / ("clock_start" if data_path else "clock_start_dp_off")
     started = cpu_seconds()
-    sim.run(start_deck(ctx), rundir, "start")
+    sim.run(start_deck(ctx, data_path, method), rundir, "start")
     raw = sim.read_raw(rundir / "start.raw")
     stop = (HOLD_NS + RUN_AFTER_CLOCK_NS) * 1e-9
     if raw["time"][-1] < stop * (1 - 1e-6):
@@ -238,7 +258,7 @@ def word_bit(phase, lane):
     return (phase + lane) % 2
 
 
-def rank1_deck(ctx, start, stop):
+def rank1_deck(ctx, start, stop, method="trap"):
     vdd, vcc = ctx.vdd, ctx.vcc
     text = [f"rank 1 timing, corner {ctx.corner}\n", ctx.header, ctx.netlist]
     # from power-up with the clock held until the bias has settled, because the divider's
@@ -287,7 +307,7 @@ def rank1_deck(ctx, start, stop):
     saved += [f"v(ph{p})" for p in range(PHASES)]
     saved += [f"v(s{k})" for k in range(LANES)]
     saved += [f"v(lane{k}_p)" for k in range(LANES)] + [f"v(lane{k}_n)" for k in range(LANES)]
-    text.append(".options method=trap reltol=1e-3 klu\n")
+    text.append(f".options method={method} reltol=1e-3 klu\n")
     text.append(".control\nset num_threads=1\n")
     text.append(f"save {' '.join(saved)}\n")
     text.append(f"tran 2p {stop:.6g} 0 10p uic\n")
@@ -296,13 +316,13 @@ def rank1_deck(ctx, start, stop):
     return "".join(text)
 
 
-def rank1_margins(ctx):
+def rank1_margins(ctx, method="trap"):
     """Setup and hold margins of rank 1 against the ck1g25 edge that advances ring5."""
     rundir = ctx.rundir / "rank1"
     start = RANK1_HOLD
     stop = start + RANK1_CYCLES * CK1G25_PERIOD
     started = cpu_seconds()
-    sim.run(rank1_deck(ctx, start, stop), rundir, "rank1")
+    sim.run(rank1_deck(ctx, start, stop, method), rundir, "rank1")
     raw = sim.read_raw(rundir / "rank1.raw")
     if raw["time"][-1] < stop * (1 - 1e-6):
         raise sim.SimulationError(f"rank 1 run ended at {raw['time'][-1] * 1e9:.4g} ns")
@@ -345,14 +365,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--only", choices=("start", "rank1"))
+    parser.add_argument("--data-path-off", action="store_true", help="start the clock with dp_en low")
+    # some runs stall on a cml pair just after the clock starts under one method and not the other
+    parser.add_argument("--start-method", choices=("gear", "trap"), default="gear")
+    parser.add_argument("--rank1-method", choices=("gear", "trap"), default="trap")
     args = parser.parse_args()
     figures = {}
     if args.only != "rank1":
         ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "r1_clock" / args.corner, START_CELLS)
-        figures.update(clock_start(ctx))
+        figures.update(clock_start(ctx, data_path=not args.data_path_off, method=args.start_method))
     if args.only != "start":
         ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "r1_clock" / args.corner, RANK1_CELLS)
-        figures.update(rank1_margins(ctx))
+        figures.update(rank1_margins(ctx, method=args.rank1_method))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
