@@ -20,21 +20,21 @@ xrlp load_top collector_p gnd rppd w=1u l=2.2u $ 0.46 V swing at 600 uA
 xrln load_top collector_n gnd rppd w=1u l=2.2u $ 0.46 V swing at 600 uA
 
 * ac coupling
-xccp collector_p couple_p cap_cmim w=9u l=9u $ 54 fF, five times the inverter gate
-xccn collector_n couple_n cap_cmim w=9u l=9u $ 54 fF, five times the inverter gate
+xccp collector_p couple_p cap_cmim w=9u l=9u $ 120 fF, eight times the inverter gate
+xccn collector_n couple_n cap_cmim w=9u l=9u $ 120 fF, eight times the inverter gate
 
 * trip point replica
 xnrep trip trip gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ first stage ratio at a quarter size
 xprep trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ first stage ratio at a quarter size
 xctrip trip gnd cap_cmim w=10u l=10u $ 150 fF keeps the kick of both paths off trip
-xrbp trip couple_p gnd rppd w=0.5u l=17u $ 20 kohm, 120 MHz corner with the coupling cap
-xrbn trip couple_n gnd rppd w=0.5u l=17u $ 20 kohm, 120 MHz corner with the coupling cap
+xrbp trip couple_p gnd rppd w=0.5u l=17u $ 9 kohm, 1.2 ns restore after a held clock
+xrbn trip couple_n gnd rppd w=0.5u l=17u $ 9 kohm, 1.2 ns restore after a held clock
 
 * gain stages
-xn1p stage1_p couple_p gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, loads the coupling cap
-xp1p stage1_p couple_p vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ small, loads the coupling cap
-xn1n stage1_n couple_n gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, loads the coupling cap
-xp1n stage1_n couple_n vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ small, loads the coupling cap
+xn1p stage1_p couple_p gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide enough to swing stage 2 near the rails at ss_cold
+xp1p stage1_p couple_p vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ wide enough to swing stage 2 near the rails at ss_cold
+xn1n stage1_n couple_n gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide enough to swing stage 2 near the rails at ss_cold
+xp1n stage1_n couple_n vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ wide enough to swing stage 2 near the rails at ss_cold
 * stages 2 to 4 favour the edge that ends a high output, so rise and fall delays match
 xn2p stage2_p stage1_p gnd gnd sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ strong fall
 xp2p stage2_p stage1_p vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ weak rise

@@ -8,7 +8,7 @@ In the clock-start run at ss_cold (slice from power-up, clock held for 20 ns, bi
 
 ## Fix
 
-The collector swing is 0.46 V (2.2 um loads), the coupling capacitors are 9 x 9 um and the restore resistors about 9 kohm, for a 1.1 ns restore and a 150 MHz corner. The first inverters and the trip replica are twice as wide, so the first stage drives the second with more of the rail. A three-inverter version was also tried. Its second stage loaded the first too much and ck1g25 to phase was over 100 ps longer at ss_cold, so the chain stays at four stages.
+The collector swing is 0.46 V (2.2 um loads), the coupling capacitors are 9 x 9 um and the restore resistors about 9 kohm, for a restore time constant of about 1.2 ns and a 130 MHz corner. The first inverters and the trip replica are twice as wide, so the first stage drives the second with more of the rail. A three-inverter version was also tried. Its second stage loaded the first too much and ck1g25 to phase was over 100 ps longer at ss_cold, so the chain stays at four stages.
 
 In a probe of the clockpath deck at ss_cold (operating point with the clock held, then the clock), ck and ckb swing rail to rail 1.2 ns after the clock starts against 3.6 ns before, and ck to phase fell from 511 to 533 ps to 438 to 451 ps.
 
