@@ -11,9 +11,7 @@ from intrel import sim
 SOURCE_OHMS = 50
 LANES = 8
 PHASES = 5
-WORD_PERIOD = 4.0e-9
 CK1G25_PERIOD = 0.8e-9
-BIAS_PORTS = "ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd 0"
 
 # clock start: power-up, the clock held while the bias settles, then the 5 GHz clock
 HOLD_NS = 20.0
@@ -111,9 +109,8 @@ def first_edge_and_period(time, wave, level, after):
     return float(rises[0]), float(np.mean(np.diff(rises)))
 
 
-def bias_lines(vdd_node="vdd"):
-    return (f"xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle "
-            f"vcc {vdd_node} 0 bias\n")
+def bias_lines():
+    return "xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd 0 bias\n"
 
 
 def driver_load():
