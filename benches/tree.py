@@ -334,7 +334,7 @@ def main():
     netlist = ctx.netlist + (sim.TOP / "tree.spice").read_text()
     subckts = parse_subckts(netlist)
     ports = ([f"s{k}" for k in range(LANES)] + [f"sb{k}" for k in range(LANES)]
-             + "ck5_p ck5_n e_p e_n o_p o_n ck1g25_p ck1g25_n vcc_tree vdd 0 nbl_clk nbh_clk nbl_dp".split())
+             + "ck5_p ck5_n e_p e_n o_p o_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc_tree vdd 0 nbl_clk nbh_clk nbl_dp".split())
     mapping = dict(zip(subckts["tree"]["ports"], ports))
     hbts = devices(subckts, "tree", "xtree.", mapping, ("npn13g2",), [])
     lv_devices = devices(subckts, "tree", "xtree.", mapping, ("sg13_lv_nmos", "sg13_lv_pmos"), [])
