@@ -52,19 +52,9 @@ def control_source(name, node, initial, changes, vdd):
 
 
 def bias_instance(ctx):
-    """The bias cell on its own port names, with a testbench feed for nbh_idle where the cell has none."""
+    """The bias cell on its own port names."""
     ports, _ = netlist.subcircuits(ctx.netlist)["bias"]
-    nets = ["0" if port == "gnd" else port for port in ports]
-    line = f"xbias {' '.join(nets)} bias"
-    if "nbh_idle" in ports:
-        return line
-    print("note: the bias cell has no nbh_idle output, so the testbench feeds that line", file=sys.stderr)
-    return (
-        f"{line}\n"
-        "inbh_idle vcc nbh_idle_feed 100u\n"
-        "rnbh_idle nbh_idle_feed nbh_idle 50\n"
-        "xdnbh_idle nbh_idle nbh_idle 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-    )
+    return f"xbias {' '.join('0' if port == 'gnd' else port for port in ports)} bias"
 
 
 def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
