@@ -28,6 +28,17 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
+def duty_codes(ctx, codes):
+    """duty of the buffered clock that dcc_det watches, at each dcc code, from tx_final alone"""
+    result = {}
+    for code in codes:
+        text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"])
+        data = tx_final.simulate(ctx, f"duty{code}", text)
+        ck5o = tx_final.voltage(data, "ck5o_p") - tx_final.voltage(data, "ck5o_n")
+        result[code] = tx_final.duty(data["time"], ck5o, 1.5e-9)
+    return result
+
+
 def duty_table(measured):
     """duty for every dcc code, linear between the measured codes"""
     codes = sorted(measured)
@@ -63,7 +74,7 @@ def run(ctx):
     (_,), ohms = driver.term_codes(ctx, [50.0])
 
     figures.update(comparators.comparator_figures(ctx))
-    duties = tx_final.duty_codes(ctx, DUTY_CODES)
+    duties = duty_codes(ctx, DUTY_CODES)
     for code, value in duties.items():
         figures[f"duty_code{code}_pct"] = value
 

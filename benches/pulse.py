@@ -64,7 +64,7 @@ def deck(ctx, codes, term_code, options=""):
     lines.append(data_source("e", "e_p", "e_n", bits[0::2], FIRST_EDGE, vcc))
     lines.append(data_source("o", "o_p", "o_n", bits[1::2], FIRST_EDGE, vcc))
 
-    lines.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv vcc vdd 0 bias")
+    lines.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd 0 bias")
     dcc = " ".join(f"dcc{k}" for k in range(6))
     lines.append(
         "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
@@ -78,7 +78,7 @@ def deck(ctx, codes, term_code, options=""):
     post = " ".join(f"post{k}" for k in range(4))
     lines.append(
         f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long {pre} {main} {post} "
-        "vcc vdd 0 nbl_drv nbh_clk nbh_tap driver"
+        "vcc vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver"
     )
     tbits = " ".join(f"t{k}" for k in range(5))
     lines.append(f"xtermp txp repp {tbits} vcc vdd 0 term\nxtermn txn repn {tbits} vcc vdd 0 term")
