@@ -77,6 +77,7 @@ def analyse(ctx, raw, hbts, bits_wanted):
         return raw[f"v({net})"][window] if net not in ("0", "gnd") else 0.0
 
     vce = min(np.min(volts(c) - volts(e)) for _, c, e in hbts)
+    bias = (raw["v(sbias)"][window] - raw["v(ibias)"][window]) / slicedeck.BIAS_RESISTOR
     return {
         "bit_errors": result.errors,
         "bits_compared": result.compared,
@@ -87,16 +88,23 @@ def analyse(ctx, raw, hbts, bits_wanted):
         "latency_ui": result.latency,
         "eye_start_ns": eye_start * 1e9,
         "wclk_edges": len(edges),
+        "window_end_ns": stop * 1e9,
+        "ibias_ua": float(np.mean(bias)) * 1e6,
     }
 
 
 def saves(hbts):
-    nets = {"wclk", "idle", "rxp", "rxn", "xslice.txp", "xslice.txn"}
+    nets = {"wclk", "idle", "rxp", "rxn", "xslice.txp", "xslice.txn", "ibias", "sbias"}
     nets.update(f"d{k}" for k in range(40))
     for _, collector, emitter in hbts:
         nets.update((collector, emitter))
     nets -= {"0", "gnd"}
     return [f"v({n})" for n in sorted(nets)] + ["i(vvcc)", "i(vvdd)"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -105,19 +113,24 @@ def main():
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--stop-ns", type=float, default=44.0)
+    parser.add_argument("--reference", action="store_true",
+                        help="2 ps step, Sparse and trtol 1, for comparison with the lane")
     args = parser.parse_args()
 
-    rundir = args.rundir or sim.ROOT / "build" / "run" / "lane" / args.corner
+    default_dir = "lane-reference" if args.reference else "lane"
+    rundir = args.rundir or sim.ROOT / "build" / "run" / default_dir / args.corner
     ctx = sim.Context(args.corner, rundir, slicedeck.CELLS)
-    # from power-up with the clock held while the bias lines settle, then the lane itself
-    setup = slicedeck.Setup(stop_ns=slicedeck.SETTLE_NS + args.stop_ns, power_up=True,
-                            clock_start_ns=slicedeck.SETTLE_NS)
+    setup = slicedeck.Setup(stop_ns=args.stop_ns)
+    if args.reference:
+        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, solver="sparse", trtol=1.0)
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
-    initial = slicedeck.initial_conditions(ctx, setup)
+
+    # settle from power-up with the clock held, then the lane from that run's last point
+    initial = slicedeck.settled_state(ctx, setup)
+    cpu_settle = cpu_seconds()
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu_lane = cpu_seconds() - cpu_settle
     raw = sim.read_raw(ctx.rundir / "slice.raw")
 
     figures = analyse(ctx, raw, hbts, args.bits)
@@ -130,8 +143,16 @@ def main():
     short_power = idle.active_power(modes, setup.term_code, SHORT_CODES, False)
     figures["mode_saving_mw"] = (long_power - short_power) * 1e3
     figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
+
+    # every UI that the bench simulates, the settling and mode runs included
+    cpu = cpu_seconds()
+    simulated = slicedeck.SETTLE_NS * 1e-9 + setup.stop_ns * 1e-9 + 2 * idle.boundary(idle.ENTRY_WORD)
+    figures["cpu_settle_s"] = cpu_settle
+    figures["cpu_lane_s"] = cpu_lane
+    figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
-    figures["cpu_s_per_bit"] = cpu / (setup.stop_ns * 1e-9 / UI)
+    figures["simulated_ui"] = simulated / UI
+    figures["cpu_s_per_ui"] = cpu / (simulated / UI)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,6 @@
 """Decks of the whole slice: supplies, clock, bias, word source, codes, channel and receiver."""
 
+import math
 from dataclasses import dataclass, field
 
 from intrel import netlist, prbs, sim
@@ -7,6 +8,12 @@ from intrel import netlist, prbs, sim
 WORDS = 512
 SETTLE_NS = 20.0
 RECEIVER_BIAS = 1.25
+CLOCK_HZ = 5e9
+CLOCK_SWING = 0.4
+CLOCK_SHAPE = 2.0
+BIAS_SOURCE = 2.5
+BIAS_RESISTOR = 20.4e3
+COUPLING_SIDE = "80u"
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -32,6 +39,9 @@ class Setup:
     clock_start_ns: float = 0.0
     static_dp_en: bool = False
     channel: str = "long"
+    solver: str = "klu"
+    method: str = "trap"
+    trtol: float = 7.0
 
 
 def bits_of(value, width):
@@ -89,6 +99,38 @@ def supplies(setup):
             "iib 0 sib pwl(0 0 1.5n 0 2n 100u)")
 
 
+def rails(setup):
+    if not setup.power_up:
+        return "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}"
+    return "vvcc vcc 0 pwl(0 0 1n {vcc})\nvvdd vdd 0 pwl(0 0 1n {vdd})"
+
+
+def bias_input(setup):
+    """Bench reference of ibias: a fixed source through a resistor into the bias cell's diode."""
+    level = f"pwl(0 0 1.5n 0 2n {BIAS_SOURCE})" if setup.power_up else f"{BIAS_SOURCE}"
+    return f"vbias sbias 0 {level}\nrbias sbias ibias {BIAS_RESISTOR:.6g}"
+
+
+def clock_input(setup):
+    """5 GHz clock from a ground-referenced 50 ohm source, AC-coupled through kit MIM capacitors."""
+    if setup.clock_running:
+        delay = setup.clock_start_ns * 1e-9
+        # tanh of a sine gives real edges (32 ps from 10 to 90 %, as a 40 ps ramp) with no
+        # breakpoints, and starts from the held level at the source's mean
+        wave = (f"{CLOCK_SWING / math.tanh(CLOCK_SHAPE):.6g}"
+                f"*tanh({CLOCK_SHAPE}*sin({2 * math.pi * CLOCK_HZ:.10g}*(time-{delay:.6g})))")
+        clock_p = f"bckp sckp 0 v = time < {delay:.6g} ? 0 : {wave}"
+        clock_n = f"bckn sckn 0 v = time < {delay:.6g} ? 0 : -{wave}"
+    else:
+        clock_p, clock_n = "vckp sckp 0 0", "vckn sckn 0 0"
+    return f"""{clock_p}
+{clock_n}
+rckp sckp ackp 50
+rckn sckn ackn 50
+xccp ackp clk5_p cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}
+xccn ackn clk5_n cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}"""
+
+
 def logic_inputs(ctx, setup):
     if setup.word_source:
         d_digital = " ".join(f"dd{k}" for k in range(40))
@@ -117,69 +159,53 @@ rden aden dp_en 200"""
 def ic_lines(initial):
     if not initial:
         return ""
-    return "\n".join(f".ic v({net})={value:.6g}" for net, value in sorted(initial.items()))
+    return "\n".join(f".ic v({net})={value:.9g}" for net, value in sorted(initial.items()))
+
+
+def option_lines(setup):
+    # XSPICE models pull trtol down to xtrtol, so both are set
+    return (f".options method={setup.method} {setup.solver} reltol=1e-3 "
+            f"trtol={setup.trtol:g} xtrtol={setup.trtol:g} interp noinit")
 
 
 def analysis_lines(setup, saves, analysis):
     if analysis == "settle":
-        # a coarse step: only the last point is used
-        return f"save {' '.join(saves)}\ntran 100p {setup.stop_ns}n 0 100p uic"
-    # from power-up every node starts at zero with the supplies, which is what uic gives
+        # every node voltage at a coarse step: only the last point is used
+        return f"tran 1n {setup.stop_ns}n 0 100p uic"
     uic = " uic" if setup.power_up else ""
-    # the step stays at most the output step: with 25 ps the channel ladder's 3 ps sections
-    # rang up to tens of volts under the gear method
-    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}"
+    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}\nrusage all"
 
 
-def initial_conditions(ctx, setup):
-    """Initial voltages across the channel's coupling capacitors for a lane that starts from power-up.
+def settled_state(ctx, setup):
+    """Every node voltage at the end of a settling run from power-up, for the lane's .ic lines.
 
-    A DC operating point of the whole slice is unreliable, since many latches and the
-    trip-point-biased clock converter have several solutions, and gmin and source stepping
-    failed at some corners. The lane therefore starts from zero with the supplies, holds the
-    clock while the bias lines settle, and only then runs. Its coupling capacitors must start
-    charged to the pads' idle level, which a short settling run without the channel gives.
+    A DC operating point of the whole slice is unreliable, since the latches and the
+    trip-point-biased clock converter have several solutions. The settling run starts from
+    zero with the supplies, the clock source held at its mean and every logic input at its
+    start value. The channel is left out: its DC state follows from the lane's own
+    operating point, and charging it from zero would launch a common-mode wave that rings
+    in the lossless lines.
     """
     settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True, "channel": None,
                       "clock_running": False, "static_dp_en": True, "stop_ns": SETTLE_NS})
     rundir = ctx.rundir / "settle"
-    sim.run(deck(ctx, settle, ["v(txp)", "v(txn)"], analysis="settle"), rundir, "settle")
+    sim.run(deck(ctx, settle, [], analysis="settle"), rundir, "settle")
     raw = sim.read_raw(rundir / "slice.raw")
     if raw["time"][-1] < SETTLE_NS * 1e-9 * (1 - 1e-6):
         raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
-    state = {"txp": float(raw["v(txp)"][-1]), "txn": float(raw["v(txn)"][-1])}
-    state.update(line_state(setup.channel))
-    return state
-
-
-def line_state(channel):
-    """The channel carries no DC, so every node behind its coupling capacitors sits at the receiver's bias.
-
-    The settling run leaves the channel out, because a capacitor charged from zero while the
-    supplies ramp would hold the line far from its bias for microseconds.
-    """
-    library = netlist.subcircuits((sim.ROOT / "channel" / f"{channel}.spice").read_text())
-    ports, body = library[f"channel_{channel}_side"]
-    nets = set()
-    for line in body:
-        words = line.split()
-        count = 4 if words[0][0].lower() == "t" else 2
-        nets.update(w.lower() for w in words[1:1 + count])
-    nets -= {"0", ports[0]}
-    state = {"rxp": RECEIVER_BIAS, "rxn": RECEIVER_BIAS}
-    for side in ("xp", "xn"):
-        state.update({f"xchan.{side}.{net}": RECEIVER_BIAS for net in nets if net != ports[1]})
+    state = {}
+    for name, values in raw.items():
+        if name.startswith("v(") and "#" not in name:
+            state[name[2:-1]] = float(values[-1])
+        elif name != "time" and not name.startswith("i(") and "#" not in name:
+            state[name] = float(values[-1])
+    if len(state) < 100:
+        raise sim.SimulationError(f"settling run gave only {len(state)} node voltages")
     return state
 
 
 def deck(ctx, setup, saves, analysis="tran", initial=None):
     ports = netlist.subcircuits((sim.TOP / "tx_slice.spice").read_text())["tx_slice"][0]
-    half, edge = 100e-12, 40e-12
-    delay = f"{setup.clock_start_ns}n"
-    clock_p = f"pulse({{vcc}} {{vcc-0.8}} {delay} {edge} {edge} {half - edge} {2 * half})"
-    clock_n = f"pulse({{vcc-0.8}} {{vcc}} {delay} {edge} {edge} {half - edge} {2 * half})"
-    if not setup.clock_running:
-        clock_p, clock_n = "{vcc}", "{vcc-0.8}"
     far_end = f"""* channel and far-end receiver
 xchan txp txn rxp rxn channel_{setup.channel}
 xrxpadp rxp vrxrail 0 pad
@@ -194,16 +220,13 @@ rrxn rxn vrx 50""" if setup.channel else "* no channel while settling"
 .include {sim.TOP / 'tx_slice.spice'}
 {channel_include}
 
-{supplies(setup)}
-rib sib ibias 50
+{rails(setup)}
+{bias_input(setup)}
 vrx vrx 0 {RECEIVER_BIAS}
 vrxrail vrxrail 0 {{vcc}}
 
-* 5 GHz clock through 50 ohm
-vckp sckp 0 {clock_p}
-vckn sckn 0 {clock_n}
-rckp sckp clk5_p 50
-rckn sckn clk5_n 50
+* 5 GHz clock
+{clock_input(setup)}
 
 {logic_inputs(ctx, setup)}
 cwclk wclk 0 30f
@@ -213,7 +236,7 @@ xslice {" ".join(ports)} tx_slice
 
 {far_end}
 
-.options method=gear reltol=1e-3 interp
+{option_lines(setup)}
 {ic_lines(initial)}
 .control
 set num_threads=1
