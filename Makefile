@@ -8,14 +8,23 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup lane channels plots unit signoff test corners reviews clean
+.PHONY: setup lane lane-reference channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	$(PYTHON) -m pip install --quiet -e .
 
+RUNS := $(PYTHON) tools/runs.py
+
 lane:
-	$(PYTHON) benches/lane.py --corner $(CORNER)
+	$(RUNS) --summary lane-status-$(CORNER) "lane-$(CORNER)=$(PYTHON) benches/lane.py --corner $(CORNER)"
+
+# the lane and its 2 ps-step reference of the same window at tt, then the comparison
+lane-reference:
+	$(RUNS) --summary lane-reference-status \
+		"lane-reference-tt=$(PYTHON) benches/lane.py --corner tt --reference" \
+		"lane-tt=$(PYTHON) benches/lane.py --corner tt" \
+		"lane-compare-tt=$(PYTHON) tools/lane_compare.py build/run/lane-reference/tt build/run/lane/tt"
 
 channels:
 	$(PYTHON) -m intrel.channel
@@ -24,7 +33,7 @@ plots:
 	$(PYTHON) tools/plot_channels.py
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(RUNS) --summary unit-status "unit=$(PYTHON) -m pytest -q tests"
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -33,22 +42,21 @@ signoff:
 test: unit signoff
 
 CORNERS := tt ss_hot ss_cold ff_cold
+OFFSTATE_CORNERS := $(CORNERS) ff_hot_high
 
+# every run is recorded under results/, and the target fails if any run failed
 corners:
-	mkdir -p build/results
-	for corner in $(CORNERS); do \
-		$(PYTHON) benches/lane.py --corner $$corner | tee build/results/lane-$$corner.txt; done
+	$(RUNS) --summary corners-status \
+		$(foreach corner,$(CORNERS),"lane-$(corner)=$(PYTHON) benches/lane.py --corner $(corner)")
 
 # design-review runs, each at the corners its finding names
 reviews:
-	mkdir -p build/results
-	for corner in $(CORNERS); do \
-		$(PYTHON) benches/r1_clock.py --corner $$corner | tee build/results/r1-$$corner.txt; \
-		$(PYTHON) benches/driver_op.py --corner $$corner | tee build/results/r4-$$corner.txt; \
-		$(PYTHON) benches/tree.py --corner $$corner | tee build/results/r5-$$corner.txt; \
-		$(PYTHON) benches/ser40to8.py --corner $$corner | tee build/results/r8-$$corner.txt; done
-	for corner in $(CORNERS) ff_hot_high; do \
-		$(PYTHON) benches/offstate.py --corner $$corner | tee build/results/r7-$$corner.txt; done
+	$(RUNS) --summary reviews-status \
+		$(foreach corner,$(CORNERS),"r1-$(corner)=$(PYTHON) benches/r1_clock.py --corner $(corner)") \
+		$(foreach corner,$(CORNERS),"r4-$(corner)=$(PYTHON) benches/driver_op.py --corner $(corner)") \
+		$(foreach corner,$(CORNERS),"r5-$(corner)=$(PYTHON) benches/tree.py --corner $(corner)") \
+		$(foreach corner,$(CORNERS),"r8-$(corner)=$(PYTHON) benches/ser40to8.py --corner $(corner)") \
+		$(foreach corner,$(OFFSTATE_CORNERS),"r7-$(corner)=$(PYTHON) benches/offstate.py --corner $(corner)")
 
 clean:
 	rm -rf build

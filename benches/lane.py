@@ -112,7 +112,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=127)
-    parser.add_argument("--stop-ns", type=float, default=44.0)
+    parser.add_argument("--stop-ns", type=float, default=40.0)
     parser.add_argument("--reference", action="store_true",
                         help="2 ps step, Sparse and trtol 1, for comparison with the lane")
     args = parser.parse_args()
@@ -131,6 +131,11 @@ def main():
     cpu_settle = cpu_seconds()
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = cpu_seconds() - cpu_settle
+    # printed first, so that a lane whose clock never started still shows its cost
+    lane_ui = (slicedeck.SETTLE_NS + setup.stop_ns) * 1e-9 / UI
+    print(f"cpu_settle_s = {cpu_settle:.6g}")
+    print(f"cpu_lane_s = {cpu_lane:.6g}")
+    print(f"cpu_lane_s_per_ui = {(cpu_settle + cpu_lane) / lane_ui:.6g}", flush=True)
     raw = sim.read_raw(ctx.rundir / "slice.raw")
 
     figures = analyse(ctx, raw, hbts, args.bits)
@@ -147,14 +152,14 @@ def main():
     # every UI that the bench simulates, the settling and mode runs included
     cpu = cpu_seconds()
     simulated = slicedeck.SETTLE_NS * 1e-9 + setup.stop_ns * 1e-9 + 2 * idle.boundary(idle.ENTRY_WORD)
-    figures["cpu_settle_s"] = cpu_settle
-    figures["cpu_lane_s"] = cpu_lane
     figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI
     figures["cpu_s_per_ui"] = cpu / (simulated / UI)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}"]
+    (ctx.rundir / "figures.txt").write_text("\n".join(costs + lines) + "\n")
 
 
 if __name__ == "__main__":

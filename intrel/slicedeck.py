@@ -24,7 +24,7 @@ CELLS = [
 class Setup:
     """What the bench around the slice does. Codes are fixed until the logic and the model set them."""
 
-    stop_ns: float = 44.0
+    stop_ns: float = 40.0
     step_ps: float = 4.0
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 13
