@@ -107,6 +107,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def report(ctx, figures, cpu_settle, cpu_lane):
+    """Print the figures, and keep them with the run costs in the run folder for the comparison."""
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}"]
+    (ctx.rundir / "figures.txt").write_text("\n".join(costs + lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -115,6 +123,13 @@ def main():
     parser.add_argument("--stop-ns", type=float, default=40.0)
     parser.add_argument("--reference", action="store_true",
                         help="2 ps step, Sparse and trtol 1, for comparison with the lane")
+    # single changes against the reference
+    parser.add_argument("--step-ps", type=float)
+    parser.add_argument("--max-step-ps", type=float)
+    parser.add_argument("--solver", choices=["klu", "sparse"])
+    parser.add_argument("--method", choices=["trap", "gear"])
+    parser.add_argument("--trtol", type=float)
+    parser.add_argument("--no-modes", action="store_true", help="leave out the short-mode energy runs")
     args = parser.parse_args()
 
     default_dir = "lane-reference" if args.reference else "lane"
@@ -123,6 +138,9 @@ def main():
     setup = slicedeck.Setup(stop_ns=args.stop_ns)
     if args.reference:
         setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, solver="sparse", trtol=1.0)
+    for name in ("step_ps", "max_step_ps", "solver", "method", "trtol"):
+        if getattr(args, name) is not None:
+            setattr(setup, name, getattr(args, name))
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
 
@@ -140,6 +158,10 @@ def main():
 
     figures = analyse(ctx, raw, hbts, args.bits)
 
+    if args.no_modes:
+        report(ctx, figures, cpu_settle, cpu_lane)
+        return
+
     # short mode: the long-mode figure less the saving that the final muxes and driver show
     modes = copy.copy(ctx)
     modes.rundir = ctx.rundir / "modes"
@@ -156,10 +178,7 @@ def main():
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI
     figures["cpu_s_per_ui"] = cpu / (simulated / UI)
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    print("\n".join(lines))
-    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}"]
-    (ctx.rundir / "figures.txt").write_text("\n".join(costs + lines) + "\n")
+    report(ctx, figures, cpu_settle, cpu_lane)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ class Setup:
 
     stop_ns: float = 40.0
     step_ps: float = 4.0
+    max_step_ps: float | None = None
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 13
     dcc_code: int = 32
@@ -173,7 +174,8 @@ def analysis_lines(setup, saves, analysis):
         # every node voltage at a coarse step: only the last point is used
         return f"tran 1n {setup.stop_ns}n 0 100p uic"
     uic = " uic" if setup.power_up else ""
-    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{uic}\nrusage all"
+    limit = f" 0 {setup.max_step_ps}p" if setup.max_step_ps else ""
+    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
 
 
 def settled_state(ctx, setup):

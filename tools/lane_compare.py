@@ -42,7 +42,7 @@ def main():
          abs(lane["eye_height_mv"] - reference["eye_height_mv"]) <= EYE_HEIGHT_MV),
         ("eye_width_difference_ui", lane["eye_width_ui"] - reference["eye_width_ui"],
          abs(lane["eye_width_ui"] - reference["eye_width_ui"]) <= EYE_WIDTH_UI),
-        ("cpu_ratio", lane["cpu_s"] / reference["cpu_s"], True),
+        ("lane_cpu_ratio", lane["cpu_lane_s"] / reference["cpu_lane_s"], True),
     ]
     for name, value, _ in rows:
         print(f"{name} = {value:.6g}")
