@@ -94,7 +94,7 @@ def analyse(ctx, raw, hbts, bits_wanted):
 
 
 def saves(hbts):
-    nets = {"wclk", "idle", "rxp", "rxn", "xslice.txp", "xslice.txn", "ibias", "sbias"}
+    nets = {"wclk", "idle", "done", "rxp", "rxn", "txp", "txn", "ibias", "sbias"}
     nets.update(f"d{k}" for k in range(40))
     for _, collector, emitter in hbts:
         nets.update((collector, emitter))
@@ -107,11 +107,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(ctx, figures, cpu_settle, cpu_lane):
+def report(ctx, figures, cpu_settle, cpu_lane, lane_s):
     """Print the figures, and keep them with the run costs in the run folder for the comparison."""
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     print("\n".join(lines))
-    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}"]
+    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}", f"lane_ns = {lane_s * 1e9:.6g}"]
     (ctx.rundir / "figures.txt").write_text("\n".join(costs + lines) + "\n")
 
 
@@ -120,7 +120,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=127)
-    parser.add_argument("--stop-ns", type=float, default=40.0)
+    parser.add_argument("--stop-ns", type=float, default=64.0, help="bound on the lane's own run")
     parser.add_argument("--reference", action="store_true",
                         help="2 ps step, Sparse and trtol 1, for comparison with the lane")
     # single changes against the reference
@@ -149,17 +149,20 @@ def main():
     cpu_settle = cpu_seconds()
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = cpu_seconds() - cpu_settle
+    raw = sim.read_raw(ctx.rundir / "slice.raw")
+    lane_s = raw["time"][-1]
+
     # printed first, so that a lane whose clock never started still shows its cost
-    lane_ui = (slicedeck.SETTLE_NS + setup.stop_ns) * 1e-9 / UI
+    lane_ui = (slicedeck.SETTLE_NS * 1e-9 + lane_s) / UI
     print(f"cpu_settle_s = {cpu_settle:.6g}")
     print(f"cpu_lane_s = {cpu_lane:.6g}")
+    print(f"lane_ns = {lane_s * 1e9:.6g}")
     print(f"cpu_lane_s_per_ui = {(cpu_settle + cpu_lane) / lane_ui:.6g}", flush=True)
-    raw = sim.read_raw(ctx.rundir / "slice.raw")
 
     figures = analyse(ctx, raw, hbts, args.bits)
 
     if args.no_modes:
-        report(ctx, figures, cpu_settle, cpu_lane)
+        report(ctx, figures, cpu_settle, cpu_lane, lane_s)
         return
 
     # short mode: the long-mode figure less the saving that the final muxes and driver show
@@ -173,12 +176,12 @@ def main():
 
     # every UI that the bench simulates, the settling and mode runs included
     cpu = cpu_seconds()
-    simulated = slicedeck.SETTLE_NS * 1e-9 + setup.stop_ns * 1e-9 + 2 * idle.boundary(idle.ENTRY_WORD)
+    simulated = slicedeck.SETTLE_NS * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
     figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI
     figures["cpu_s_per_ui"] = cpu / (simulated / UI)
-    report(ctx, figures, cpu_settle, cpu_lane)
+    report(ctx, figures, cpu_settle, cpu_lane, lane_s)
 
 
 if __name__ == "__main__":

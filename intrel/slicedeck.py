@@ -13,7 +13,6 @@ CLOCK_SWING = 0.4
 CLOCK_SHAPE = 2.0
 BIAS_SOURCE = 2.5
 BIAS_RESISTOR = 20.4e3
-COUPLING_SIDE = "80u"
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias",
@@ -24,7 +23,8 @@ CELLS = [
 class Setup:
     """What the bench around the slice does. Codes are fixed until the logic and the model set them."""
 
-    stop_ns: float = 40.0
+    stop_ns: float = 64.0
+    done_word: int | None = 10
     step_ps: float = 4.0
     max_step_ps: float | None = None
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
@@ -70,7 +70,8 @@ def write_word_files(rundir, setup):
     lines = []
     for state in range(states):
         word = words[state - 1] if state >= 1 else [0] * 40
-        controls = [state >= setup.reset_word, state < setup.idle_exit_word, True]
+        done = setup.done_word is not None and state >= setup.done_word
+        controls = [state >= setup.reset_word, state < setup.idle_exit_word, True, done]
         outputs = " ".join(f"{int(bit)}s" for bit in list(word) + controls)
         lines.append(f"{state} {outputs} 0 -> {min(state + 1, states - 1)}")
     (rundir / "words.state").write_text("\n".join(lines) + "\n")
@@ -113,23 +114,25 @@ def bias_input(setup):
 
 
 def clock_input(setup):
-    """5 GHz clock from a ground-referenced 50 ohm source, AC-coupled through kit MIM capacitors."""
+    """5 GHz clock DC-coupled from a 50 ohm source between vcc and vcc - 0.8 V, returned to ground."""
     if setup.clock_running:
         delay = setup.clock_start_ns * 1e-9
-        # tanh of a sine gives real edges (32 ps from 10 to 90 %, as a 40 ps ramp) with no
-        # breakpoints, and starts from the held level at the source's mean
+        # tanh of a cosine gives real edges (32 ps from 10 to 90 %, as a 40 ps ramp) with no
+        # breakpoints, and starts from the held levels
         wave = (f"{CLOCK_SWING / math.tanh(CLOCK_SHAPE):.6g}"
-                f"*tanh({CLOCK_SHAPE}*sin({2 * math.pi * CLOCK_HZ:.10g}*(time-{delay:.6g})))")
-        clock_p = f"bckp sckp 0 v = time < {delay:.6g} ? 0 : {wave}"
-        clock_n = f"bckn sckn 0 v = time < {delay:.6g} ? 0 : -{wave}"
+                f"*tanh({CLOCK_SHAPE}*cos({2 * math.pi * CLOCK_HZ:.10g}*(time-{delay:.6g})))")
+        held = f"time < {delay:.6g} ? {CLOCK_SWING:g}"
+        clock_p = f"bckp sckp 0 v = {{vcc}} - {CLOCK_SWING:g} + ({held} : {wave})"
+        clock_n = f"bckn sckn 0 v = {{vcc}} - {CLOCK_SWING:g} - ({held} : {wave})"
+    elif setup.power_up:
+        clock_p = "vckp sckp 0 pwl(0 0 1n {vcc})"
+        clock_n = f"vckn sckn 0 pwl(0 0 1n {{vcc-{2 * CLOCK_SWING:g}}})"
     else:
-        clock_p, clock_n = "vckp sckp 0 0", "vckn sckn 0 0"
+        clock_p, clock_n = "vckp sckp 0 {vcc}", f"vckn sckn 0 {{vcc-{2 * CLOCK_SWING:g}}}"
     return f"""{clock_p}
 {clock_n}
-rckp sckp ackp 50
-rckn sckn ackn 50
-xccp ackp clk5_p cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}
-xccn ackn clk5_n cap_cmim w={COUPLING_SIDE} l={COUPLING_SIDE}"""
+rckp sckp clk5_p 50
+rckn sckn clk5_n 50"""
 
 
 def logic_inputs(ctx, setup):
@@ -141,14 +144,15 @@ def logic_inputs(ctx, setup):
 aadc [wclk zero] [dwclk dzero] wclk_bridge
 .model wclk_bridge adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1p fall_delay=1p)
 vzero zero 0 0
-awords [dzero] dwclk dzero [{d_digital} drst didle dden] wordsrc
+awords [dzero] dwclk dzero [{d_digital} drst didle dden ddone] wordsrc
 .model wordsrc d_state(clk_delay=1n reset_delay=1n state_file="words.state" reset_state=0)
-adac [{d_digital} drst didle dden] [{d_analog} arst aidle aden] word_bridge
+adac [{d_digital} drst didle dden ddone] [{d_analog} arst aidle aden done] word_bridge
 .model word_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 {resistors}
 rrst arst rst_n 200
 ridle aidle idle 200
-rden aden dp_en 200"""
+rden aden dp_en 200
+rdone done 0 1meg"""
     # the logic's reset values: word zero, reset held, idle, data path off
     lines = ["* logic inputs at their reset values"]
     lines += [f"rd{k} d{k} 0 200" for k in range(40)]
@@ -175,7 +179,10 @@ def analysis_lines(setup, saves, analysis):
         return f"tran 1n {setup.stop_ns}n 0 100p uic"
     uic = " uic" if setup.power_up else ""
     limit = f" 0 {setup.max_step_ps}p" if setup.max_step_ps else ""
-    return f"save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
+    # the word source raises done once enough words have gone for the comparison window,
+    # so a corner whose clock starts late runs longer and stop_ns is only a bound
+    stop = "stop when v(done) > 0.5\n" if setup.word_source and setup.done_word is not None else ""
+    return f"{stop}save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
 
 
 def settled_state(ctx, setup):
