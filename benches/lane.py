@@ -137,7 +137,7 @@ def main():
     ctx = sim.Context(args.corner, rundir, slicedeck.CELLS)
     setup = slicedeck.Setup(stop_ns=args.stop_ns)
     if args.reference:
-        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, solver="sparse", trtol=1.0)
+        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, max_step_ps=None, solver="sparse", trtol=1.0)
     for name in ("step_ps", "max_step_ps", "solver", "method", "trtol"):
         if getattr(args, name) is not None:
             setattr(setup, name, getattr(args, name))
