@@ -1,0 +1,47 @@
+# lane: run cost and accuracy
+
+The lane bench makes a settling run of 20 ns from power-up and then the lane
+itself from the settling run's last point (doc/notes/lane-operating-point.md).
+The lane runs with KLU, the trapezoidal method, reltol 1e-3, trtol 7 (set
+through xtrtol, since the XSPICE word source would otherwise pull it down to 1)
+and a 4 ps step limit, which is also the output step. The clock source is a
+B source with no breakpoints (doc/notes/lane-clock-input.md). The word source
+drives a done line ten words after the first wclk edge, and the lane stops
+there, so a corner whose clock starts late runs longer. After the lane the
+bench runs the final-mux and driver deck in both modes for the short-mode
+energy.
+
+The bench prints cpu_s, the CPU time of every ngspice run that it started
+(from getrusage of the children), and cpu_s_per_ui, that time over every UI
+simulated, the settling and mode runs included. The limit for the whole
+bench is 20 CPU minutes at the slowest corner on one thread, and the aim is
+2.5 CPU s a UI.
+
+## Accuracy against a 2 ps reference
+
+`make lane-reference` runs the lane bench with `--reference` (2 ps step
+limit and output step, Sparse, trtol 1, trapezoidal) and the lane at tt, and
+compares them with tools/lane_compare.py over the 127-bit comparison window.
+The far end must agree within 2 mV, the bits and the latency exactly, the
+eye height within 2 mV and the width within 0.02 UI. Results are in
+results/lane-reference-tt.txt, results/lane-tt.txt and
+results/lane-compare-tt.txt.
+
+## Attempts
+
+| run | commit | corner | result | CPU |
+|---|---|---|---|---|
+| lane, AC-coupled clock, 4 ps | 28d47c5 | tt | 0 errors of 127, eye 104.4 mV and 0.391 UI | 1,455 s whole bench (settle 25, lane 1,162, modes 267), 1.77 s a UI |
+| reference of the same deck, 2 ps | 28d47c5 | tt | 0 errors of 127, eye 103.9 mV and 0.375 UI, same latency (21 UI) | 2,937 s |
+| lane against reference | 28d47c5 | tt | far end 2.15 mV apart (rms 0.97 mV), over the 2 mV limit; eye height 0.44 mV and width 0.016 UI apart | |
+| lane, AC-coupled clock, 3 ps step limit, stop at 37 ns | 184c325 | tt | far end 1.08 mV from the reference, eye height 0.20 mV and width 0.016 UI apart, same bits and latency | 1,089 s for the lane's 37 ns, 29.4 s a ns against 26.4 at 4 ps |
+| lane, AC-coupled clock, stop at 40 ns | b80dbc2 | ss_cold | wclk first rose at 19.9 ns and idle fell at 32.9 ns, so the window was not reached | 1,237 s for settle and lane, 2.06 s a UI |
+
+Every CPU figure above was taken with the machine at a load of about 8 on
+8 cores, so each device evaluation cost about 22 ms an iteration against 13
+to 16 ms on a quiet machine.
+
+The tt lane took 11,041 steps over 44 ns, every one at the 4 ps limit, with
+4.25 Newton iterations a step, and device evaluation took 81 % of the
+transient time. The step limit therefore sets the cost, and its error sets
+the distance from the reference.

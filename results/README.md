@@ -1,0 +1,15 @@
+# Recorded runs
+
+Each file holds one run's command, the commit that it ran from, its exit
+status and its whole output, stdout and stderr apart. The make targets write
+them through tools/runs.py, together with a status file (NAME-status.txt)
+that lists every run of the target and its exit status. A target fails when
+any of its runs failed. Runs made by hand carry a note saying so.
+
+| files | made by |
+|---|---|
+| lane-CORNER.txt | `make lane CORNER=...` or `make corners` |
+| lane-reference-tt.txt, lane-tt.txt, lane-compare-tt.txt | `make lane-reference` |
+| r1-, r4-, r5-, r7-, r8-CORNER.txt | `make reviews` |
+| unit.txt | `make unit` |
+| lane-ac-*.txt | runs of the lane with the AC-coupled clock input that was dropped (doc/notes/lane-clock-input.md) |
