@@ -129,6 +129,7 @@ def main():
     parser.add_argument("--solver", choices=["klu", "sparse"])
     parser.add_argument("--method", choices=["trap", "gear"])
     parser.add_argument("--trtol", type=float)
+    parser.add_argument("--settle-ns", type=float, default=slicedeck.SETTLE_NS)
     parser.add_argument("--no-modes", action="store_true", help="leave out the short-mode energy runs")
     args = parser.parse_args()
 
@@ -145,7 +146,7 @@ def main():
     hbts = slicedeck.hbt_nets(ctx.netlist)
 
     # settle from power-up with the clock held, then the lane from that run's last point
-    initial = slicedeck.settled_state(ctx, setup)
+    initial = slicedeck.settled_state(ctx, setup, args.settle_ns)
     cpu_settle = cpu_seconds()
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = cpu_seconds() - cpu_settle
@@ -153,7 +154,7 @@ def main():
     lane_s = raw["time"][-1]
 
     # printed first, so that a lane whose clock never started still shows its cost
-    lane_ui = (slicedeck.SETTLE_NS * 1e-9 + lane_s) / UI
+    lane_ui = (args.settle_ns * 1e-9 + lane_s) / UI
     print(f"cpu_settle_s = {cpu_settle:.6g}")
     print(f"cpu_lane_s = {cpu_lane:.6g}")
     print(f"lane_ns = {lane_s * 1e9:.6g}")
@@ -176,7 +177,7 @@ def main():
 
     # every UI that the bench simulates, the settling and mode runs included
     cpu = cpu_seconds()
-    simulated = slicedeck.SETTLE_NS * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
+    simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
     figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI

@@ -186,7 +186,7 @@ def analysis_lines(setup, saves, analysis):
     return f"{stop}save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
 
 
-def settled_state(ctx, setup):
+def settled_state(ctx, setup, settle_ns=SETTLE_NS):
     """Every node voltage at the end of a settling run from power-up, for the lane's .ic lines.
 
     A DC operating point of the whole slice is unreliable, since the latches and the
@@ -197,11 +197,11 @@ def settled_state(ctx, setup):
     in the lossless lines.
     """
     settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True, "channel": None,
-                      "clock_running": False, "static_dp_en": True, "stop_ns": SETTLE_NS})
+                      "clock_running": False, "static_dp_en": True, "stop_ns": settle_ns})
     rundir = ctx.rundir / "settle"
     sim.run(deck(ctx, settle, [], analysis="settle"), rundir, "settle")
     raw = sim.read_raw(rundir / "slice.raw")
-    if raw["time"][-1] < SETTLE_NS * 1e-9 * (1 - 1e-6):
+    if raw["time"][-1] < settle_ns * 1e-9 * (1 - 1e-6):
         raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
     state = {}
     for name, values in raw.items():
