@@ -43,3 +43,10 @@ lane at commit 28d47c5), for 100 uA. The current moves by 1 uA for every
 20 mV that the diode voltage moves, so a 0.1 V spread of the diode over the
 corners keeps it within 5 % of 100 uA. The lane prints the current that it
 saw as ibias_ua.
+
+| corner | ibias (uA) | run |
+|---|---|---|
+| tt | 100.4 | tt lane at commit 28d47c5 |
+| ss_cold | 97.5 | ss_cold lane at commit dee2055 |
+
+The other corners have not been run with this source.

@@ -36,6 +36,7 @@ results/lane-compare-tt.txt.
 | lane against reference | 28d47c5 | tt | far end 2.15 mV apart (rms 0.97 mV), over the 2 mV limit; eye height 0.44 mV and width 0.016 UI apart | |
 | lane, AC-coupled clock, 3 ps step limit, stop at 37 ns | 184c325 | tt | far end 1.08 mV from the reference, eye height 0.20 mV and width 0.016 UI apart, same bits and latency | 1,089 s for the lane's 37 ns, 29.4 s a ns against 26.4 at 4 ps |
 | lane, AC-coupled clock, stop at 40 ns | b80dbc2 | ss_cold | wclk first rose at 19.9 ns and idle fell at 32.9 ns, so the window was not reached | 1,237 s for settle and lane, 2.06 s a UI |
+| lane, DC-coupled clock, 4 ps, stopped by the word source | dee2055 | ss_cold | 0 errors of 127, eye 94.0 mV and 0.578 UI, latency 26 UI; the lane ran 56.8 ns because wclk first rose at 19.9 ns | 1,851 s whole bench (settle 23, lane 1,605, modes 223), 1.95 s a UI, over the 20-minute limit |
 
 Every CPU figure above was taken with the machine at a load of about 8 on
 8 cores, so each device evaluation cost about 22 ms an iteration against 13
@@ -45,3 +46,13 @@ The tt lane took 11,041 steps over 44 ns, every one at the 4 ps limit, with
 4.25 Newton iterations a step, and device evaluation took 81 % of the
 transient time. The step limit therefore sets the cost, and its error sets
 the distance from the reference.
+
+## Late clock start at ss_cold
+
+At ss_cold the first wclk edge comes 19.9 ns after the clock starts, against
+4.0 ns at tt, and the lane spends about 450 CPU s of its 1,605 s waiting for
+it. The settling run shows why: after its 20 ns, nbl_clk was still rising by
+37 mV a ns at ss_cold (0.325 V at 18 ns, 0.398 V at 20 ns) and by 16 mV a ns
+at tt, so the clock chain starts on bias lines that have not settled. A
+settling run costs about 1.1 CPU s a ns against about 28 s a ns in the lane,
+so a longer settling run (`--settle-ns`) moves that wait to where it is cheap.
