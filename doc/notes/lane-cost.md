@@ -36,6 +36,8 @@ results/lane-compare-tt.txt.
 | lane against reference | 28d47c5 | tt | far end 2.15 mV apart (rms 0.97 mV), over the 2 mV limit; eye height 0.44 mV and width 0.016 UI apart | |
 | lane, AC-coupled clock, 3 ps step limit, stop at 37 ns | 184c325 | tt | far end 1.08 mV from the reference, eye height 0.20 mV and width 0.016 UI apart, same bits and latency | 1,089 s for the lane's 37 ns, 29.4 s a ns against 26.4 at 4 ps |
 | lane, AC-coupled clock, stop at 40 ns | b80dbc2 | ss_cold | wclk first rose at 19.9 ns and idle fell at 32.9 ns, so the window was not reached | 1,237 s for settle and lane, 2.06 s a UI |
+| reference, DC-coupled clock, 2 ps, stopped by the word source | dee2055 | tt | 0 errors of 127, eye 104.7 mV and 0.375 UI, latency 21 UI | 2,607 s whole bench, lane 2,314 s |
+| lane, DC-coupled clock, 3 ps step limit | e0b4fb3 | tt | 0 errors of 127, eye 104.6 mV and 0.375 UI; far end 1.11 mV from the reference, eye height 0.11 mV and width 0 UI apart, same bits and latency, which meets every comparison limit | 1,552 s whole bench (settle 24, lane 1,220, modes 308), 1.96 s a UI, over the 20-minute limit |
 | lane, DC-coupled clock, 4 ps, stopped by the word source | dee2055 | ss_cold | 0 errors of 127, eye 94.0 mV and 0.578 UI, latency 26 UI; the lane ran 56.8 ns because wclk first rose at 19.9 ns | 1,851 s whole bench (settle 23, lane 1,605, modes 223), 1.95 s a UI, over the 20-minute limit |
 
 Every CPU figure above was taken with the machine at a load of about 8 on
