@@ -53,8 +53,10 @@ the distance from the reference.
 
 At ss_cold the first wclk edge comes 19.9 ns after the clock starts, against
 4.0 ns at tt, and the lane spends about 450 CPU s of its 1,605 s waiting for
-it. The settling run shows why: after its 20 ns, nbl_clk was still rising by
-37 mV a ns at ss_cold (0.325 V at 18 ns, 0.398 V at 20 ns) and by 16 mV a ns
-at tt, so the clock chain starts on bias lines that have not settled. A
-settling run costs about 1.1 CPU s a ns against about 28 s a ns in the lane,
-so a longer settling run (`--settle-ns`) moves that wait to where it is cheap.
+it. After the 20 ns settling run nbl_clk was still rising by 37 mV a ns at
+ss_cold (0.325 V at 18 ns, 0.398 V at 20 ns) and by 16 mV a ns at tt. A
+40 ns settling run at ss_cold (commit 9c16b96, `--settle-ns 40 --stop-ns 7
+--no-modes`) left nbl_clk flat at 0.508 V, and ck1g25 then toggled from
+2.17 to 2.38 V, but wclk gave no edge in the 7 ns of lane that followed. The
+late start is therefore in cml2cmos and ring5, not only in the bias lines,
+and the settling time stays at 20 ns until the clock chain starts sooner.
