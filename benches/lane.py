@@ -77,6 +77,7 @@ def analyse(ctx, raw, hbts, bits_wanted):
         return raw[f"v({net})"][window] if net not in ("0", "gnd") else 0.0
 
     vce = min(np.min(volts(c) - volts(e)) for _, c, e in hbts)
+    bias = (raw["v(sbias)"][window] - raw["v(ibias)"][window]) / slicedeck.BIAS_RESISTOR
     return {
         "bit_errors": result.errors,
         "bits_compared": result.compared,
@@ -87,11 +88,13 @@ def analyse(ctx, raw, hbts, bits_wanted):
         "latency_ui": result.latency,
         "eye_start_ns": eye_start * 1e9,
         "wclk_edges": len(edges),
+        "window_end_ns": stop * 1e9,
+        "ibias_ua": float(np.mean(bias)) * 1e6,
     }
 
 
 def saves(hbts):
-    nets = {"wclk", "idle", "rxp", "rxn", "xslice.txp", "xslice.txn"}
+    nets = {"wclk", "idle", "done", "rxp", "rxn", "txp", "txn", "ibias", "sbias"}
     nets.update(f"d{k}" for k in range(40))
     for _, collector, emitter in hbts:
         nets.update((collector, emitter))
@@ -99,28 +102,69 @@ def saves(hbts):
     return [f"v({n})" for n in sorted(nets)] + ["i(vvcc)", "i(vvdd)"]
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(ctx, figures, cpu_settle, cpu_lane, lane_s):
+    """Print the figures, and keep them with the run costs in the run folder for the comparison."""
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    costs = [f"cpu_settle_s = {cpu_settle:.6g}", f"cpu_lane_s = {cpu_lane:.6g}", f"lane_ns = {lane_s * 1e9:.6g}"]
+    (ctx.rundir / "figures.txt").write_text("\n".join(costs + lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=127)
-    parser.add_argument("--stop-ns", type=float, default=44.0)
+    parser.add_argument("--stop-ns", type=float, default=64.0, help="bound on the lane's own run")
+    parser.add_argument("--reference", action="store_true",
+                        help="2 ps step, Sparse and trtol 1, for comparison with the lane")
+    # single changes against the reference
+    parser.add_argument("--step-ps", type=float)
+    parser.add_argument("--max-step-ps", type=float)
+    parser.add_argument("--solver", choices=["klu", "sparse"])
+    parser.add_argument("--method", choices=["trap", "gear"])
+    parser.add_argument("--trtol", type=float)
+    parser.add_argument("--settle-ns", type=float, default=slicedeck.SETTLE_NS)
+    parser.add_argument("--no-modes", action="store_true", help="leave out the short-mode energy runs")
     args = parser.parse_args()
 
-    rundir = args.rundir or sim.ROOT / "build" / "run" / "lane" / args.corner
+    default_dir = "lane-reference" if args.reference else "lane"
+    rundir = args.rundir or sim.ROOT / "build" / "run" / default_dir / args.corner
     ctx = sim.Context(args.corner, rundir, slicedeck.CELLS)
-    # from power-up with the clock held while the bias lines settle, then the lane itself
-    setup = slicedeck.Setup(stop_ns=slicedeck.SETTLE_NS + args.stop_ns, power_up=True,
-                            clock_start_ns=slicedeck.SETTLE_NS)
+    setup = slicedeck.Setup(stop_ns=args.stop_ns)
+    if args.reference:
+        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, max_step_ps=None, solver="sparse", trtol=1.0)
+    for name in ("step_ps", "max_step_ps", "solver", "method", "trtol"):
+        if getattr(args, name) is not None:
+            setattr(setup, name, getattr(args, name))
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
-    initial = slicedeck.initial_conditions(ctx, setup)
+
+    # settle from power-up with the clock held, then the lane from that run's last point
+    initial = slicedeck.settled_state(ctx, setup, args.settle_ns)
+    cpu_settle = cpu_seconds()
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu_lane = cpu_seconds() - cpu_settle
     raw = sim.read_raw(ctx.rundir / "slice.raw")
+    lane_s = raw["time"][-1]
+
+    # printed first, so that a lane whose clock never started still shows its cost
+    lane_ui = (args.settle_ns * 1e-9 + lane_s) / UI
+    print(f"cpu_settle_s = {cpu_settle:.6g}")
+    print(f"cpu_lane_s = {cpu_lane:.6g}")
+    print(f"lane_ns = {lane_s * 1e9:.6g}")
+    print(f"cpu_lane_s_per_ui = {(cpu_settle + cpu_lane) / lane_ui:.6g}", flush=True)
 
     figures = analyse(ctx, raw, hbts, args.bits)
+
+    if args.no_modes:
+        report(ctx, figures, cpu_settle, cpu_lane, lane_s)
+        return
 
     # short mode: the long-mode figure less the saving that the final muxes and driver show
     modes = copy.copy(ctx)
@@ -130,10 +174,15 @@ def main():
     short_power = idle.active_power(modes, setup.term_code, SHORT_CODES, False)
     figures["mode_saving_mw"] = (long_power - short_power) * 1e3
     figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
+
+    # every UI that the bench simulates, the settling and mode runs included
+    cpu = cpu_seconds()
+    simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
+    figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
-    figures["cpu_s_per_bit"] = cpu / (setup.stop_ns * 1e-9 / UI)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["simulated_ui"] = simulated / UI
+    figures["cpu_s_per_ui"] = cpu / (simulated / UI)
+    report(ctx, figures, cpu_settle, cpu_lane, lane_s)
 
 
 if __name__ == "__main__":
