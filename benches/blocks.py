@@ -13,12 +13,9 @@ import sys
 import numpy as np
 
 from benches import comparators, driver, pulse, tx_final
-from intrel import model, plant, sim
+from intrel import model, plant, sim, slicedeck
 
-CELLS = [
-    "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
-    "tx_final", "predrv", "driver", "term", "pad", "bias", "cal_cmp", "dcc_det",
-]
+CELLS = slicedeck.CELLS
 DUTY_CODES = (0, 32, 63)
 
 
@@ -68,8 +65,11 @@ def train(ctx, slice_model, name, mode_long=True):
     return codes
 
 
-def run(ctx):
-    """every block figure at the corner, the codes the logic drives, and the model's pulses"""
+def training(ctx):
+    """the codes that the logic finds around this corner's block figures, with the model's taps
+
+    The lane bench runs this same part before the whole slice, so its codes come from its own run.
+    """
     figures = {}
     (_,), ohms = driver.term_codes(ctx, [50.0])
 
@@ -99,9 +99,14 @@ def run(ctx):
         if codes[f"{tap}_code"] != long.codes[tap]:
             raise RuntimeError(f"the logic drives {tap}_code {codes[f'{tap}_code']}, the model chose {long.codes[tap]}")
     figures.update({f"logic_{name}": value for name, value in codes.items()})
+    return figures, codes, ohms, pulses
 
-    figures.update(driver.figures(ctx, term_code, ohms))
-    return figures, codes, pulses, long
+
+def run(ctx):
+    """every block figure at the corner, the driver rows at the codes that the logic drives"""
+    figures, codes, ohms, _ = training(ctx)
+    figures.update(driver.figures(ctx, codes["term_code"], ohms))
+    return figures
 
 
 def main():
@@ -109,7 +114,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "blocks" / args.corner, CELLS)
-    figures, _, _, _ = run(ctx)
+    figures = run(ctx)
     figures["blocks_cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -4,10 +4,10 @@ import sys
 
 import numpy as np
 
-from intrel import sim
+from intrel import sim, slicedeck
 
 CELLS = ["term", "cal_cmp", "dcc_det"]
-RREF = 4990.0
+RREF = slicedeck.REFERENCE_OHM
 TARGET_OHM = RREF / 100
 PAD_DROP = 0.4
 SWEEP_SPAN = 0.08

@@ -1,25 +1,23 @@
 """Lane bench: the whole transistor slice sending PRBS7 through the long channel."""
 
+import os
+
+# scikit-rf's fit would otherwise take every core
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 import argparse
 import copy
-import resource
 import sys
 
 import numpy as np
 
-from benches import idle
-from intrel import measure, sim, slicedeck
+from benches import blocks, idle
+from intrel import measure, model, sim, slicedeck
 
 UI = 100e-12
 BIT_RATE = 1 / UI
+WORD_S = 4e-9
 SHORT_CODES = {"pre": 0, "main": 31, "post": 0}
-
-
-def rising_edges(time_s, volts, level):
-    above = volts > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    frac = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return time_s[index] + frac * (time_s[index + 1] - time_s[index])
 
 
 def sent_stream(time_s, raw, edges, vdd):
@@ -34,23 +32,10 @@ def sent_stream(time_s, raw, edges, vdd):
     return np.array(bits, dtype=np.uint8)
 
 
-def align(time_s, far, sent, start, count, bits_wanted):
-    """Best sampling phase, word offset and latency of the far-end stream against the sent one."""
-    best = None
-    for phase in np.linspace(0.0, 1.0, 20, endpoint=False):
-        received = (measure.sample(time_s, far, start, UI, count, phase=phase) > 0).astype(np.uint8)
-        for offset in range(0, len(sent) - bits_wanted + 1, 40):
-            window = sent[offset:offset + bits_wanted]
-            result = measure.compare_bits(window, received, max_latency=count - bits_wanted)
-            if best is None or result.errors < best[2].errors:
-                best = (phase, offset, result)
-    return best
-
-
-def analyse(ctx, raw, hbts, bits_wanted):
+def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
     time_s = raw["time"]
-    edges = rising_edges(time_s, raw["v(wclk)"], 0.5 * ctx.vdd)
-    exits = rising_edges(time_s, -raw["v(idle)"], -0.5 * ctx.vdd)
+    edges = measure.rising_edges(time_s, raw["v(wclk)"], 0.5 * ctx.vdd)
+    exits = measure.rising_edges(time_s, -raw["v(idle)"], -0.5 * ctx.vdd)
     if len(edges) < 4:
         raise RuntimeError(f"wclk gave {len(edges)} rising edges; the clock chain did not run")
     if len(exits) == 0:
@@ -62,32 +47,44 @@ def analyse(ctx, raw, hbts, bits_wanted):
     count = int((time_s[-1] - start) / UI) - 1
     if count < bits_wanted:
         raise RuntimeError(f"only {count} UI recorded from 5 ns after idle exit")
-    _, offset, result = align(time_s, far, sent, start, count, bits_wanted)
+    phase, offset, result = measure.align(time_s, far, sent, start, count, bits_wanted, UI)
 
+    # the eye window opens half a UI before the matched phase, so the opening lies inside it
     expected = sent[offset:offset + bits_wanted]
-    eye_start = start + result.latency * UI
+    eye_start = start + (result.latency + phase - 0.5) * UI
     eye = measure.eye(time_s, far, eye_start, UI, expected)
-    stop = eye_start + bits_wanted * UI
+    stop = start + (result.latency + bits_wanted) * UI
     energy = measure.energy_per_bit(
-        time_s, [(ctx.vcc, raw["i(vvcc)"]), (ctx.vdd, raw["i(vvdd)"])], eye_start, stop, BIT_RATE)
+        time_s, measure.lane_supplies(raw, ctx.vcc, ctx.vdd), start + result.latency * UI, stop, BIT_RATE)
+
+    # the model's eye for the same bits at the same codes
+    far_units = model.far_end_units(model.check_pulses(pulses), model.channel_fit(setup.channel))
+    model_height, _ = model.prbs_eye(model.combine(far_units, setup.codes), bits=expected)
     window = (time_s >= exits[0]) & (time_s <= stop)
 
     # ngspice takes gnd as the ground node, so it has no vector of its own
     def volts(net):
         return raw[f"v({net})"][window] if net not in ("0", "gnd") else 0.0
 
-    vce = min(np.min(volts(c) - volts(e)) for _, c, e in hbts)
+    vce = {path: float(np.min(volts(c) - volts(e))) for path, c, e in hbts}
+    weakest = min(vce, key=vce.get)
+    print(f"smallest Vce while data runs: {weakest} {vce[weakest]:.3f} V", file=sys.stderr)
+    late = edges[edges > edges[0] + 2 * WORD_S]
     bias = (raw["v(sbias)"][window] - raw["v(ibias)"][window]) / slicedeck.BIAS_RESISTOR
     return {
         "bit_errors": result.errors,
         "bits_compared": result.compared,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
+        "model_eye_height_mv": model_height * 1e3,
+        "model_eye_error_pct": 100 * abs(model_height - eye.height) / eye.height,
         "energy_long_pj": energy * 1e12,
-        "min_vce_v": vce,
+        "min_vce_v": vce[weakest],
         "latency_ui": result.latency,
         "eye_start_ns": eye_start * 1e9,
         "wclk_edges": len(edges),
+        "first_wclk_ns": (edges[0] - setup.clock_start_ns * 1e-9) * 1e9,
+        "wclk_period_ns": float(np.mean(np.diff(late))) * 1e9,
         "window_end_ns": stop * 1e9,
         "ibias_ua": float(np.mean(bias)) * 1e6,
     }
@@ -100,11 +97,6 @@ def saves(hbts):
         nets.update((collector, emitter))
     nets -= {"0", "gnd"}
     return [f"v({n})" for n in sorted(nets)] + ["i(vvcc)", "i(vvdd)"]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def report(ctx, figures, cpu_settle, cpu_lane, lane_s):
@@ -135,21 +127,31 @@ def main():
 
     default_dir = "lane-reference" if args.reference else "lane"
     rundir = args.rundir or sim.ROOT / "build" / "run" / default_dir / args.corner
-    ctx = sim.Context(args.corner, rundir, slicedeck.CELLS)
+    ctx = sim.Context(args.corner, rundir, blocks.CELLS)
     setup = slicedeck.Setup(stop_ns=args.stop_ns)
     if args.reference:
         setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, max_step_ps=None, solver="sparse", trtol=1.0)
     for name in ("step_ps", "max_step_ps", "solver", "method", "trtol"):
         if getattr(args, name) is not None:
             setattr(setup, name, getattr(args, name))
+
+    # the codes that the logic finds on the model, from this run's own block simulations
+    trained, codes, _, pulses = blocks.training(ctx)
+    setup.codes = {tap: codes[f"{tap}_code"] for tap in model.TAPS}
+    setup.term_code, setup.dcc_code = codes["term_code"], codes["dcc_code"]
+    for name in ("term_code", "dcc_code", "pre_code", "main_code", "post_code"):
+        print(f"{name} = {codes[name]}")
+    cpu_training = blocks.cpu_seconds()
+    print(f"cpu_training_s = {cpu_training:.6g}", flush=True)
+
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
 
     # settle from power-up with the clock held, then the lane from that run's last point
     initial = slicedeck.settled_state(ctx, setup, args.settle_ns)
-    cpu_settle = cpu_seconds()
+    cpu_settle = blocks.cpu_seconds() - cpu_training
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
-    cpu_lane = cpu_seconds() - cpu_settle
+    cpu_lane = blocks.cpu_seconds() - cpu_training - cpu_settle
     raw = sim.read_raw(ctx.rundir / "slice.raw")
     lane_s = raw["time"][-1]
 
@@ -160,7 +162,8 @@ def main():
     print(f"lane_ns = {lane_s * 1e9:.6g}")
     print(f"cpu_lane_s_per_ui = {(cpu_settle + cpu_lane) / lane_ui:.6g}", flush=True)
 
-    figures = analyse(ctx, raw, hbts, args.bits)
+    figures = analyse(ctx, setup, raw, hbts, args.bits, pulses)
+    figures["model_choice_eye_height_mv"] = trained["model_eye_height_mv"]
 
     if args.no_modes:
         report(ctx, figures, cpu_settle, cpu_lane, lane_s)
@@ -175,10 +178,11 @@ def main():
     figures["mode_saving_mw"] = (long_power - short_power) * 1e3
     figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
 
-    # every UI that the bench simulates, the settling and mode runs included
-    cpu = cpu_seconds()
+    # every UI of the settling, lane and mode runs; the block runs count in cpu_s only
+    cpu = blocks.cpu_seconds()
     simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
-    figures["cpu_modes_s"] = cpu - cpu_settle - cpu_lane
+    figures["cpu_training_s"] = cpu_training
+    figures["cpu_modes_s"] = cpu - cpu_training - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI
     figures["cpu_s_per_ui"] = cpu / (simulated / UI)

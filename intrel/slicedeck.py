@@ -13,9 +13,10 @@ CLOCK_SWING = 0.4
 CLOCK_SHAPE = 2.0
 BIAS_SOURCE = 2.5
 BIAS_RESISTOR = 20.4e3
+REFERENCE_OHM = 4.99e3
 CELLS = [
     "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
-    "tx_final", "predrv", "driver", "term", "pad", "bias",
+    "tx_final", "predrv", "driver", "term", "pad", "bias", "cal_cmp", "dcc_det",
 ]
 
 
@@ -240,7 +241,12 @@ vrxrail vrxrail 0 {{vcc}}
 
 {logic_inputs(ctx, setup)}
 cwclk wclk 0 30f
+ccal cal_out 0 10f
+cdcc dcc_out 0 10f
 {code_sources(ctx, setup)}
+
+* off-chip reference resistor of the calibration
+rrref rref 0 {REFERENCE_OHM:.6g}
 
 xslice {" ".join(ports)} tx_slice
 

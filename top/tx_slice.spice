@@ -2,7 +2,7 @@
 + d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34
 + d35 d36 d37 d38 d39 wclk rst_n dp_en idle mode_long pre0 pre1 pre2 main0 main1 main2
 + main3 main4 main5 post0 post1 post2 post3 t0 t1 t2 t3 t4 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5
-+ txp txn
++ txp txn cal_out dcc_out rref
 
 * bias lines
 xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd gnd bias
@@ -31,12 +31,18 @@ xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv
 xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long pre0 pre1 pre2
 + main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk
 + nbh_tap nbh_idle driver
-xtermp txp repp t0 t1 t2 t3 t4 vcc vdd gnd term
+* the p side's replica leg runs to the reference resistor for calibration
+xtermp txp rref t0 t1 t2 t3 t4 vcc vdd gnd term
 xtermn txn repn t0 t1 t2 t3 t4 vcc vdd gnd term
 xpadp txp vcc gnd pad
 xpadn txn vcc gnd pad
 
+* calibration comparator and duty detector
+xcal rref cal_out vcc vdd gnd nbh_clk cal_cmp
+xdcc ck5o_p ck5o_n dcc_out vcc vdd gnd nbh_clk dcc_det
+
 * wire-load estimates between blocks
+xcw_rref rref gnd cparasitic c=20f
 xcw_ck5op ck5o_p gnd cparasitic c=20f
 xcw_ck5on ck5o_n gnd cparasitic c=20f
 xcw_ckr ckr gnd cparasitic c=10f
