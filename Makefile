@@ -8,7 +8,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup lane lane-reference channels plots unit signoff test corners reviews clean
+.PHONY: setup lane lane-reference blocks logic channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,14 @@ lane-reference:
 		"lane-reference-tt=$(PYTHON) benches/lane.py --corner tt --reference" \
 		"lane-tt=$(PYTHON) benches/lane.py --corner tt" \
 		"lane-compare-tt=$(PYTHON) tools/lane_compare.py build/run/lane-reference/tt build/run/lane/tt"
+
+blocks:
+	$(RUNS) --summary blocks-status-$(CORNER) "blocks-$(CORNER)=$(PYTHON) benches/blocks.py --corner $(CORNER)"
+
+# the logic's self-checking bench and reset test, its synthesis, and the planted calibration-sense bug
+logic:
+	$(MAKE) -C logic synth
+	$(RUNS) --summary logic-status "logic=$(PYTHON) benches/logic.py" "logic-fault=$(MAKE) -C logic fault"
 
 channels:
 	$(PYTHON) -m intrel.channel

@@ -109,3 +109,158 @@ test. A run marked as later comes with the part that it needs.
        resistance.
      - ``benches/idle.py`` computes it that way: 9.9 to 22.2 mV over the
        corners.
+
+Review of the first lane
+------------------------
+
+The landed first lane was read again, and short runs of its decks were made
+outside the project. The serious findings and what holds each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - L1
+     - ``measure.eye`` labelled slot k with bits[k] and never followed the
+       eye past the slot's edge, and the lane dropped the phase that the
+       alignment found. A PRBS7 record through a 0.5 UI first-order lag
+       read 9.6 mV and 0.016 UI, or 290 mV and 0.77 UI with the start moved
+       by 0.75 UI.
+     - serious
+     - The eye is scanned over -0.5 to 1.5 UI about the slot against the
+       sent bits, sliced at 0 V, and the lane starts it half a UI before the
+       matched phase.
+     - ``tests/test_measure.py``: linear edges and the first-order lag each
+       read the hand-worked figures with the start moved by -0.45, 0 and
+       +0.45 UI (0.5105 V and 0.9273 UI through the lag), and a record with
+       levels of +300 and +100 mV reads closed.
+   * - L2
+     - The driver swing (factor 2), the worst rout, the de-emphasis ladder,
+       the idle peak and mean, the lane's alignment and the energy's supply
+       list were computed in the benches, and a mutation of each passed
+       every test.
+     - serious
+     - Each is a function of ``intrel/measure.py`` with known-answer tests.
+       Energy refuses a supply that delivers negative mean power, and every
+       current is averaged with the trapezoid rule.
+     - ``tests/test_measure.py``. Twenty-three mutations of copies of the
+       code, among them each factor, swap and worst pick named here, each
+       failed a test.
+   * - L3
+     - ``make corners`` and ``make reviews`` exited 0 with 15 of 20 runs
+       failing, and stderr was lost.
+     - serious
+     - ``tools/runs.py`` runs each command, keeps stdout and stderr, writes
+       ``results/NAME.txt`` with the commit and command, and fails the target
+       if any run failed.
+     - ``make corners CORNERS=nokit`` exits 2 and records the failure with
+       its stderr. The recorded runs are under ``results/``.
+   * - L4
+     - nbl_dp fed 263 tail units from one 400 uA feed and reached 99 % only
+       18.6 ns after dp_en at ss_cold, and the idle bench loaded it with 91
+       units.
+     - serious
+     - A 1.6 mA feed into 16 diode units on nbl_dp (0.8 mA into 8 on
+       nbl_tap), steered into matched dummies while a line is off. The idle
+       bench carries the tree's 172 units as dummy tails.
+     - ``benches/bias.py`` with all 263 units: nbl_dp at 99 % 7.1, 9.5,
+       7.1 and 5.8 ns after dp_en at tt, ss_hot, ss_cold and ff_cold.
+       ``benches/idle.py`` prints ``wake_ns``, dp_en to valid data at the
+       pads: 4.9, 5.6, 5.1 and 4.6 ns.
+   * - L5
+     - At ss_cold the clock chain gave 2 wclk edges in 40 ns from power-up,
+       and rank 1 saw the lanes move from 24 ps before to 13 ps after the
+       capturing ck1g25 edge, because the clock-path bench loaded each phase
+       with 12 um of gate against ser40to8's 22.6 um.
+     - serious
+     - Own mirror gates and 800 uA feeds on the clock lines, a faster
+       cml2cmos first stage, and ring5 clocked from the divider's quadrature
+       output, 206 to 210 ps ahead of ck1g25.
+     - ``benches/r1_clock.py`` from the lane's start state: first wclk edge
+       2.9, 4.3 and 2.7 ns after the clock starts at tt, ss_cold and
+       ff_cold with a 4.0 ns period. Rank 1 with the real phase loads: hold
+       and setup margins of 291 and 487 ps at tt, 492 and 266 ps at ss_hot,
+       524 and 225 ps at ss_cold, and 153 and 633 ps at ff_cold, which
+       misses the plan's 200 ps and is listed in ``signoff/pending``. The
+       lane prints ``first_wclk_ns`` and ``wclk_period_ns`` at every corner.
+   * - L6
+     - The tx_final final-mux input pairs reached 0.41 V of internal Vbc at
+       every corner, and the smallest Vce in the ss_hot lane was 0.31 V.
+     - serious
+     - Smaller swings and more emitters in tx_final (mux loads 105 ohm, mux
+       pairs nx=3, select pairs nx=2) and predriver loads of 74 ohm.
+     - ``benches/tx_final.py`` with the real predrivers as load prints the
+       worst device: internal Vbc 0.283, 0.286, 0.274 and 0.278 V and
+       smallest Vce 0.48, 0.40, 0.57 and 0.56 V at tt, ss_hot, ss_cold and
+       ff_cold. The lane prints its smallest Vce and the device.
+
+Review of the bias-line and clock-input changes
+-----------------------------------------------
+
+The changes to the bias lines (nbh_idle, own mirror gates, the data-path
+feed), the clock-input convention and the ibias source were reviewed by
+reading and arithmetic, with no simulation, by a reviewer who had no part in
+them. The review read the first cut while it was being built, so its
+findings went into the build. It read the bias cell, the slice top level, the
+lane deck and the driver's idle pull-downs, and did not read ring5, div2,
+the tree beyond its ports, the solver options or tx_final's resized stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - An AC-coupled clock from a 50 ohm source puts each clk5 pad at vcc
+       +-0.2 V, so tx_final's input pair sees 0.41 to 0.45 V of terminal Vbc.
+     - moderate
+     - The clock stays DC-coupled, a 50 ohm source between vcc and
+       vcc - 0.8 V returned to ground, in every bench. Its 8 mA through the
+       on-chip terminations is counted in the lane's energy.
+     - doc/notes/lane-clock-input.md. An AC-coupled lane run put the input
+       pair at 0.49 V of forward Vbc at tt, which is why it was dropped.
+   * - C2
+     - The tap select followers of tx_final sink through LV units under HV
+       cascodes, which see about 1.43 V when nbl_tap is off at vcc 2.625 V and
+       105 C.
+     - moderate
+     - The followers sink from HV units on nbh_tap.
+     - ``benches/offstate.py`` at ff_hot_high.
+   * - C3
+     - With ring5 on the quadrature clock, rank 1 keeps only about 25 to
+       75 ps of hold at ff_cold.
+     - moderate
+     - Centre the window between ss_cold setup and ff_cold hold. The 425 ps
+       spread of the lane delay leaves less than the plan's 200 ps a side.
+     - ``benches/r1_clock.py`` rank-1 margins: 153 ps of hold at ff_cold,
+       listed in ``signoff/pending``.
+   * - C4
+     - The nbh_idle ports of bias and driver and the slice top level were
+       changed on separate branches, so neither landed alone.
+     - moderate
+     - One change, and the idle bench's stand-in feed removed.
+     - ``tests/test_netlists.py`` checks every instance in the cells and the
+       top level against its subcircuit's port count.
+   * - C5
+     - The lane's resistor-fed ibias gives 97.5 to 103 uA over the corners
+       while the block benches use 100 uA, which biases the model comparison
+       by up to 3 %.
+     - minor
+     - The lane prints ``ibias_ua``. The block benches keep their ideal
+       100 uA, and the difference is stated beside the model comparison.
+     - The lane's ``ibias_ua`` at every corner.
+   * - C6
+     - The dummy loads draw the full dp and tap feeds in idle and short mode,
+       so the bias cell takes about 10 mW against 2.3 mW before.
+     - minor
+     - The figure is entered in the datasheet's power table.
+     - The lane's energy figures.
