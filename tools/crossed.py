@@ -152,7 +152,9 @@ def run_one(bench, corner, head, dirty):
         f"bench = {bench}",
         f"corner = {corner['name']}",
         f"commit = {head}{' with uncommitted changes' if dirty else ''}",
-        f"command = SIGNOFF_CORNER={corner['name']} ... {shown}",
+        f"command = {shown}, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR in {rundir.relative_to(ROOT)}",
+        f"rerun = python3 tools/crossed.py --corner {corner['name']} {bench}",
+        f"pdk_root = {env['PDK_ROOT']}",
         f"models = mos {corner['process']}, res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}, "
         f"hbt {corner.get('hbt', 'typ')}",
         f"temp = {corner['temp']}",
