@@ -2,6 +2,7 @@
 """Run benches at the crossed corners of signoff/crossed.corners.toml and record every run."""
 
 import argparse
+import importlib
 import os
 import shlex
 import subprocess
@@ -28,7 +29,7 @@ BENCHES = {
     "r1_clock": None,
     "tree": ["div2", "cmos2cml", "cml_latch", "cml_mux2"],
     "ser40to8": ["ser40to8"],
-    "tx_final": ["tx_final"],
+    "tx_final": ["tx_final", "predrv"],
     "driver_op": ["predrv", "driver", "term", "pad"],
     "driver": ["predrv", "driver", "term", "pad"],
     "comparators": ["term", "cal_cmp", "dcc_det"],
@@ -78,9 +79,11 @@ def header(corner):
 
 
 def cells_for(bench):
+    """The bench's own CELLS where it has one, else the list above."""
     if bench not in BENCHES:
         raise KeyError(f"no cell list for bench {bench}")
-    cells = BENCHES[bench]
+    module = importlib.import_module(f"benches.{bench}")
+    cells = getattr(module, "CELLS", None) or BENCHES[bench]
     if cells is None:
         from intrel import slicedeck
         cells = slicedeck.CELLS
