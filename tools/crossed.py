@@ -93,7 +93,7 @@ def cells_for(bench):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!results/crossed"], cwd=ROOT,
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
     return head, bool(status)
 
@@ -124,6 +124,7 @@ def run_one(bench, corner, head, dirty):
         "SIGNOFF_NETLIST": str(netlist_path),
         "SIGNOFF_DIR": str(rundir),
         "SIGNOFF_CORNER": corner["name"],
+        "SIGNOFF_PROCESS": corner["process"],
         "SIGNOFF_VDD": str(corner["vdd"]),
         "SIGNOFF_VCC": str(corner["params"]["vcc"]),
         "SIGNOFF_TEMP": str(corner["temp"]),
