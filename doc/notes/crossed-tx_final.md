@@ -1,0 +1,22 @@
+# tx_final at the crossed corners
+
+benches/tx_final.py runs the final muxes, their latches and the 5 GHz clock buffer with the predrivers and driver followers as load, over DCC codes 32, 0 and 63, two data runs and the data path off.
+
+## Results
+
+Schematic, run by tools/crossed.py (results/crossed/tx_final-*.txt):
+
+| corner | errors / bits | mux edge, worst | duty over codes | largest internal Vbc | smallest Vce | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 0 / 369 | 20.0 ps | 43.3 to 56.0 % | 0.299 V (x1.xm3.xq3) | 0.554 V | 304 |
+| ff_hot_low | 0 / 369 | 18.0 ps | 42.1 to 57.1 % | 0.266 V (x1.xm3.xq3) | 0.398 V | 243 |
+| ff_passive_wcs | 0 / 369 | 17.3 ps | 41.3 to 57.9 % | 0.306 V (xprdpre.xq2) | 0.448 V | 239 |
+| ss_passive_bcs | no figures, the operating point failed | | | | | 11 |
+
+## ss_passive_bcs: operating point
+
+The first deck (DCC code 32, data running) stops with "timestep too small" at the initial time point. The log shows the kit HBT's temperature limiting function receiving NaN and names x1.xqb1, the diode-connected device that sets the amplifier cascode base. This is the failure described in tx_final-idle-op.md, where the data-path-off deck failed the same way at tt and the cell was given tail bleeders. Here the active deck fails, so the operating point of this corner (ss MOS, wcs HBT, bcs rppd and MIM at 27 C) is the one to reproduce. A node set for the cascode_top net, or a bleeder that holds it when its diode is not yet conducting, is the likely fix. The cell is the tx_final owner's and was not changed.
+
+## ff_passive_wcs: predriver base-collector
+
+The pre predriver's input pair reaches 0.306 V of internal Vbc, against 0.3 V while data runs. At ss_cold the same device was the worst at 0.274 V. Its load is rppd, so the wcs resistors raise the swing that sets Vbc, while the HBT is at its bcs model, a pairing that no locked corner makes. The cause was not isolated further. A predriver load a few ohms lower, or one more emitter on the pair, as was done for the muxes, should give the margin.
