@@ -15,7 +15,7 @@ Schematic, run by tools/crossed.py (results/crossed/tx_final-*.txt):
 
 ## ss_passive_bcs: operating point
 
-The first deck (DCC code 32, data running) stops with "timestep too small" at the initial time point. The log shows the kit HBT's temperature limiting function receiving NaN and names x1.xqb1, the diode-connected device that sets the amplifier cascode base. This is the failure described in tx_final-idle-op.md, where the data-path-off deck failed the same way at tt and the cell was given tail bleeders. Here the active deck fails, so the operating point of this corner (ss MOS, wcs HBT, bcs rppd and MIM at 27 C) is the one to reproduce. A node set for the cascode_top net, or a bleeder that holds it when its diode is not yet conducting, is the likely fix. The cell is the tx_final owner's and was not changed.
+The first deck (DCC code 32, data running) stops with "timestep too small" at the initial time point. The log shows the kit HBT's temperature limiting function receiving NaN and names x1.xqb1, the diode-connected device that sets the amplifier cascode base. This is the failure described in tx_final-idle-op.md, where the data-path-off deck failed the same way at tt and the cell was given tail bleeders. Here the active deck fails, so the operating point of this corner (ss MOS, wcs HBT, bcs rppd and MIM at 27 C) is the one to reproduce. The same deck, cut to an operating point, fails the same way, and converges with `option rshunt=1e9` (1 Gohm from every node to ground), with cascode_top at 1.676 V (vcc 2.5 V). The circuit therefore has an operating point, and the failure is in reaching it. A bleeder or node set that holds cascode_top while its diode is not yet conducting, or a retry with shunts in the bench as benches/offstate.py does, is the likely fix. The cell and the bench are the tx_final owner's and were not changed.
 
 ## ff_passive_wcs: predriver base-collector
 

@@ -1,0 +1,53 @@
+# Crossed corners
+
+The four locked corners move the supplies, the temperature and every model section together. The crossed corners in signoff/crossed.corners.toml take the combinations that the specification's ranges also allow (both supplies 5 % either way, -40 to 105 C) and that the locked corners leave out. They are run outside CI by tools/crossed.py, one short bench of each block at each corner.
+
+| corner | MOS | rppd, MIM | HBT | temp | vdd | vcc |
+|---|---|---|---|---|---|---|
+| ss_cold_high | ss | wcs | wcs | -40 C | 1.26 V | 2.625 V |
+| ff_hot_low | ff | bcs | bcs | 105 C | 1.14 V | 2.375 V |
+| ff_passive_wcs | ff | wcs | bcs | 27 C | 1.2 V | 2.5 V |
+| ss_passive_bcs | ss | bcs | wcs | 27 C | 1.2 V | 2.5 V |
+
+## Running
+
+`make crossed` runs every bench below at every crossed corner, at most three at once. `python3 tools/crossed.py --corner NAME BENCH ...` runs a subset. The script writes the corner header in the form of the locked headers and sets the SIGNOFF_* variables that a command bench reads under signoff, so each bench runs unchanged in its own folder under build/crossed/. benches/offstate.py builds its header from the locked corners, so the script calls it in-process with the crossed header instead.
+
+Every run leaves results/crossed/BENCH-CORNER.txt with the commit, the command, the corner, the exit status, the CPU time of the bench and its ngspice runs, and the bench's whole output. A run that exits non-zero, prints no figure or prints an error line counts as failed, and the script then exits non-zero. The figures are not judged by the script.
+
+## Results
+
+Every figure is from the schematic. CPU seconds are for one run on one thread.
+
+| bench | ss_cold_high | ff_hot_low | ff_passive_wcs | ss_passive_bcs | CPU s a run |
+|---|---|---|---|---|---|
+| bias | pass | pass | pass | pass | 2 to 3 |
+| clockpath | CLOCKPATH_A | CLOCKPATH_B | CLOCKPATH_C | CLOCKPATH_D | CLOCKPATH_CPU |
+| tree | max_vbc_v 0.321 V | pass | max_vbc_v 0.324 V | TREE_D | 630 to 842 |
+| ser40to8 | pass | pass | pass | pass | 68 to 84 |
+| tx_final | pass | pass | max_internal_vbc_v 0.306 V | operating point fails | 239 to 304 |
+| driver_op | vce_max_v 1.227 V | vbc_int_max_v 0.304 V, tail_max_v 0.783 V | tail_max_v 0.752 V | pass | 19 to 47 |
+| driver | pass | pass | pass | pass | 105 to 235 |
+| comparators | pass | pass | pass | pass | 30 to 39 |
+| offstate | pass | pass | pass | pass | 3 to 6 |
+
+A pass means that every figure the bench prints meets the specification's row or the plan's budget that applies to it. The misses are described in crossed-tree.md, crossed-tx_final.md and crossed-driver.md. The figures that come closest without missing are the bias cell's LV stress (bias_lv_max_v 1.308 V at ss_cold_high against 1.32 V), the driver's swing (818 mVppd at ff_hot_low and ss_passive_bcs against 700) and its output impedance (51.8 ohm at ss_cold_high against 55). The comparators calibrate to 49.9 to 50.4 ohm with offsets under 0.04 %, and the calibration comparator's settling of 210 ns at ss_cold_high stays inside the logic's 512 ns wait.
+
+ser40to8 and comparators were run before the clock and driver work was merged, which changes none of their files. tx_final, driver_op and driver were run after the driver work was merged, and bias, clockpath, tree and offstate after the clock work was merged as well. The commit line of each file names its state.
+
+## Configuration
+
+signoff/crossed.toml is a draft that holds the cheap benches with misses (driver_op and tx_final) to their rows at the four crossed corners. It includes signoff/crossed.corners.toml, which holds only the corners. Its measured cost is 8 runs of about 1,200 CPU s in all (driver_op 19 to 47 s, tx_final 239 to 304 s a run, taking about 270 s for the ss_passive_bcs run once it converges). Every row fails somewhere today, so each needs a pending row until its cell is mended:
+
+| key | figure |
+|---|---|
+| crossed:spec:crossed_driver_vce | 1.227 V at ss_cold_high |
+| crossed:spec:crossed_driver_vbc | 0.304 V at ff_hot_low |
+| crossed:spec:crossed_driver_tail_high | 0.783 V at ff_hot_low, 0.752 V at ff_passive_wcs |
+| crossed:spec:crossed_final_vbc | 0.306 V at ff_passive_wcs, no figure at ss_passive_bcs |
+| crossed:spec:crossed_final_errors | no figure at ss_passive_bcs (operating point) |
+| crossed:spec:crossed_mux_edge | no figure at ss_passive_bcs (operating point) |
+
+The tree costs 470 to 840 CPU s a run, so its two misses stay out of CI and stand under the project's own keys crossed_tree_ss_cold_high (max_vbc_v 0.321 V) and crossed_tree_ff_passive_wcs (max_vbc_v 0.324 V).
+
+Note that the Makefile's signoff target runs every signoff/*.toml except the limits files. signoff/crossed.corners.toml is no configuration by itself (signoff validate reports that it has no kind), so that target must leave out *.corners.toml as well.
