@@ -22,8 +22,8 @@ Every figure is from the schematic. CPU seconds are for one run on one thread.
 | bench | ss_cold_high | ff_hot_low | ff_passive_wcs | ss_passive_bcs | CPU s a run |
 |---|---|---|---|---|---|
 | bias | pass | pass | pass | pass | 2 to 3 |
-| clockpath | CLOCKPATH_A | CLOCKPATH_B | CLOCKPATH_C | CLOCKPATH_D | CLOCKPATH_CPU |
-| tree | max_vbc_v 0.321 V | pass | max_vbc_v 0.324 V | TREE_D | 630 to 842 |
+| clockpath | pass | pass | pass | pass | 237 to 258 |
+| tree | max_vbc_v 0.321 V | pass | max_vbc_v 0.324 V | pass | 472 to 842 |
 | ser40to8 | pass | pass | pass | pass | 68 to 84 |
 | tx_final | pass | pass | max_internal_vbc_v 0.306 V | operating point fails | 239 to 304 |
 | driver_op | vce_max_v 1.227 V | vbc_int_max_v 0.304 V, tail_max_v 0.783 V | tail_max_v 0.752 V | pass | 19 to 47 |
@@ -31,7 +31,7 @@ Every figure is from the schematic. CPU seconds are for one run on one thread.
 | comparators | pass | pass | pass | pass | 30 to 39 |
 | offstate | pass | pass | pass | pass | 3 to 6 |
 
-A pass means that every figure the bench prints meets the specification's row or the plan's budget that applies to it. The misses are described in crossed-tree.md, crossed-tx_final.md and crossed-driver.md. The figures that come closest without missing are the bias cell's LV stress (bias_lv_max_v 1.308 V at ss_cold_high against 1.32 V), the driver's swing (818 mVppd at ff_hot_low and ss_passive_bcs against 700) and its output impedance (51.8 ohm at ss_cold_high against 55). The comparators calibrate to 49.9 to 50.4 ohm with offsets under 0.04 %, and the calibration comparator's settling of 210 ns at ss_cold_high stays inside the logic's 512 ns wait.
+A pass means that every figure the bench prints meets the specification's row or the plan's budget that applies to it. The misses are described in crossed-tree.md, crossed-tx_final.md and crossed-driver.md. The figures that come closest without missing are the bias cell's LV stress (bias_lv_max_v 1.308 V at ss_cold_high against 1.32 V), the driver's swing (818 mVppd at ff_hot_low and ss_passive_bcs against 700) and its output impedance (51.8 ohm at ss_cold_high against 55). ring5 recovers within 4 cycles at every crossed corner, with 233 to 395 ps from the clock edge to a phase. The comparators calibrate to 49.9 to 50.4 ohm with offsets under 0.04 %, and the calibration comparator's settling of 210 ns at ss_cold_high stays inside the logic's 512 ns wait.
 
 ser40to8 and comparators were run before the clock and driver work was merged, which changes none of their files. tx_final, driver_op and driver were run after the driver work was merged, and bias, clockpath, tree and offstate after the clock work was merged as well. The commit line of each file names its state.
 
@@ -48,6 +48,8 @@ signoff/crossed.toml is a draft that holds the cheap benches with misses (driver
 | crossed:spec:crossed_final_errors | no figure at ss_passive_bcs (operating point) |
 | crossed:spec:crossed_mux_edge | no figure at ss_passive_bcs (operating point) |
 
-The tree costs 470 to 840 CPU s a run, so its two misses stay out of CI and stand under the project's own keys crossed_tree_ss_cold_high (max_vbc_v 0.321 V) and crossed_tree_ff_passive_wcs (max_vbc_v 0.324 V).
+The tree costs 472 to 842 CPU s a run, so its two misses stay out of CI and stand under the project's own keys crossed_tree_ss_cold_high (max_vbc_v 0.321 V) and crossed_tree_ff_passive_wcs (max_vbc_v 0.324 V).
 
 Note that the Makefile's signoff target runs every signoff/*.toml except the limits files. signoff/crossed.corners.toml is no configuration by itself (signoff validate reports that it has no kind), so that target must leave out *.corners.toml as well.
+
+The whole set of 36 runs took about 5,650 CPU s.
