@@ -6,9 +6,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
-.PHONY: setup lane lane-reference blocks logic channels plots unit signoff test corners reviews clean
+.PHONY: setup lane lane-reference blocks logic crossed channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,6 +33,11 @@ blocks:
 logic:
 	$(MAKE) -C logic synth
 	$(RUNS) --summary logic-status "logic=$(PYTHON) benches/logic.py" "logic-fault=$(MAKE) -C logic fault"
+
+# each block's short bench at the crossed corners, recorded under results/crossed
+CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver comparators offstate
+crossed:
+	$(PYTHON) tools/crossed.py --jobs 3 $(CROSSED_BENCHES)
 
 channels:
 	$(PYTHON) -m intrel.channel

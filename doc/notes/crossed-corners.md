@@ -37,19 +37,6 @@ ser40to8 and comparators were run before the clock and driver work was merged, w
 
 ## Configuration
 
-signoff/crossed.toml is a draft that holds the cheap benches with misses (driver_op and tx_final) to their rows at the four crossed corners. It includes signoff/crossed.corners.toml, which holds only the corners. Its measured cost is 8 runs of about 1,200 CPU s in all (driver_op 19 to 47 s, tx_final 239 to 304 s a run, taking about 270 s for the ss_passive_bcs run once it converges). Every row fails somewhere today, so each needs a pending row until its cell is mended:
-
-| key | figure |
-|---|---|
-| crossed:spec:crossed_driver_vce | 1.227 V at ss_cold_high |
-| crossed:spec:crossed_driver_vbc | 0.304 V at ff_hot_low |
-| crossed:spec:crossed_driver_tail_high | 0.783 V at ff_hot_low, 0.752 V at ff_passive_wcs |
-| crossed:spec:crossed_final_vbc | 0.306 V at ff_passive_wcs, no figure at ss_passive_bcs |
-| crossed:spec:crossed_final_errors | no figure at ss_passive_bcs (operating point) |
-| crossed:spec:crossed_mux_edge | no figure at ss_passive_bcs (operating point) |
-
-The tree costs 472 to 842 CPU s a run, so its two misses stay out of CI and stand under the project's own keys crossed_tree_ss_cold_high (max_vbc_v 0.321 V) and crossed_tree_ff_passive_wcs (max_vbc_v 0.324 V).
-
-Note that the Makefile's signoff target runs every signoff/*.toml except the limits files. signoff/crossed.corners.toml is no configuration by itself (signoff validate reports that it has no kind), so that target must leave out *.corners.toml as well.
+The misses are not rows of a configuration in CI. Each stands in signoff/pending under a key of the project's own with its figure (crossed_driver_ss_cold_high, crossed_driver_ff_hot_low, crossed_driver_ff_passive_wcs, crossed_final_ff_passive_wcs, crossed_final_ss_passive_bcs, crossed_tree_ss_cold_high and crossed_tree_ff_passive_wcs), and `make crossed` repeats the runs. signoff/crossed.corners.toml holds only the corners, so the Makefile's signoff target leaves it out.
 
 The whole set of 36 runs took about 5,650 CPU s.
