@@ -8,4 +8,10 @@ A 1 Gohm shunt from every node (rshunt) made all six seeds tried converge in 5 t
 
 With the shunts tried first, samples 15 and 20 of the 20-sample mismatch run still failed, with and without the shunts. An operating point alone of the idle deck with the header of sample 15 reproduced the failure on the earlier cells: the self-heating limiter received a NaN on the first iteration, dynamic and true gmin stepping and source stepping failed, and ngspice went on to a transient operating point. The same deck with only tx_final.spice replaced by the present cell (the clock buffer with its cascode base 50 mV lower, a two-emitter cascode and four- and three-emitter pairs, see tx_final-vbc.md) converged directly in 16 s. With those cells, operating points of all 20 sample headers converged without the shunts, in 7 to 47 s each. The bench now tries the deck without shunts first and keeps the shunts as the second try.
 
-The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. The failure therefore follows the clock buffer's sizing at particular mismatch draws, and it is still open. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
+The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
+
+## Cause and fix
+
+The nominal idle deck at tt fails in the same way once KLU is selected (`.options klu`), which gives a cheap case to work on: an operating point alone of that deck failed after 16 s of CPU with the NaN in the limiter and trouble at xfinal.xqb1. That device was the only HBT whose base was tied straight to a supply. On the first iteration every internal node starts at 0 V, so the diode saw the whole of vcc across its base-emitter junction and the self-heating node received a NaN. Whether gmin and source stepping recover from there depends on small differences such as the solver or a mismatch draw.
+
+The diode's base is now fed from vcc through about 1 kohm of rppd (xrb2). The base current drops well under 1 mV across it, so the cascode level is unchanged, and the base starts at 0 V like every other node. The same KLU operating point then converged directly in 7.6 s.

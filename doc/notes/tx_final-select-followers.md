@@ -1,7 +1,22 @@
 # tx_final: select followers in short mode
 
-Each final mux takes its select from its own emitter-follower pair on the internal clock. All three pairs pulled down with HV units from nbh_clk, which never switches, so in short mode the pre and post followers kept drawing 0.4 mA a side (1.6 mA for the two segments) while their muxes, latches and predrivers were off.
+Each final mux takes its select from its own emitter-follower pair on the internal clock. The main select follower sinks from HV units on nbh_clk, which never switches. The pre and post select followers sink from four HV units a side on nbh_tap, as the driver's tap followers do, so they stop with their segments in short mode and idle. The follower current is 0.4 mA a side in every segment, so the select edges and the segment skew do not depend on which line feeds them.
 
-The pre and post select followers are now a separate subcircuit (switched_follower) whose pull-downs are LV units on nbl_tap, the line that already turns off the tap latches, muxes and predrivers. Each LV unit sits under an HV nMOS whose gate is the clock buffer's `cascode` node. The HV device keeps the LV drain low while the line is off, since the follower emitter floats up toward the clock level, and a 100 kohm rhigh bleeder on each source pulls it further down. With the data path off, benches/tx_final.py finds no LV device above the vdd across the DCC inverters (1.262 V at ff_cold). The main select follower stays on nbh_clk.
+The pre and post muxes (tap_mux) are the main mux with its tail on sixteen HV units from nbh_tap in place of sixteen LV units from nbl_tap. The tail current is 1.6 mA in both versions.
 
-The follower current is unchanged (four units, 0.4 mA a side), so the select edges and the segment skew are as before. nbl_tap carries eight more units.
+tx_final has an nbh_tap port for these devices, which must be wired to the bias cell's nbh_tap in every deck that instantiates the cell.
+
+## Failure
+
+The first switched version sank the pre and post select followers through LV units on nbl_tap under 16 um HV cascodes whose gate was the clock buffer's `cascode` node. With nbl_tap at 0 the source of each cascode floated to that gate less a leakage Vgs, so at vcc 2.625 V and 105 C the LV unit saw about 1.43 V from drain to gate and from drain to source. The limit for an LV device is 1.32 V.
+
+Moving only the followers to nbh_tap was not enough. With nothing sinking the follower emitters, the select nodes rose to a leakage Vbe under the clock, and the post mux tail followed them to 1.559 V on its LV unit (benches/offstate.py at ff_hot_high, schematic). The HV tail in tap_mux takes that voltage instead.
+
+## Results
+
+benches/offstate.py at ff_hot_high (ff_cold models, 105 C, vcc 2.625 V), schematic, nbl_dp, nbl_tap and nbh_tap at 0:
+
+| version | largest LV terminal difference | device |
+|---|---|---|
+| followers on nbh_tap, LV tails in the tap muxes | 1.559 V | xm3.xm1 |
+| followers on nbh_tap, tap_mux with HV tails | 1.260 V | xmp6 (DCC switch at vdd) |
