@@ -15,3 +15,5 @@ The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads
 The nominal idle deck at tt fails in the same way once KLU is selected (`.options klu`), which gives a cheap case to work on: an operating point alone of that deck failed after 16 s of CPU with the NaN in the limiter and trouble at xfinal.xqb1. That device was the only HBT whose base was tied straight to a supply. On the first iteration every internal node starts at 0 V, so the diode saw the whole of vcc across its base-emitter junction and the self-heating node received a NaN. Whether gmin and source stepping recover from there depends on small differences such as the solver or a mismatch draw.
 
 The diode's base is now fed from vcc through about 1 kohm of rppd (xrb2). The base current drops well under 1 mV across it, so the cascode level is unchanged, and the base starts at 0 V like every other node. The same KLU operating point then converged directly in 7.6 s.
+
+Operating points alone of the idle deck with the mismatch headers of samples 2, 14 and 18 (tt mismatch sections with `.option seed` set to the sample number, as signoff writes them) converged on the first try with the present cell and KLU, in 3.9 to 6.7 s each. With the earlier cell and the sparse solver they converged too (5.0 to 20.0 s), so these decks did not reproduce the earlier failures. The bench itself had changed in between (the bias cell now drives its own nbh_idle line), and whether that or the seed of each sample explains the difference was not checked. The full 20-sample run was not repeated.
