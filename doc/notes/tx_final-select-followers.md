@@ -4,7 +4,7 @@ Each final mux takes its select from its own emitter-follower pair on the intern
 
 The pre and post muxes (tap_mux) are the main mux with its tail on sixteen HV units from nbh_tap in place of sixteen LV units from nbl_tap. The tail current is 1.6 mA in both versions.
 
-tx_final has an nbh_tap port for these devices, which must be wired to the bias cell's nbh_tap in every deck that instantiates the cell.
+tx_final has an nbh_tap port for these devices, which must be wired to the bias cell's nbh_tap in every deck that instantiates the cell. The line now carries 48 more HV units from tx_final (16 in the select followers, 32 in the tap mux tails) besides the driver's 16, and nbl_tap carries 32 fewer LV units. The extra gate area is estimated at about 0.4 pF, which the 200 uA of the line's feed would charge in about 2 ns. The line's settling in the bias cell was not simulated with this load.
 
 ## Failure
 
