@@ -20,3 +20,5 @@ benches/offstate.py at ff_hot_high (ff_cold models, 105 C, vcc 2.625 V), schemat
 |---|---|---|
 | followers on nbh_tap, LV tails in the tap muxes | 1.559 V | xm3.xm1 |
 | followers on nbh_tap, tap_mux with HV tails | 1.260 V | xmp6 (DCC switch at vdd) |
+
+With the present cell the largest LV terminal difference is 1.20 V at tt, 1.14 V at ss_hot and ss_cold, and 1.26 V at ff_cold, each at the DCC switch whose gate is at vdd.
