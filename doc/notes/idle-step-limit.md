@@ -17,3 +17,14 @@ KLU could be used once the clock buffer's bias diode was given a base resistor (
 The run has about 8400 time points over 24 ns with a median step of 3.3 ps in every stretch, idle included, because the 5 GHz clock keeps running. The step is therefore set by the local error at the clock and data edges far more than by the limit, and the 8 ps limit saves little. Trapezoidal integration and the 8 ps limit moved cm_shift_mv by up to 0.06 mV and were not kept. With one active word the active window is too early to measure from, and the residual and common-mode shift grew several times, so the two active words stay. The tree's tail units are already a single device with m=172.
 
 The bench still costs about 270 s at tt, well over the 60 s that the run count allows. A larger saving needs a cheaper channel or a shorter idle stretch, and each of those would change what the bench measures.
+
+With the present cells and KLU, one run of the bench by hand gave:
+
+| corner | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns | operating-point try |
+|---|---|---|---|---|---|---|
+| tt (under `signoff sim --corner tt --samples 3`) | 196.9 | 0.40 | 0.09 | 39.35 | 4.781 | 1 |
+| ss_hot | 235.4 | 0.51 | 0.87 | 32.01 | 5.197 | 2 |
+| ff_cold | 317.6 | 0.45 | 1.01 | 48.83 | 4.668 | 1 |
+| ss_cold | 244.4 | 0.46 | 1.29 | 51.02 | 4.987 | 1 |
+
+At ss_hot the first operating point failed and the second, with the 1 Gohm shunts, served. The three mismatch samples of that signoff run took 201.7 to 235.1 s each and all ran on the first try.
