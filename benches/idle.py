@@ -135,7 +135,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     lines.append("xrxpadp rxp vrxrail 0 pad\nxrxpadn rxn vrxrail 0 pad")
     lines.append("rrxp rxp vrx 50\nrrxn rxn vrx 50")
 
-    lines.append(f".options method=gear reltol=1e-3 klu {options}")
+    lines.append(f".options method=gear reltol=1e-3 {options}")
     lines.append(".control\nset num_threads=1")
     lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd) v(nbh_clk)")
     # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small

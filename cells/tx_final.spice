@@ -70,10 +70,7 @@ xcw2 clk5_n gnd cparasitic c=10f
 
 * cascode bias, one vbe and 50 mV below vcc
 * the 50 mV keeps the cascode internal vbc under 0.3 V while the pair inputs cross
-* The diode's base is fed through 1 kohm so that no junction sits straight across the
-* supply, where the first operating-point iteration put a nan in its self-heating node.
-xqb1 vcc diode_base cascode_top gnd npn13G2 nx=1
-xrb2 vcc diode_base gnd rppd w=0.5u l=1.3u ; about 1 kohm, under 1 mV at the diode's base current
+xqb1 vcc vcc cascode_top gnd npn13G2 nx=1
 xrb1 cascode_top cascode gnd rppd w=1u l=0.7u
 xmb1 cascode nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.2 mA covers the cascode base currents
 xcb1 cascode gnd cap_cmim w=10u l=10u ; 150 fF holds the node against clock feedthrough
