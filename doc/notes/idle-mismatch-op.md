@@ -10,10 +10,19 @@ With the shunts tried first, samples 15 and 20 of the 20-sample mismatch run sti
 
 The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
 
-## Cause and fix
+## Diode start, still open
 
-The nominal idle deck at tt fails in the same way once KLU is selected (`.options klu`), which gives a cheap case to work on: an operating point alone of that deck failed after 16 s of CPU with the NaN in the limiter and trouble at xfinal.xqb1. That device was the only HBT whose base was tied straight to a supply. On the first iteration every internal node starts at 0 V, so the diode saw the whole of vcc across its base-emitter junction and the self-heating node received a NaN. Whether gmin and source stepping recover from there depends on small differences such as the solver or a mismatch draw.
+The nominal idle deck at tt fails in the same way once KLU is selected (`.options klu`): an operating point alone of that deck failed after 16 s of CPU with the NaN in the limiter and trouble at xfinal.xqb1. That device is the only HBT whose base is tied straight to a supply, so on the first iteration its junction sees the whole of vcc.
 
-The diode's base is now fed from vcc through about 1 kohm of rppd (xrb2). The base current drops well under 1 mV across it, so the cascode level is unchanged, and the base starts at 0 V like every other node. The same KLU operating point then converged directly in 7.6 s.
+Three rearrangements of the diode were tried, each in operating points alone (schematic, tt):
 
-Operating points alone of the idle deck with the mismatch headers of samples 2, 14 and 18 (tt mismatch sections with `.option seed` set to the sample number, as signoff writes them) converged on the first try with the present cell and KLU, in 3.9 to 6.7 s each. With the earlier cell and the sparse solver they converged too (5.0 to 20.0 s), so these decks did not reproduce the earlier failures. The bench itself had changed in between (the bias cell now drives its own nbh_idle line), and whether that or the seed of each sample explains the difference was not checked. The full 20-sample run was not repeated.
+| diode | idle deck, KLU | tx_final testbench, DCC code 0 |
+|---|---|---|
+| base and collector on vcc (present) | fails | converges |
+| base fed through about 1 kohm, collector on vcc | converges, 7.6 s | fails |
+| the 50 mV resistor moved above the diode | converges, 8.8 s | fails (32 and 63 converge) |
+| base and collector fed together through about 1 kohm | not run | converges |
+
+None of them converged in every deck, so the diode is unchanged and the idle bench stays on the sparse solver. The last arrangement drops about 0.2 V, which would have to be taken back out of the 50 mV resistor and checked against the base-collector window before it could be used.
+
+With the second arrangement and KLU, operating points alone of the idle deck with the mismatch headers of samples 2, 14 and 18 (tt mismatch sections with `.option seed` set to the sample number, as signoff writes them) converged on the first try in 3.9 to 6.7 s. With the present diode and the sparse solver they converged too (5.0 to 20.0 s), so these decks did not reproduce the earlier failures. The bench had changed in between (the bias cell now drives its own nbh_idle line), and whether that or the seeds explain the difference was not checked. The full 20-sample run was not repeated on the present cell.

@@ -4,21 +4,21 @@ With the slice deck's settings (2 ps step, interpolated output) one idle run of 
 
 ## Solver and further trials
 
-KLU could be used once the clock buffer's bias diode was given a base resistor (see idle-mismatch-op.md), and the bench now selects it. Each trial below was one full run of `benches/idle.py` at tt, schematic, with the solver settings changed in the deck and nothing else. CPU times come from a machine shared with other simulations and vary by about a fifth from run to run, so only the larger differences mean anything.
+With the clock buffer's bias diode fed through a base resistor (see idle-mismatch-op.md), the idle deck converged under KLU. Each trial below was one full run of `benches/idle.py` at tt, schematic, with the solver settings changed in the deck and nothing else. CPU times come from a machine shared with other simulations and vary by about a fifth from run to run, so only the larger differences mean anything.
 
 | deck | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns |
 |---|---|---|---|---|---|
 | gear, sparse, 4 ps (as before) | 402.5 | 0.40 | 0.07 | 39.38 | 4.781 |
-| gear, KLU, 4 ps (bench now) | 269.6 | 0.40 | 0.07 | 39.38 | 4.781 |
+| gear, KLU, 4 ps | 269.6 | 0.40 | 0.07 | 39.38 | 4.781 |
 | trapezoidal, KLU, 4 ps | 211.3 | 0.40 | 0.01 | 39.21 | 4.781 |
 | gear, KLU, 8 ps | 218.8 | 0.40 | 0.11 | 39.44 | 4.781 |
 | gear, KLU, one active word | 208.8 | 1.21 | 1.53 | 39.22 | 4.882 |
 
 The run has about 8400 time points over 24 ns with a median step of 3.3 ps in every stretch, idle included, because the 5 GHz clock keeps running. The step is therefore set by the local error at the clock and data edges far more than by the limit, and the 8 ps limit saves little. Trapezoidal integration and the 8 ps limit moved cm_shift_mv by up to 0.06 mV and were not kept. With one active word the active window is too early to measure from, and the residual and common-mode shift grew several times, so the two active words stay. The tree's tail units are already a single device with m=172.
 
-The bench still costs about 270 s at tt, well over the 60 s that the run count allows. A larger saving needs a cheaper channel or a shorter idle stretch, and each of those would change what the bench measures.
+The base resistor made the tx_final testbench fail its operating point at tt and DCC code 0, so it was taken out, and with it KLU. The bench therefore still runs gear and the sparse solver at 4 ps, at about 270 to 400 s of CPU at tt, well over the 60 s that the run count allows. A larger saving needs a cheaper channel or a shorter idle stretch, and each of those would change what the bench measures.
 
-With the present cells and KLU, one run of the bench by hand gave:
+With KLU, the base resistor and the nbh_tap select followers and tap muxes, one run of the bench gave:
 
 | corner | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns | operating-point try |
 |---|---|---|---|---|---|---|
