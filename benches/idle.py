@@ -99,7 +99,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     dcc = " ".join(f"dcc{k}" for k in range(6))
     lines.append(
         "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap tx_final"
+        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap tx_final"
     )
     lines.append("xprdpre pre_p pre_n dpre_p dpre_n vcc 0 nbl_tap nbh_clk predrv")
     lines.append("xprdmain main_p main_n dmain_p dmain_n vcc 0 nbl_dp nbh_clk predrv")

@@ -15,7 +15,7 @@ DELAYS_PS = (30, 150)
 
 PORTS = (
     "clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-    "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap"
+    "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap"
 )
 SEGMENTS = ("pre", "main", "post")
 LINES = {"pre": "nbl_tap", "main": "nbl_dp", "post": "nbl_tap"}
@@ -215,7 +215,6 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=()):
         ("nbl_dp", "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"),
         ("nbl_tap", "sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u"),
         ("nbh_clk", "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"),
-        ("nbh_tap", "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"),
     ):
         if line in off:
             lines.append(f"r{line} {line} 0 50")
@@ -432,7 +431,7 @@ def main():
         )
 
     # idle: data path lines off, clock running
-    data = simulate(ctx, "idle", deck(ctx, 32, 2e-9, save=save, off=("nbl_dp", "nbl_tap", "nbh_tap")))
+    data = simulate(ctx, "idle", deck(ctx, 32, 2e-9, save=save, off=("nbl_dp", "nbl_tap")))
     report, _ = device_limits(data, found, 1.0e-9)
     figures["idle_max_vce_v"] = report["max_vce"]
     figures["idle_max_reverse_vbe_v"] = report["max_reverse_vbe"]

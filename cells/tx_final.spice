@@ -1,5 +1,5 @@
 .subckt tx_final clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap
 
 * buffer stage
 .subckt amplifier a_p a_n y_p y_n cascode vcc gnd nbl units=12 length=1.3u emitters=1
@@ -18,6 +18,18 @@ xq2 vcc a_n y_n gnd npn13G2 nx=1
 xm1 y_p nbh gnd gnd sg13_hv_nmos w=4u l=0.5u m={units} ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pull-down slew into three clock bases
 xm2 y_n nbh gnd gnd sg13_hv_nmos w=4u l=0.5u m={units} ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends follower
+
+* emitter-follower pair on a switched lv line, under hv cascodes
+.subckt switched_follower a_p a_n y_p y_n cascode vcc gnd nbl units=4
+xq1 vcc a_p y_p gnd npn13G2 nx=1
+xq2 vcc a_n y_n gnd npn13G2 nx=1
+xm1 y_p cascode s_p gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u ; holds s_p under 1.2 V while the line is off
+xm2 y_n cascode s_n gnd sg13_hv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm3 s_p nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm4 s_n nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xr1 s_p gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, pulls an idle source further below 1.32 V
+xr2 s_n gnd gnd rhigh w=0.5u l=40u
+.ends switched_follower
 
 * latch, transparent while ck_p is high
 .subckt latch d_p d_n ck_p ck_n q_p q_n vcc gnd nbl
@@ -46,21 +58,6 @@ xr2 vcc y_n gnd rppd w=2u l=0.54u
 xm1 tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.6 mA for the 25 ps edge into the predriver pair
 xr3 tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle cell's internal nodes defined
 .ends mux
-
-* tap mux, the same cell with its tail on hv units, because with the tap line off its
-* select followers stop and the tail floats up past what an lv drain can take
-.subckt tap_mux a_p a_n b_p b_n s_p s_n y_p y_n vcc gnd nbh
-xq1 y_n a_p left gnd npn13G2 nx=3 ; three emitters keep the collector drop out of vbc at 1.6 mA
-xq2 y_p a_n left gnd npn13G2 nx=3
-xq3 y_n b_p right gnd npn13G2 nx=3
-xq4 y_p b_n right gnd npn13G2 nx=3
-xq5 left s_p tail gnd npn13G2 nx=2
-xq6 right s_n tail gnd npn13G2 nx=2
-xr1 vcc y_p gnd rppd w=2u l=0.54u ; 105 ohm, 170 mV at 1.6 mA, which the predriver pair still switches fully
-xr2 vcc y_n gnd rppd w=2u l=0.54u
-xm1 tail nbh gnd gnd sg13_hv_nmos w=4u l=0.5u m=16 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1.6 mA, sixteen nbh_tap units
-xr3 tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle cell's internal nodes defined
-.ends tap_mux
 
 * input terminations
 xrt1 clk5_p vcc gnd rppd w=10u l=1.65u ; 50 ohm, 10 um carries the 8 mA of a low input
@@ -140,10 +137,10 @@ xcw7 clock_p gnd cparasitic c=20f
 xcw8 clock_n gnd cparasitic c=20f
 
 * mux select followers, one per segment
-* pre and post sink from the hv tap line, so they stop with their segments in short mode and idle
-xfs1 clock_p clock_n select_pre_p select_pre_n vcc gnd nbh_tap follower units=4
+* pre and post run from the tap line, so they stop with their segments in short mode and idle
+xfs1 clock_p clock_n select_pre_p select_pre_n cascode vcc gnd nbl_tap switched_follower units=4
 xfs2 clock_p clock_n select_main_p select_main_n vcc gnd nbh_clk follower units=4
-xfs3 clock_p clock_n select_post_p select_post_n vcc gnd nbh_tap follower units=4
+xfs3 clock_p clock_n select_post_p select_post_n cascode vcc gnd nbl_tap switched_follower units=4
 xcw9 select_pre_p gnd cparasitic c=5f
 xcw10 select_pre_n gnd cparasitic c=5f
 xcw11 select_main_p gnd cparasitic c=5f
@@ -196,9 +193,9 @@ xcw36 odd4_n gnd cparasitic c=5f
 * final muxes
 * Each mux input moves on the clock edge that deselects it. pre sends even1
 * then odd2, main sends even2 then odd3, post sends even3 then odd4.
-xm1 even1_p even1_n odd2_p odd2_n select_pre_p select_pre_n pre_p pre_n vcc gnd nbh_tap tap_mux
+xm1 even1_p even1_n odd2_p odd2_n select_pre_p select_pre_n pre_p pre_n vcc gnd nbl_tap mux
 xm2 odd3_p odd3_n even2_p even2_n select_main_p select_main_n main_p main_n vcc gnd nbl_dp mux
-xm3 even3_p even3_n odd4_p odd4_n select_post_p select_post_n post_p post_n vcc gnd nbh_tap tap_mux
+xm3 even3_p even3_n odd4_p odd4_n select_post_p select_post_n post_p post_n vcc gnd nbl_tap mux
 xcw37 pre_p gnd cparasitic c=5f
 xcw38 pre_n gnd cparasitic c=5f
 xcw39 main_p gnd cparasitic c=5f
