@@ -8,4 +8,21 @@ A 1 Gohm shunt from every node (rshunt) made all six seeds tried converge in 5 t
 
 With the shunts tried first, samples 15 and 20 of the 20-sample mismatch run still failed, with and without the shunts. An operating point alone of the idle deck with the header of sample 15 reproduced the failure on the earlier cells: the self-heating limiter received a NaN on the first iteration, dynamic and true gmin stepping and source stepping failed, and ngspice went on to a transient operating point. The same deck with only tx_final.spice replaced by the present cell (the clock buffer with its cascode base 50 mV lower, a two-emitter cascode and four- and three-emitter pairs, see tx_final-vbc.md) converged directly in 16 s. With those cells, operating points of all 20 sample headers converged without the shunts, in 7 to 47 s each. The bench now tries the deck without shunts first and keeps the shunts as the second try.
 
-The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. The failure therefore follows the clock buffer's sizing at particular mismatch draws, and it is still open. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
+The clock buffer was then changed once more (input stage nx=4 with 140 ohm loads, clock drivers nx=3 with 150 ohm, for the base-collector limit at DCC codes 0 and 63). In the full sample run on those cells (`signoff sim signoff/intrel.toml idle --samples 20 -j 2`), samples 2, 14 and 18 failed both tries, with the same NaN in the limiter and ngspice reporting trouble at xfinal.xqb1, the diode of the cascode bias. An operating point of sample 2 alone also failed with .nodeset values on the two cascode bias nodes. No sample was dropped, and the 17 that ran are in idle-bias-load.md.
+
+## Diode start, still open
+
+The nominal idle deck at tt fails in the same way once KLU is selected (`.options klu`): an operating point alone of that deck failed after 16 s of CPU with the NaN in the limiter and trouble at xfinal.xqb1. That device is the only HBT whose base is tied straight to a supply, so on the first iteration its junction sees the whole of vcc.
+
+Three rearrangements of the diode were tried, each in operating points alone (schematic, tt):
+
+| diode | idle deck, KLU | tx_final testbench, DCC code 0 |
+|---|---|---|
+| base and collector on vcc (present) | fails | converges |
+| base fed through about 1 kohm, collector on vcc | converges, 7.6 s | fails |
+| the 50 mV resistor moved above the diode | converges, 8.8 s | fails (32 and 63 converge) |
+| base and collector fed together through about 1 kohm | not run | converges |
+
+None of them converged in every deck, so the diode is unchanged and the idle bench stays on the sparse solver. The last arrangement drops about 0.2 V, which would have to be taken back out of the 50 mV resistor and checked against the base-collector window before it could be used.
+
+With the second arrangement and KLU, operating points alone of the idle deck with the mismatch headers of samples 2, 14 and 18 (tt mismatch sections with `.option seed` set to the sample number, as signoff writes them) converged on the first try in 3.9 to 6.7 s. With the present diode and the sparse solver they converged too (5.0 to 20.0 s), so these decks did not reproduce the earlier failures. The bench had changed in between (the bias cell now drives its own nbh_idle line), and whether that or the seeds explain the difference was not checked. The full 20-sample run was not repeated on the present cell.

@@ -1,3 +1,30 @@
 # Idle bench run time
 
 With the slice deck's settings (2 ps step, interpolated output) one idle run of 26 ns cost 213 s of CPU at tt, against about 60 s in the budget. Most of the time is device evaluation, and the long channel adds about a third. A 4 ps step limit without interpolation halves the cost, and moves the data edges by up to 35 mV against the 2 ps run, which does not change the idle and common-mode figures. A 12 ps limit failed with a time step too small in a tx_final latch. KLU saved under 10 % and was not kept, because an HBT operating point can fail under it.
+
+## Solver and further trials
+
+With the clock buffer's bias diode fed through a base resistor (see idle-mismatch-op.md), the idle deck converged under KLU. Each trial below was one full run of `benches/idle.py` at tt, schematic, with the solver settings changed in the deck and nothing else. CPU times come from a machine shared with other simulations and vary by about a fifth from run to run, so only the larger differences mean anything.
+
+| deck | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns |
+|---|---|---|---|---|---|
+| gear, sparse, 4 ps (as before) | 402.5 | 0.40 | 0.07 | 39.38 | 4.781 |
+| gear, KLU, 4 ps | 269.6 | 0.40 | 0.07 | 39.38 | 4.781 |
+| trapezoidal, KLU, 4 ps | 211.3 | 0.40 | 0.01 | 39.21 | 4.781 |
+| gear, KLU, 8 ps | 218.8 | 0.40 | 0.11 | 39.44 | 4.781 |
+| gear, KLU, one active word | 208.8 | 1.21 | 1.53 | 39.22 | 4.882 |
+
+The run has about 8400 time points over 24 ns with a median step of 3.3 ps in every stretch, idle included, because the 5 GHz clock keeps running. The step is therefore set by the local error at the clock and data edges far more than by the limit, and the 8 ps limit saves little. Trapezoidal integration and the 8 ps limit moved cm_shift_mv by up to 0.06 mV and were not kept. With one active word the active window is too early to measure from, and the residual and common-mode shift grew several times, so the two active words stay. The tree's tail units are already a single device with m=172.
+
+The base resistor made the tx_final testbench fail its operating point at tt and DCC code 0, so it was taken out, and with it KLU. The bench therefore still runs gear and the sparse solver at 4 ps, at about 270 to 400 s of CPU at tt, well over the 60 s that the run count allows. A larger saving needs a cheaper channel or a shorter idle stretch, and each of those would change what the bench measures.
+
+With KLU, the base resistor and the nbh_tap select followers and tap muxes, one run of the bench gave:
+
+| corner | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns | operating-point try |
+|---|---|---|---|---|---|---|
+| tt (under `signoff sim --corner tt --samples 3`) | 196.9 | 0.40 | 0.09 | 39.35 | 4.781 | 1 |
+| ss_hot | 235.4 | 0.51 | 0.87 | 32.01 | 5.197 | 2 |
+| ff_cold | 317.6 | 0.45 | 1.01 | 48.83 | 4.668 | 1 |
+| ss_cold | 244.4 | 0.46 | 1.29 | 51.02 | 4.987 | 1 |
+
+At ss_hot the first operating point failed and the second, with the 1 Gohm shunts, served. The three mismatch samples of that signoff run took 201.7 to 235.1 s each and all ran on the first try.
