@@ -288,8 +288,9 @@ class Bench:
 def main():
     parser = argparse.ArgumentParser(description="self-checking logic bench around the slice model")
     parser.add_argument("--corner", help="accepted and ignored, the logic bench is cycle-based")
-    parser.add_argument("--cal-sigma", type=float, default=1.0, help="cal_cmp offset sigma in percent of resistance")
-    parser.add_argument("--dcc-sigma", type=float, default=1.0, help="dcc_det offset sigma in percent of duty")
+    # offset sigmas of cal_cmp and dcc_det over 20 fixed-seed mismatch samples of benches/comparators.py at tt
+    parser.add_argument("--cal-sigma", type=float, default=0.40, help="cal_cmp offset sigma in percent of resistance")
+    parser.add_argument("--dcc-sigma", type=float, default=0.24, help="dcc_det offset sigma in percent of duty")
     arguments = parser.parse_args()
 
     rundir = Path(os.environ.get("SIGNOFF_DIR") or slice_plant.ROOT / "build" / "run" / "logic")

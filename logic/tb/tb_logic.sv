@@ -60,6 +60,8 @@ module tb_logic;
     always @(dp_en) $display("event dp_en %0d %0d", dp_en, $time * 1000);
     always @(dut.oob_busy) $display("event oob_busy %0d %0d", dut.oob_busy, $time * 1000);
     always @(dut.state) $display("event state %0d %0d", dut.state, $time * 1000);
+    always @(term_code) $display("event term_code %0d %0d", term_code, $time * 1000);
+    always @(dcc_code) $display("event dcc_code %0d %0d", dcc_code, $time * 1000);
 
     // register port, driven on the falling edge
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);

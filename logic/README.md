@@ -127,7 +127,7 @@ drives, in about 1.2 CPU seconds.
 Every RTL case also checks that d and idle move only on a rising edge of wclk, that idle never falls
 less than 20 ns after dp_en rises, and that no output is unknown after reset. reset_unknown_outputs is
 the sum over every run, the gate-level one included. The comparator sigmas are
-placeholders (`--cal-sigma`, `--dcc-sigma`, 1 % of resistance and 1 % of duty by default).
+measured offset sigmas of benches/comparators.py (`--cal-sigma` 0.40 % of resistance, `--dcc-sigma` 0.24 % of duty).
 
 Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 21.2 CPU seconds. All
 are from the RTL except the gates_power_on case, which runs the generic-gate netlist with zero delays:

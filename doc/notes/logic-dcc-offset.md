@@ -10,3 +10,5 @@ No change was made to the logic, because the fix lies in the detector. Its offse
 about 0.6 % of duty for a 3 sigma error with one code step to fit in 2 %. The bench prints the figure
 as duty_error_max_pct and takes the sigma from `--dcc-sigma`, so the measured value can replace the
 placeholder.
+
+With the measured sigmas of 20 fixed-seed mismatch samples of `benches/comparators.py` at tt (cal_cmp 0.40 % of resistance, dcc_det 0.24 % of duty), now the bench's defaults, the largest duty error over the +-3 sigma cases is 0.87 % (duty_error_max_pct, plant model at tt), inside the 2 % budget.
