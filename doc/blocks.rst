@@ -63,8 +63,17 @@ mirror, in multiples set by ``m``.
      - ``sg13_lv_nmos w=8u l=0.5u``
      - ibias present
      - driver tail DACs (0.32 mA units)
+   * - ``nbh_idle``
+     - ``sg13_hv_nmos w=4u l=0.5u``
+     - ibias present
+     - the driver's 72 idle pull-down units, kept off ``nbh_clk`` so that idle
+       entry does not move the clock chain's followers
 
-A line that is off is pulled to gnd. Emitter followers stay biased from
+nbl_clk, nbh_clk and nbl_drv each have their own mirror gate, and every
+switched line's feed is steered into a matched dummy while the line is off,
+so dp_en switching does not kick the always-on lines. nbl_dp takes a 1.6 mA
+feed into 16 diode units, so the 263 tail units on it settle within the
+20 ns wake bound (``benches/bias.py``). A line that is off is pulled to gnd. Emitter followers stay biased from
 ``nbh_clk`` while the pair below them is off, and cml_latch and cml_mux2
 keep about 19 uA on their tail node from the same line, so the LV nMOS tail
 under a switched-off pair stays under 1.32 V. The off-state run
@@ -91,7 +100,9 @@ Port order is as listed.
    * - ``ring5``
      - ``ck ckb ph0 .. ph4 wclk vdd gnd``
      - one-hot divide by 5 on the rise of ck, correcting itself, each phase
-       high for one ck period. wclk is ph0 or ph1
+       high for one ck period. wclk is ph0 or ph1. The tree clocks it from
+       the second divider's quadrature output (``ck1g25q``), about 208 ps
+       ahead of ck1g25, to centre rank 1's capture window
    * - ``cml2cmos``
      - ``a_p a_n y yb vcc vdd gnd nbl nbh``
      - 1.25 GHz CML clock to CMOS for ring5
@@ -120,7 +131,7 @@ Port order is as listed.
    * - ``driver``
      - ``pre_p pre_n main_p main_n post_p post_n txp txn idle mode_long
        pre0 .. pre2 main0 .. main5 post0 .. post3 vcc vdd gnd nbl_drv nbh_clk
-       nbh_tap``
+       nbh_tap nbh_idle``
      - three segments with followers, cascodes, idle pairs, tail switches and
        tail DACs in 0.32 mA units. pre and post subtract from main
    * - ``term``
@@ -132,8 +143,19 @@ Port order is as listed.
      - ESD diodes and a MIM capacitor, 200 fF at the output common mode
    * - ``bias``
      - ``ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv
-       vcc vdd gnd``
+       nbh_idle vcc vdd gnd``
      - mirrors and line switches
+   * - ``cal_cmp``
+     - ``rref cal_out vcc vdd gnd nbh_clk``
+     - compares the p-side termination replica, which carries the same current
+       as the 4.99 kohm reference resistor at ``rref``, against a 1:10 rppd
+       divider. cal_out is high while the replica is above its 49.9 ohm
+       target
+   * - ``dcc_det``
+     - ``ck5o_p ck5o_n dcc_out vcc vdd gnd nbh_clk``
+     - 12 kohm and 0.1 pF low-pass on each side of the buffered 5 GHz clock
+       and a comparator. dcc_out is high while the duty of ck5o_p is above
+       50 %
 
 Bit order
 ---------
