@@ -147,8 +147,11 @@ def main():
     slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
 
-    # settle from power-up with the clock held, then the lane from that run's last point
-    initial = slicedeck.settled_state(ctx, setup, args.settle_ns)
+    # from power-up with the clock held while the bias settles, pads and channel at their idle levels
+    initial = slicedeck.power_up_state(ctx, setup, args.settle_ns)
+    setup.power_up = True
+    setup.clock_start_ns = args.settle_ns
+    setup.stop_ns += args.settle_ns
     cpu_settle = blocks.cpu_seconds() - cpu_training
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = blocks.cpu_seconds() - cpu_training - cpu_settle

@@ -225,6 +225,36 @@ def settled_state(ctx, setup, settle_ns=SETTLE_NS):
     return state
 
 
+def line_state(channel):
+    """The channel carries no DC, so every node behind its coupling capacitors sits at the receiver's bias."""
+    library = netlist.subcircuits((sim.ROOT / "channel" / f"{channel}.spice").read_text())
+    ports, body = library[f"channel_{channel}_side"]
+    nets = set()
+    for line in body:
+        words = line.split()
+        count = 4 if words[0][0].lower() == "t" else 2
+        nets.update(w.lower() for w in words[1:1 + count])
+    nets -= {"0", ports[0], ports[1]}
+    state = {"rxp": RECEIVER_BIAS, "rxn": RECEIVER_BIAS}
+    for side in ("xp", "xn"):
+        state.update({f"xchan.{side}.{net}": RECEIVER_BIAS for net in nets})
+    return state
+
+
+def power_up_state(ctx, setup, settle_ns=SETTLE_NS):
+    """Pads and channel at their idle levels for a lane that starts from power-up.
+
+    Started from the settling run's whole node state, the lane's first time point failed with
+    a NaN in an HBT's self-heating at every corner once the clock chain and driver cells had
+    changed (doc/notes/lane-operating-point.md). From power-up with the clock held, as the
+    clock-start bench runs, the slice starts at every corner. Only the coupling capacitors
+    need a start: charged from zero while the supplies ramp, they would hold the line far
+    from its bias for microseconds.
+    """
+    state = settled_state(ctx, setup, settle_ns)
+    return {"txp": state["txp"], "txn": state["txn"], **line_state(setup.channel)}
+
+
 def deck(ctx, setup, saves, analysis="tran", initial=None):
     ports = netlist.subcircuits((sim.TOP / "tx_slice.spice").read_text())["tx_slice"][0]
     far_end = f"""* channel and far-end receiver
