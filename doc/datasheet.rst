@@ -8,12 +8,15 @@ calibrated to 50 ohm, and a Serial ATA style electrical idle in which every
 tail current moves to a degenerated idle pair, so the line holds its common
 mode.
 
-Every figure here is from schematic simulation in ngspice with the PDK's
-models, junction areas and estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout, and the Python model that will choose
-the taps is not built yet. Each table names the bench that printed it. The
-lane compares 127 PRBS7 bits a run, and ngspice's devices are noiseless in
-transient, so a clean run shows the eye but proves no error rate.
+Every transistor figure here is from schematic simulation in ngspice with the
+PDK's models, junction areas and estimated wire loads. No block is drawn yet,
+so no figure comes from an extracted layout. Model figures come from the
+Python model on pulse responses simulated at the same corner, and say so.
+Unless a section says otherwise, the figures come from one
+``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
+commit 694368e (the clean-clone run). The lane compares 127 PRBS7 bits a run,
+and ngspice's devices are noiseless in transient, so a clean run shows the
+eye but proves no error rate.
 
 Operating conditions
 --------------------
@@ -99,9 +102,12 @@ Pins
 Lane
 ----
 
-From ``benches/lane.py`` in one ``signoff run`` on a clean clone
-(schematic, every block as transistors, the long channel and the far-end
-receiver), with fixed codes pre 2, main 40, post 8, term 13 and dcc 32.
+The lane's figures below are the first lane's, from an earlier clean-clone
+``signoff run`` (schematic, every block as transistors, the long channel and
+the far-end receiver), with fixed codes pre 2, main 40, post 8, term 13 and
+dcc 32. The lane now runs with the codes that the logic finds on the model
+(next section), and it did not reach its comparison window in the clean-clone
+run (doc/notes/lane-operating-point.md), so it has no figures of its own yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +148,66 @@ limit. The plot is the tt eye of the same run.
 
 .. image:: plots/eye_long_tt.png
 
+Codes
+-----
+
+At each corner the blocks bench runs the termination table, cal_cmp and
+dcc_det, the duty of the buffered clock at three dcc codes and the driver's
+pulse responses, lets the model choose the taps, and runs the logic's RTL in
+Icarus around a slice model built from those figures. The lane bench does the
+same before the transistor lane and drives exactly the codes that the logic
+puts out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - term_code
+     - 13
+     - 22
+     - 18
+     - 6
+   * - dcc_code
+     - 32
+     - 32
+     - 32
+     - 32
+   * - pre, main, post
+     - 1, 34, 15
+     - 4, 31, 15
+     - 2, 33, 15
+     - 2, 33, 15
+   * - model eye height, 127-bit PRBS7 (mV)
+     - 176.3
+     - 146.8
+     - 160.7
+     - 216.4
+   * - model eye height and width at 1e-12 (mV, UI)
+     - 140.8, 0.678
+     - 118.8, 0.670
+     - 133.6, 0.675
+     - 180.0, 0.680
+
+The model figures assume RJ of 0.5 ps rms and DJ of 6 ps pp, and the
+figures at 1e-12 are estimates. The post code sits at its top code of 15 at
+every corner. The training trace at tt, from the logic's RTL around the slice
+model, is below, and the model's eye against BER at ss_hot follows it.
+
+.. image:: plots/training_tt.png
+
+.. image:: plots/stat_eye_ss_hot.png
+
 Driver
 ------
 
-From ``benches/driver.py`` (schematic): three predrivers, the driver, both
-terminations and pads into 100 ohm, the termination code chosen by a search
-at the corner, de-emphasis from the driver's tap levels at each post code
-with main at 50 less post.
+From the blocks bench (schematic): three predrivers, the driver, both
+terminations and pads into 100 ohm, at the termination code that the logic
+found, de-emphasis from the driver's tap levels at each post code with main
+at 50 less post.
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +219,17 @@ with main at 50 less post.
      - ff_cold
      - limit
    * - swing, de-emphasis off (mVppd)
-     - 855.2
-     - 769.5
-     - 818.4
-     - 924.8
+     - 853.7
+     - 762.4
+     - 818.0
+     - 934.8
      - at least 700
    * - output impedance per side (ohm)
-     - 51.47
-     - 52.08
+     - 51.46
+     - 52.06
      - 51.96
-     - 50.42
+     - 51.52
      - 45 to 55
-   * - termination code chosen
-     - 13
-     - 22
-     - 18
-     - 7
-     -
    * - de-emphasis at post code 0 (dB)
      - 0.000
      - 0.000
@@ -184,17 +237,23 @@ with main at 50 less post.
      - 0.000
      - at most 0.1
    * - de-emphasis at post code 15 (dB)
-     - 7.616
-     - 7.264
-     - 7.516
+     - 7.613
+     - 7.263
+     - 7.515
      - 7.716
      - at least 6
    * - largest step between codes (dB)
-     - 0.742
-     - 0.635
+     - 0.740
+     - 0.630
      - 0.713
      - 0.768
      - at most 1
+   * - edge, 20 to 80 % (ps)
+     - 21.3
+     - 25.7
+     - 21.1
+     - 18.4
+     - 35 (plan)
 
 In transient the first bit after a run reaches about 94 % of the settled
 level at mid-UI, so the transition de-emphasis at post code 0 reads -0.55 dB
@@ -203,11 +262,13 @@ at tt (``deemph_transient_min_db``).
 Electrical idle
 ---------------
 
-From ``benches/idle.py`` (schematic): tx_final, predrivers, driver,
-terminations, pads and the long channel with its far-end receiver, 241 bits
-with idle entry and exit at word boundaries. The common-mode shift is the
-change in mean leg current, idle against active, times the calibrated
-termination, because the coupling capacitors do not settle in a short run.
+From ``benches/idle.py`` (schematic): the bias cell with the tree's 172
+tail units as dummies, tx_final, predrivers, driver, terminations, pads and
+the long channel with its far-end receiver, with idle entry and exit at word
+boundaries. The common-mode shift is the change in mean leg current, idle
+against active, times the calibrated termination, because the coupling
+capacitors do not settle in a short run. The entry excursion is the largest
+pad common-mode move after the entry instant, averaged over one UI.
 
 .. list-table::
    :header-rows: 1
@@ -219,31 +280,75 @@ termination, because the coupling capacitors do not settle in a short run.
      - ff_cold
      - limit
    * - residual differential (mV)
-     - 0.39
-     - 0.42
-     - 0.38
-     - 0.49
+     - 0.40
+     - 0.51
+     - 0.46
+     - 0.45
      - at most 25
    * - common-mode shift (mV)
-     - 16.07
-     - 9.88
-     - 14.32
-     - 22.15
+     - 0.07
+     - 0.85
+     - 1.31
+     - 1.03
      - at most 40
-   * - peak during exit, dp_en high (mV)
-     - 11.2
-     - 0.8
-     - 4.8
-     - 20.3
+   * - pad common-mode excursion after entry (mV)
+     - 39.4
+     - 32.1
+     - 51.0
+     - 48.8
      -
+   * - wake, dp_en to valid data at the pads (ns)
+     - 4.78
+     - 5.20
+     - 4.99
+     - 4.67
+     - 20 (plan)
 
-With the PDK's mismatch sections at tt, signoff's 20 fixed-seed samples of
-``benches/idle.py`` gave a residual of at most 19.27 mV and a common-mode
-shift of at most 17.59 mV over the 18 samples that ran. Samples 15 and 20
-failed the idle deck's operating point, so both mismatch rows stay on the
-pending list. Most of the
-common-mode shift is a recovery of the bias mirror after dp_en switches
-(doc/notes/idle-bias-kick.md), not the idle pairs.
+With the PDK's mismatch sections at tt, 19 of signoff's 20 fixed-seed samples
+ran and gave a residual of at most 23.26 mV (sample 4) and a common-mode
+shift of at most 1.10 mV. Sample 11 failed the idle deck's operating point at
+tx_final's clock-buffer cascode diode, so both mismatch rows stay on the
+pending list. The driver's idle pull-downs have a bias line of their own
+(nbh_idle), and the always-on lines have their own mirror gates, so the
+common-mode shift no longer carries the bias kick of the first lane.
+
+Calibration and duty detection
+------------------------------
+
+From ``benches/comparators.py`` (schematic). The reference resistor is
+4.99 kohm to ground, and the p side's replica leg carries the same current,
+so the calibration target is 49.9 ohm a side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - 20 samples at tt
+   * - termination after SAR with cal_cmp (ohm)
+     - 50.03
+     - 49.96
+     - 50.12
+     - 50.82
+     - 49.97 to 51.15
+   * - cal_cmp offset (% of resistance)
+     - -0.002
+     - 0.007
+     - -0.001
+     - 0.005
+     - -0.63 to 0.83
+   * - dcc_det offset (% of duty)
+     - -0.02
+     - -0.02
+     - -0.02
+     - -0.02
+     - -0.49 to 0.35
+
+The dcc_det offset at the corners is the resolution of the bench's search
+(0.05 % of duty).
 
 Blocks
 ------
@@ -260,16 +365,19 @@ Blocks
        selector settles in 186 ps (259 ps at ss_cold), 0.40 mA from vdd
    * - ring5 and cml2cmos
      - ``benches/clockpath.py``
-     - recovers from any forced state in 4 cycles, ck1g25 to phase 322 to
-       343 ps (517 to 554 ps at ss_cold)
+     - recovers from any forced state in 4 cycles, ring clock to phase 283
+       to 309 ps (439 to 474 ps at ss_cold), with the real phase loads, by
+       hand on the schematic before the lane's start change
    * - tree (cmos2cml, rank 1, 8:4, 4:2, both div2)
      - ``benches/tree.py``
      - no errors with a distinct bit per lane at every corner, opening
        413 mV differential, 32.5 mA from vcc
    * - tx_final
      - ``benches/tx_final.py``
-     - no errors, final mux edge 10.7 ps (20 to 80 %), duty 49.6 % at code
-       32 and 42.0 to 56.6 % over the code range, 21.0 mA from vcc
+     - no errors with the real predrivers as load, final mux edge 17.9 ps
+       (24.5 ps at ss_hot), worst internal Vbc 0.283 V, by hand. Buffered
+       clock duty 49.8 % at code 32 and 42.6 to 56.5 % over the code range
+       (clean-clone run, blocks bench)
    * - predrivers
      - ``benches/driver.py``
      - 9.6 mA from vcc
@@ -278,7 +386,8 @@ Blocks
      - 23.5 mA from vcc, edge 21 ps into 100 ohm
    * - bias
      - ``benches/bias.py``
-     - 0.41 mA from vcc, 1.15 mA from vdd, 108 uA a unit device
+     - 1.86 mA from vcc, 4.79 mA from vdd, nbl_dp at 99 % 7.1 ns after
+       dp_en with all 263 units (9.5 ns at ss_hot), by hand
 
 Channels
 --------

@@ -22,53 +22,66 @@ with junction areas and estimated wire loads.
 
 ## Results
 
-All transistor figures are from schematic simulation in ngspice; no block is
-drawn yet, so none is from an extracted layout. Each names the bench that
-printed it, run at the locked corners by `signoff run signoff/intrel.toml`
-or by hand with `--corner`.
+Every transistor figure is from schematic simulation in ngspice with junction
+areas and estimated wire loads. No block is drawn yet, so no figure comes from
+an extracted layout. Model figures come from the Python model on pulse
+responses simulated at the same corner. Unless a row says otherwise, the
+figures come from one `signoff run signoff/intrel.toml` in `bash .ci/run` on
+a clean clone of commit 694368e (called "the clean-clone run" below).
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | source, run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 of 127 | 0 of 127 | run limit | 0 of 127 | 0 | schematic, `benches/lane.py` in `signoff run` |
-| far-end eye height (mV) | 100.5 | 35.3 | run limit | 120.6 | at least 60 | schematic, `benches/lane.py` in `signoff run` |
-| far-end eye width (UI) | 0.375 | 0.109 | run limit | 0.609 | at least 0.5 | schematic, `benches/lane.py` in `signoff run` |
-| energy, long mode (pJ/bit) | 23.08 | | | | at most 34 | schematic, `benches/lane.py` in `signoff run` |
-| energy, short mode (pJ/bit) | 18.07 | | | | at most 23 | schematic, `benches/lane.py`: 23.08 less the 50.1 mW saving of the final-mux and driver deck in both modes |
-| swing, de-emphasis off (mVppd) | 855.2 | 769.5 | 818.4 | 924.8 | at least 700 | schematic, `benches/driver.py` |
-| output impedance per side (ohm) | 51.47 | 52.08 | 51.96 | 50.42 | 45 to 55 | schematic, `benches/driver.py` |
-| de-emphasis range (dB) | 0 to 7.62 | 0 to 7.26 | 0 to 7.52 | 0 to 7.72 | 0 to at least 6 | schematic, `benches/driver.py` |
-| largest de-emphasis step (dB) | 0.742 | 0.635 | 0.713 | 0.768 | at most 1 | schematic, `benches/driver.py` |
-| idle residual (mV) | 0.39 | 0.42 | 0.38 | 0.49 | at most 25 | schematic, `benches/idle.py` |
-| idle common-mode shift (mV) | 16.07 | 9.88 | 14.32 | 22.15 | at most 40 | schematic, `benches/idle.py` |
-| long channel loss at 5 GHz (dB) | 14.27 | | | | 14 to 14.5 | channel model, `benches/channel.py` |
-| short channel loss at 5 GHz (dB) | 4.26 | | | | 4 to 4.5 | channel model, `benches/channel.py` |
+| swing, de-emphasis off (mVppd) | 853.7 | 762.4 | 818.0 | 934.8 | at least 700 | schematic, blocks |
+| output impedance per side after calibration (ohm) | 51.46 | 52.06 | 51.96 | 51.52 | 45 to 55 | schematic, blocks |
+| de-emphasis range (dB) | 0 to 7.61 | 0 to 7.26 | 0 to 7.51 | 0 to 7.72 | 0 to at least 6 | schematic, blocks |
+| largest de-emphasis step (dB) | 0.740 | 0.630 | 0.713 | 0.768 | at most 1 | schematic, blocks |
+| driver edge, 20 to 80 % into 100 ohm (ps) | 21.3 | 25.7 | 21.1 | 18.4 | 35 (plan) | schematic, blocks |
+| model eye height, 127-bit PRBS7, long channel (mV) | 176.3 | 146.8 | 160.7 | 216.4 | at least 60 | model on schematic pulses, blocks |
+| model eye height and width at 1e-12 (mV, UI) | 140.8, 0.678 | 118.8, 0.670 | 133.6, 0.675 | 180.0, 0.680 | width at least 0.3 (stretch) | model, RJ 0.5 ps rms and DJ 6 ps pp assumed |
+| model eye height, short channel, main only (mV) | 319.6 | 259.6 | 282.4 | 382.6 | | model, blocks |
+| idle residual (mV) | 0.40 | 0.51 | 0.46 | 0.45 | at most 25 | schematic, idle |
+| idle common-mode shift (mV) | 0.07 | 0.85 | 1.31 | 1.03 | at most 40 | schematic, idle |
+| pad common-mode excursion after idle entry (mV) | 39.4 | 32.1 | 51.0 | 48.8 | | schematic, idle |
+| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle |
+| calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 | | schematic, comparators |
+| long and short channel loss at 5 GHz (dB) | 14.27, 4.26 | | | | 14 to 14.5, 4 to 4.5 | channel model, channel |
 
-The lane sends 127 PRBS7 bits a run after the dividers settle, and
-ngspice's devices are noiseless in transient, so a clean run proves no error
-rate.
+Over 20 fixed-seed mismatch samples at tt (clean-clone run), cal_cmp's
+offset lies between -0.63 and +0.83 % of the termination resistance,
+dcc_det's between -0.49 and +0.35 % of duty, and the termination after a SAR
+calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
+bench ran 19 of its 20 samples, with at most 23.26 mV of residual and
+1.10 mV of common-mode shift. Sample 11 fails its operating point at
+tx_final's clock-buffer cascode diode and is listed in `signoff/pending`.
 
-The lane figures come from one `signoff run signoff/intrel.toml` on a clean
-clone, whose lane run at the time had a 60-minute limit. The bench starts the
-slice from power-up, holds the clock for 20 ns while the bias lines settle,
-and then runs 44 ns with the clock (doc/notes/lane-operating-point.md). At
-tt it cost 3,190 CPU seconds on one thread, 4.98 s a UI of the whole 64 ns
-(`cpu_s_per_bit`), and ff_cold cost 3,321 s. ss_hot finished, and ss_cold
-ran about 0.3 ns a minute and was stopped at the limit. The lane's limit is
-now 80 minutes, which ss_cold will still not meet. The lane's cost is the first thing to
-bring down. The smallest HBT Vce while data ran was 0.39 V at tt, 0.31 V at ss_hot
-and 0.42 V at ff_cold.
-`doc/datasheet.rst` has the rest, and `signoff/pending` lists every row not
-yet met, with its reason. The tt eye is in `doc/plots/eye_long_tt.png`.
+The logic found these codes on the model at each corner, and the lane runs
+with exactly them (clean-clone run, blocks bench):
 
-The logic and the Python model are not built yet, so the lane runs with
-fixed codes:
+| code | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| term_code | 13 | 22 | 18 | 6 |
+| dcc_code | 32 | 32 | 32 | 32 |
+| pre_code, main_code, post_code | 1, 34, 15 | 4, 31, 15 | 2, 33, 15 | 2, 33, 15 |
 
-| code | value | reason |
-|---|---|---|
-| pre_code, main_code, post_code | 2, 40, 8 | a first guess for the long channel's post-cursor |
-| term_code | 13 | the code that `benches/driver.py` finds closest to 50 ohm at tt |
-| dcc_code | 32 | zero offset |
-| mode_long | high | |
+The logic's self-checking bench has no failures and the reset test no
+unknown output (`benches/logic.py`, RTL and the synthesised gate netlist in
+Icarus). The training trace is in `doc/plots/training_tt.png`, and the model's
+eye against BER at ss_hot, the corner with the smallest model eye, in
+`doc/plots/stat_eye_ss_hot.png` (`benches/pulse.py --corner ss_hot` at the
+term code nearest 50 ohm, 22).
+
+The lane did not run to its comparison window in the clean-clone run: started
+from the settling run's node state it failed its first time point at every
+corner. It now starts from power-up with the clock held for 20 ns, and its
+figures are not yet recorded from a signoff run (doc/notes/lane-operating-point.md).
+The first lane's figures, with fixed codes, stay in doc/datasheet.rst. A clean
+lane run compares 127 bits, and ngspice's devices are noiseless in transient,
+so it proves no error rate.
+
+The clean-clone run took about 55 minutes of wall time on 8 cores, with the
+lane failing at its start. From power-up the lane takes about 40 minutes at
+tt on a loaded machine, so CI is expected to take over an hour, past the
+45-minute bound, and that is listed in `signoff/pending`.
 
 ## Use
 
@@ -77,19 +90,29 @@ and judges every row of the specification, and only a last line of
 SIGNOFF PASS is signed off. Rows not yet met are listed in
 `signoff/pending` with their reasons, and `make test` prints that list.
 
-On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff` on
-the PATH:
+On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog,
+Yosys and `signoff` on the PATH:
 
 ```
 make setup      # Python packages, and this project as an editable package
-make lane       # the transistor lane at tt (CORNER=ss_hot for another corner)
+make blocks     # block benches, model taps and the logic's codes at tt (CORNER=ss_hot for another)
+make lane       # the same, then the transistor lane with those codes
+make logic      # logic synthesis, self-checking bench, reset test and the planted calibration bug
 make test       # unit tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what it uses and calls `make test`. Longer runs are
-make targets whose results are recorded under `build/results/`:
-`make corners` runs the lane at every corner and `make reviews` runs the
-design-review benches (`doc/design_review.rst`).
+`bash .ci/run` installs what it uses (Icarus from the distribution where it
+is missing, Python packages with pip) and calls `make test`. Longer runs are
+make targets that record every run under `results/`, each file naming the
+commit and command that made it, and that fail when any run fails:
+`make corners` (the lane at every corner), `make reviews` (the
+design-review benches of `doc/design_review.rst`), `make lane-reference`
+(the lane against a 2 ps-step reference of the same window) and
+`make crossed` (each block's short bench at the crossed corners of
+`signoff/crossed.corners.toml`, doc/notes/crossed-corners.md).
+
+The package names of the specification are all served: scikit-rf for the
+channel fit, NumPy for the statistical eye.
 
 ## Layout of the tree
 
@@ -98,8 +121,11 @@ design-review benches (`doc/design_review.rst`).
 | `cells/` | leaf cells, one subcircuit a file |
 | `top/` | slice top level and the tree assembly |
 | `channel/` | generated RLGC channel subcircuits (`python3 -m intrel.channel`) |
+| `logic/` | SystemVerilog logic (`rtl/`), its Icarus benches (`tb/`) and synthesis script |
 | `benches/` | testbenches, each runnable with `--corner` |
-| `intrel/` | simulation helpers, measurement code, PRBS, channel model |
-| `tests/` | unit tests |
-| `signoff/` | signoff configuration, locked limits and the pending list |
+| `intrel/` | simulation helpers, measurement code, PRBS, channel model, statistical-eye model, slice model for the logic |
+| `tests/` | unit tests, and the planted faults in `tests/faults/` |
+| `tools/` | plots, run recording, crossed corners, lane comparison |
+| `results/` | recorded results of the make targets |
+| `signoff/` | signoff configuration, locked limits, crossed corners and the pending list |
 | `doc/` | block ports, design review, datasheet, design notes, plots |
