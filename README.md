@@ -54,6 +54,11 @@ bench ran 19 of its 20 samples, with at most 23.26 mV of residual and
 1.10 mV of common-mode shift. Sample 11 fails its operating point at
 tx_final's clock-buffer cascode diode and is listed in `signoff/pending`.
 
+The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
+ss_cold and about 103 uA hot), while the block benches behind the model use
+an ideal 100 uA, so the model's comparison with the lane carries up to 3 % of
+bias difference. The lane prints `ibias_ua`.
+
 The logic found these codes on the model at each corner, and the lane runs
 with exactly them (clean-clone run, blocks bench):
 
