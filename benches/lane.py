@@ -69,7 +69,9 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
     vce = {path: float(np.min(volts(c) - volts(e))) for path, c, e in hbts}
     weakest = min(vce, key=vce.get)
     print(f"smallest Vce while data runs: {weakest} {vce[weakest]:.3f} V", file=sys.stderr)
-    late = edges[edges > edges[0] + 2 * WORD_S]
+    # wclk can rise once while vdd ramps, before the clock starts
+    started = edges[edges > setup.clock_start_ns * 1e-9]
+    late = started[started > started[0] + 2 * WORD_S]
     bias = (raw["v(sbias)"][window] - raw["v(ibias)"][window]) / slicedeck.BIAS_RESISTOR
     return {
         "bit_errors": result.errors,
@@ -83,7 +85,7 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         "latency_ui": result.latency,
         "eye_start_ns": eye_start * 1e9,
         "wclk_edges": len(edges),
-        "first_wclk_ns": (edges[0] - setup.clock_start_ns * 1e-9) * 1e9,
+        "first_wclk_ns": (started[0] - setup.clock_start_ns * 1e-9) * 1e9,
         "wclk_period_ns": float(np.mean(np.diff(late))) * 1e9,
         "window_end_ns": stop * 1e9,
         "ibias_ua": float(np.mean(bias)) * 1e6,

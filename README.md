@@ -75,18 +75,25 @@ eye against BER at ss_hot, the corner with the smallest model eye, in
 `doc/plots/stat_eye_ss_hot.png` (`benches/pulse.py --corner ss_hot` at the
 term code nearest 50 ohm, 22).
 
-The lane did not run to its comparison window in the clean-clone run: started
-from the settling run's node state it failed its first time point at every
-corner. It now starts from power-up with the clock held for 20 ns, and its
-figures are not yet recorded from a signoff run (doc/notes/lane-operating-point.md).
-The first lane's figures, with fixed codes, stay in doc/datasheet.rst. A clean
-lane run compares 127 bits, and ngspice's devices are noiseless in transient,
-so it proves no error rate.
+The lane did not run to its comparison window in the clean-clone run:
+started from the settling run's node state it failed its first time point at
+every corner. It now starts from power-up with the clock held for 20 ns
+(doc/notes/lane-operating-point.md). One run of it by hand at tt on the final
+tree (`python3 benches/lane.py --corner tt`, schematic, codes 13, 32 and
+1/34/15 from the logic) gave 0 errors in 127 bits, a far-end eye of
+169.6 mV and 0.886 UI, a model eye of 176.3 mV for the same bits (4.0 %
+apart), 25.5 pJ/bit in long mode and 20.1 pJ/bit in short mode (the
+final-mux and driver deck saves 54.1 mW between modes), the smallest HBT Vce
+0.342 V while data ran, and 100.4 uA of ibias. It cost 2,354 CPU s, 2.50 s
+a simulated UI. The other corners' lanes come from the next signoff run. A
+clean lane run compares 127 bits, and ngspice's devices are noiseless in
+transient, so it proves no error rate.
 
-The clean-clone run took about 55 minutes of wall time on 8 cores, with the
+The clean-clone run took 57.5 minutes of wall time on 8 cores, with the
 lane failing at its start. From power-up the lane takes about 40 minutes at
-tt on a loaded machine, so CI is expected to take over an hour, past the
-45-minute bound, and that is listed in `signoff/pending`.
+tt on a loaded machine and its limit is 90 minutes, so CI is expected to take
+over an hour, past the 45-minute bound, and that is listed in
+`signoff/pending`.
 
 ## Use
 

@@ -60,3 +60,7 @@ ss_cold (0.325 V at 18 ns, 0.398 V at 20 ns) and by 16 mV a ns at tt. A
 2.17 to 2.38 V, but wclk gave no edge in the 7 ns of lane that followed. The
 late start is therefore in cml2cmos and ring5, not only in the bias lines,
 and the settling time stays at 20 ns until the clock chain starts sooner.
+
+## From power-up again
+
+With the lane back on a power-up start (doc/notes/lane-operating-point.md), one tt run by hand on the final tree took 2,354 CPU s for the whole bench: 278 s of block runs, model and logic, 30 s of settling, 1,713 s for the lane's 55.9 ns and 333 s for the two mode runs, 2.50 s a simulated UI. That misses the 20-minute target, and the attempts before it are above.

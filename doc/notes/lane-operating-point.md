@@ -38,6 +38,6 @@ a minute and never reached its comparison window.
 
 Once the clock-chain, bias and driver cells had changed, the lane started from the settling run's whole node state failed its first time point at every corner in the clean-clone signoff run ("Timestep too small; initial timepoint: trouble with xslice.xc2c.xqfp", with "The temperature limiting function received NaN" under Sparse). The same failure came with gear integration, with Sparse in place of KLU, with itl4=100, without the .ic lines on the thermal and substrate nodes, without those of cml2cmos, the dividers and ring5, and with uic and every node given (one short deck of the ss_cold lane each). Without any .ic the operating point itself failed. The clock-start bench, which runs from power-up with the clock held in one transient, started at every corner on the same cells.
 
-The lane therefore starts from power-up again, with the clock held for 20 ns, the pads at the levels of a short settling run without the channel, and every channel node at the receiver's bias. At tt it passed its start and ran at about 3 ns of simulated time a minute on a loaded machine. The power-up adds 20 ns of small steps, so the lane's limit is 60 minutes, and ss_cold, which ran about 0.3 ns a minute from power-up in the first lane, is expected to reach that limit.
+The lane therefore starts from power-up again, with the clock held for 20 ns, the pads at the levels of a short settling run without the channel, and every channel node at the receiver's bias. At tt it passed its start and ran at about 3 ns of simulated time a minute on a loaded machine. The power-up adds 20 ns of small steps. By hand on the final tree (`benches/lane.py --corner tt`), the whole bench took 2,354 CPU s (training 278, settle 30, lane 1,713, mode runs 333) with 0 errors in 127 bits, so the lane's limit is 90 minutes, to leave room for the slower corners under CI's load.
 
 Before that, an .ic on dcc_det's inner nodes had asked KLU for a matrix element that it could not create ("out of memory" before the first step), so the comparators' nodes are left to their own operating point.
