@@ -85,7 +85,10 @@ tree (`python3 benches/lane.py --corner tt`, schematic, codes 13, 32 and
 apart), 25.5 pJ/bit in long mode and 20.1 pJ/bit in short mode (the
 final-mux and driver deck saves 54.1 mW between modes), the smallest HBT Vce
 0.342 V while data ran, and 100.4 uA of ibias. It cost 2,354 CPU s, 2.50 s
-a simulated UI. The other corners' lanes come from the next signoff run. A
+a simulated UI. The same run at ss_cold (codes 18, 32 and 2/33/15) gave
+0 errors in 127 bits, 149.4 mV and 0.875 UI at the far end, a model eye
+7.6 % apart and 20.2 pJ/bit, for 2,761 CPU s. The ss_hot and ff_cold lanes
+come from the next signoff run. A
 clean lane run compares 127 bits, and ngspice's devices are noiseless in
 transient, so it proves no error rate.
 
