@@ -187,18 +187,8 @@ def analysis_lines(setup, saves, analysis):
     return f"{stop}save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
 
 
-def held(net):
-    """Nets that the lane starts from the settling run, all but the comparators' own.
-
-    cal_cmp and dcc_det are static and have one operating point, which the lane finds itself.
-    An .ic on dcc_det's inner nodes asks KLU for a matrix element that it cannot create, and
-    ngspice then stops with "out of memory" before the first step.
-    """
-    return not net.startswith(("xslice.xcal.", "xslice.xdcc."))
-
-
 def settled_state(ctx, setup, settle_ns=SETTLE_NS):
-    """Every node voltage at the end of a settling run from power-up, for the lane's .ic lines.
+    """Every node voltage at the end of a settling run from power-up with the clock held.
 
     A DC operating point of the whole slice is unreliable, since the latches and the
     trip-point-biased clock converter have several solutions. The settling run starts from
@@ -217,7 +207,7 @@ def settled_state(ctx, setup, settle_ns=SETTLE_NS):
     state = {}
     for name, values in raw.items():
         net = name[2:-1] if name.startswith("v(") else name
-        if name == "time" or name.startswith("i(") or "#" in name or not held(net):
+        if name == "time" or name.startswith("i(") or "#" in name:
             continue
         state[net] = float(values[-1])
     if len(state) < 100:

@@ -40,4 +40,4 @@ Once the clock-chain, bias and driver cells had changed, the lane started from t
 
 The lane therefore starts from power-up again, with the clock held for 20 ns, the pads at the levels of a short settling run without the channel, and every channel node at the receiver's bias. At tt it passed its start and ran at about 3 ns of simulated time a minute on a loaded machine. The power-up adds 20 ns of small steps. By hand on the final tree (`benches/lane.py --corner tt`), the whole bench took 2,354 CPU s (training 278, settle 30, lane 1,713, mode runs 333) with 0 errors in 127 bits, so the lane's limit is 90 minutes, to leave room for the slower corners under CI's load.
 
-Before that, an .ic on dcc_det's inner nodes had asked KLU for a matrix element that it could not create ("out of memory" before the first step), so the comparators' nodes are left to their own operating point.
+Before that, an .ic on dcc_det's inner nodes had asked KLU for a matrix element that it could not create ("out of memory" before the first step), so the comparators' nodes were left out of the .ic set. The power-up start gives .ic only to the pads and the channel, so that filter went with it.
