@@ -18,6 +18,7 @@ UI = 100e-12
 BIT_RATE = 1 / UI
 WORD_S = 4e-9
 SHORT_CODES = {"pre": 0, "main": 31, "post": 0}
+HISTORY_BITS = 40
 
 
 def sent_stream(time_s, raw, edges, vdd):
@@ -40,7 +41,10 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         raise RuntimeError(f"wclk gave {len(edges)} rising edges; the clock chain did not run")
     if len(exits) == 0:
         raise RuntimeError("idle never fell")
-    sent = sent_stream(time_s, raw, edges, ctx.vdd)
+    # The window opens one word into the PRBS, so that the bits before it at the pads are
+    # PRBS too and not the run of zeros that the pipeline sends ahead of the first word. The
+    # model's eye of the same bits is that of the periodic pattern (doc/notes/model-lane-agreement.md).
+    sent = sent_stream(time_s, raw, edges, ctx.vdd)[HISTORY_BITS:]
     far = raw["v(rxp)"] - raw["v(rxn)"]
 
     start = exits[0] + 5e-9
@@ -123,7 +127,10 @@ def main():
     parser.add_argument("--solver", choices=["klu", "sparse"])
     parser.add_argument("--method", choices=["trap", "gear"])
     parser.add_argument("--trtol", type=float)
-    parser.add_argument("--settle-ns", type=float, default=slicedeck.SETTLE_NS)
+    parser.add_argument("--settle-ns", type=float, default=slicedeck.SETTLE_NS,
+                        help="length of the settling run that gives the pads' start levels")
+    parser.add_argument("--hold-ns", type=float, default=slicedeck.CLOCK_HOLD_NS,
+                        help="time from power-up to the first clock edge in the lane")
     parser.add_argument("--no-modes", action="store_true", help="leave out the short-mode energy runs")
     args = parser.parse_args()
 
@@ -152,8 +159,8 @@ def main():
     # from power-up with the clock held while the bias settles, pads and channel at their idle levels
     initial = slicedeck.power_up_state(ctx, setup, args.settle_ns)
     setup.power_up = True
-    setup.clock_start_ns = args.settle_ns
-    setup.stop_ns += args.settle_ns
+    setup.clock_start_ns = args.hold_ns
+    setup.stop_ns += args.hold_ns
     cpu_settle = blocks.cpu_seconds() - cpu_training
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = blocks.cpu_seconds() - cpu_training - cpu_settle

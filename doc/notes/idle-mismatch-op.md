@@ -26,3 +26,16 @@ Three rearrangements of the diode were tried, each in operating points alone (sc
 None of them converged in every deck, so the diode is unchanged and the idle bench stays on the sparse solver. The last arrangement drops about 0.2 V, which would have to be taken back out of the 50 mV resistor and checked against the base-collector window before it could be used.
 
 With the second arrangement and KLU, operating points alone of the idle deck with the mismatch headers of samples 2, 14 and 18 (tt mismatch sections with `.option seed` set to the sample number, as signoff writes them) converged on the first try in 3.9 to 6.7 s. With the present diode and the sparse solver they converged too (5.0 to 20.0 s), so these decks did not reproduce the earlier failures. The bench had changed in between (the bias cell now drives its own nbh_idle line), and whether that or the seeds explain the difference was not checked. The full 20-sample run was not repeated on the present cell.
+
+## Sample 11, and the diode fed through 60 ohm
+
+The clean-clone signoff run at commit a5f24cb failed sample 11 of 20 in the same way (trouble at xfinal.xqb1, NaN in the limiter). An operating point alone of the idle deck with the header of sample 11 (tt mismatch sections, `.option seed=11`, no shunts) reproduced it, failing after 470 s of CPU. Four variants of that deck, each an operating point alone:
+
+| variant | sample 11 idle deck |
+|---|---|
+| diode base and collector fed together from vcc through 50 ohm | converges |
+| diode base through 1 kohm, collector on vcc | converges |
+| .nodeset on cascode_top and cascode | fails |
+| gminsteps=100 srcsteps=100 | fails |
+
+The first was put into the cell as rppd resistors (60 ohm above the diode, 190 ohm below it, the same 50 mV in all). The tx_final bench at tt (`benches/tx_final.py --corner tt`) then failed its operating point at DCC code 32 at the same diode, with and without a .nodeset on the diode, cascode_top and cascode nodes. The cell was put back as it was, and the sample stays in signoff/pending.
