@@ -62,7 +62,6 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long)
     stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
     even, odd = stream[0::2], stream[1::2]
-    half, edge = PERIOD / 2, 40e-12
     lines = [
         "idle testbench",
         ctx.header,
@@ -74,10 +73,12 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
         f"vrxrail vrxrail 0 {vcc}",
     ]
 
+    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). Its
+    # tanh wave crosses a quarter period after it starts, so it starts 30 ps early to cross
+    # 20 ps after zero, where the pulse source that it replaced crossed.
     lines.append("* 5 GHz clock through 50 ohm")
-    lines.append(f"vckp sckp 0 pulse({vcc} {vcc - 0.8} 0 {edge} {edge} {half - edge} {PERIOD})")
-    lines.append(f"vckn sckn 0 pulse({vcc - 0.8} {vcc} 0 {edge} {edge} {half - edge} {PERIOD})")
-    lines.append("rckp sckp clk5_p 50\nrckn sckn clk5_n 50")
+    setup.clock_start_ns = -0.03
+    lines.append(slicedeck.clock_input(setup))
 
     lines.append("* idle and data-path enable")
     lines.append(control_source("idle", "idle", 1, {ACTIVE_WORD: 0, ENTRY_WORD: 1, EXIT_WORD: 0}, vdd))

@@ -38,4 +38,8 @@ The clean-clone signoff run at commit a5f24cb failed sample 11 of 20 in the same
 | .nodeset on cascode_top and cascode | fails |
 | gminsteps=100 srcsteps=100 | fails |
 
-The first was put into the cell as rppd resistors (60 ohm above the diode, 190 ohm below it, the same 50 mV in all). The tx_final bench at tt (`benches/tx_final.py --corner tt`) then failed its operating point at DCC code 32 at the same diode, with and without a .nodeset on the diode, cascode_top and cascode nodes. The cell was put back as it was, and the sample stays in signoff/pending.
+The first was put into the cell as rppd resistors (60 ohm above the diode, 190 ohm below it, the same 50 mV in all). The tx_final bench at tt (`benches/tx_final.py --corner tt`) then failed its operating point at DCC code 32 at the same diode, with and without a .nodeset on the diode, cascode_top and cascode nodes.
+
+On the first Newton iterate every device is at zero bias, so the cascode node has only junction leakage and the off sink to hold it. A 100 kohm rhigh from the cascode node to ground (16 uA, the idiom of the mux tails) was tried next, as operating points alone: the sample-11 idle deck converged, and the tx_final testbench at DCC code 32, which converges without it, then failed (NaN in the limiter, gmin stepping failed). Each change to the bias network so far has mended one deck and broken another, so the fault looks like the Newton path of the whole operating point rather than this node alone. The cell was put back as it was, and the sample stays in signoff/pending with these attempts.
+
+Two operating points by transient with the supplies ramped (ngspice's `optran 0 0 0 10p 20n 5n` and `optran 0 0 0 100p 200n 50n` in the control block, the unchanged cell, the sample-11 idle deck) failed too, each after about 400 s of CPU with the same NaN in the limiter.

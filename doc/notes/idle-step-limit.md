@@ -28,3 +28,14 @@ With KLU, the base resistor and the nbh_tap select followers and tap muxes, one 
 | ss_cold | 244.4 | 0.46 | 1.29 | 51.02 | 4.987 | 1 |
 
 At ss_hot the first operating point failed and the second, with the 1 Gohm shunts, served. The three mismatch samples of that signoff run took 201.7 to 235.1 s each and all ran on the first try.
+
+## The slice's clock source
+
+The idle deck drove the clock from two PULSE sources, which set a breakpoint at each of their 20 corners a nanosecond. It now takes `slicedeck.clock_input`, the tanh-of-cosine B source of the lane, which sets none, started 30 ps early so that it crosses where the pulse source crossed. Two runs of `benches/idle.py --corner tt` side by side on the same loaded machine, schematic:
+
+| clock source | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns | exit_glitch_mv |
+|---|---|---|---|---|---|---|
+| PULSE (before) | 450.0 | 0.40 | 0.07 | 39.38 | 4.781 | 19.20 |
+| B source | 290.4 | 0.40 | 0.10 | 39.46 | 4.781 | 18.90 |
+
+The e and o data were also tried as B sources with pwl tables of time (no breakpoints): 278.7 s and the same figures within 0.1 mV, inside the run-to-run spread, so the data stay on PWL sources. The run still costs several times the 60 s of the plan, and finding_idle_cost stays in signoff/pending.
