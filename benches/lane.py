@@ -18,7 +18,6 @@ UI = 100e-12
 BIT_RATE = 1 / UI
 WORD_S = 4e-9
 SHORT_CODES = {"pre": 0, "main": 31, "post": 0}
-HISTORY_BITS = 40
 
 
 def sent_stream(time_s, raw, edges, vdd):
@@ -41,10 +40,7 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         raise RuntimeError(f"wclk gave {len(edges)} rising edges; the clock chain did not run")
     if len(exits) == 0:
         raise RuntimeError("idle never fell")
-    # The window opens one word into the PRBS, so that the bits before it at the pads are
-    # PRBS too and not the run of zeros that the pipeline sends ahead of the first word. The
-    # model's eye of the same bits is that of the periodic pattern (doc/notes/model-lane-agreement.md).
-    sent = sent_stream(time_s, raw, edges, ctx.vdd)[HISTORY_BITS:]
+    sent = sent_stream(time_s, raw, edges, ctx.vdd)
     far = raw["v(rxp)"] - raw["v(rxn)"]
 
     start = exits[0] + 5e-9
@@ -168,7 +164,8 @@ def main():
     lane_s = raw["time"][-1]
 
     # printed first, so that a lane whose clock never started still shows its cost
-    lane_ui = (args.settle_ns * 1e-9 + lane_s) / UI
+    # the settling run's coarse steps are counted in the CPU time and not in the UIs
+    lane_ui = lane_s / UI
     print(f"cpu_settle_s = {cpu_settle:.6g}")
     print(f"cpu_lane_s = {cpu_lane:.6g}")
     print(f"lane_ns = {lane_s * 1e9:.6g}")
@@ -190,9 +187,9 @@ def main():
     figures["mode_saving_mw"] = (long_power - short_power) * 1e3
     figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
 
-    # every UI of the settling, lane and mode runs; the block runs count in cpu_s only
+    # every UI of the lane and mode runs; the block and settling runs count in cpu_s only
     cpu = blocks.cpu_seconds()
-    simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
+    simulated = lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
     figures["cpu_training_s"] = cpu_training
     figures["cpu_modes_s"] = cpu - cpu_training - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu

@@ -6,11 +6,13 @@ from dataclasses import dataclass, field
 from intrel import netlist, prbs, sim
 
 WORDS = 512
-SETTLE_NS = 20.0
-# The lane holds the clock this long after power-up. In the settling runs nbl_clk and nbh_clk
-# were within 0.2 % of their last values by 9 to 13 ns at tt, ss_hot and ff_cold; the data-path
-# lines take until 19 ns, and the comparison window opens well after that.
-CLOCK_HOLD_NS = 12.0
+# The settling run gives the pads' levels, to which the channel's coupling capacitors are
+# charged. At ss_hot the pads were still 131 mV above their final level at 20 ns, and within
+# 1 mV by 80 ns (doc/notes/lane-settling.md).
+SETTLE_NS = 80.0
+# The lane holds the clock this long after power-up. A 12 ns hold moved the window into the
+# slice's power-up settling and cost eye at ss_hot and ss_cold (doc/notes/lane-settling.md).
+CLOCK_HOLD_NS = 20.0
 RECEIVER_BIAS = 1.25
 CLOCK_HZ = 5e9
 CLOCK_SWING = 0.4
@@ -38,7 +40,7 @@ class Setup:
     dcc_code: int = 32
     mode_long: bool = True
     reset_word: int = 1
-    idle_exit_word: int = 3
+    idle_exit_word: int = 4
     seed: int = 0x7F
     word_source: bool = True
     power_up: bool = False
