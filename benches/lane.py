@@ -164,8 +164,7 @@ def main():
     lane_s = raw["time"][-1]
 
     # printed first, so that a lane whose clock never started still shows its cost
-    # the settling run's coarse steps are counted in the CPU time and not in the UIs
-    lane_ui = lane_s / UI
+    lane_ui = (args.settle_ns * 1e-9 + lane_s) / UI
     print(f"cpu_settle_s = {cpu_settle:.6g}")
     print(f"cpu_lane_s = {cpu_lane:.6g}")
     print(f"lane_ns = {lane_s * 1e9:.6g}")
@@ -187,9 +186,9 @@ def main():
     figures["mode_saving_mw"] = (long_power - short_power) * 1e3
     figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
 
-    # every UI of the lane and mode runs; the block and settling runs count in cpu_s only
+    # every UI of the settling, lane and mode runs; the block runs count in cpu_s only
     cpu = blocks.cpu_seconds()
-    simulated = lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
+    simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.ENTRY_WORD)
     figures["cpu_training_s"] = cpu_training
     figures["cpu_modes_s"] = cpu - cpu_training - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu

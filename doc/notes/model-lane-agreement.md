@@ -9,18 +9,19 @@ The lane runs so far used the first-guess taps 2/40/8 and term code 13 at every 
 
 At tt the model falls well inside the 20 % of the specification's agreement row. At ss_hot it does not, but the two runs differ in more than the model. The pulse bench picks the term code nearest 50 ohm at its corner (22 at ss_hot), while the lane held code 13, so its terminations and swing were not those of the pulse runs. The lane also carries the whole tree, whose timing at ss_hot is tighter than in the block runs. A pulse run at ss_hot with code 13 has not been made, so the share of each is not known. The agreement row itself is judged by the lane at the model's own codes, which has not been run yet.
 
-## The run of zeros before the window (ss_hot, 22.4 %)
+## ss_hot at 22.4 %
 
 The clean-clone signoff run at commit a5f24cb failed model_agreement at ss_hot only: 22.42 % against 20, with 2.16 to 7.6 % at the other corners. A lane run by hand at ss_hot on the same tree (`benches/lane.py --corner ss_hot --no-modes`, schematic) repeated it exactly: 0 errors in 127 bits, transistor eye 119.9 mV and 0.849 UI, model 146.8 mV, codes 22 / 32 / 4-31-15.
 
-The lane's window began at the first PRBS bit that the word source sends (offset 0), and the pipeline sends zeros ahead of that word, so the window opened on about 72 UI of zeros after idle exit. The channel's coupling capacitors and its 10 ns tail carry that run into the first bits of the window. The model's eye is that of the periodic pattern. The model's far end was synthesised outside the project for the lane's own bits by superposing the ss_hot unit pulses (`benches/pulse.py --corner ss_hot`, term code 22) at the lane's codes, with a run of zeros ahead of them:
+### Attempt 1: a window with PRBS ahead of it, a shorter hold
 
-| bits ahead of the window (model) | eye height | width |
-|---|---|---|
-| none (the periodic eye, as the model prints) | 146.8 mV | 0.86 UI |
-| 40 zeros | 132.2 mV | 0.85 UI |
-| 72 zeros, as in the lane | 128.8 mV | 0.84 UI |
-| 200 zeros | 127.3 mV | 0.83 UI |
-| 72 zeros, then 40, 80 or 120 PRBS bits | 146.8 mV | 0.85 to 0.86 UI |
+The first reading was that the window opened on a run of zeros that the pipeline sends ahead of the first word. The model's far end, synthesised outside the project for the lane's bits by superposing the ss_hot unit pulses (`benches/pulse.py --corner ss_hot`, term code 22) at the lane's codes, gave 146.8 mV for the periodic pattern, 128.8 mV with 72 zeros ahead of the window and 146.8 mV again with 40 PRBS bits between the zeros and the window. The lane was changed to compare the 127 bits one word into the PRBS, with the idle exit a word sooner and the clock held 12 ns in place of 20 to save lane time (commit 77ea01b). The four corners run by hand on that tree (`make lane CORNER=...`, results/lane-hold12-*.txt):
 
-Most of the 22 % was therefore the bench's start, not the model. One word of PRBS ahead of the window already gives the periodic eye, so the lane now compares the 127 bits that begin one word into the PRBS (HISTORY_BITS in benches/lane.py), and the idle exit comes one word sooner so that the window ends where it did. The rest of the gap at ss_hot (128.8 against 119.9 mV) was not explained by this and stays for the corner runs to show.
+| corner | bit errors | eye | model | apart |
+|---|---|---|---|---|
+| tt | 0 of 127 | 168.4 mV, 0.878 UI | 176.3 mV | 4.7 % |
+| ss_hot | 0 of 127 | 111.6 mV, 0.828 UI | 146.8 mV | 31.6 % |
+| ss_cold | 0 of 127 | 151.3 mV, 0.874 UI | 160.7 mV | 6.2 % |
+| ff_cold | 0 of 127 | 211.0 mV | 216.4 mV | 2.6 % |
+
+ss_hot got worse. Reading those runs showed the premise wrong: the far end carries PRBS bits from the first word on (stream position 0 arrives about 3.4 ns after the first real wclk edge), and the aligner's earliest zero-error window is found a PRBS period later. What the runs do show is that the slow corners are still settling while the window runs. In the 12 ns-hold ss_hot lane the near-end swing grew from 566 mVpp just after idle exit (22 ns) to 750 mVpp at 44 ns, the pad common mode fell from 2.157 V at 14 ns to 2.059 V at 46 ns, and the eye of the same lane read over successive 127-bit windows was 63 mV at 26 ns and 111.6 mV at 35 ns; at ss_cold 108.9, 140.0 and 151.3 mV at 27, 32 and 36 ns. At tt the same windows read 168.4 to 170.3 mV. The model's pulses come from operating points, which are settled electrically and thermally, so the lane must be read once the slice has settled. The shorter hold was taken back; doc/notes/lane-settling.md has the settling itself.
