@@ -22,13 +22,15 @@ def commit():
 
 def record(name, command, folder):
     """Run COMMAND, echo its output and write it with its commit, command and status to FOLDER/NAME.txt."""
+    # the commit that the run starts from, since the tree may move on while it runs
+    source = commit()
     started = time.monotonic()
     result = subprocess.run(shlex.split(command), cwd=ROOT, capture_output=True, text=True)
     minutes = (time.monotonic() - started) / 60
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     lines = [
-        f"commit: {commit()}",
+        f"commit: {source}",
         f"command: {command}",
         f"exit status: {result.returncode}",
         f"wall minutes: {minutes:.1f}",

@@ -64,3 +64,16 @@ and the settling time stays at 20 ns until the clock chain starts sooner.
 ## From power-up again
 
 With the lane back on a power-up start (doc/notes/lane-operating-point.md), one tt run by hand on the final tree took 2,354 CPU s for the whole bench: 278 s of block runs, model and logic, 30 s of settling, 1,713 s for the lane's 55.9 ns and 333 s for the two mode runs, 2.50 s a simulated UI. That misses the 20-minute target, and the attempts before it are above.
+
+## With the 80 ns settling run
+
+`make lane CORNER=...` for all four corners at once at commit ec1118a (8 cores, with four idle runs beside them for part of the time), schematic:
+
+| corner | training | settling | lane | mode runs | whole bench | wall |
+|---|---|---|---|---|---|---|
+| tt | 360 s | 88 s | 1,879 s for 55.9 ns | 249 s | 2,577 s | 44.6 min |
+| ss_hot | 354 s | 87 s | 1,806 s for 56.1 ns | 301 s | 2,549 s | 44.2 min |
+| ss_cold | 372 s | 94 s | 2,233 s for 56.9 ns | 236 s | 2,935 s | 51.0 min |
+| ff_cold | 354 s | 92 s | 2,273 s for 55.8 ns | 315 s | 3,034 s | 52.9 min |
+
+The mode runs now use the idle deck's B-source clock. A 12 ns clock hold (commit 77ea01b, results/lane-hold12-*.txt) shortened the lane by 8 ns and was taken back, since it moved the window into the slice's settling (doc/notes/lane-settling.md). The 20-minute target is missed at every corner and stays in signoff/pending.

@@ -17,7 +17,7 @@ The kit's HBT thermal network (rth times cth) gives about 5 ns, so the temperatu
 
 ## The coupling capacitors
 
-With a 20 ns settling run the coupling capacitors were charged from pads 131 mV above their final level at ss_hot. Through 50 ohm at each end their charge moves with a 10 us time constant, so for the whole lane the pads sat about 65 mV high and the far end about 65 mV low: the far-end common mode read 1.19 to 1.20 V in the ss_hot lanes against the receiver's 1.25 V. The settling run is now 80 ns (SETTLE_NS); it steps at up to 100 ps with the clock held and costs a few CPU minutes.
+With a 20 ns settling run the coupling capacitors were charged from pads 131 mV above their final level at ss_hot. Through 50 ohm at each end their charge moves with a 10 us time constant, so for the whole lane the pads sat about 65 mV high and the far end about 65 mV low: the far-end common mode read 1.19 to 1.20 V in the ss_hot lanes against the receiver's 1.25 V. The settling run is now 80 ns (SETTLE_NS); it steps at up to 100 ps with the clock held, and cost 87 to 94 CPU s in the four lanes at commit ec1118a (36 to 39 s for 20 ns).
 
 ## The hold
 

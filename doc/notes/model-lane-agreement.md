@@ -25,3 +25,15 @@ The first reading was that the window opened on a run of zeros that the pipeline
 | ff_cold | 0 of 127 | 211.0 mV | 216.4 mV | 2.6 % |
 
 ss_hot got worse. Reading those runs showed the premise wrong: the far end carries PRBS bits from the first word on (stream position 0 arrives about 3.4 ns after the first real wclk edge), and the aligner's earliest zero-error window is found a PRBS period later. What the runs do show is that the slow corners are still settling while the window runs. In the 12 ns-hold ss_hot lane the near-end swing grew from 566 mVpp just after idle exit (22 ns) to 750 mVpp at 44 ns, the pad common mode fell from 2.157 V at 14 ns to 2.059 V at 46 ns, and the eye of the same lane read over successive 127-bit windows was 63 mV at 26 ns and 111.6 mV at 35 ns; at ss_cold 108.9, 140.0 and 151.3 mV at 27, 32 and 36 ns. At tt the same windows read 168.4 to 170.3 mV. The model's pulses come from operating points, which are settled electrically and thermally, so the lane must be read once the slice has settled. The shorter hold was taken back; doc/notes/lane-settling.md has the settling itself.
+
+### Attempt 2: settled pads for the coupling capacitors
+
+With the 20 ns hold back and an 80 ns settling run for the pads' levels (doc/notes/lane-settling.md), the ss_hot lane (`make lane CORNER=ss_hot`, commit ec1118a) gave 0 errors, 120.2 mV and 0.849 UI against the model's 146.8 mV: 22.1 % apart, so the coupling capacitors' charge was not the cause. tt gave 169.6 mV against 176.3 mV, 4.0 %.
+
+Three checks on that ss_hot run, each outside the project:
+
+- The channel with the kit's pads at the far end, one side in an AC run at tt, ss_hot and ss_cold, matches the model's far-end S21 (200 fF pad) within 0.23 dB from 1 to 10 GHz at every one of them.
+- The lane's near-end differential against the model's unit pulses superposed for the same bits: equal rms (fitted gain 0.999, 15 mV rms apart of 228 mV), but the eye at the pads over 113 bits is 195.5 mV in the lane against 217.8 mV in the model. At the far end the fitted gain is 0.915 and the eyes are 120.2 and 146.8 mV.
+- The pads' zero crossings over 37 to 50 ns: even and odd UIs 102.1 ps apart at ss_hot and 101.5 ps at tt, 10 ps peak to peak of crossing spread at ss_hot against 7 ps at tt.
+
+The gap is therefore at the pads already, in what reaches them through the tree and tx_final at ss_hot, which the pulse bench replaces by ideal e and o sources. Closing it needs either tx_final's retiming to clean that up at ss_hot or pulses taken behind the real tree. model_agreement stays in signoff/pending at ss_hot with these two attempts (results/attempts/model_agreement-1.txt and -2.txt).
