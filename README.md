@@ -75,28 +75,34 @@ eye against BER at ss_hot, the corner with the smallest model eye, in
 `doc/plots/stat_eye_ss_hot.png` (`benches/pulse.py --corner ss_hot` at the
 term code nearest 50 ohm, 22).
 
-The lane did not run to its comparison window in the clean-clone run:
-started from the settling run's node state it failed its first time point at
-every corner. It now starts from power-up with the clock held for 20 ns
-(doc/notes/lane-operating-point.md). One run of it by hand at tt on the final
-tree (`python3 benches/lane.py --corner tt`, schematic, codes 13, 32 and
-1/34/15 from the logic) gave 0 errors in 127 bits, a far-end eye of
-169.6 mV and 0.886 UI, a model eye of 176.3 mV for the same bits (4.0 %
-apart), 25.5 pJ/bit in long mode and 20.1 pJ/bit in short mode (the
-final-mux and driver deck saves 54.1 mW between modes), the smallest HBT Vce
-0.342 V while data ran, and 100.4 uA of ibias. It cost 2,354 CPU s, 2.50 s
-a simulated UI. The same run at ss_cold (codes 18, 32 and 2/33/15) gave
-0 errors in 127 bits, 149.4 mV and 0.875 UI at the far end, a model eye
-7.6 % apart and 20.2 pJ/bit, for 2,761 CPU s. The ss_hot and ff_cold lanes
-come from the next signoff run. A
-clean lane run compares 127 bits, and ngspice's devices are noiseless in
-transient, so it proves no error rate.
+The transistor lane at every corner comes from `make lane CORNER=...` run by
+hand for the four corners at once at commit ec1118a (schematic, records in
+`results/lane-*.txt`), with the codes above:
 
-The clean-clone run took 57.5 minutes of wall time on 8 cores, with the
-lane failing at its start. From power-up the lane takes about 40 minutes at
-tt on a loaded machine and its limit is 90 minutes, so CI is expected to take
-over an hour, past the 45-minute bound, and that is listed in
-`signoff/pending`.
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, bits compared | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
+| far-end eye height (mV) | 169.6 | 120.2 | 149.4 | 211.8 | at least 60 |
+| far-end eye width (UI) | 0.886 | 0.849 | 0.875 | 0.880 | at least 0.5 |
+| model eye for the same bits (mV) | 176.3 | 146.8 | 160.7 | 216.4 | |
+| model against lane (%) | 4.0 | 22.1 | 7.6 | 2.2 | at most 20 |
+| energy, long and short mode (pJ/bit) | 25.9, 20.5 | 22.0, 17.5 | 20.9, 16.5 | 30.8, 24.3 | 34 and 23 at tt |
+| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.512 | 0.397 | |
+| first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 | |
+| whole lane bench (CPU s) | 2,577 | 2,549 | 2,935 | 3,034 | 1,200 (target) |
+
+The model and the lane are 22.1 % apart at ss_hot against the 20 % of
+model_agreement, which stays in `signoff/pending` with its two attempts
+(doc/notes/model-lane-agreement.md): the eye at the pads is already 10 %
+under the model's there, while the channel and pads match the model's S21.
+Short mode is the long-mode figure less the saving that the final-mux and
+driver deck shows between modes (54.1 mW at tt). A clean lane run compares
+127 bits, and ngspice's devices are noiseless in transient, so it proves no
+error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
+
+The clean-clone run at commit a5f24cb took 66 minutes of wall time on 8
+cores, past the 45-minute bound, with the lane benches the longest runs, and
+that is listed in `signoff/pending`.
 
 ## Use
 
