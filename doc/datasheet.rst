@@ -102,49 +102,76 @@ Pins
 Lane
 ----
 
-The lane's figures below are the first lane's, from an earlier clean-clone
-``signoff run`` (schematic, every block as transistors, the long channel and
-the far-end receiver), with fixed codes pre 2, main 40, post 8, term 13 and
-dcc 32. The lane now runs with the codes that the logic finds on the model
-(next section), and it did not reach its comparison window in the clean-clone
-run (doc/notes/lane-operating-point.md), so it has no figures of its own yet.
+The lane runs every block of the data path as transistors, the long channel
+and the far-end receiver, from power-up with the clock held 20 ns, with the
+codes that the logic found on the model at the same corner (next section).
+The figures below come from ``make lane CORNER=...`` run by hand for the four
+corners at commit ec1118a (schematic; records in results/lane-*.txt), not
+from the clean-clone run.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_hot
+     - ss_cold
      - ff_cold
      - limit
    * - PRBS7 errors in 127 bits
      - 0
      - 0
      - 0
+     - 0
+     - 0
    * - far-end eye height (mV)
-     - 100.5
-     - 120.6
+     - 169.6
+     - 120.2
+     - 149.4
+     - 211.8
      - at least 60
    * - far-end eye width (UI)
-     - 0.375
-     - 0.609
+     - 0.886
+     - 0.849
+     - 0.875
+     - 0.880
      - at least 0.5
+   * - model eye for the same bits (mV)
+     - 176.3
+     - 146.8
+     - 160.7
+     - 216.4
+     - 
+   * - model against lane (%)
+     - 4.0
+     - 22.1
+     - 7.6
+     - 2.2
+     - at most 20
    * - energy, long mode (pJ/bit)
-     - 23.08
-     - 27.70
+     - 25.93
+     - 22.01
+     - 20.90
+     - 30.79
      - at most 34 (tt)
    * - energy, short mode (pJ/bit)
-     - 18.07
-     - 21.73
+     - 20.53
+     - 17.49
+     - 16.48
+     - 24.34
      - at most 23 (tt)
    * - smallest HBT Vce while data ran (V)
-     - 0.39
-     - 0.42
-     -
+     - 0.342
+     - 0.321
+     - 0.512
+     - 0.397
+     - 
 
 Short mode is the long-mode figure less the saving that the final-mux and
-driver deck of ``benches/idle.py`` shows between modes (50.1 mW at tt). The
-slow corners did not reach their comparison window within the lane's run
-limit. The plot is the tt eye of the same run.
+driver deck of ``benches/idle.py`` shows between modes (54.1 mW at tt). At
+ss_hot the model and the lane are 22.1 % apart, over the 20 % of the
+specification's agreement row, which is listed as unmet in signoff/pending
+(doc/notes/model-lane-agreement.md). The plot is the tt eye of the same run.
 
 .. image:: plots/eye_long_tt.png
 
