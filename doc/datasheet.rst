@@ -106,8 +106,8 @@ The lane runs every block of the data path as transistors, the long channel
 and the far-end receiver, from power-up with the clock held 20 ns, with the
 codes that the logic found on the model at the same corner (next section).
 The figures below come from ``make lane CORNER=...`` run by hand for the four
-corners at commit ec1118a (schematic; records in results/lane-*.txt), not
-from the clean-clone run.
+corners at commit ec1118a (schematic; records in results/lane-*.txt). The
+clean-clone run of ``bash .ci/run`` at commit 6771ace printed the same figures.
 
 .. list-table::
    :header-rows: 1

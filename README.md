@@ -53,6 +53,8 @@ calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
 bench ran 19 of its 20 samples, with at most 23.26 mV of residual and
 1.10 mV of common-mode shift. Sample 11 fails its operating point at
 tx_final's clock-buffer cascode diode and is listed in `signoff/pending`.
+That run drove the idle deck from a pulse clock; the run at commit 6771ace
+below, on the B-source clock, lost sample 19 as well.
 
 The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
 ss_cold and about 103 uA hot), while the block benches behind the model use
@@ -77,7 +79,10 @@ term code nearest 50 ohm, 22).
 
 The transistor lane at every corner comes from `make lane CORNER=...` run by
 hand for the four corners at once at commit ec1118a (schematic, records in
-`results/lane-*.txt`), with the codes above:
+`results/lane-*.txt`), with the codes above. The clean-clone `bash .ci/run`
+at commit 6771ace printed the same figures to the last digit, except the CPU
+times (2,536 to 3,102 s, 1.64 to 2.01 s a UI with the 80 ns settling run
+counted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -100,9 +105,14 @@ driver deck shows between modes (54.1 mW at tt). A clean lane run compares
 127 bits, and ngspice's devices are noiseless in transient, so it proves no
 error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
 
-The clean-clone run at commit a5f24cb took 66 minutes of wall time on 8
-cores, past the 45-minute bound, with the lane benches the longest runs, and
-that is listed in `signoff/pending`.
+The clean-clone `bash .ci/run` at commit 6771ace took 74.5 minutes of wall
+time on 8 cores (430 CPU minutes; the specification rows 54 minutes, the three
+planted faults 18), past the 45-minute bound, with the lane benches the
+longest runs, and that is listed in `signoff/pending`. It ended SIGNOFF OPEN:
+every failure in it is a row of `signoff/pending`, and the three faults were
+caught. Mismatch samples 11 and 19 of the idle rows failed their operating
+point there, and the 18 that ran gave at most 23.26 mV of residual and
+1.08 mV of common-mode shift.
 
 ## Use
 

@@ -43,3 +43,7 @@ The first was put into the cell as rppd resistors (60 ohm above the diode, 190 o
 On the first Newton iterate every device is at zero bias, so the cascode node has only junction leakage and the off sink to hold it. A 100 kohm rhigh from the cascode node to ground (16 uA, the idiom of the mux tails) was tried next, as operating points alone: the sample-11 idle deck converged, and the tx_final testbench at DCC code 32, which converges without it, then failed (NaN in the limiter, gmin stepping failed). Each change to the bias network so far has mended one deck and broken another, so the fault looks like the Newton path of the whole operating point rather than this node alone. The cell was put back as it was, and the sample stays in signoff/pending with these attempts.
 
 Two operating points by transient with the supplies ramped (ngspice's `optran 0 0 0 10p 20n 5n` and `optran 0 0 0 100p 200n 50n` in the control block, the unchanged cell, the sample-11 idle deck) failed too, each after about 400 s of CPU with the same NaN in the limiter.
+
+## Sample 19 with the B-source clock
+
+In the clean-clone signoff run at commit 6771ace, the first with the idle deck on the slice's B-source clock (idle-step-limit.md), sample 19 failed its operating point too, at the same diode, where it had run with the pulse clock. The B source is started 30 ps early so that it crosses where the pulse source crossed, so at time zero its open-circuit level on the clk5_p side is 57 mV under the level that the pulse source gave the operating point. Samples 2, 14 and 18, run by hand at tt with the B source before that run, converged on the first try. Starting the B source at its held level, with the deck's data and word boundaries moved 30 ps later to keep the same phase, would give the operating point the old clock levels back; it has not been run.
