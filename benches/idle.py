@@ -59,7 +59,11 @@ def bias_instance(ctx):
 
 def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     vcc, vdd = ctx.vcc, ctx.vdd
-    setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long)
+    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). Its
+    # tanh wave crosses a quarter period after it starts, so it starts 30 ps early to cross
+    # 20 ps after zero, where the pulse source that it replaced crossed.
+    setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long,
+                            clock_start_ns=-0.03)
     stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
     even, odd = stream[0::2], stream[1::2]
     lines = [
@@ -73,11 +77,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
         f"vrxrail vrxrail 0 {vcc}",
     ]
 
-    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). Its
-    # tanh wave crosses a quarter period after it starts, so it starts 30 ps early to cross
-    # 20 ps after zero, where the pulse source that it replaced crossed.
     lines.append("* 5 GHz clock through 50 ohm")
-    setup.clock_start_ns = -0.03
     lines.append(slicedeck.clock_input(setup))
 
     lines.append("* idle and data-path enable")

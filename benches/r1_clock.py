@@ -13,8 +13,7 @@ LANES = 8
 PHASES = 5
 CK1G25_PERIOD = 0.8e-9
 
-# clock start: power-up, the clock held while the bias settles, then the 5 GHz clock
-# the lane's start: the clock held from power-up while the clock lines settle
+# clock start as in the lane: power-up, the clock held while the bias settles, then the 5 GHz clock
 HOLD_NS = slicedeck.CLOCK_HOLD_NS
 RUN_AFTER_CLOCK_NS = 10.0
 START_CELLS = ["bias", "tx_final", "div2", "cml_latch", "cml_mux2", "cmos2cml", "cml2cmos", "ring5",
