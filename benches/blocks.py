@@ -17,6 +17,7 @@ from intrel import model, plant, sim, slicedeck
 
 CELLS = slicedeck.CELLS
 DUTY_CODES = (0, 32, 63)
+DUTY_STEP = 2e-12
 
 
 def cpu_seconds():
@@ -29,7 +30,8 @@ def duty_codes(ctx, codes):
     """duty of the buffered clock that dcc_det watches, at each dcc code, from tx_final alone"""
     result = {}
     for code in codes:
-        text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"])
+        # a 2 ps step limit moved the duty by at most 0.022 % against 1 ps at tt, in 60 % of the time
+        text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"], max_step=DUTY_STEP)
         data = tx_final.simulate(ctx, f"duty{code}", text)
         ck5o = tx_final.voltage(data, "ck5o_p") - tx_final.voltage(data, "ck5o_n")
         result[code] = tx_final.duty(data["time"], ck5o, 1.5e-9)

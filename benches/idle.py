@@ -12,7 +12,8 @@ CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
 CODES = {"pre": 2, "main": 40, "post": 8}
 UI = 100e-12
 WORD = 20 * PERIOD
-FIRST_EDGE = 120e-12
+# the data's first edge, half a clock period after the clock's first crossing at time zero
+FIRST_EDGE = 100e-12
 START = FIRST_EDGE + 5 * PERIOD
 CONTROL_EDGE = 50e-12
 SETTLE = 2e-9
@@ -28,6 +29,9 @@ VALID_BITS_AFTER = 10
 # in an hbt self-heating node at two mismatch seeds; they break ff_cold, which converges without them
 OPERATING_POINT_OPTIONS = ("", "rshunt=1e9")
 
+# the kit's mismatch sections, which signoff's headers for mismatch samples name
+MISMATCH = "_mismatch"
+
 # word boundaries, counted from START
 # the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
 # and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
@@ -35,6 +39,9 @@ ACTIVE_WORD = 0
 ENTRY_WORD = 2
 WAKE_WORD = 4
 EXIT_WORD = 5
+# the mode runs stop after the first active word: its last 2 ns gave the mode saving within
+# 0.07 mW (0.13 %) of the 6 ns of both active words at tt
+POWER_WORD = ACTIVE_WORD + 1
 
 
 def boundary(word):
@@ -59,11 +66,11 @@ def bias_instance(ctx):
 
 def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     vcc, vdd = ctx.vcc, ctx.vdd
-    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). Its
-    # tanh wave crosses a quarter period after it starts, so it starts 30 ps early to cross
-    # 20 ps after zero, where the pulse source that it replaced crossed.
+    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). It
+    # starts a quarter period early, so that the operating point sees both clock inputs at their
+    # mean and the first crossing comes at time zero (doc/notes/idle-mismatch-op.md).
     setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long,
-                            clock_start_ns=-0.03)
+                            clock_start_ns=-0.25e9 / slicedeck.CLOCK_HZ)
     stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
     even, odd = stream[0::2], stream[1::2]
     lines = [
@@ -230,8 +237,8 @@ def run(ctx, name, make_deck):
 
 
 def active_power(ctx, term_code, codes, mode_long):
-    """Mean supply power of the final muxes, predrivers and driver over the active words."""
-    stop = boundary(ENTRY_WORD)
+    """Mean supply power of the final muxes, predrivers and driver over the first active word, once settled."""
+    stop = boundary(POWER_WORD)
     name = "modes_long" if mode_long else "modes_short"
     run(ctx, name, lambda options: deck(ctx, term_code, stop, options, codes, mode_long))
     raw = sim.read_raw(ctx.rundir / "idle.raw")
@@ -249,7 +256,10 @@ def main():
     (term_code,), ohms = term_codes(ctx, [50.0])
     term_ohm = float(ohms[term_code])
 
-    stop = boundary(EXIT_WORD) + AFTER_EXIT
+    # a mismatch sample is read for the residual and the common-mode shift alone, so it stops
+    # when the idle window closes; the corners run on through wake and exit
+    sample = MISMATCH in ctx.header
+    stop = boundary(WAKE_WORD) if sample else boundary(EXIT_WORD) + AFTER_EXIT
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     attempt = run(ctx, "idle", lambda options: deck(ctx, term_code, stop, options))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -271,8 +281,6 @@ def main():
     # averaged over one UI, so the crossing spikes of bits still in flight at entry are left out
     smooth_time, smooth_common = moving_mean(time, common, UI)
     excursion = peak(smooth_time, smooth_common - mean(time, common, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
-    stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
-    wake_time = valid_from(time, diff, stream, active, boundary(EXIT_WORD)) - (boundary(WAKE_WORD) + CONTROL_EDGE / 2)
 
     print(f"term_code = {term_code}")
     print(f"term_ohm = {term_ohm:.2f}")
@@ -283,12 +291,15 @@ def main():
     clock_line = np.real(raw["v(nbh_clk)"])
     kick = peak(time, clock_line - mean(time, clock_line, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
     print(f"nbh_clk_entry_mv = {1000 * kick:.2f}")
-    print(f"wake_ns = {1e9 * wake_time:.3f}")
     print(f"pad_cm_active_v = {mean(time, common, *active):.4f}")
     print(f"pad_cm_idle_v = {mean(time, common, *idle):.4f}")
-    print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")
     print(f"active_peak_mv = {1000 * peak(time, diff, *active):.1f}")
-    print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
+    if not sample:
+        stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
+        wake_time = valid_from(time, diff, stream, active, boundary(EXIT_WORD)) - (boundary(WAKE_WORD) + CONTROL_EDGE / 2)
+        print(f"wake_ns = {1e9 * wake_time:.3f}")
+        print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")
+        print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
     print(f"bits = {int(round(stop / UI))}")
     print(f"operating_point_attempts = {attempt}")
     print(f"cpu_s = {cpu:.1f}")

@@ -197,7 +197,7 @@ def data_source(name, node_p, node_n, bits, first_edge, vcc):
     )
 
 
-def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=()):
+def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), max_step=1e-12):
     vcc, vdd = ctx.vcc, ctx.vdd
     lines = ["tx_final testbench", ctx.header, ctx.netlist]
     lines.append(f"vcc vcc 0 {vcc}\nvbench vccb 0 {vcc}\nvdd vdd 0 {vdd}")
@@ -256,7 +256,7 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=()):
 
     lines.append(".control\nset num_threads=1\noption method=gear")
     lines.append("save " + " ".join(save))
-    lines.append(f"tran 0.5p {stop * 1e9:.4f}n 0 1p")
+    lines.append(f"tran 0.5p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p")
     lines.append("write tx_final.raw\n.endc\n.end")
     return "\n".join(lines) + "\n"
 

@@ -47,3 +47,15 @@ Two operating points by transient with the supplies ramped (ngspice's `optran 0 
 ## Sample 19 with the B-source clock
 
 In the clean-clone signoff run at commit 6771ace, the first with the idle deck on the slice's B-source clock (idle-step-limit.md), sample 19 failed its operating point too, at the same diode, where it had run with the pulse clock. The B source is started 30 ps early so that it crosses where the pulse source crossed, so at time zero its open-circuit level on the clk5_p side is 57 mV under the level that the pulse source gave the operating point. Samples 2, 14 and 18, run by hand at tt with the B source before that run, converged on the first try. Starting the B source at its held level, with the deck's data and word boundaries moved 30 ps later to keep the same phase, would give the operating point the old clock levels back; it has not been run.
+
+## The clock at its mean for the operating point
+
+The operating point is solved with the clock source at its time-zero level. Operating points alone of the sample-11 idle deck (tt mismatch sections, `.option seed=11`, the present cells), with only the B-source clock's start moved:
+
+| clock at time zero | sample 11 operating point |
+|---|---|
+| clk5_p high, clk5_n low (the held level, as the pulse clock gave) | fails (gmin and source stepping) |
+| clk5_p low, clk5_n high | fails (gmin and source stepping) |
+| both at their mean, zero differential | converges (dynamic gmin stepping) |
+
+With either clock sign the clock buffer's stages are driven hard to one side at the first Newton iterate and the cascode diode xqb1 goes to the NaN in the self-heating limiter; with the clock balanced the stages start in their linear range. The idle deck's clock therefore starts a quarter period early, at its mean at time zero, with its first crossing at time zero and the data's first edge moved from 120 to 100 ps, so that data and clock keep the phase that they had. Full runs of `benches/idle.py` by hand (schematic, the signoff header of each sample), after that change: sample 11 ran for the first time, with 20.24 mV of residual and 0.09 mV of common-mode shift; sample 19 ran, with 6.26 mV and 0.37 mV (6.25 mV and 0.37 mV with the clock started at its held level); sample 18 gave 11.77 mV and 0.20 mV against 11.76 mV and 0.20 mV before.

@@ -39,3 +39,19 @@ The idle deck drove the clock from two PULSE sources, which set a breakpoint at 
 | B source | 290.4 | 0.40 | 0.10 | 39.46 | 4.781 | 18.90 |
 
 The e and o data were also tried as B sources with pwl tables of time (no breakpoints): 278.7 s and the same figures within 0.1 mV, inside the run-to-run spread, so the data stay on PWL sources. The run still costs several times the 60 s of the plan, and finding_idle_cost stays in signoff/pending.
+
+## Shorter runs where fewer figures are read
+
+Two runs of the idle deck now stop sooner, each where the figures that they give have been read:
+
+- A mismatch sample is read for the residual and the common-mode shift alone, so it stops when the idle window closes (the wake word's boundary, 17.1 ns in place of 24.1 ns) and prints neither the wake time nor the exit figures. The corners still run through wake and exit. Samples 11, 18 and 19 run by hand that way took 224 to 255 CPU s on a loaded machine, with the same residual and common-mode shift as their full runs within 0.01 mV.
+- The two mode runs of the lane bench average the supply power over the last 2 ns of the first active word and stop there (5.1 ns in place of 9.1 ns). At tt (term code 13, codes 1/34/15 and short mode) the 2 ns window gave 171.57 and 117.45 mW against 171.46 and 117.41 mW over the 6 ns of both active words, so the mode saving moved from 54.05 to 54.12 mW.
+
+With the clock started at its mean (idle-mismatch-op.md), `benches/idle.py` at the four corners by hand, with other runs beside it:
+
+| corner | CPU s | residual_mv | cm_shift_mv | cm_entry_excursion_mv | wake_ns | exit_glitch_mv | operating-point try |
+|---|---|---|---|---|---|---|---|
+| tt | 347.5 | 0.41 | 0.10 | 39.47 | 4.781 | 18.90 | 1 |
+| ss_hot | 310.7 | 0.52 | 0.81 | 32.08 | 5.197 | 10.88 | 1 |
+| ss_cold | 325.0 | 0.47 | 1.31 | 51.03 | 4.987 | 16.87 | 1 |
+| ff_cold | 395.3 | 0.45 | 1.05 | 49.08 | 4.668 | 25.62 | 1 |

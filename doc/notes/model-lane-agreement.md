@@ -37,3 +37,7 @@ Three checks on that ss_hot run, each outside the project:
 - The pads' zero crossings over 37 to 50 ns: even and odd UIs 102.1 ps apart at ss_hot and 101.5 ps at tt, 10 ps peak to peak of crossing spread at ss_hot against 7 ps at tt.
 
 The gap is therefore at the pads already, in what reaches them through the tree and tx_final at ss_hot, which the pulse bench replaces by ideal e and o sources. Closing it needs either tx_final's retiming to clean that up at ss_hot or pulses taken behind the real tree. model_agreement stays in signoff/pending at ss_hot with these two attempts (results/attempts/model_agreement-1.txt and -2.txt).
+
+### A check on the tree's data phase (no attempt)
+
+The e and o inputs of tx_final in the four lane runs at commit ec1118a (results/lane-*.txt), read from their saved waveforms outside the project over 40 to 52 ns: their differential crossings come 75 ps (tt), 99 ps (ss_hot), 84 ps (ss_cold) and 56 ps (ff_cold) after the rising crossing of the clock source's clk5_p side, with under 0.3 ps of spread, and they swing 260, 256, 232 and 267 mV a side with 20 to 80 % edges of about 32, 40, 40 and 24 ps (read at the lane's 4 ps output step). The pulse bench changes e and o at that rising crossing, with 300 mV a side. The pulse bench at ss_hot (term code 22, codes 4/31/15) with its data moved 99 ps later, to the lane's phase, gave a model eye of 146.58 mV against 146.80 mV, so the phase alone does not explain the gap. Swing and edge are no worse at ss_hot than at ss_cold, where the model and the lane are 7.6 % apart.
