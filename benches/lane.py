@@ -120,7 +120,6 @@ def main():
     # single changes against the reference
     parser.add_argument("--step-ps", type=float)
     parser.add_argument("--max-step-ps", type=float)
-    parser.add_argument("--hold-step-ps", type=float, help="step limit while the clock is held; 0 for one limit throughout")
     parser.add_argument("--solver", choices=["klu", "sparse"])
     parser.add_argument("--method", choices=["trap", "gear"])
     parser.add_argument("--trtol", type=float)
@@ -136,12 +135,10 @@ def main():
     ctx = sim.Context(args.corner, rundir, blocks.CELLS)
     setup = slicedeck.Setup(stop_ns=args.stop_ns)
     if args.reference:
-        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, max_step_ps=None, hold_step_ps=None,
-                                solver="sparse", trtol=1.0)
-    for name in ("step_ps", "max_step_ps", "hold_step_ps", "solver", "method", "trtol"):
+        setup = slicedeck.Setup(stop_ns=args.stop_ns, step_ps=2.0, max_step_ps=None, solver="sparse", trtol=1.0)
+    for name in ("step_ps", "max_step_ps", "solver", "method", "trtol"):
         if getattr(args, name) is not None:
             setattr(setup, name, getattr(args, name))
-    setup.hold_step_ps = setup.hold_step_ps or None
 
     # the codes that the logic finds on the model, from this run's own block simulations
     trained, codes, _, pulses = blocks.training(ctx)

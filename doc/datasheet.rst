@@ -331,11 +331,13 @@ pad common-mode move after the entry instant, averaged over one UI.
      - 4.67
      - 20 (plan)
 
-With the PDK's mismatch sections at tt, 19 of signoff's 20 fixed-seed samples
-ran and gave a residual of at most 23.26 mV (sample 4) and a common-mode
-shift of at most 1.10 mV. Sample 11 failed the idle deck's operating point at
-tx_final's clock-buffer cascode diode, so both mismatch rows stay on the
-pending list. The driver's idle pull-downs have a bias line of their own
+With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
+samples ran by hand at commit d081766 (schematic, each with signoff's sample
+header) and gave a residual of at most 23.27 mV (sample 4) against 25 mV and
+a common-mode shift of at most 1.08 mV (sample 9) against 40 mV. Samples 11
+and 19 had failed the idle deck's operating point before the deck's clock was
+started at its mean (doc/notes/idle-mismatch-op.md). A mismatch sample stops
+when the idle window closes, so it gives no wake or exit figures. The driver's idle pull-downs have a bias line of their own
 (nbh_idle), and the always-on lines have their own mirror gates, so the
 common-mode shift no longer carries the bias kick of the first lane.
 

@@ -40,9 +40,10 @@ test. A run marked as later comes with the part that it needs.
      - Data-pair bases pulled at least 0.5 V below the idle-pair bases, idle
        pairs degenerated with rppd.
      - ``benches/idle.py``: the idle_residual_mismatch row with 20 samples
-       (at most 19.27 mV over the 18 of 20 samples whose operating point
-       converged). The planted broken idle pair
-       is not built yet and is on the pending list.
+       (all 20 ran by hand at commit d081766 with signoff's sample headers,
+       schematic: at most 23.27 mV, sample 4, against 25 mV). The planted
+       broken idle pair (tests/faults/idle_pair.patch) must fail
+       idle_residual.
    * - R4
      - With the pair bases at the predriver collectors the on device
        saturated and the off device passed 1.4 V.

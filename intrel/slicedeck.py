@@ -13,12 +13,6 @@ SETTLE_NS = 80.0
 # The lane holds the clock this long after power-up. A 12 ns hold moved the window into the
 # slice's power-up settling and cost eye at ss_hot and ss_cold (doc/notes/lane-settling.md).
 CLOCK_HOLD_NS = 20.0
-# ngspice keeps one step limit for a whole run. The pacer's sine and cosine on two capacitors
-# hold the step at 2.6 to 3.1 ps (median 2.75 ps) through the local-error limit, with the lane's
-# trapezoidal method, reltol 1e-3 and trtol 7, and so stand for the 3 ps limit. A breakpoint at
-# its start cuts the step first, so that it locks on rather than stepping over the wave.
-PACER_HZ = 45e9
-PACER_LEAD_NS = 0.5
 RECEIVER_BIAS = 1.25
 CLOCK_HZ = 5e9
 CLOCK_SWING = 0.4
@@ -41,8 +35,6 @@ class Setup:
     step_ps: float = 4.0
     # 4 ps steps left the far end 2.15 mV from a 2 ps reference, 3 ps 1.08 mV
     max_step_ps: float | None = 3.0
-    # step limit while the clock is held after power-up; the step pacer holds max_step_ps after it
-    hold_step_ps: float | None = 20.0
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 13
     dcc_code: int = 32
@@ -177,22 +169,6 @@ rdone done 0 1meg"""
     return "\n".join(lines)
 
 
-def pacer(setup):
-    """Step pacer from PACER_LEAD_NS before the clock starts, for a lane with a coarse step while the clock is held."""
-    if not (setup.power_up and setup.clock_running and setup.hold_step_ps):
-        return ""
-    if setup.max_step_ps != 3.0 or setup.method != "trap" or setup.trtol != 7.0:
-        raise ValueError("the step pacer is set for a 3 ps step, trapezoidal and trtol 7")
-    start = (setup.clock_start_ns - PACER_LEAD_NS) * 1e-9
-    phase = f"{2 * math.pi * PACER_HZ:.10g}*(time-{start:.6g})"
-    return f"""* step pacer (PACER_HZ in intrel/slicedeck.py)
-bpaces paces 0 v = time < {start:.6g} ? 0 : sin({phase})
-bpacec pacec 0 v = time < {start:.6g} ? 1 : cos({phase})
-cpaces paces 0 1p
-cpacec pacec 0 1p
-vpacebreak pacebreak 0 pwl(0 0 {start:.6g} 0 {start + 1e-12:.6g} 0)"""
-
-
 def ic_lines(initial):
     if not initial:
         return ""
@@ -211,8 +187,6 @@ def analysis_lines(setup, saves, analysis):
         return f"tran 1n {setup.stop_ns}n 0 100p uic"
     uic = " uic" if setup.power_up else ""
     limit = f" 0 {setup.max_step_ps}p" if setup.max_step_ps else ""
-    if pacer(setup):
-        limit = f" 0 {setup.hold_step_ps}p"
     # the word source raises done once enough words have gone for the comparison window,
     # so a corner whose clock starts late runs longer and stop_ns is only a bound
     stop = "stop when v(done) > 0.5\n" if setup.word_source and setup.done_word is not None else ""
@@ -313,8 +287,6 @@ rrref rref 0 {REFERENCE_OHM:.6g}
 xslice {" ".join(ports)} tx_slice
 
 {far_end}
-
-{pacer(setup)}
 
 {option_lines(setup)}
 {ic_lines(initial)}

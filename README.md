@@ -50,11 +50,11 @@ Over 20 fixed-seed mismatch samples at tt (clean-clone run), cal_cmp's
 offset lies between -0.63 and +0.83 % of the termination resistance,
 dcc_det's between -0.49 and +0.35 % of duty, and the termination after a SAR
 calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
-bench ran 19 of its 20 samples, with at most 23.26 mV of residual and
-1.10 mV of common-mode shift. Sample 11 fails its operating point at
-tx_final's clock-buffer cascode diode and is listed in `signoff/pending`.
-That run drove the idle deck from a pulse clock; the run at commit 6771ace
-below, on the B-source clock, lost sample 19 as well.
+bench's 20 samples all ran by hand at commit d081766 (schematic, each with
+signoff's sample header), with at most 23.27 mV of residual (sample 4,
+against 25 mV) and 1.08 mV of common-mode shift (sample 9). Samples 11 and 19
+had failed their operating point before the idle deck's clock was started at
+its mean (doc/notes/idle-mismatch-op.md).
 
 The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
 ss_cold and about 103 uA hot), while the block benches behind the model use
@@ -111,8 +111,7 @@ planted faults 18), past the 45-minute bound, with the lane benches the
 longest runs, and that is listed in `signoff/pending`. It ended SIGNOFF OPEN:
 every failure in it is a row of `signoff/pending`, and the three faults were
 caught. Mismatch samples 11 and 19 of the idle rows failed their operating
-point there, and the 18 that ran gave at most 23.26 mV of residual and
-1.08 mV of common-mode shift.
+point there; they run since the idle deck's clock starts at its mean.
 
 ## Use
 

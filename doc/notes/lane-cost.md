@@ -77,3 +77,15 @@ With the lane back on a power-up start (doc/notes/lane-operating-point.md), one 
 | ff_cold | 354 s | 92 s | 2,273 s for 55.8 ns | 315 s | 3,034 s | 52.9 min |
 
 The mode runs now use the idle deck's B-source clock. A 12 ns clock hold (commit 77ea01b, results/lane-hold12-*.txt) shortened the lane by 8 ns and was taken back, since it moved the window into the slice's settling (doc/notes/lane-settling.md). The 20-minute target is missed at every corner and stays in signoff/pending.
+
+## A coarse step while the clock is held (failed, taken back)
+
+ngspice keeps one step limit for a whole run, and the 20 ns of held clock after power-up run at the lane's 3 ps limit like the data. Three lanes at tt by hand (`benches/lane.py --corner tt --no-modes`, from commit 92503d0), beside a lane with the present settings (lane 1,762.6 CPU s for 55.9 ns, 0 errors, 169.57 mV):
+
+| change | result |
+|---|---|
+| 20 ps limit, trtol 2 | reached 20 ns quickly, then "Timestep too small" at 20.07 ns, just after the clock started, at the driver's idle-pair HBT xqiqn2 |
+| 20 ps limit, trtol 4 | the same failure at 20.07 ns |
+| 20 ps limit with a step pacer: a sine and a cosine at 45 GHz on two 1 pF capacitors from 0.5 ns before the clock starts, with a breakpoint at their start, which alone held the step at 2.6 to 3.1 ps under the lane's options | ran to the end, but the slice's nodes reached hundreds of volts (smallest Vce -398.7 V in tx_final's mux), 40 errors in 127 bits, and the lane cost 1,933 CPU s |
+
+The held stretch at a 20 ps step leaves the slice in a state that the lane cannot recover from, as the first lane with a 25 ps limit did under gear (doc/notes/lane-operating-point.md). The pacer and the coarse step were taken out again, and the held clock stays at the 3 ps limit.
