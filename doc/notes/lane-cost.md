@@ -89,3 +89,10 @@ ngspice keeps one step limit for a whole run, and the 20 ns of held clock after 
 | 20 ps limit with a step pacer: a sine and a cosine at 45 GHz on two 1 pF capacitors from 0.5 ns before the clock starts, with a breakpoint at their start, which alone held the step at 2.6 to 3.1 ps under the lane's options | ran to the end, but the slice's nodes reached hundreds of volts (smallest Vce -398.7 V in tx_final's mux), 40 errors in 127 bits, and the lane cost 1,933 CPU s |
 
 The held stretch at a 20 ps step leaves the slice in a state that the lane cannot recover from, as the first lane with a 25 ps limit did under gear (doc/notes/lane-operating-point.md). The pacer and the coarse step were taken out again, and the held clock stays at the 3 ps limit.
+
+## Cheaper training and mode runs
+
+Two parts of the bench around the lane were made cheaper at commit d081766, each checked against the run it replaced:
+
+- The three duty runs of tx_final that give the duty at DCC codes 0, 32 and 63 run at a 2 ps step limit in place of 1 ps. At tt, by hand on a loaded machine, they took 88.2 CPU s in place of 150.4 s, and the duty moved by at most 0.022 % (42.612, 49.794 and 56.495 % against 42.601, 49.803 and 56.517 %). The blocks bench at tt then gave the same codes (13/32/1/34/15) and the same driver figures as the clean-clone run at commit 92503d0.
+- The two mode runs stop after the first active word (doc/notes/idle-step-limit.md), 5.1 ns in place of 9.1 ns.
