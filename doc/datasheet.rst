@@ -107,7 +107,8 @@ and the far-end receiver, from power-up with the clock held 20 ns, with the
 codes that the logic found on the model at the same corner (next section).
 The figures below come from ``make lane CORNER=...`` run by hand for the four
 corners at commit ec1118a (schematic; records in results/lane-*.txt). The
-clean-clone run of ``bash .ci/run`` at commit 6771ace printed the same figures.
+clean-clone runs of ``bash .ci/run`` at commits 6771ace and 8e4a235 printed
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -289,10 +290,10 @@ at tt (``deemph_transient_min_db``).
 Electrical idle
 ---------------
 
-From ``benches/idle.py`` (schematic): the bias cell with the tree's 172
-tail units as dummies, tx_final, predrivers, driver, terminations, pads and
-the long channel with its far-end receiver, with idle entry and exit at word
-boundaries. The common-mode shift is the change in mean leg current, idle
+From ``benches/idle.py`` (schematic, the clean-clone run at commit
+8e4a235): the bias cell with the tree's 172 tail units as dummies,
+tx_final, predrivers, driver, terminations, pads and the long channel with
+its far-end receiver, with idle entry and exit at word boundaries. The common-mode shift is the change in mean leg current, idle
 against active, times the calibrated termination, because the coupling
 capacitors do not settle in a short run. The entry excursion is the largest
 pad common-mode move after the entry instant, averaged over one UI.
@@ -307,22 +308,22 @@ pad common-mode move after the entry instant, averaged over one UI.
      - ff_cold
      - limit
    * - residual differential (mV)
-     - 0.40
-     - 0.51
-     - 0.46
+     - 0.41
+     - 0.52
+     - 0.47
      - 0.45
      - at most 25
    * - common-mode shift (mV)
-     - 0.07
-     - 0.85
+     - 0.10
+     - 0.81
      - 1.31
-     - 1.03
+     - 1.05
      - at most 40
    * - pad common-mode excursion after entry (mV)
-     - 39.4
+     - 39.5
      - 32.1
      - 51.0
-     - 48.8
+     - 49.1
      -
    * - wake, dp_en to valid data at the pads (ns)
      - 4.78
@@ -333,7 +334,8 @@ pad common-mode move after the entry instant, averaged over one UI.
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
 samples ran by hand at commit d081766 (schematic, each with signoff's sample
-header) and gave a residual of at most 23.27 mV (sample 4) against 25 mV and
+header), and again in the clean-clone run at commit 8e4a235 with the same
+figures, and gave a residual of at most 23.27 mV (sample 4) against 25 mV and
 a common-mode shift of at most 1.08 mV (sample 9) against 40 mV. Samples 11
 and 19 had failed the idle deck's operating point before the deck's clock was
 started at its mean (doc/notes/idle-mismatch-op.md). A mismatch sample stops

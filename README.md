@@ -39,10 +39,10 @@ a clean clone of commit 694368e (called "the clean-clone run" below).
 | model eye height, 127-bit PRBS7, long channel (mV) | 176.3 | 146.8 | 160.7 | 216.4 | at least 60 | model on schematic pulses, blocks |
 | model eye height and width at 1e-12 (mV, UI) | 140.8, 0.678 | 118.8, 0.670 | 133.6, 0.675 | 180.0, 0.680 | width at least 0.3 (stretch) | model, RJ 0.5 ps rms and DJ 6 ps pp assumed |
 | model eye height, short channel, main only (mV) | 319.6 | 259.6 | 282.4 | 382.6 | | model, blocks |
-| idle residual (mV) | 0.40 | 0.51 | 0.46 | 0.45 | at most 25 | schematic, idle |
-| idle common-mode shift (mV) | 0.07 | 0.85 | 1.31 | 1.03 | at most 40 | schematic, idle |
-| pad common-mode excursion after idle entry (mV) | 39.4 | 32.1 | 51.0 | 48.8 | | schematic, idle |
-| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle |
+| idle residual (mV) | 0.41 | 0.52 | 0.47 | 0.45 | at most 25 | schematic, idle, clean-clone run at 8e4a235 |
+| idle common-mode shift (mV) | 0.10 | 0.81 | 1.31 | 1.05 | at most 40 | schematic, idle, clean-clone run at 8e4a235 |
+| pad common-mode excursion after idle entry (mV) | 39.5 | 32.1 | 51.0 | 49.1 | | schematic, idle, clean-clone run at 8e4a235 |
+| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle, clean-clone run at 8e4a235 |
 | calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 | | schematic, comparators |
 | long and short channel loss at 5 GHz (dB) | 14.27, 4.26 | | | | 14 to 14.5, 4 to 4.5 | channel model, channel |
 
@@ -51,8 +51,9 @@ offset lies between -0.63 and +0.83 % of the termination resistance,
 dcc_det's between -0.49 and +0.35 % of duty, and the termination after a SAR
 calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
 bench's 20 samples all ran by hand at commit d081766 (schematic, each with
-signoff's sample header), with at most 23.27 mV of residual (sample 4,
-against 25 mV) and 1.08 mV of common-mode shift (sample 9). Samples 11 and 19
+signoff's sample header) and in the clean-clone run at commit 8e4a235, with
+at most 23.27 mV of residual (sample 4, against 25 mV) and 1.08 mV of
+common-mode shift (sample 9). Samples 11 and 19
 had failed their operating point before the idle deck's clock was started at
 its mean (doc/notes/idle-mismatch-op.md).
 
@@ -80,9 +81,10 @@ term code nearest 50 ohm, 22).
 The transistor lane at every corner comes from `make lane CORNER=...` run by
 hand for the four corners at once at commit ec1118a (schematic, records in
 `results/lane-*.txt`), with the codes above. The clean-clone `bash .ci/run`
-at commit 6771ace printed the same figures to the last digit, except the CPU
-times (2,536 to 3,102 s, 1.64 to 2.01 s a UI with the 80 ns settling run
-counted):
+runs at commits 6771ace and 8e4a235 printed the same figures to the last
+digit, except the CPU times; the CPU row below is from the run at 8e4a235,
+after the cheaper duty and mode runs (1.56 to 1.92 s a UI with the 80 ns
+settling run counted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -94,7 +96,7 @@ counted):
 | energy, long and short mode (pJ/bit) | 25.9, 20.5 | 22.0, 17.5 | 20.9, 16.5 | 30.8, 24.3 | 34 and 23 at tt |
 | smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.512 | 0.397 | |
 | first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 | |
-| whole lane bench (CPU s) | 2,577 | 2,549 | 2,935 | 3,034 | 1,200 (target) |
+| whole lane bench (CPU s) | 2,396 | 2,286 | 2,693 | 2,806 | 1,200 (target) |
 
 The model and the lane are 22.1 % apart at ss_hot against the 20 % of
 model_agreement, which stays in `signoff/pending` with its two attempts
@@ -105,13 +107,14 @@ driver deck shows between modes (54.1 mW at tt). A clean lane run compares
 127 bits, and ngspice's devices are noiseless in transient, so it proves no
 error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
 
-The clean-clone `bash .ci/run` at commit 6771ace took 74.5 minutes of wall
-time on 8 cores (430 CPU minutes; the specification rows 54 minutes, the three
-planted faults 18), past the 45-minute bound, with the lane benches the
-longest runs, and that is listed in `signoff/pending`. It ended SIGNOFF OPEN:
-every failure in it is a row of `signoff/pending`, and the three faults were
-caught. Mismatch samples 11 and 19 of the idle rows failed their operating
-point there; they run since the idle deck's clock starts at its mean.
+The clean-clone `bash .ci/run` at commit 8e4a235 (../shared beside it, an
+empty HOME) took 69.6 minutes of wall time on 8 cores (the specification rows
+52 minutes, the three planted faults 15), past the 45-minute bound, with the
+lane benches the longest runs (74.5 minutes at commit 6771ace before the
+cheaper duty, mode and mismatch-sample runs), and that is listed in
+`signoff/pending`. It ended SIGNOFF OPEN: every failure in it is a row of
+`signoff/pending`, the three faults were caught, and all 20 mismatch samples
+of the idle rows ran and held.
 
 ## Use
 
