@@ -40,4 +40,4 @@ The gap is therefore at the pads already, in what reaches them through the tree 
 
 ### A check on the tree's data phase (no attempt)
 
-The e and o inputs of tx_final in the four lane runs at commit ec1118a (results/lane-*.txt), read from their saved waveforms outside the project over 40 to 52 ns: their differential crossings come 75 ps (tt), 99 ps (ss_hot), 84 ps (ss_cold) and 56 ps (ff_cold) after the rising crossing of the clock source's clk5_p side, with under 0.3 ps of spread, and they swing 260, 256, 232 and 267 mV a side with 20 to 80 % edges of about 32, 40, 40 and 24 ps (read at the lane's 4 ps output step). The pulse bench changes e and o at that rising crossing, with 300 mV a side. The pulse bench at ss_hot (term code 22, codes 4/31/15) with its data moved 99 ps later, to the lane's phase, gave a model eye of 146.58 mV against 146.80 mV, so the phase alone does not explain the gap. Swing and edge are no worse at ss_hot than at ss_cold, where the model and the lane are 7.6 % apart.
+The e and o inputs of tx_final in the four lane runs at commit ec1118a (results/lane-*.txt), read from their saved waveforms outside the project over 40 to 52 ns: their differential crossings come 75 ps (tt), 99 ps (ss_hot), 84 ps (ss_cold) and 56 ps (ff_cold) after the rising crossing of the clock source's clk5_p side, with under 0.3 ps of spread, and they swing 260, 256, 232 and 267 mV a side with 20 to 80 % edges of about 32, 40, 40 and 24 ps (read at the lane's 4 ps output step). The pulse bench changes e and o at that rising crossing, with 300 mV a side. The pulse bench at ss_hot (term code 22, codes 4/31/15) with its data moved 99 ps later, to the lane's phase, gave a model eye of 146.58 mV against 146.80 mV, so the phase alone does not explain the gap. Swing and edge are no worse at ss_hot than at ss_cold, where the model and the lane are 7.6 % apart. The pulse bench at ss_hot with e and o at the lane's 256 mV a side and 60 ps ramps gave 146.70 mV against 146.80 mV with its own 300 mV and 25 ps, so the tree's swing and edges do not explain it either. What stays outside the model's pulses is whatever reaches the pads through the real clock chain, the shared bias lines and supplies, or a tail longer than the pulse bench's eight-bit steps; none of these has been run apart yet.
