@@ -110,8 +110,8 @@ error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
 The clean-clone `bash .ci/run` at commit 8e4a235 (../shared beside it, an
 empty HOME) took 69.6 minutes of wall time on 8 cores (the specification rows
 52 minutes, the three planted faults 15), and the one at commit 99667a4,
-which changed only documents, 61.3 minutes (44 and 16), past the 45-minute
-bound, with the lane benches the longest runs (74.5 minutes at commit 6771ace
+which changed only documents and the reasons of pending rows, 61.3 minutes
+(44 and 16), past the 45-minute bound, with the lane benches the longest runs (74.5 minutes at commit 6771ace
 before the cheaper duty, mode and mismatch-sample runs), and that is listed
 in `signoff/pending`. Each ended SIGNOFF OPEN: every failure in it is a row of
 `signoff/pending`, the three faults were caught, and all 20 mismatch samples
