@@ -26,16 +26,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def duty_codes(ctx, codes):
-    """duty of the buffered clock that dcc_det watches, at each dcc code, from tx_final alone"""
-    result = {}
-    for code in codes:
-        # a 2 ps step limit moved the duty by at most 0.022 % against 1 ps at tt, in 60 % of the time
-        text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"], max_step=DUTY_STEP)
-        data = tx_final.simulate(ctx, f"duty{code}", text)
-        ck5o = tx_final.voltage(data, "ck5o_p") - tx_final.voltage(data, "ck5o_n")
-        result[code] = tx_final.duty(data["time"], ck5o, 1.5e-9)
-    return result
+def duty(ctx, code):
+    """duty of the buffered clock that dcc_det watches, at one dcc code, from tx_final alone"""
+    # a 2 ps step limit moved the duty by at most 0.022 % against 1 ps at tt, in 60 % of the time
+    text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"], max_step=DUTY_STEP)
+    data = tx_final.simulate(ctx, f"duty{code}", text)
+    ck5o = tx_final.voltage(data, "ck5o_p") - tx_final.voltage(data, "ck5o_n")
+    return tx_final.duty(data["time"], ck5o, 1.5e-9)
 
 
 def duty_table(measured):
@@ -72,11 +69,14 @@ def training(ctx):
 
     The lane bench runs this same part before the whole slice, so its codes come from its own run.
     """
-    figures = {}
-    (_,), ohms = driver.term_codes(ctx, [50.0])
-
-    figures.update(comparators.comparator_figures(ctx))
-    duties = duty_codes(ctx, DUTY_CODES)
+    # the term codes, the comparators and the duty runs need nothing from each other
+    jobs = [
+        lambda: driver.term_codes(sim.subcontext(ctx, "termcodes"), [50.0]),
+        lambda: comparators.comparator_figures(sim.subcontext(ctx, "comparators")),
+    ]
+    jobs += [lambda code=code: duty(sim.subcontext(ctx, f"duty{code}"), code) for code in DUTY_CODES]
+    ((_,), ohms), figures, *duty_values = sim.side_by_side(jobs)
+    duties = dict(zip(DUTY_CODES, duty_values))
     for code, value in duties.items():
         figures[f"duty_code{code}_pct"] = value
 

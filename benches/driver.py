@@ -281,46 +281,52 @@ def idle_check(ctx, term_code, codes, term_ohm):
 def figures(ctx, term_code, ohms):
     """swing, edge, supply currents, rout, de-emphasis ladder and idle figures at one term code"""
     result = {"term_code": term_code, "term_ohm": float(ohms[term_code])}
-
-    # swing and edges, de-emphasis off
     codes = {"pre": 0, "main": 50, "post": 0}
-    t, diff, raw = run_pattern(ctx, "swing", codes, term_code, slow_bits())
-    settle_from = 2 * RUN_BITS * UI - UI
-    _, _, edges = run_levels(t, diff, settle_from)
-    swing = measure.settled_swing(t, diff, settle_from, (RUN_BITS - 0.5) * UI)
-    result["swing_mvppd"] = 1000 * swing
-    result["edge_ps"] = 1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2)
-    for name, source in (("driver", "i(vvdrv)"), ("predrv", "i(vvpd)")):
-        current = measure.mean_over(t, np.real(raw[source]), 2 * RUN_BITS * UI, t[-1])
-        result[f"{name}_vcc_ma"] = -1000 * current
 
-    rout_p, rout_n = [], []
-    for main_high in (True, False):
-        p, n = rout(ctx, term_code, codes, main_high)
-        rout_p.append(p)
-        rout_n.append(n)
-    result["rout_p_ohm"] = measure.worst_resistance(rout_p, 50.0)
-    result["rout_n_ohm"] = measure.worst_resistance(rout_n, 50.0)
+    def swing_run():
+        # swing and edges, de-emphasis off
+        sub = sim.subcontext(ctx, "swing")
+        t, diff, raw = run_pattern(sub, "swing", codes, term_code, slow_bits())
+        settle_from = 2 * RUN_BITS * UI - UI
+        _, _, edges = run_levels(t, diff, settle_from)
+        swing = measure.settled_swing(t, diff, settle_from, (RUN_BITS - 0.5) * UI)
+        figures = {"swing_mvppd": 1000 * swing, "edge_ps": 1e12 * edge_time(t, diff, edges, swing / 2, -swing / 2)}
+        for name, source in (("driver", "i(vvdrv)"), ("predrv", "i(vvpd)")):
+            current = measure.mean_over(t, np.real(raw[source]), 2 * RUN_BITS * UI, t[-1])
+            figures[f"{name}_vcc_ma"] = -1000 * current
+        return figures
 
-    # de-emphasis ladder from static tap states
-    ladder = deemph_ladder(ctx, term_code)
+    def transient_ratio(post):
+        # the de-emphasis ratio read at mid-UI in a transient, with the edge loss of the first bit
+        tap_codes = {"pre": 0, "main": 50 - post, "post": post}
+        t, diff, _ = run_pattern(sim.subcontext(ctx, f"deemph{post}"), f"deemph{post}", tap_codes, term_code,
+                                 slow_bits(4))
+        transition, settled, _ = run_levels(t, diff, RUN_BITS * UI - UI)
+        return 20 * math.log10(np.mean(transition) / np.mean(settled))
+
+    # every run below needs nothing from the others
+    jobs = [
+        swing_run,
+        lambda: rout(sim.subcontext(ctx, "rout_high"), term_code, codes, True),
+        lambda: rout(sim.subcontext(ctx, "rout_low"), term_code, codes, False),
+        # de-emphasis ladder from static tap states
+        lambda: deemph_ladder(sim.subcontext(ctx, "ladder"), term_code),
+        lambda: transient_ratio(0),
+        lambda: transient_ratio(15),
+        lambda: idle_check(sim.subcontext(ctx, "idle"), term_code, {"pre": 2, "main": 40, "post": 8},
+                           result["term_ohm"]),
+    ]
+    swing, rout_high, rout_low, ladder, transient_min, transient_max, (residual, shift) = sim.side_by_side(jobs)
+
+    result.update(swing)
+    result["rout_p_ohm"] = measure.worst_resistance([rout_high[0], rout_low[0]], 50.0)
+    result["rout_n_ohm"] = measure.worst_resistance([rout_high[1], rout_low[1]], 50.0)
     print("deemph_db = " + " ".join(f"{x:.3f}" for x in ladder.db), file=sys.stderr)
     result["deemph_min_db"] = ladder.minimum
     result["deemph_max_db"] = ladder.maximum
     result["deemph_step_db"] = ladder.step
-
-    # the same ratio read at mid-UI in a transient, with the edge loss of the first bit
-    transient = []
-    for post in (0, 15):
-        codes = {"pre": 0, "main": 50 - post, "post": post}
-        t, diff, _ = run_pattern(ctx, f"deemph{post}", codes, term_code, slow_bits(4))
-        transition, settled, _ = run_levels(t, diff, RUN_BITS * UI - UI)
-        transient.append(20 * math.log10(np.mean(transition) / np.mean(settled)))
-    result["deemph_transient_min_db"] = transient[0]
-    result["deemph_transient_max_db"] = transient[1]
-
-    # idle
-    residual, shift = idle_check(ctx, term_code, {"pre": 2, "main": 40, "post": 8}, result["term_ohm"])
+    result["deemph_transient_min_db"] = transient_min
+    result["deemph_transient_max_db"] = transient_max
     result["residual_mv"] = 1000 * residual
     result["cm_shift_mv"] = 1000 * abs(shift)
     return result

@@ -6,7 +6,6 @@ import os
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse
-import copy
 import sys
 
 import numpy as np
@@ -173,22 +172,20 @@ def main():
     figures = analyse(ctx, setup, raw, hbts, args.bits, pulses)
     figures["model_choice_eye_height_mv"] = trained["model_eye_height_mv"]
 
-    if args.no_modes:
-        report(ctx, figures, cpu_settle, cpu_lane, lane_s)
-        return
-
-    # short mode: the long-mode figure less the saving that the final muxes and driver show
-    modes = copy.copy(ctx)
-    modes.rundir = ctx.rundir / "modes"
-    modes.rundir.mkdir(exist_ok=True)
-    long_power = idle.active_power(modes, setup.term_code, setup.codes, True)
-    short_power = idle.active_power(modes, setup.term_code, SHORT_CODES, False)
-    figures["mode_saving_mw"] = (long_power - short_power) * 1e3
-    figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
+    # the short-mode energy is read only where a locked row reads it
+    modes = not args.no_modes and ctx.corner in sim.figure_corners("lane.energy_short_pj")
+    if modes:
+        # short mode: the long-mode figure less the saving that the final muxes and driver show
+        long_power, short_power = sim.side_by_side([
+            lambda: idle.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
+            lambda: idle.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False),
+        ])
+        figures["mode_saving_mw"] = (long_power - short_power) * 1e3
+        figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
 
     # every UI of the settling, lane and mode runs; the block runs count in cpu_s only
     cpu = blocks.cpu_seconds()
-    simulated = args.settle_ns * 1e-9 + lane_s + 2 * idle.boundary(idle.POWER_WORD)
+    simulated = args.settle_ns * 1e-9 + lane_s + (2 * idle.boundary(idle.POWER_WORD) if modes else 0.0)
     figures["cpu_training_s"] = cpu_training
     figures["cpu_modes_s"] = cpu - cpu_training - cpu_settle - cpu_lane
     figures["cpu_s"] = cpu

@@ -168,15 +168,12 @@ def unit_pulses(responses):
 
 def pulse_responses(ctx, term_code):
     """Per-unit differential pulse of each tap at the pads into the channel's port impedance."""
-    responses, launch = [], None
-    for index, codes in enumerate(SOLVE_CODES):
-        grid, wave = simulate(ctx, f"pulse{index}", codes, term_code)
-        if launch is None:
-            launch = launch_time(grid, wave)
-        responses.append(step_pulse(grid, wave, launch))
-    units = unit_pulses(responses)
-
-    grid, wave = simulate(ctx, "pulse_check", CHECK_CODES, term_code)
+    names = [f"pulse{index}" for index in range(len(SOLVE_CODES))] + ["pulse_check"]
+    jobs = [lambda name=name, codes=codes: simulate(sim.subcontext(ctx, name), name, codes, term_code)
+            for name, codes in zip(names, SOLVE_CODES + (CHECK_CODES,))]
+    *solved, (grid, wave) = sim.side_by_side(jobs)
+    launch = launch_time(*solved[0])
+    units = unit_pulses([step_pulse(g, w, launch) for g, w in solved])
     simulated = step_pulse(grid, wave, launch)
     predicted = model.combine(units, CHECK_CODES)
     linearity = 100 * float(np.max(np.abs(simulated - predicted)) / np.max(np.abs(simulated)))

@@ -264,7 +264,16 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), 
 # runs
 
 def simulate(ctx, name, text):
-    sim.run(text, ctx.rundir, name=name)
+    try:
+        sim.run(text, ctx.rundir, name=name)
+    except sim.SimulationError as failure:
+        # ss MOS and HBTs with bcs passives reach the operating point only with 1 gohm from every
+        # node to ground, while the amplifiers' cascode diode is not yet conducting
+        # (doc/notes/crossed-tx_final.md)
+        if "operating point" not in str(failure):
+            raise
+        print(f"{name}: operating point retried with 1 gohm shunts", file=sys.stderr)
+        sim.run(text.replace("\n.control\n", "\n.options rshunt=1e9\n.control\n", 1), ctx.rundir, name=name)
     raw = ctx.rundir / "tx_final.raw"
     data = sim.read_raw(raw)
     (ctx.rundir / f"{name}.raw").write_bytes(raw.read_bytes())

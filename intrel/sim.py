@@ -1,9 +1,11 @@
 """ngspice runs for the benches: corner headers, one run folder a run, raw output."""
 
+import copy
 import os
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +39,17 @@ def pdk_models():
 def corners():
     with open(LIMITS, "rb") as handle:
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def figure_corners(figure):
+    """Corners at which the locked rows read a figure; a row that names none reads every corner."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    names = set()
+    for row in limits.get("spec", []):
+        if row["figure"] == figure:
+            names.update(row.get("corners", [c["name"] for c in limits["corner"]]))
+    return names
 
 
 def corner_header(name):
@@ -86,6 +99,25 @@ class Context:
             self.vcc = float(spec["params"]["vcc"])
             self.temp = float(spec["temp"])
         self.rundir.mkdir(parents=True, exist_ok=True)
+
+
+def subcontext(ctx, name):
+    """The same corner in a folder of its own, so that runs made side by side keep their files apart."""
+    sub = copy.copy(ctx)
+    sub.rundir = ctx.rundir / name
+    sub.rundir.mkdir(parents=True, exist_ok=True)
+    return sub
+
+
+def side_by_side(jobs):
+    """Call every job at once and return their results in order.
+
+    Each job makes its own ngspice runs, each on one thread, in a folder of its own. A failure is
+    raised once every job has ended.
+    """
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def write_spiceinit(rundir):

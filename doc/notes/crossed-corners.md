@@ -25,7 +25,7 @@ Every figure is from the schematic. CPU seconds are for one run on one thread.
 | clockpath | pass | pass | pass | pass | 237 to 258 |
 | tree | max_vbc_v 0.321 V | pass | max_vbc_v 0.324 V | pass | 472 to 842 |
 | ser40to8 | pass | pass | pass | pass | 68 to 84 |
-| tx_final | pass | pass | max_internal_vbc_v 0.306 V | operating point fails | 239 to 304 |
+| tx_final | pass | pass | max_internal_vbc_v 0.306 V | pass (operating point with 1 Gohm shunts) | 239 to 304 |
 | driver_op | vce_max_v 1.227 V | vbc_int_max_v 0.304 V, tail_max_v 0.783 V | tail_max_v 0.752 V | pass | 19 to 47 |
 | driver | pass | pass | pass | pass | 105 to 235 |
 | comparators | pass | pass | pass | pass | 30 to 39 |
@@ -37,6 +37,6 @@ ser40to8 and comparators were run before the clock and driver work was merged, w
 
 ## Configuration
 
-The misses are not rows of a configuration in CI. Each stands in signoff/pending under a key of the project's own with its figure (crossed_driver_ss_cold_high, crossed_driver_ff_hot_low, crossed_driver_ff_passive_wcs, crossed_final_ff_passive_wcs, crossed_final_ss_passive_bcs, crossed_tree_ss_cold_high and crossed_tree_ff_passive_wcs), and `make crossed` repeats the runs. signoff/crossed.corners.toml holds only the corners, so the Makefile's signoff target leaves it out.
+The misses are not rows of a configuration in CI. Each stands in signoff/pending under a key of the project's own with its figure (crossed_driver_ss_cold_high, crossed_driver_ff_hot_low, crossed_driver_ff_passive_wcs, crossed_final_ff_passive_wcs, crossed_tree_ss_cold_high and crossed_tree_ff_passive_wcs), and `make crossed` repeats the runs. signoff/crossed.corners.toml holds only the corners, so the Makefile's signoff target leaves it out.
 
 The whole set of 36 runs took about 5,650 CPU s.
