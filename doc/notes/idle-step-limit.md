@@ -55,3 +55,7 @@ With the clock started at its mean (idle-mismatch-op.md), `benches/idle.py` at t
 | ss_hot | 310.7 | 0.52 | 0.81 | 32.08 | 5.197 | 10.88 | 1 |
 | ss_cold | 325.0 | 0.47 | 1.31 | 51.03 | 4.987 | 16.87 | 1 |
 | ff_cold | 395.3 | 0.45 | 1.05 | 49.08 | 4.668 | 25.62 | 1 |
+
+## One active word (failed, taken back)
+
+With idle entering one word after the exit at START in place of two (ENTRY_WORD 1, WAKE_WORD 3, EXIT_WORD 4), `benches/idle.py --corner tt` by hand at commit 99d9ecf (schematic, other runs beside it) took 258.4 CPU s, and mismatch sample 4 (signoff's header from the clean-clone run at commit afa217e) 142.0 s. The figures moved: at tt the residual read 1.22 mV against 0.41, the common-mode shift 1.50 mV against 0.10 and the active pad common mode 2.0508 V against 2.0520 V, and sample 4's shift 1.96 mV against 0.27. The first word after the exit is still settling, so its mean is not the active level that the shift is taken against. The deck went back to two active words.
