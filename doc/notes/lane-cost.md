@@ -96,3 +96,11 @@ Two parts of the bench around the lane were made cheaper at commit d081766, each
 
 - The three duty runs of tx_final that give the duty at DCC codes 0, 32 and 63 run at a 2 ps step limit in place of 1 ps. At tt, by hand on a loaded machine, they took 88.2 CPU s in place of 150.4 s, and the duty moved by at most 0.022 % (42.612, 49.794 and 56.495 % against 42.601, 49.803 and 56.517 %). The blocks bench at tt then gave the same codes (13/32/1/34/15) and the same driver figures as the clean-clone run at commit 92503d0.
 - The two mode runs stop after the first active word (doc/notes/idle-step-limit.md), 5.1 ns in place of 9.1 ns.
+
+## Warm thermal nodes and bias lines (failed)
+
+Outside the project at commit 99d9ecf, two ss_hot lanes by hand started from power-up as now, with the HBT thermal nodes and the seven bias lines also given the settling run's last values by `.ic` (results/attempts/lane_cost-3.txt). With the 20 ns hold the eye read 121.9 mV against 120.2 mV cold, at 1,666.5 CPU s for the lane's 56.9 ns. With an 8 ns hold the lane was 44.1 ns and 1,367.7 CPU s, but the eye read 90.2 mV: the slice still settles for more than 10 ns after the idle exit, whatever its start temperature. Neither was kept.
+
+## Runs side by side
+
+The bench's block runs need nothing from each other within each stage: the term codes, the comparators and the three duty runs, then the four pulse runs, then (in the blocks bench) the driver's seven runs. Since commit 99d9ecf each stage runs side by side, one ngspice process a run on one thread, each in a folder of its own under the bench's run folder. The CPU time is the same, and the wall time of the blocks bench at tt went from about 6.3 minutes in the clean-clone run at commit afa217e to 2.2 minutes by hand, with the same figures to the last printed digit. The lane's short-mode runs are made only at the corners where a locked row reads the short-mode energy (tt), side by side.

@@ -41,3 +41,12 @@ Once the clock-chain, bias and driver cells had changed, the lane started from t
 The lane therefore starts from power-up again, with the clock held for 20 ns, the pads at the levels of a short settling run without the channel, and every channel node at the receiver's bias. At tt it passed its start and ran at about 3 ns of simulated time a minute on a loaded machine. The power-up adds 20 ns of small steps. By hand on the final tree (`benches/lane.py --corner tt`), the whole bench took 2,354 CPU s (training 278, settle 30, lane 1,713, mode runs 333) with 0 errors in 127 bits, so the lane's limit is 90 minutes, to leave room for the slower corners under CI's load.
 
 Before that, an .ic on dcc_det's inner nodes had asked KLU for a matrix element that it could not create ("out of memory" before the first step), so the comparators' nodes were left out of the .ic set. The power-up start gives .ic only to the pads and the channel, so that filter went with it.
+
+## Node sets from the settling run (failed)
+
+The lane from the 80 ns settling run's whole node state was tried once more at tt on the present cells (outside the project, commit 99d9ecf, clock starting 0.3 ns into the lane), the comparators' inner nodes left out for KLU as before:
+
+- With `.ic` on the 5,964 nodes and no uic, the operating point went to dynamic gmin stepping and had not finished after about 18 CPU minutes, when it was stopped.
+- With `.nodeset` on the same nodes in place of `.ic`, the same: gmin stepping, stopped after 9 CPU minutes.
+
+So the whole-slice operating point stays out of reach even from the settled state, and the lane keeps its power-up start.
