@@ -78,8 +78,8 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
         ctx.header,
         ctx.netlist,
         f".include {sim.ROOT / 'channel' / 'long.spice'}",
-        slicedeck.supplies(setup),
-        "rib sib ibias 50",
+        slicedeck.rails(setup),
+        slicedeck.bias_input(setup),
         "vrx vrx 0 1.25",
         f"vrxrail vrxrail 0 {vcc}",
     ]

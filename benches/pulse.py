@@ -46,8 +46,8 @@ def deck(ctx, codes, term_code, options=""):
         "driver pulse testbench",
         ctx.header,
         ctx.netlist,
-        slicedeck.supplies(setup),
-        "rib sib ibias 50",
+        slicedeck.rails(setup),
+        slicedeck.bias_input(setup),
     ]
 
     lines.append("* 5 GHz clock through 50 ohm")

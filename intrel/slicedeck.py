@@ -100,15 +100,6 @@ def hbt_nets(cell_text):
     return pairs
 
 
-def supplies(setup):
-    if not setup.power_up:
-        return "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\niib 0 sib 100u"
-    # supplies from zero, then ibias, each with a real edge
-    return ("vvcc vcc 0 pwl(0 0 1n {vcc})\n"
-            "vvdd vdd 0 pwl(0 0 1n {vdd})\n"
-            "iib 0 sib pwl(0 0 1.5n 0 2n 100u)")
-
-
 def rails(setup):
     if not setup.power_up:
         return "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}"
@@ -116,7 +107,11 @@ def rails(setup):
 
 
 def bias_input(setup):
-    """Bench reference of ibias: a fixed source through a resistor into the bias cell's diode."""
+    """Bench reference of ibias: a fixed source through a resistor into the bias cell's diode.
+
+    Every deck that holds the bias cell with the driver takes this one source, so that the model's
+    pulses and the lane see the same ibias at each corner.
+    """
     level = f"pwl(0 0 1.5n 0 2n {BIAS_SOURCE})" if setup.power_up else f"{BIAS_SOURCE}"
     return f"vbias sbias 0 {level}\nrbias sbias ibias {BIAS_RESISTOR:.6g}"
 
