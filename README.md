@@ -58,9 +58,9 @@ had failed their operating point before the idle deck's clock was started at
 its mean (doc/notes/idle-mismatch-op.md).
 
 The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
-ss_cold and about 103 uA hot), while the block benches behind the model use
-an ideal 100 uA, so the model's comparison with the lane carries up to 3 % of
-bias difference. The lane prints `ibias_ua`.
+ss_cold and about 103 uA hot), and since commit 2832485 the pulse and idle
+decks behind the model and the idle rows take the same source, so the model
+and the lane see the same bias at each corner. The lane prints `ibias_ua`.
 
 The logic found these codes on the model at each corner, and the lane runs
 with exactly them (clean-clone run, blocks bench):

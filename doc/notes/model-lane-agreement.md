@@ -41,3 +41,18 @@ The gap is therefore at the pads already, in what reaches them through the tree 
 ### A check on the tree's data phase (no attempt)
 
 The e and o inputs of tx_final in the four lane runs at commit ec1118a (results/lane-*.txt), read from their saved waveforms outside the project over 40 to 52 ns: their differential crossings come 75 ps (tt), 99 ps (ss_hot), 84 ps (ss_cold) and 56 ps (ff_cold) after the rising crossing of the clock source's clk5_p side, with under 0.3 ps of spread, and they swing 260, 256, 232 and 267 mV a side with 20 to 80 % edges of about 32, 40, 40 and 24 ps (read at the lane's 4 ps output step). The pulse bench changes e and o at that rising crossing, with 300 mV a side. The pulse bench at ss_hot (term code 22, codes 4/31/15) with its data moved 99 ps later, to the lane's phase, gave a model eye of 146.58 mV against 146.80 mV, so the phase alone does not explain the gap. Swing and edge are no worse at ss_hot than at ss_cold, where the model and the lane are 7.6 % apart. The pulse bench at ss_hot with e and o at the lane's 256 mV a side and 60 ps ramps gave 146.70 mV against 146.80 mV with its own 300 mV and 25 ps, so the tree's swing and edges do not explain it either. What stays outside the model's pulses is whatever reaches the pads through the real clock chain, the shared bias lines and supplies, or a tail longer than the pulse bench's eight-bit steps; none of these has been run apart yet.
+
+### Where the 22 % goes at ss_hot (checks, no attempt)
+
+Each check below was run by hand outside the project at commits afa217e to 99d9ecf, schematic, at ss_hot with the lane's codes (term 22, dcc 32, taps 4/31/15), against the model's eye of 146.8 mV for the same bits.
+
+- The lane's far end, fitted bit by bit to the model's far-end pulses superposed for the sent bits (slice.raw of the clean-clone run at commit afa217e), is 0.926 times the model with 2.8 mV rms left over (6.9 mV at most). The same fit gives 0.981 and 1.4 mV at tt, 0.945 and 1.4 mV at ss_cold and 1.007 and 1.6 mV at ff_cold. Over 45 to 54 ns the ss_hot gain moves from 0.921 to 0.933.
+- The idle deck (tx_final, predrivers, driver, terminations, pads, bias cell, long channel and receiver pads, with the slice's B-source clock and ideal e and o sources) run with 200 bits of PRBS7 at the lane's codes gives a far-end eye of 137.7 mV, 6.6 % under the model, with a fitted gain of 0.964 and 2.0 mV rms left over. Moving its e and o to the lane's phase (99 ps after the rising clock crossing) gave 137.9 mV, and also to the lane's 256 mV and 60 ps ramps 137.7 mV. So about a third of the gap is in tx_final and the driver around the ideal sources, and two thirds between that deck and the lane.
+- Between the idle deck and the lane, nbl_drv sits 0.8 mV lower in the lane and the main predriver's output swing is 1.6 % smaller. The lane's ibias, 2.5 V through 20.4 kohm, is 98.8 uA at ss_hot, where the pulse and idle decks fed 100 uA.
+- nbl_dp ripples 6.7 mV peak to peak in the lane against 1.9 mV in the idle deck, from the tree's 172 tail units. A lane with the main predriver's tail moved from nbl_dp to nbl_drv read 120.4 mV against 120.2 mV, so the ripple is not the cause. The top level was not changed.
+- The receiver pad is 216 fF at ss_hot against the model's 200 fF (AC run of the pad cell at 1.25 V). With 216 fF the model reads 146.3 mV, 0.4 % less.
+- A lane whose HBT thermal nodes and bias lines start at the settling run's values read 121.9 mV (20.5 %); it was not kept (results/attempts/lane_cost-3.txt).
+
+### Attempt 3: one bias source
+
+The pulse and idle decks now take ibias from the lane's own source, 2.5 V through 20.4 kohm (`slicedeck.bias_input`), in place of an ideal 100 uA, so that the model's pulses see the bias that the lane sees at each corner. The blocks bench by hand at ss_hot (commit 2832485) chose the same codes as before and gave a model eye of 145.24 mV against 146.80 mV; tt, ss_cold and ff_cold pulse runs outside the project gave 176.9, 157.5 and 217.5 mV against 176.3, 160.7 and 214.6 mV, with the same codes. The idle bench at tt moved by at most 0.3 mV (residual 0.41 mV, common-mode shift 0.06 mV, excursion 39.71 mV). Against the lane's 120.2 mV the ss_hot model is 20.8 % apart, still over 20 %. The lane's result is in results/attempts/model_agreement-3.txt.
