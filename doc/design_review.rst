@@ -256,9 +256,13 @@ the tree beyond its ports, the solver options or tx_final's resized stages.
        while the block benches use 100 uA, which biases the model comparison
        by up to 3 %.
      - minor
-     - The lane prints ``ibias_ua``. The block benches keep their ideal
-       100 uA, and the difference is stated beside the model comparison.
-     - The lane's ``ibias_ua`` at every corner.
+     - The lane prints ``ibias_ua``. Since commit 2832485 the pulse and
+       idle decks, which feed the model and the idle rows, take the lane's
+       own source (``slicedeck.bias_input``); the other block benches keep
+       their ideal 100 uA.
+     - The lane's ``ibias_ua`` at every corner, and the model's eye at
+       ss_hot, 145.24 mV against 146.80 mV with the ideal source (blocks
+       bench by hand at commit 2832485, schematic).
    * - C6
      - The dummy loads draw the full dp and tap feeds in idle and short mode,
        so the bias cell takes about 10 mW against 2.3 mW before.

@@ -110,12 +110,16 @@ def subcontext(ctx, name):
 
 
 def side_by_side(jobs):
-    """Call every job at once and return their results in order.
+    """Call every job and return their results in order.
 
-    Each job makes its own ngspice runs, each on one thread, in a folder of its own. A failure is
-    raised once every job has ended.
+    Each job makes its own ngspice runs, each on one thread, in a folder of its own. By hand the
+    jobs run at once. Under signoff, which already keeps every core busy with one bench run each,
+    they run one after another: side by side there, they slowed the lanes of the clean-clone run at
+    commit 0b21362 by oversubscribing the cores (doc/notes/lane-cost.md). A failure is raised once
+    every job has ended.
     """
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    workers = 1 if os.environ.get("SIGNOFF_DIR") else len(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(job) for job in jobs]
     return [future.result() for future in futures]
 

@@ -20,10 +20,25 @@ def test_side_by_side_keeps_the_order_of_the_jobs():
     assert sim.side_by_side([job("a", 0.05), job("b", 0.0), job("c", 0.02)]) == ["a", "b", "c"]
 
 
-def test_side_by_side_runs_the_jobs_at_once():
+def test_side_by_side_runs_the_jobs_at_once(monkeypatch):
     # three jobs that each wait for all three to have started finish only if they run together
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     barrier = threading.Barrier(3, timeout=5)
     assert sim.side_by_side([barrier.wait] * 3) is not None
+
+
+def test_side_by_side_runs_one_job_at_a_time_under_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    running, most = [], []
+
+    def job():
+        running.append(1)
+        most.append(len(running))
+        time.sleep(0.02)
+        running.pop()
+
+    sim.side_by_side([job] * 4)
+    assert max(most) == 1
 
 
 def test_side_by_side_raises_after_every_job_has_ended():

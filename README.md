@@ -145,6 +145,14 @@ design-review benches of `doc/design_review.rst`), `make lane-reference`
 `make crossed` (each block's short bench at the crossed corners of
 `signoff/crossed.corners.toml`, doc/notes/crossed-corners.md).
 
+Every ngspice run uses one thread. The blocks and lane benches start the
+block runs that need nothing from each other side by side, in folders of
+their own: up to five at a time (term codes, comparators and the three duty
+runs), then the four pulse runs, and in the blocks bench the driver's seven
+runs. By hand a bench therefore briefly takes up to seven cores, and its CPU
+time is the same as when the runs follow one another. Under signoff, which
+already runs one bench a core, the runs follow one another.
+
 The package names of the specification are all served: scikit-rf for the
 channel fit, NumPy for the statistical eye.
 
