@@ -14,7 +14,7 @@ so no figure comes from an extracted layout. Model figures come from the
 Python model on pulse responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
-commit 694368e (the clean-clone run). The lane compares 127 PRBS7 bits a run,
+commit 0b21362 (the clean-clone run). The lane compares 127 PRBS7 bits a run,
 and ngspice's devices are noiseless in transient, so a clean run shows the
 eye but proves no error rate.
 
@@ -105,10 +105,11 @@ Lane
 The lane runs every block of the data path as transistors, the long channel
 and the far-end receiver, from power-up with the clock held 20 ns, with the
 codes that the logic found on the model at the same corner (next section).
-The figures below come from ``make lane CORNER=...`` run by hand for the four
-corners at commit ec1118a (schematic; records in results/lane-*.txt). The
-clean-clone runs of ``bash .ci/run`` at commits 6771ace and 8e4a235 printed
-the same figures.
+The figures below come from the clean-clone run (schematic). Bits, eyes,
+energy and Vce are the same to the last digit as those of
+``make lane CORNER=...`` run by hand for the four corners at commit ec1118a
+(records in results/lane-*.txt); the model's eye moved with the pulse decks'
+ibias source.
 
 .. list-table::
    :header-rows: 1
@@ -138,16 +139,16 @@ the same figures.
      - 0.880
      - at least 0.5
    * - model eye for the same bits (mV)
-     - 176.3
-     - 146.8
-     - 160.7
-     - 216.4
+     - 176.9
+     - 145.2
+     - 157.5
+     - 219.3
      - 
    * - model against lane (%)
-     - 4.0
-     - 22.1
-     - 7.6
-     - 2.2
+     - 4.3
+     - 20.8
+     - 5.4
+     - 3.6
      - at most 20
    * - energy, long mode (pJ/bit)
      - 25.93
@@ -156,10 +157,10 @@ the same figures.
      - 30.79
      - at most 34 (tt)
    * - energy, short mode (pJ/bit)
-     - 20.53
-     - 17.49
-     - 16.48
-     - 24.34
+     - 20.51
+     - not run
+     - not run
+     - not run
      - at most 23 (tt)
    * - smallest HBT Vce while data ran (V)
      - 0.342
@@ -169,8 +170,9 @@ the same figures.
      - 
 
 Short mode is the long-mode figure less the saving that the final-mux and
-driver deck of ``benches/idle.py`` shows between modes (54.1 mW at tt). At
-ss_hot the model and the lane are 22.1 % apart, over the 20 % of the
+driver deck of ``benches/idle.py`` shows between modes (54.3 mW at tt); those
+runs are made only at tt, where the energy rows read the figure. At
+ss_hot the model and the lane are 20.8 % apart, over the 20 % of the
 specification's agreement row, which is listed as unmet in signoff/pending
 (doc/notes/model-lane-agreement.md). The plot is the tt eye of the same run.
 
@@ -210,20 +212,22 @@ puts out.
      - 2, 33, 15
      - 2, 33, 15
    * - model eye height, 127-bit PRBS7 (mV)
-     - 176.3
-     - 146.8
-     - 160.7
-     - 216.4
+     - 176.9
+     - 145.2
+     - 157.5
+     - 219.3
    * - model eye height and width at 1e-12 (mV, UI)
-     - 140.8, 0.678
-     - 118.8, 0.670
-     - 133.6, 0.675
-     - 180.0, 0.680
+     - 140.8, 0.680
+     - 118.4, 0.670
+     - 131.2, 0.678
+     - 182.0, 0.678
 
 The model figures assume RJ of 0.5 ps rms and DJ of 6 ps pp, and the
 figures at 1e-12 are estimates. The post code sits at its top code of 15 at
 every corner. The training trace at tt, from the logic's RTL around the slice
-model, is below, and the model's eye against BER at ss_hot follows it.
+model, is below, and the model's eye against BER at ss_hot follows it. That
+plot was made before the pulse decks took the lane's ibias source, with the
+ideal 100 uA (model eye 146.8 mV), and was not made again.
 
 .. image:: plots/training_tt.png
 
@@ -290,8 +294,8 @@ at tt (``deemph_transient_min_db``).
 Electrical idle
 ---------------
 
-From ``benches/idle.py`` (schematic, the clean-clone run at commit
-8e4a235): the bias cell with the tree's 172 tail units as dummies,
+From ``benches/idle.py`` (schematic, the clean-clone run): the bias cell, fed
+by the lane's ibias source, with the tree's 172 tail units as dummies,
 tx_final, predrivers, driver, terminations, pads and the long channel with
 its far-end receiver, with idle entry and exit at word boundaries. The common-mode shift is the change in mean leg current, idle
 against active, times the calibrated termination, because the coupling
@@ -309,21 +313,21 @@ pad common-mode move after the entry instant, averaged over one UI.
      - limit
    * - residual differential (mV)
      - 0.41
-     - 0.52
-     - 0.47
-     - 0.45
+     - 0.51
+     - 0.46
+     - 0.46
      - at most 25
    * - common-mode shift (mV)
-     - 0.10
+     - 0.06
+     - 0.93
      - 0.81
-     - 1.31
-     - 1.05
+     - 1.32
      - at most 40
    * - pad common-mode excursion after entry (mV)
-     - 39.5
-     - 32.1
-     - 51.0
-     - 49.1
+     - 39.7
+     - 31.3
+     - 48.5
+     - 50.4
      -
    * - wake, dp_en to valid data at the pads (ns)
      - 4.78
@@ -333,10 +337,10 @@ pad common-mode move after the entry instant, averaged over one UI.
      - 20 (plan)
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-samples ran by hand at commit d081766 (schematic, each with signoff's sample
-header), and again in the clean-clone run at commit 8e4a235 with the same
-figures, and gave a residual of at most 23.27 mV (sample 4) against 25 mV and
-a common-mode shift of at most 1.08 mV (sample 9) against 40 mV. Samples 11
+samples ran in the clean-clone run and gave a residual of at most 23.31 mV
+(sample 4) against 25 mV and a common-mode shift of at most 1.12 mV
+(sample 9) against 40 mV; with the ideal 100 uA source, in the clean-clone
+run at commit 8e4a235, they gave 23.27 and 1.08 mV. Samples 11
 and 19 had failed the idle deck's operating point before the deck's clock was
 started at its mean (doc/notes/idle-mismatch-op.md). A mismatch sample stops
 when the idle window closes, so it gives no wake or exit figures. The driver's idle pull-downs have a bias line of their own

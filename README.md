@@ -27,7 +27,7 @@ areas and estimated wire loads. No block is drawn yet, so no figure comes from
 an extracted layout. Model figures come from the Python model on pulse
 responses simulated at the same corner. Unless a row says otherwise, the
 figures come from one `signoff run signoff/intrel.toml` in `bash .ci/run` on
-a clean clone of commit 694368e (called "the clean-clone run" below).
+a clean clone of commit 0b21362 (called "the clean-clone run" below).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -36,13 +36,13 @@ a clean clone of commit 694368e (called "the clean-clone run" below).
 | de-emphasis range (dB) | 0 to 7.61 | 0 to 7.26 | 0 to 7.51 | 0 to 7.72 | 0 to at least 6 | schematic, blocks |
 | largest de-emphasis step (dB) | 0.740 | 0.630 | 0.713 | 0.768 | at most 1 | schematic, blocks |
 | driver edge, 20 to 80 % into 100 ohm (ps) | 21.3 | 25.7 | 21.1 | 18.4 | 35 (plan) | schematic, blocks |
-| model eye height, 127-bit PRBS7, long channel (mV) | 176.3 | 146.8 | 160.7 | 216.4 | at least 60 | model on schematic pulses, blocks |
-| model eye height and width at 1e-12 (mV, UI) | 140.8, 0.678 | 118.8, 0.670 | 133.6, 0.675 | 180.0, 0.680 | width at least 0.3 (stretch) | model, RJ 0.5 ps rms and DJ 6 ps pp assumed |
-| model eye height, short channel, main only (mV) | 319.6 | 259.6 | 282.4 | 382.6 | | model, blocks |
-| idle residual (mV) | 0.41 | 0.52 | 0.47 | 0.45 | at most 25 | schematic, idle, clean-clone run at 8e4a235 |
-| idle common-mode shift (mV) | 0.10 | 0.81 | 1.31 | 1.05 | at most 40 | schematic, idle, clean-clone run at 8e4a235 |
-| pad common-mode excursion after idle entry (mV) | 39.5 | 32.1 | 51.0 | 49.1 | | schematic, idle, clean-clone run at 8e4a235 |
-| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle, clean-clone run at 8e4a235 |
+| model eye height, 127-bit PRBS7, long channel (mV) | 176.9 | 145.2 | 157.5 | 219.3 | at least 60 | model on schematic pulses, blocks |
+| model eye height and width at 1e-12 (mV, UI) | 140.8, 0.680 | 118.4, 0.670 | 131.2, 0.678 | 182.0, 0.678 | width at least 0.3 (stretch) | model, RJ 0.5 ps rms and DJ 6 ps pp assumed |
+| model eye height, short channel, main only (mV) | 320.5 | 256.9 | 277.0 | 387.8 | | model, blocks |
+| idle residual (mV) | 0.41 | 0.51 | 0.46 | 0.46 | at most 25 | schematic, idle |
+| idle common-mode shift (mV) | 0.06 | 0.93 | 0.81 | 1.32 | at most 40 | schematic, idle |
+| pad common-mode excursion after idle entry (mV) | 39.7 | 31.3 | 48.5 | 50.4 | | schematic, idle |
+| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle |
 | calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 | | schematic, comparators |
 | long and short channel loss at 5 GHz (dB) | 14.27, 4.26 | | | | 14 to 14.5, 4 to 4.5 | channel model, channel |
 
@@ -50,12 +50,12 @@ Over 20 fixed-seed mismatch samples at tt (clean-clone run), cal_cmp's
 offset lies between -0.63 and +0.83 % of the termination resistance,
 dcc_det's between -0.49 and +0.35 % of duty, and the termination after a SAR
 calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
-bench's 20 samples all ran by hand at commit d081766 (schematic, each with
-signoff's sample header) and in the clean-clone run at commit 8e4a235, with
-at most 23.27 mV of residual (sample 4, against 25 mV) and 1.08 mV of
-common-mode shift (sample 9). Samples 11 and 19
-had failed their operating point before the idle deck's clock was started at
-its mean (doc/notes/idle-mismatch-op.md).
+bench's 20 samples all ran in the clean-clone run, with at most 23.31 mV of
+residual (sample 4, against 25 mV) and 1.12 mV of common-mode shift
+(sample 9), with the lane's ibias source; with the ideal 100 uA they gave
+23.27 and 1.08 mV in the clean-clone run at commit 8e4a235. Samples 11 and
+19 had failed their operating point before the idle deck's clock was started
+at its mean (doc/notes/idle-mismatch-op.md).
 
 The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
 ss_cold and about 103 uA hot), and since commit 2832485 the pulse and idle
@@ -78,44 +78,46 @@ eye against BER at ss_hot, the corner with the smallest model eye, in
 `doc/plots/stat_eye_ss_hot.png` (`benches/pulse.py --corner ss_hot` at the
 term code nearest 50 ohm, 22).
 
-The transistor lane at every corner comes from `make lane CORNER=...` run by
-hand for the four corners at once at commit ec1118a (schematic, records in
-`results/lane-*.txt`), with the codes above. The clean-clone `bash .ci/run`
-runs at commits 6771ace and 8e4a235 printed the same figures to the last
-digit, except the CPU times; the CPU row below is from the run at 8e4a235,
-after the cheaper duty and mode runs (1.56 to 1.92 s a UI with the 80 ns
-settling run counted):
+The transistor lane at every corner comes from the clean-clone run
+(schematic), with the codes above. Its bits, eyes, energy and Vce are the
+same to the last digit as those of `make lane CORNER=...` run by hand for the
+four corners at commit ec1118a (records in `results/lane-*.txt`); the model's
+eye moved with the pulse decks' ibias source, and the CPU times with the
+cheaper runs:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
 | far-end eye height (mV) | 169.6 | 120.2 | 149.4 | 211.8 | at least 60 |
 | far-end eye width (UI) | 0.886 | 0.849 | 0.875 | 0.880 | at least 0.5 |
-| model eye for the same bits (mV) | 176.3 | 146.8 | 160.7 | 216.4 | |
-| model against lane (%) | 4.0 | 22.1 | 7.6 | 2.2 | at most 20 |
-| energy, long and short mode (pJ/bit) | 25.9, 20.5 | 22.0, 17.5 | 20.9, 16.5 | 30.8, 24.3 | 34 and 23 at tt |
+| model eye for the same bits (mV) | 176.9 | 145.2 | 157.5 | 219.3 | |
+| model against lane (%) | 4.3 | 20.8 | 5.4 | 3.6 | at most 20 |
+| energy, long mode (pJ/bit) | 25.9 | 22.0 | 20.9 | 30.8 | 34 at tt |
+| energy, short mode (pJ/bit) | 20.5 | | | | 23 at tt |
 | smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.512 | 0.397 | |
 | first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 | |
-| whole lane bench (CPU s) | 2,396 | 2,286 | 2,693 | 2,806 | 1,200 (target) |
+| whole lane bench (CPU s) | 2,483 | 2,224 | 2,623 | 2,686 | 1,200 (target) |
 
-The model and the lane are 22.1 % apart at ss_hot against the 20 % of
-model_agreement, which stays in `signoff/pending` with its two attempts
-(doc/notes/model-lane-agreement.md): the eye at the pads is already 10 %
-under the model's there, while the channel and pads match the model's S21.
-Short mode is the long-mode figure less the saving that the final-mux and
-driver deck shows between modes (54.1 mW at tt). A clean lane run compares
-127 bits, and ngspice's devices are noiseless in transient, so it proves no
-error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
+The model and the lane are 20.8 % apart at ss_hot against the 20 % of
+model_agreement, which stays in `signoff/pending` with its three attempts
+(doc/notes/model-lane-agreement.md): about a third of the gap is in tx_final
+and the driver around ideal e and o sources, and two thirds between that deck
+and the whole slice. Short mode is the long-mode figure less the saving that
+the final-mux and driver deck shows between modes (54.3 mW at tt); those two
+runs are made only at tt, where the energy rows read it. A clean lane run
+compares 127 bits, and ngspice's devices are noiseless in transient, so it
+proves no error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
 
-The clean-clone `bash .ci/run` at commit 8e4a235 (../shared beside it, an
-empty HOME) took 69.6 minutes of wall time on 8 cores (the specification rows
-52 minutes, the three planted faults 15), and the one at commit 99667a4,
-which changed only documents and the reasons of pending rows, 61.3 minutes
-(44 and 16), past the 45-minute bound, with the lane benches the longest runs (74.5 minutes at commit 6771ace
-before the cheaper duty, mode and mismatch-sample runs), and that is listed
-in `signoff/pending`. Each ended SIGNOFF OPEN: every failure in it is a row of
-`signoff/pending`, the three faults were caught, and all 20 mismatch samples
-of the idle rows ran and held.
+The clean-clone `bash .ci/run` at commit 0b21362 (../shared beside it, an
+empty HOME) ended SIGNOFF OPEN in 67.4 minutes of wall time on 8 cores (the
+specification rows 48.7 minutes, the three planted faults 16.0): every
+failure in it is a row of `signoff/pending`, the three faults were caught, and
+all 20 mismatch samples of the idle rows ran and held. That is past the
+45-minute bound, which `signoff/pending` lists. It was slower than the 61.3
+minutes at commit 99667a4 because the benches then started their block runs
+side by side under signoff too, which left the lanes less than a core each
+(doc/notes/lane-cost.md); they now do so only by hand. No run in a clone
+with nothing beside it is recorded here.
 
 ## Use
 
