@@ -110,13 +110,11 @@ def subcontext(ctx, name):
 
 
 def side_by_side(jobs):
-    """Call every job and return their results in order.
+    """Call every job and return their results in order, raising a failure once every job has ended.
 
-    Each job makes its own ngspice runs, each on one thread, in a folder of its own. By hand the
-    jobs run at once. Under signoff, which already keeps every core busy with one bench run each,
-    they run one after another: side by side there, they slowed the lanes of the clean-clone run at
-    commit 0b21362 by oversubscribing the cores (doc/notes/lane-cost.md). A failure is raised once
-    every job has ended.
+    Each job makes its own ngspice runs on one thread, in a folder of its own. By hand the jobs run
+    at once. Under signoff, which already runs one bench a core, they run one after another, since
+    side by side they oversubscribed the cores and slowed the lanes (doc/notes/lane-cost.md).
     """
     workers = 1 if os.environ.get("SIGNOFF_DIR") else len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as pool:
