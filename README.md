@@ -113,11 +113,13 @@ empty HOME) ended SIGNOFF OPEN in 67.4 minutes of wall time on 8 cores (the
 specification rows 48.7 minutes, the three planted faults 16.0): every
 failure in it is a row of `signoff/pending`, the three faults were caught, and
 all 20 mismatch samples of the idle rows ran and held. That is past the
-45-minute bound, which `signoff/pending` lists. It was slower than the 61.3
-minutes at commit 99667a4 because the benches then started their block runs
-side by side under signoff too, which left the lanes less than a core each
-(doc/notes/lane-cost.md); they now do so only by hand. No run in a clone
-with nothing beside it is recorded here.
+45-minute bound, which `signoff/pending` lists. In that run the benches
+started their block runs side by side under signoff too. At commit bd15137
+they do so only by hand, and the clean-clone run there also ended SIGNOFF
+OPEN with the same failures and the three faults caught, in 71.6 minutes
+(specification rows 48.5, faults 20.4): the lanes gained nothing and the
+faults' blocks benches took longer (doc/notes/lane-cost.md). No run in a
+clone with nothing beside it is recorded here.
 
 ## Use
 
