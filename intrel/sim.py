@@ -113,8 +113,8 @@ def side_by_side(jobs):
     """Call every job and return their results in order, raising a failure once every job has ended.
 
     Each job makes its own ngspice runs on one thread, in a folder of its own. By hand the jobs run
-    at once. Under signoff, which already runs one bench a core, they run one after another, since
-    side by side they oversubscribed the cores and slowed the lanes (doc/notes/lane-cost.md).
+    at once. Under signoff, which already runs one bench a core, they run one after another
+    (doc/notes/lane-cost.md compares the two in clean-clone runs).
     """
     workers = 1 if os.environ.get("SIGNOFF_DIR") else len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as pool:

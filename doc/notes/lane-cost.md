@@ -105,6 +105,6 @@ Outside the project at commit 99d9ecf, two ss_hot lanes by hand started from pow
 
 The bench's block runs need nothing from each other within each stage: the term codes, the comparators and the three duty runs, then the four pulse runs, then (in the blocks bench) the driver's seven runs. Since commit 99d9ecf each stage runs side by side, one ngspice process a run on one thread, each in a folder of its own under the bench's run folder. The CPU time is the same, and the wall time of the blocks bench at tt went from about 6.3 minutes in the clean-clone run at commit afa217e to 2.2 minutes by hand, with the same figures to the last printed digit. The lane's short-mode runs are made only at the corners where a locked row reads the short-mode energy (tt), side by side.
 
-In the clean-clone run at commit 0b21362 (../shared beside it, an empty HOME) the side-by-side runs slowed the whole CI: 67.4 minutes against 61.3 at commit 99667a4, with the specification rows at 48.7 minutes against 44 and the faults at 16.0 against 16. The four lanes, which set the length of the specification rows, each had less than a core while the blocks, idle and comparators benches beside them started up to seven ngspice processes each: the ff_cold lane bench took 2,686 CPU s in 48 wall minutes. Since then the runs go side by side only by hand, and one after another under signoff (`sim.side_by_side`, which reads SIGNOFF_DIR).
+In the clean-clone run at commit 0b21362 (../shared beside it, an empty HOME), with the runs side by side under signoff too, the whole CI took 67.4 minutes against 61.3 at commit 99667a4: the specification rows 48.7 minutes against 44, and the faults 16.0 against 16. The ff_cold lane bench took 2,686 CPU s in 48 wall minutes. Since commit bd15137 the runs go side by side only by hand, and one after another under signoff (`sim.side_by_side`, which reads SIGNOFF_DIR).
 
 The clean-clone run at commit bd15137, with the runs one after another under signoff, took 71.6 minutes: the specification rows 48.5 (48.7 before) and the faults 20.4 (16.0 before), with the lane benches at 2,109 to 2,588 CPU s. One after another did not shorten the lanes' wall time, and it lengthened the planted faults, whose blocks benches run two at a time on a half-empty machine. Side by side under signoff was the quicker of the two, and the choice stays open.
