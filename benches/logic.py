@@ -22,6 +22,15 @@ FAULT_TERM_CODE = 16
 RUN = 7
 FAULT = 15
 CAL = 2
+# the line's wake limit of 32 words, after which the sequencer leaves run for the fault state
+WAKE_LIMIT_NS = 32 * WORD_NS
+# a trial code reaches the pins one wclk after the SAR sets it, and cal_out must be in the first
+# synchroniser flop one wclk before the SAR's 64th tick, so the comparator has 64 ticks less one word
+CAL_WAIT_NS = 64 * TICK_NS - WORD_NS
+DCC_WAIT_NS = 128 * TICK_NS - WORD_NS
+# comparator settling of benches/comparators.py at ss_cold_high, schematic (results/crossed)
+SLOW_CAL_SETTLE_NS = 210.0
+SLOW_DCC_SETTLE_NS = 34.67
 
 
 def prbs31(count, seed=0x7FFFFFFF):
@@ -93,6 +102,56 @@ def burst_timing(events, start_ps, stop_ps):
     return bursts, gaps
 
 
+def traced_words(events):
+    """(cycle, idle, d) for every traced wclk cycle, the cycle counted from the first one traced"""
+    idle = {time: value for name, value, time in events if name == "trace_idle"}
+    words = {time: value for name, value, time in events if name == "trace_d"}
+    if not words or set(idle) != set(words):
+        raise ValueError("the trace of d and idle is missing or uneven")
+    times = sorted(words)
+    samples = []
+    for time in times:
+        cycle, rest = divmod(time - times[0], round(WORD_NS * 1000))
+        if rest:
+            raise ValueError(f"a traced word at {time} ps is off the word grid")
+        samples.append((cycle, idle[time], words[time]))
+    if [cycle for cycle, _, _ in samples] != list(range(len(samples))):
+        raise ValueError("the trace skips a word")
+    return samples
+
+
+def hold_misses(samples, period, width=40):
+    """misses of a traced stream against one period of a PRBS that runs on through idle
+
+    Every word with idle high must be zero, and every word with idle low must be the PRBS word of its
+    own cycle, so a held, stale or skipped word after an exit or in a burst is caught. Returns the
+    misses, the data words checked and the exits checked."""
+    period = np.asarray(period, dtype=np.uint8)
+    if period.size < width:
+        raise ValueError("the PRBS period is shorter than a word")
+    misses = []
+    held = [cycle for cycle, idle, word in samples if idle and word != 0]
+    if held:
+        misses.append(f"{len(held)} words not zero while idle was high, first in cycle {held[0]}")
+    data = [(cycle, word) for cycle, idle, word in samples if not idle]
+    if not data:
+        return misses + ["no word with idle low"], 0, 0
+    repeated = np.tile(period, 2 + width // period.size)
+    first_cycle, first_word = data[0]
+    phase = repeated.tobytes().find(word_bits([first_word], width).tobytes())
+    if phase < 0:
+        return misses + [f"the first data word {first_word:010x} is not in the PRBS"], len(data), 0
+    wrong = []
+    for cycle, word in data:
+        start = (phase + width * (cycle - first_cycle)) % period.size
+        if not np.array_equal(word_bits([word], width), repeated[start:start + width]):
+            wrong.append(cycle)
+    if wrong:
+        misses.append(f"{len(wrong)} data words out of the PRBS sequence, first in cycle {wrong[0]}")
+    exits = sum(1 for (cycle, idle, _), (_, later, _) in zip(samples, samples[1:]) if idle and not later)
+    return misses, len(data), exits
+
+
 class Bench:
     def __init__(self, rundir, cal_sigma_pct, dcc_sigma_pct):
         self.rundir = Path(rundir)
@@ -125,6 +184,8 @@ class Bench:
             misses.append(f"{results['off_edge_changes']} changes of d or idle away from a wclk edge")
         if results["reset_unknown_outputs"]:
             misses.append(f"{results['reset_unknown_outputs']} output bits unknown after reset")
+        if results["idle_data_changes"]:
+            misses.append(f"d changed {results['idle_data_changes']} times while idle stayed high")
         leads = wake_leads(events)
         if any(lead is None or lead < WAKE_NS for lead in leads):
             misses.append(f"idle fell with dp_en leading by {leads} ns")
@@ -192,9 +253,10 @@ class Bench:
         self.judge("calibration_timeout", misses)
 
     def burst_sequence(self, name, oob, gap_window):
-        results, events, _, _ = self.run(name, slice_plant.Plant(), oob=oob)
+        results, events, _, _ = self.run(name, slice_plant.Plant(), oob=oob, trace=1)
         misses = []
         self.common(results, events, misses)
+        self.held_data(name, events, misses)
         busy = edges(events, "oob_busy", 1)
         done = edges(events, "oob_busy", 0)
         if not busy or not done:
@@ -219,6 +281,72 @@ class Bench:
         if results["state"] != RUN or results["idle"] != 0:
             misses.append("the line did not return to active")
         self.judge(name, misses)
+
+    def held_data(self, name, events, misses):
+        held, words, exits = hold_misses(traced_words(events), prbs7(127))
+        misses += held
+        if not exits:
+            misses.append("no idle exit was traced")
+        self.figures[f"{name}_data_words_checked"] = words
+        self.figures[f"{name}_exits_checked"] = exits
+
+    def wake_power_down(self):
+        # CONTROL 0x000D, then 0x0009: the exit is asked for while power_down stays set
+        results, events, _, _ = self.run("wake_power_down", slice_plant.Plant(), wake_power_down=1, trace=1)
+        misses = []
+        self.common(results, events, misses)
+        self.held_data("wake_power_down", events, misses)
+        request = edges(events, "request", 0)
+        if not request:
+            self.judge("wake_power_down", misses + ["the exit was never asked for"])
+            return
+        if not edges(events, "dp_en", 0, 0, request[0] * 1000):
+            misses.append("dp_en never fell in idle with power_down")
+        falls = edges(events, "idle", 0, request[0] * 1000)
+        if not falls:
+            misses.append("the line stayed in idle")
+        else:
+            wake = falls[0] - request[0]
+            self.figures["wake_power_down_ns"] = wake
+            if wake > WAKE_LIMIT_NS:
+                misses.append(f"idle fell {wake:.0f} ns after the request, limit {WAKE_LIMIT_NS:.0f} ns")
+        if results["state"] != RUN or results["timed_out"] or results["idle"] != 0 or results["dp_en"] != 1:
+            misses.append(f"ended in state {results['state']}, time-out {results['timed_out']}, "
+                          f"idle {results['idle']}, dp_en {results['dp_en']}")
+        self.judge("wake_power_down", misses)
+
+    def wake_timeout(self):
+        # the wake counter held at zero, so dp_en never leads long enough and the wait must time out
+        results, events, _, _ = self.run("wake_timeout", slice_plant.Plant(), wake_power_down=1, wake_stall=1)
+        misses = []
+        self.common(results, events, misses)
+        request = edges(events, "request", 0)
+        faults = edges(events, "state", FAULT)
+        if not request or not faults or results["state"] != FAULT:
+            self.judge("wake_timeout", misses + [f"ended in state {results['state']}, not the fault state"])
+            return
+        delay = faults[0] - request[0]
+        self.figures["wake_timeout_ns"] = delay
+        if not WAKE_LIMIT_NS <= delay <= WAKE_LIMIT_NS + 2 * TICK_NS:
+            misses.append(f"fault {delay:.0f} ns after the request, limit {WAKE_LIMIT_NS:.0f} ns")
+        if not results["timed_out"] or results["timeout_step"] != RUN:
+            misses.append(f"status timed_out {results['timed_out']}, step {results['timeout_step']}")
+        if results["idle"] != 1 or results["dp_en"] != 0 or results["rst_n"] != 0:
+            misses.append(f"line not held in idle: idle {results['idle']}, dp_en {results['dp_en']}, rst_n {results['rst_n']}")
+        self.judge("wake_timeout", misses)
+
+    def slow_comparators(self):
+        # settling at the slow crossed corner and twice that. A comparator slower than the SAR's wait
+        # is a miss whatever code comes out, because a stale decision can land on a wrong code silently
+        for name, factor in (("comparators_ss_cold_high", 1.0), ("comparators_twice_ss_cold_high", 2.0)):
+            plant = slice_plant.Plant(cal_settle_ns=factor * SLOW_CAL_SETTLE_NS,
+                                      dcc_settle_ns=factor * SLOW_DCC_SETTLE_NS)
+            if plant.cal_settle_ns >= CAL_WAIT_NS or plant.dcc_settle_ns >= DCC_WAIT_NS:
+                self.judge(name, [f"settling {plant.cal_settle_ns} and {plant.dcc_settle_ns} ns against waits "
+                                  f"of {CAL_WAIT_NS} and {DCC_WAIT_NS} ns"])
+                continue
+            self.bring_up(name, plant)
+        self.figures["cal_wait_ns"] = CAL_WAIT_NS
 
     def idle_power_down(self):
         results, events, _, _ = self.run("idle_power_down", slice_plant.Plant(), idle_cycle=1)
@@ -268,6 +396,8 @@ class Bench:
         misses = []
         if results["reset_unknown_outputs"]:
             misses.append(f"{results['reset_unknown_outputs']} output bits unknown after reset")
+        if results["idle_data_changes"]:
+            misses.append(f"d changed {results['idle_data_changes']} times while idle stayed high")
         if results["state"] != RUN or results["timed_out"]:
             misses.append(f"bring-up ended in state {results['state']}")
         codes = (results["term_code"], results["dcc_code"])
@@ -305,10 +435,13 @@ def main():
             bench.figures["bringup_us"] = edges(events, "state", RUN)[0] / 1000
 
         bench.spread()
+        bench.slow_comparators()
         bench.calibration_faults()
         bench.burst_sequence("comwake", 1, SHORT_GAP_NS)
         bench.burst_sequence("comreset", 2, LONG_GAP_NS)
         bench.idle_power_down()
+        bench.wake_power_down()
+        bench.wake_timeout()
         bench.patterns()
         bench.registers()
         bench.restart()

@@ -42,6 +42,9 @@ class Plant:
     dcc_offset_pct: float = 0.0
     pre_code: int = 2
     post_code: int = 8
+    # comparator answer after a code change, a transport delay unrelated to wclk
+    cal_settle_ns: float = 100.3
+    dcc_settle_ns: float = 400.7
 
     def __post_init__(self):
         self.term_ohm = tuple(float(value) for value in self.term_ohm)
@@ -51,11 +54,14 @@ class Plant:
         if len(self.duty_pct) != DCC_CODES:
             raise PlantError(f"duty_pct needs {DCC_CODES} values, got {len(self.duty_pct)}")
         numbers = self.term_ohm + self.duty_pct + (self.rref_ohm, self.replica_ratio,
-                                                   self.cal_offset, self.dcc_offset_pct)
+                                                   self.cal_offset, self.dcc_offset_pct,
+                                                   self.cal_settle_ns, self.dcc_settle_ns)
         if not all(math.isfinite(value) for value in numbers):
             raise PlantError("plant figures must be finite")
         if min(self.term_ohm) <= 0 or self.rref_ohm <= 0 or self.replica_ratio <= 0:
             raise PlantError("resistances must be positive")
+        if self.cal_settle_ns <= 0 or self.dcc_settle_ns <= 0:
+            raise PlantError("comparator settling times must be positive")
         if any(later >= earlier for earlier, later in zip(self.term_ohm, self.term_ohm[1:])):
             raise PlantError("term_ohm must fall as the code rises")
         if any(later <= earlier for earlier, later in zip(self.duty_pct, self.duty_pct[1:])):
@@ -88,6 +94,19 @@ class Plant:
         return below - 1 if 0 < below < DCC_CODES else None
 
 
+def delay_arguments(plant):
+    """plusargs that set the slice model's comparator delays, in whole ps"""
+    return [f"+cal_delay_ps={round(plant.cal_settle_ns * 1000)}",
+            f"+dcc_delay_ps={round(plant.dcc_settle_ns * 1000)}"]
+
+
+def check_delays(plant, results):
+    """the testbench must report the delays that were asked for"""
+    for name, settle in (("cal_delay_ps", plant.cal_settle_ns), ("dcc_delay_ps", plant.dcc_settle_ns)):
+        if results.get(name) != round(settle * 1000):
+            raise RuntimeError(f"the slice model ran with {name} {results.get(name)}, not {round(settle * 1000)}")
+
+
 def write_table(plant, path):
     """decision table for $readmemh: cal_out for each term code, then dcc_out for each dcc code"""
     lines = []
@@ -117,7 +136,7 @@ CHECK = re.compile(r"^check (\S+) (pass|fail)")
 
 
 REQUIRED = ("state", "term_code", "dcc_code", "pre_code", "main_code", "post_code", "mode_long",
-            "reset_unknown_outputs")
+            "idle_data_changes", "reset_unknown_outputs", "cal_delay_ps", "dcc_delay_ps")
 
 
 def parse_output(text, required=REQUIRED):
@@ -168,12 +187,14 @@ def run_gates(plant, rundir):
         raise RuntimeError(f"iverilog failed on the gates: {done.stderr.strip()}")
     table = rundir / "plant.mem"
     write_table(plant, table)
-    done = subprocess.run(["vvp", "-n", str(image), f"+table={table}"], capture_output=True, text=True,
-                          timeout=120, cwd=rundir)
+    done = subprocess.run(["vvp", "-n", str(image), f"+table={table}"] + delay_arguments(plant),
+                          capture_output=True, text=True, timeout=120, cwd=rundir)
     if done.returncode != 0:
         raise RuntimeError(f"vvp failed on the gates: {done.stderr.strip()}")
     results, _, _, _ = parse_output(done.stdout, ("state", "timed_out", "term_code", "dcc_code",
-                                                  "reset_unknown_outputs"))
+                                                  "idle_data_changes", "reset_unknown_outputs",
+                                                  "cal_delay_ps", "dcc_delay_ps"))
+    check_delays(plant, results)
     return results
 
 
@@ -186,12 +207,15 @@ def run_bench(plant, rundir=None, image=None, **plusargs):
         table = rundir / "plant.mem"
         write_table(plant, table)
         arguments = [f"+table={table}", f"+pre={plant.pre_code}", f"+post={plant.post_code}"]
+        arguments += delay_arguments(plant)
         arguments += [f"+{name}={int(value)}" for name, value in plusargs.items()]
         done = subprocess.run([shutil.which("vvp") or "vvp", "-n", str(image)] + arguments,
                               capture_output=True, text=True, timeout=120, cwd=rundir)
         if done.returncode != 0:
             raise RuntimeError(f"vvp failed: {done.stderr.strip()}")
-        return parse_output(done.stdout)
+        output = parse_output(done.stdout)
+        check_delays(plant, output[0])
+        return output
 
 
 def train(plant, mode_long=True, rundir=None):

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches.logic import burst_timing, prbs31, stream_errors, wake_leads, word_bits
+from benches.logic import burst_timing, hold_misses, prbs31, stream_errors, traced_words, wake_leads, word_bits
 from intrel import plant
 from intrel.prbs import prbs7
 
@@ -177,3 +177,59 @@ def test_burst_timing():
         burst_timing(events[:1], 0, 600_000)
     with pytest.raises(ValueError):
         burst_timing([], 0, 600_000)
+
+
+def prbs_words(start, count):
+    """40-bit words of the PRBS7 stream from bit start, bit 0 of each word first"""
+    stream = np.tile(prbs7(127), 2 + 40 * count // 127)
+    return [int("".join(str(bit) for bit in stream[start + 40 * k:start + 40 * k + 40][::-1]), 2)
+            for k in range(count)]
+
+
+def test_hold_misses_by_hand():
+    words = prbs_words(5, 6)
+    # two data words, two idle words held at zero, then the stream where it would have been
+    samples = [(0, 0, words[0]), (1, 0, words[1]), (2, 1, 0), (3, 1, 0), (4, 0, words[4]), (5, 0, words[5])]
+    assert hold_misses(samples, prbs7(127)) == ([], 4, 1)
+
+
+@pytest.mark.parametrize("change, miss", [
+    ((2, 1, 12345), "not zero while idle"),
+    ((4, 0, 0), "out of the PRBS"),
+    ((4, 0, None), "out of the PRBS"),
+])
+def test_hold_misses_catch_a_held_stale_or_skipped_word(change, miss):
+    words = prbs_words(5, 6)
+    samples = [(0, 0, words[0]), (1, 0, words[1]), (2, 1, 0), (3, 1, 0), (4, 0, words[4]), (5, 0, words[5])]
+    cycle, idle, word = change
+    # None puts the word of the cycle before, as a stale exit would
+    samples[cycle] = (cycle, idle, words[cycle - 1] if word is None else word)
+    misses, _, _ = hold_misses(samples, prbs7(127))
+    assert any(miss in text for text in misses)
+
+
+def test_hold_misses_without_data():
+    misses, words, exits = hold_misses([(0, 1, 0), (1, 1, 0)], prbs7(127))
+    assert misses == ["no word with idle low"] and words == 0 and exits == 0
+
+
+def test_traced_words():
+    events = [("trace_idle", 1, 10_000), ("trace_d", 0, 10_000), ("trace_idle", 0, 14_000),
+              ("trace_d", 7, 14_000), ("idle", 0, 12_000)]
+    assert traced_words(events) == [(0, 1, 0), (1, 0, 7)]
+    with pytest.raises(ValueError):
+        traced_words(events[:3])
+    with pytest.raises(ValueError):
+        traced_words([("trace_idle", 1, 10_000), ("trace_d", 0, 10_000),
+                      ("trace_idle", 0, 18_000), ("trace_d", 7, 18_000)])
+
+
+def test_comparator_delays():
+    model = hand_plant(cal_settle_ns=210.0, dcc_settle_ns=34.67)
+    assert plant.delay_arguments(model) == ["+cal_delay_ps=210000", "+dcc_delay_ps=34670"]
+    plant.check_delays(model, {"cal_delay_ps": 210_000, "dcc_delay_ps": 34_670})
+    with pytest.raises(RuntimeError):
+        plant.check_delays(model, {"cal_delay_ps": 100_300, "dcc_delay_ps": 34_670})
+    for changes in (dict(cal_settle_ns=0.0), dict(dcc_settle_ns=-1.0), dict(cal_settle_ns=float("nan"))):
+        with pytest.raises(plant.PlantError):
+            hand_plant(**changes)

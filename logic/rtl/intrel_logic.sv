@@ -46,7 +46,7 @@ module intrel_logic #(
     logic [3:0] state, timeout_step;
     logic bias_enable, release_n, load, link_up, term_valid, dcc_valid;
     logic cal_failed, dcc_failed, timed_out;
-    logic line_idle, line_dp_en, oob_busy, settled, loaded;
+    logic line_idle, line_dp_en, oob_busy, settled, wake_timeout, loaded;
 
     logic [79:0] word;
 
@@ -104,19 +104,21 @@ module intrel_logic #(
     ) bring_up (
         .clk(wclk), .reset_n, .tick, .restart,
         .cal_start, .cal_done, .cal_fail, .dcc_start, .dcc_done, .dcc_fail,
-        .line_settled(settled),
+        .line_settled(settled), .wake_timeout,
         .state, .bias_enable, .release_n, .load, .link_up, .term_valid, .dcc_valid,
         .cal_failed, .dcc_failed, .timed_out, .timeout_step
     );
 
     line idle_control (
         .clk(wclk), .reset_n, .link_up, .bias_enable, .idle_request, .power_down,
-        .oob_start, .oob_long_gap, .idle(line_idle), .dp_en(line_dp_en), .oob_busy, .settled
+        .oob_start, .oob_long_gap, .idle(line_idle), .dp_en(line_dp_en), .oob_busy, .settled,
+        .wake_timeout
     );
 
     prbs generator (.clk(wclk), .reset_n, .tick, .pattern, .word_in, .word);
 
-    word2to1 serializer (.clk(wclk), .reset_n, .tick, .word, .d);
+    // d is launched on the same edge as idle, so it holds the zero word for exactly the idle words
+    word2to1 serializer (.clk(wclk), .reset_n, .tick, .hold(line_idle), .word, .d);
 
     // codes to the slice
     always_ff @(posedge wclk or negedge reset_n)

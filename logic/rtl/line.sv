@@ -3,7 +3,8 @@ module line #(
     parameter int BURST_WORDS = 27,
     parameter int LONG_GAP_WORDS = 80,
     parameter int SHORT_GAP_WORDS = 27,
-    parameter int BURSTS = 6
+    parameter int BURSTS = 6,
+    parameter int WAKE_LIMIT_WORDS = 32
 ) (
     input  logic clk,
     input  logic reset_n,
@@ -16,7 +17,8 @@ module line #(
     output logic idle,
     output logic dp_en,
     output logic oob_busy,
-    output logic settled
+    output logic settled,
+    output logic wake_timeout
 );
     localparam logic [1:0] IDLE = 2'd0, ACTIVE = 2'd1, BURST = 2'd2, GAP = 2'd3;
 
@@ -24,11 +26,15 @@ module line #(
     logic [6:0] count;
     logic [2:0] bursts;
     logic [2:0] awake;
+    logic [5:0] waiting;
     logic oob_pending, long_gap;
-    logic ready;
+    logic ready, wake;
 
     // dp_en must lead every idle exit by WAKE_WORDS words
     assign ready = (awake == 3'(WAKE_WORDS)) && dp_en;
+
+    // a burst or an exit asked for, whatever power_down says
+    assign wake = oob_pending || !idle_request;
 
     always_comb begin
         next = state;
@@ -54,19 +60,29 @@ module line #(
             oob_pending <= 1'b0;
             long_gap <= 1'b0;
             oob_busy <= 1'b0;
+            waiting <= '0;
+            wake_timeout <= 1'b0;
         end else begin
             state <= next;
             idle <= (next == IDLE) || (next == GAP);
 
-            // data-path bias, dropped one word after idle rises so the tails are steered first
+            // data-path bias, dropped one word after idle rises so the tails are steered first.
+            // It follows the request and not the state, because leaving idle waits for dp_en.
             if (link_up)
-                dp_en <= !(power_down && state == IDLE && next == IDLE && !oob_pending);
+                dp_en <= !(power_down && !wake && state == IDLE && next == IDLE);
             else
                 dp_en <= bias_enable;
             if (!dp_en)
                 awake <= '0;
             else if (awake != 3'(WAKE_WORDS))
                 awake <= awake + 1'b1;
+
+            // wake limit, held until the sequencer leaves run
+            if (!link_up || state != IDLE || !wake)
+                waiting <= '0;
+            else if (waiting != 6'(WAKE_LIMIT_WORDS))
+                waiting <= waiting + 1'b1;
+            wake_timeout <= link_up && (waiting == 6'(WAKE_LIMIT_WORDS));
 
             // burst sequence
             if (oob_start && link_up) begin

@@ -17,6 +17,7 @@ module sequencer #(
     input  logic       dcc_done,
     input  logic       dcc_fail,
     input  logic       line_settled,
+    input  logic       wake_timeout,
 
     output logic [3:0] state,
     output logic       bias_enable,
@@ -63,8 +64,8 @@ module sequencer #(
                      else if (limit_reached) {next, timeout_now} = {FAULT, 1'b1};
             LOAD:    next = WAKE;
             WAKE:    if (line_settled) next = RUN;
-                     else if (limit_reached) {next, timeout_now} = {FAULT, 1'b1};
-            RUN:     next = RUN;
+                     else if (limit_reached || wake_timeout) {next, timeout_now} = {FAULT, 1'b1};
+            RUN:     if (wake_timeout) {next, timeout_now} = {FAULT, 1'b1};
             default: next = FAULT;
         endcase
         if (restart) begin

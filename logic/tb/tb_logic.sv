@@ -58,6 +58,22 @@ module tb_logic;
         if (dut.reset_n && $time != last_rise) off_edge_changes++;
     end
     always @(dp_en) $display("event dp_en %0d %0d", dp_en, $time * 1000);
+
+    // d must hold while idle stays high
+    int idle_data_changes = 0, trace = 0;
+    logic traced = 1'b0;
+    logic idle_before = 1'b1;
+    logic [39:0] d_before = '0;
+    always @(negedge wclk) begin
+        if (dut.reset_n && idle && idle_before && d !== d_before)
+            idle_data_changes++;
+        idle_before = idle;
+        d_before = d;
+        if (traced) begin
+            $display("event trace_idle %0d %0d", idle, $time * 1000);
+            $display("event trace_d %0d %0d", d, $time * 1000);
+        end
+    end
     always @(dut.oob_busy) $display("event oob_busy %0d %0d", dut.oob_busy, $time * 1000);
     always @(dut.state) $display("event state %0d %0d", dut.state, $time * 1000);
     always @(term_code) $display("event term_code %0d %0d", term_code, $time * 1000);
@@ -143,7 +159,7 @@ module tb_logic;
 
     int mode_long_arg = 1, pre_arg = -1, post_arg = -1, pattern_arg = 0, capture = 0;
     int limit_ns = 40_000, oob = 0, force_timeout = 0, registers = 0, idle_cycle = 0, hands_off = 0,
-        restart = 0;
+        restart = 0, wake_power_down = 0, wake_stall = 0;
     logic [15:0] status, results, codes;
     time active_at;
 
@@ -160,6 +176,9 @@ module tb_logic;
         void'($value$plusargs("idle_cycle=%d", idle_cycle));
         void'($value$plusargs("hands_off=%d", hands_off));
         void'($value$plusargs("restart=%d", restart));
+        void'($value$plusargs("wake_power_down=%d", wake_power_down));
+        void'($value$plusargs("wake_stall=%d", wake_stall));
+        void'($value$plusargs("trace=%d", trace));
 
         // power-on: bias first, wclk follows, por_n released before the clock runs
         #0.5 por_n = 1'b0;
@@ -183,6 +202,10 @@ module tb_logic;
         disable fork;
         active_at = $time;
         $display("result bringup_ps %0d", active_at * 1000);
+        if (trace) begin
+            @(posedge wclk);
+            traced = 1'b1;
+        end
 
         if (registers)
             register_test();
@@ -212,6 +235,17 @@ module tb_logic;
             #(200ns);
             write_register(4'h0, 16'(pattern_arg << 4 | 4'b0001));
             #(200ns);
+        end
+
+        // idle with power_down, then an exit with power_down still set
+        if (wake_power_down) begin
+            if (wake_stall)
+                force dut.idle_control.awake = '0;
+            write_register(4'h0, 16'(pattern_arg << 4 | 4'b1101));
+            #(200ns);
+            $display("event request 0 %0d", $time * 1000);
+            write_register(4'h0, 16'(pattern_arg << 4 | 4'b1001));
+            #(1us);
         end
 
         // one burst sequence from idle: 1 is COMWAKE, 2 is COMRESET
@@ -256,6 +290,9 @@ module tb_logic;
         $display("result read_codes %0d", codes);
         $display("result cal_limit_ps %0d", CAL_LIMIT * 8000);
         $display("result off_edge_changes %0d", off_edge_changes);
+        $display("result idle_data_changes %0d", idle_data_changes);
+        $display("result cal_delay_ps %0d", slice.cal_delay_ps);
+        $display("result dcc_delay_ps %0d", slice.dcc_delay_ps);
         $display("result register_failures %0d", failures);
         $display("result reset_checks %0d", checks);
         $display("result reset_unknown_outputs %0d", $countones(unknown_seen));

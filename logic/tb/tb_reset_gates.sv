@@ -43,6 +43,17 @@ module tb_reset_gates;
         end
     end
 
+    // d must hold while idle stays high
+    int idle_data_changes = 0;
+    logic idle_before = 1'b1;
+    logic [39:0] d_before = '0;
+    always @(negedge wclk) begin
+        if (por_n && idle && idle_before && d !== d_before)
+            idle_data_changes++;
+        idle_before = idle;
+        d_before = d;
+    end
+
     int limit_ns = 20_000;
 
     // the status register is read continuously, so no hierarchical name is needed
@@ -62,6 +73,9 @@ module tb_reset_gates;
         $display("result timed_out %0d", reg_read_data[8]);
         $display("result term_code %0d", term_code);
         $display("result dcc_code %0d", dcc_code);
+        $display("result idle_data_changes %0d", idle_data_changes);
+        $display("result cal_delay_ps %0d", slice.cal_delay_ps);
+        $display("result dcc_delay_ps %0d", slice.dcc_delay_ps);
         $display("result reset_checks %0d", checks);
         $display("result reset_unknown_outputs %0d", $countones(unknown_seen));
         $finish;

@@ -50,8 +50,8 @@ number in STATUS.
 | release | 3 | rst_n high | 16 ticks (128 ns) | the wait itself |
 | dcc | 4 | SAR on dcc_out, 128 ticks (1.02 us) a compare | SAR done | 918 ticks (7.34 us) |
 | load | 5 | tap codes of the chosen mode loaded | next tick | |
-| wake | 6 | line leaves idle | line active, or held idle by request | 16 ticks |
-| run | 7 | | restart | |
+| wake | 6 | line leaves idle | line active, or held idle by request | 16 ticks, or the line's wake limit |
+| run | 7 | | restart | a later exit or burst that waits past the line's wake limit |
 | fault | 15 | idle high, dp_en and rst_n low | restart | |
 
 The termination resistance falls as term_code rises, and cal_out is high while the replica leg is above
@@ -69,7 +69,18 @@ leaves dcc_code at 32. Both stop the sequencer in the fault state with cal_faile
 
 Once bring-up has loaded the codes, the line leaves idle unless idle_request is set. dp_en must have
 been high for 6 words (24 ns) before idle may fall, which keeps the 20 ns wake bound with one word of
-margin. With power_down set, dp_en falls one word after idle rises and returns before the next exit.
+margin. With power_down set, dp_en falls one word after idle rises. dp_en follows the request and not
+the line state: it rises as soon as idle_request is cleared or a burst sequence is started, whatever
+power_down says, and idle falls 6 words later. A wake that has not left idle 32 words (128 ns) after it
+was asked for sends the sequencer to the fault state with timed_out set and step 7 (or 6 during the
+wake step) in STATUS.
+
+While idle is high, d holds the all-zero word, so the off data pairs see no data edges in OOB gaps, in
+the wake words before an exit and during bring-up. The hold is taken from the same flop as the idle
+output, so d is zero for exactly the words in which idle is high. The PRBS generator keeps running,
+so the first word after idle falls, and every burst word, is the generator's word for that cycle. The
+slice's own pipeline delays d against idle, so the data-pair bases still see the last active words for
+that delay after idle rises, and the zero word for the same time after idle falls.
 
 An OOB start sends six bursts of 27 words (108 ns) with idle low, each followed by a gap with idle high,
 of 27 words (108 ns) for COMWAKE or 80 words (320 ns) for COMRESET and COMINIT. Implementation of
@@ -101,7 +112,9 @@ load step on. A forced code overrides the sequencer in every state, the fault st
 ## Testbench
 
 `tb/tb_logic.sv` closes the logic around `tb/slice_model.sv`, which answers cal_out and dcc_out from a
-decision table written by `intrel/plant.py` with delays of 100.3 ns and 400.7 ns, unrelated to wclk.
+decision table written by `intrel/plant.py` after transport delays unrelated to wclk. The plant sets the
+delays (cal_settle_ns 100.3 and dcc_settle_ns 400.7 unless a case gives others), and every run checks
+that the testbench reports the delays it was given.
 The model starts wclk 20 ns after ibias and stops it when ibias falls. The testbench counts every output
 bit that is x or z at any wclk falling edge once por_n has fallen, and prints the count as
 reset_unknown_outputs.
@@ -114,40 +127,51 @@ drives, in about 1.2 CPU seconds.
 |---|---|
 | power_on | bring-up from the register reset values reaches run with no time-out, codes as the plant predicts |
 | spread (9 runs) | term_ohm scaled by 235/260, 1 and 285/260 against cal_cmp offsets of -3, 0 and +3 sigma, dcc_det offsets of -3, 0 and +3 sigma spread over them, codes as the plant predicts |
+| comparators_ss_cold_high, comparators_twice_ss_cold_high | comparator settling of the ss_cold_high crossed corner (cal_cmp 210 ns, dcc_det 34.67 ns) and twice that, codes as the plant predicts. A settling time at or above the SAR's wait (508 ns for cal_cmp, 1020 ns for dcc_det) is a miss whatever code results |
 | rref_above_range, rref_below_range | fault within the calibration limit, cal_failed, term_code 16, line in idle |
 | calibration_timeout | the SAR's done held low, fault by time-out in step 2 within its limit |
 | comwake, comreset | six bursts, bursts of 103 to 109 ns, gaps within the window of their sequence, the line idle at least that long after the last burst |
+| comwake, comreset (trace) | every word while idle is high is zero, every word while idle is low is the PRBS7 word of its own cycle, bursts and the exit after the sequence included |
 | idle_power_down | dp_en falls in idle and leads the next exit by at least 20 ns |
+| wake_power_down | CONTROL 0x000D, then 0x0009 200 ns later, so the exit is asked for with power_down set: dp_en falls in idle, idle falls within 128 ns of the request with no time-out, d traced as for the bursts |
+| wake_timeout | as wake_power_down with the line's wake counter forced to zero: fault 128 to 144 ns after the request, timed_out in step 7, line in idle, dp_en and rst_n low |
 | prbs7, prbs31 | 5120 bits of d against `intrel.prbs.prbs7` and `benches.logic.prbs31`, no error |
 | registers | read back, forced codes, main_code for every pre 0 to 7 and post 0 to 15, short mode |
 | restart | a restart written after bring-up runs every step again and returns to run |
 | short_mode | mode_long 0, pre 0, main 31, post 0 |
 | gates_power_on | the Yosys netlist of `synth.ys` in `tb/tb_reset_gates.sv`: power-on to run, codes as the plant predicts, no unknown output |
 
-Every RTL case also checks that d and idle move only on a rising edge of wclk, that idle never falls
-less than 20 ns after dp_en rises, and that no output is unknown after reset. reset_unknown_outputs is
+Every RTL case also checks that d and idle move only on a rising edge of wclk, that d does not change
+while idle stays high (idle_data_changes, sampled on every falling edge of wclk), that idle never falls
+less than 20 ns after dp_en rises, and that no output is unknown after reset. The gate-level run checks
+idle_data_changes as well. reset_unknown_outputs is
 the sum over every run, the gate-level one included. The comparator sigmas are
 measured offset sigmas of benches/comparators.py (`--cal-sigma` 0.40 % of resistance, `--dcc-sigma` 0.24 % of duty).
 
-Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 21.2 CPU seconds. All
-are from the RTL except the gates_power_on case, which runs the generic-gate netlist with zero delays:
+Figures from `PYTHONPATH=. python3 benches/logic.py` with the default sigmas, 27.0 CPU seconds and 28.3 s
+of wall time on one core. All are from the RTL except the gates_power_on case, which runs the
+generic-gate netlist with zero delays:
 
 | figure | value |
 |---|---|
 | failures | 0 |
 | reset_unknown_outputs | 0 |
 | bring-up to run (us) | 9.28 |
-| calibrated termination over the spread, model (ohm) | 48.71 to 52.07 |
-| largest duty error after the loop, model (%) | 3.17 |
+| calibrated termination over the spread, model (ohm) | 49.51 to 51.18 |
+| largest duty error after the loop, model (%) | 0.87 |
 | fault after calibration began, reference above and below the range (ns) | 3136, 2616 |
 | burst, COMWAKE gap, COMRESET gap (ns) | 108, 108, 320 |
+| data words and exits traced in each burst case | 191, 7 |
 | dp_en lead at idle exit after power-down (ns) | 28 |
+| idle exit after the request with power_down set (ns) | 38 |
+| fault after a stalled wake request (ns) | 138 |
 
-The duty error exceeds the 2 % budget at the final muxes because a 3 sigma detector offset of 3 %
-is carried into the loop (doc/notes/logic-dcc-offset.md).
+The cal_cmp settling at ss_cold_high leaves 298 ns of the 508 ns wait, and twice that leaves 88 ns.
+Both cases land on the plant's codes. With the same plant, a cal_cmp delay of 500 ns still gave code 13
+and 520 ns gave code 7 with no fault, which is why a settling time past the wait is a miss by itself.
 
 ## Make targets
 
-Run from `logic/`: `make synth` (Yosys with read_slang, 1736 generic cells), `make bench`,
+Run from `logic/`: `make synth` (Yosys with read_slang, 1783 generic cells), `make bench`,
 `make fault` (the planted calibration-sense bug on a copy of the committed tree, which must give
 failures above zero) and `make unit`.
