@@ -299,6 +299,10 @@ def simulate(ctx, groups, launch, first, saved, hbts, lv_devices):
 
     vce = [volt(c) - volt(e_node) for _, c, _, e_node, _ in hbts]
     vbc = [raw[f"v({internal_vbc(name)})"] for name, *_ in hbts]
+    vce_peaks = [float(v.max()) for v in vce]
+    vbc_peaks = [float(v[data].max()) for v in vbc]
+    worst_vce = int(np.argmax(vce_peaks))
+    worst_vbc = int(np.argmax(vbc_peaks))
     lv = 0.0
     for _, *terminals in lv_devices:
         levels = [volt(n) for n in terminals]
@@ -313,8 +317,10 @@ def simulate(ctx, groups, launch, first, saved, hbts, lv_devices):
         "delay": delay * 1e12,
         "vcc_ma": vcc_ma,
         "min_vce": float(min(v[data].min() for v in vce)),
-        "max_vce": float(max(v.max() for v in vce)),
-        "max_vbc": float(max(v[data].max() for v in vbc)),
+        "max_vce": vce_peaks[worst_vce],
+        "max_vce_device": hbts[worst_vce][0],
+        "max_vbc": vbc_peaks[worst_vbc],
+        "max_vbc_device": hbts[worst_vbc][0],
         "max_lv": lv,
         "latency": (centres[start] - UI5 / 2 - first) * 1e12,
     }
@@ -369,6 +375,11 @@ def main():
     print(f"max_vce_v = {max(r['max_vce'] for r in results):.3f}")
     print(f"max_vbc_v = {max(r['max_vbc'] for r in results):.3f}")
     print(f"max_lv_mos_v = {max(r['max_lv'] for r in results):.3f}")
+
+    vce_worst = max(results, key=lambda r: r["max_vce"])
+    vbc_worst = max(results, key=lambda r: r["max_vbc"])
+    print(f"largest Vce: {vce_worst['max_vce_device']} {vce_worst['max_vce']:.3f} V", file=sys.stderr)
+    print(f"largest internal Vbc: {vbc_worst['max_vbc_device']} {vbc_worst['max_vbc']:.3f} V", file=sys.stderr)
     return 0
 
 

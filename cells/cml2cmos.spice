@@ -10,14 +10,14 @@ xnfp base_p nbh gnd gnd sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8
 xnfn base_n nbh gnd gnd sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one nbh unit
 
 * pair
-xqpp collector_n base_p tail gnd npn13G2 nx=1 $ 600 uA peak, within one emitter
-xqpn collector_p base_n tail gnd npn13G2 nx=1 $ 600 uA peak, within one emitter
-xntail tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ six nbl units, 600 uA
+xqpp collector_n base_p tail gnd npn13G2 nx=1 $ 670 uA peak, within one emitter
+xqpn collector_p base_n tail gnd npn13G2 nx=1 $ 670 uA peak, within one emitter
+xntail tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ six nbl units, 670 uA at tt
 
 * loads hang one vbe below vcc, so the collectors track the follower outputs
-xqref vcc vcc load_top gnd npn13G2 nx=2 $ two emitters, 300 uA each
-xrlp load_top collector_p gnd rppd w=1u l=2.2u $ 0.46 V swing at 600 uA
-xrln load_top collector_n gnd rppd w=1u l=2.2u $ 0.46 V swing at 600 uA
+xqref vcc vcc load_top gnd npn13G2 nx=2 $ two emitters, 335 uA each
+xrlp load_top collector_p gnd rppd w=1u l=2.2u $ 0.42 V swing at 670 uA at tt
+xrln load_top collector_n gnd rppd w=1u l=2.2u $ 0.42 V swing at 670 uA at tt
 
 * ac coupling
 xccp collector_p couple_p cap_cmim w=9u l=9u $ 120 fF, eight times the inverter gate

@@ -10,10 +10,39 @@ Conventions
 
 CML nets are differential pairs named ``NAME_p`` and ``NAME_n``. Every CML net
 of the tree, the clocks and the final muxes is at collector level: the high
-side sits at vcc and the low side at vcc less the single-ended swing of 250 to
-300 mV. Every CML input takes collector-level signals, so a data pair on top
-takes its previous stage's collectors directly and a clock pair is reached
-through one emitter follower inside the receiving cell.
+side sits at vcc and the low side at vcc less the single-ended swing, which is
+the tail current times the load resistor. Every CML input takes
+collector-level signals, so a data pair on top takes its previous stage's
+collectors directly and a clock pair is reached through one emitter follower
+inside the receiving cell.
+
+The tree's CML cells give the following at tt, from an operating point of the
+schematic cells with static inputs on the bias cell's lines. Each load is the
+rppd resistance with 0.2 V across it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - load
+     - tail current
+     - single-ended swing
+   * - ``cml_latch``
+     - 494 ohm
+     - 490 uA
+     - 243 mV
+   * - ``cml_mux2``
+     - 322 ohm
+     - 720 uA
+     - 233 mV
+   * - ``div2`` latches
+     - 494 ohm
+     - 475 uA
+     - 234 mV
+   * - ``div2`` output buffers
+     - 294 ohm
+     - 770 uA
+     - 226 mV
 
 CMOS nets swing from gnd to vdd.
 
@@ -29,7 +58,10 @@ Bias
 
 The ``bias`` cell mirrors the 100 uA ``ibias`` input onto gate lines. Cells
 take their tail currents from these lines with unit devices that match the
-mirror, in multiples set by ``m``.
+mirror, in multiples set by ``m``. A unit under a CML tail sits at a higher
+drain voltage than the mirror's, so at tt it carries 110 to 120 uA in the
+operating point above, and a cell's swing is its tail current at that level
+times its load.
 
 .. list-table::
    :header-rows: 1

@@ -346,22 +346,27 @@ def candidates(name):
     raise ValueError(f"unknown channel {name!r}")
 
 
-def choose_taps(pulses, channel="long"):
-    """Tap codes with the highest eye at BER on the channel, and the model's figures at them.
-
-    The search ranks every candidate by its statistical eye on the coarse grid, and the figures
-    of the winner come from the fine grid.
-    """
-    options = candidates(channel)
-    units = check_pulses(pulses)
-    far = far_end_units(units, channel_fit(channel))
+def best_codes(far, options):
+    """The option whose far-end pulse has the highest eye at BER on the coarse grid, then the widest."""
     best = None
     for codes in options:
         eye = stat_eye(combine(far, codes), grid=COARSE)
         rank = (eye.height, eye.width_ui)
         if best is None or rank > best[0]:
             best = (rank, codes)
-    codes = best[1]
+    return best[1]
+
+
+def choose_taps(pulses, channel="long"):
+    """Tap codes with the highest eye at BER on the channel, and the model's figures at them.
+
+    The search ranks every candidate on the coarse grid, and the figures of the winner come from
+    the fine grid.
+    """
+    options = candidates(channel)
+    units = check_pulses(pulses)
+    far = far_end_units(units, channel_fit(channel))
+    codes = best_codes(far, options)
     pulse = combine(far, codes)
     eye = stat_eye(pulse)
     height, _ = prbs_eye(pulse)

@@ -126,6 +126,21 @@ def test_jitter_closes_the_width_by_hand():
     assert eye.height == pytest.approx(0.6, abs=0.5e-3)
 
 
+# With random data an edge crossing is an error only when the neighbouring bit differs, so the
+# error rate at a distance d inside an edge is Q(d / sigma) / 2 and the eye closes by
+# sigma Q^-1(2 BER) at each edge: Q^-1(2e-12) = 6.937 and Q^-1(2e-11) = 6.604 from the normal
+# table (the 7.034 of Q^-1(1e-12) would count every bit as a transition). With sigma = 5 ps:
+#   1e-12: 1 - 2 * 5 * 6.937 / 100 = 0.3063 UI
+#   1e-11: 1 - 2 * 5 * 6.604 / 100 = 0.3396 UI
+# A tenfold error in the BER moves the width by 0.033 UI. The tolerance is two 0.25 ps phase steps,
+# the quantisation of the jitter offsets and of the counted width.
+@pytest.mark.parametrize("ber, expected", [(1e-12, 0.3063), (1e-11, 0.3396)])
+def test_random_jitter_width_by_hand(ber, expected):
+    eye = model.stat_eye(rectangle([0.3]), grid=(model.FINE[0], 1e-3), rj=5e-12, dj=0.0, ber=ber)
+    assert eye.width_ui == pytest.approx(expected, abs=0.005)
+    assert eye.height == pytest.approx(0.6, abs=1e-3)
+
+
 @pytest.mark.parametrize("levels", [[0.1, 1.0, 0.2], [0.2, 1.0, 0.1]])
 def test_three_cursor_eyes(levels):
     pulse = rectangle(levels)
@@ -182,6 +197,50 @@ def test_swapped_post_sign_lowers_the_eye():
     assert good.codes["main"] == 50 - good.codes["pre"] - good.codes["post"]
     assert swapped.eye_height < good.eye_height - 0.03
     assert swapped.width_ui < good.width_ui
+
+
+LAG = UI / np.log(4)
+
+
+def lag_channel():
+    """First-order lag whose pulse tail falls to a = exp(-UI / LAG) = 1/4 each UI."""
+    return model.Fit(poles=np.array([-1 / LAG + 0j]), residues=np.array([1 / LAG + 0j]), constant=0.0,
+                     delay=300e-12)
+
+
+def rectangular_taps(post_sign, unit=8e-3, length=1200):
+    t = np.arange(length) * STEP
+
+    def bit(start):
+        return unit * ((t >= start - STEP / 2) & (t < start + UI - STEP / 2))
+
+    return {"step": STEP, "ui": UI, "pre": -bit(200e-12), "main": bit(300e-12), "post": post_sign * bit(400e-12)}
+
+
+def test_post_code_cancels_a_known_tail():
+    # Through the lag a unit bit peaks at c0 = unit (1 - a) = 6 mV and every later cursor is a times
+    # the one before, at every phase past the first UI. The post tap (main m, post p) leaves the
+    # cursors (m a - p) c0 a^(k-1) from the second on, so p = m a cancels them: p = 50 a / (1 + a) = 10.
+    # Any other code leaves a geometric tail, and the worst-case height at the peak is
+    # 2 c0 (m - |m a - p| / (1 - a)): 480 mV at post 10, 472 mV at 9, 448 mV at 11.
+    a, c0 = 0.25, 8e-3 * 0.75
+    far = model.far_end_units(model.check_pulses(rectangular_taps(-1)), lag_channel(), tail=1e-9)
+    codes = model.best_codes(far, model.candidates("long"))
+    assert codes == {"pre": 0, "main": 40, "post": 10}
+    height, _ = model.prbs_eye(model.combine(far, codes))
+    assert height == pytest.approx(2 * c0 * 40, abs=1e-3)
+
+    # with the post tap of the tail's own sign the best code is none, 2 c0 (50 - 50 a / (1 - a)) = 400 mV,
+    # and the same codes as above add to the tail, 2 c0 (40 - 20 / (1 - a)) = 160 mV
+    swapped = model.far_end_units(model.check_pulses(rectangular_taps(+1)), lag_channel(), tail=1e-9)
+    swapped_codes = model.best_codes(swapped, model.candidates("long"))
+    assert swapped_codes == {"pre": 0, "main": 50, "post": 0}
+    swapped_height, _ = model.prbs_eye(model.combine(swapped, swapped_codes))
+    assert swapped_height == pytest.approx(2 * c0 * (50 - 50 * a / (1 - a)), abs=1e-3)
+    same_codes, _ = model.prbs_eye(model.combine(swapped, codes))
+    assert same_codes == pytest.approx(2 * c0 * (40 - 20 / (1 - a)), abs=1e-3)
+    assert (model.stat_eye(model.combine(swapped, swapped_codes)).height
+            < model.stat_eye(model.combine(far, codes)).height - 0.05)
 
 
 def test_short_channel_uses_main_only():

@@ -13,7 +13,9 @@ One settling run at ss_hot was carried on to 400 ns (the lane's settling deck wi
 | temperature rise, hottest driver follower | 1.53 K | 6.44 K | 9.68 K | 10.31 K | 10.33 K |
 | temperature rise, tx_final mux pair | 0.98 K | 6.34 K | 8.12 K | 8.19 K | 8.19 K |
 
-The kit's HBT thermal network (rth times cth) gives about 5 ns, so the temperatures follow the power as the bias lines settle, and the pads settle with them: 118 mV of txp's 131 mV of error is gone between 20 and 40 ns, and the rest by 80 ns.
+118 mV of txp's 131 mV of error is gone between 20 and 40 ns, and the rest by 80 ns. This was first put down to the HBT temperatures following the bias lines, but the kit's thermal network (rth times cth) is about 5 ns, so the temperatures follow the driver's currents and do not set the pace.
+
+Runs of the lane's settling deck at ss_hot with every node saved, made for the design review (section Review of the corners landing), put the slow node on the gate of the driver's main tail switch (gm). The tail-switch gates (gm, gp, gq) are fed from rppd dividers of about 22 kohm with no decoupling, and gm drives the 800 um HV gate of the main switch, which gives about 17 ns. In those runs gm was 1.303 V at idle exit and 1.463 V at the end of the lane's window, against 1.578 V settled, the main DAC drain 0.26 to 0.37 V against 0.44 V, and the main tail 8.95 to 9.56 mA against 9.745 mA. The pads settle with that tail current.
 
 ## The coupling capacitors
 
