@@ -20,7 +20,7 @@ xrk1 low_n gnd gnd rppd w=0.5u l=42u
 xrk2 low_p gnd gnd rppd w=0.5u l=42u
 
 * loads
-xrl1 vcc y_p gnd rppd w=1u l=2.2u ; 240 mV at 400 uA with the bleed
+xrl1 vcc y_p gnd rppd w=1u l=2.2u ; 238 mV at 396 uA with the bleed, at tt
 xrl2 vcc y_n gnd rppd w=1u l=2.2u
 
 * cascode bias
