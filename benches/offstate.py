@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from intrel import netlist, sim
 
@@ -9,10 +10,14 @@ LV_MASTERS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CML_HIGH = "{vcc}"
 
 # each case is a cell with its switched lines off, its ports read from the cell itself
-CASES = ("cml_latch", "cml_mux2", "cmos2cml", "predrv", "tx_final", "driver", "bias", "bias_unpowered")
+CASES = ("cml_latch", "cml_mux2", "cmos2cml", "predrv", "tx_final", "tx_final_short", "driver", "bias",
+         "bias_unpowered")
 
 # cases that are one cell in another state
-MASTER = {"bias_unpowered": "bias"}
+MASTER = {"bias_unpowered": "bias", "tx_final_short": "tx_final"}
+
+# short mode: the tap line off with the data path running
+CASE_HOLD = {"tx_final_short": {"nbl_dp": "nbl_on"}}
 
 # how each port is held while the cell is off
 HOLD = {
@@ -39,7 +44,9 @@ def header_for(name):
     return "\n".join(lines) + "\n"
 
 
-def port_tie(port):
+def port_tie(port, cell=None):
+    if port in CASE_HOLD.get(cell, {}):
+        return CASE_HOLD[cell][port]
     if port in HOLD:
         return HOLD[port]
     if port.endswith(("_p", "_n")) or port in ("txp", "txn"):
@@ -57,7 +64,7 @@ def cell_ports(cell, cells_text):
 
 def deck(cell, header, cells_text, options=""):
     ports = cell_ports(cell, cells_text)
-    nets = [port_tie(p) for p in ports]
+    nets = [port_tie(p, cell) for p in ports]
     # ibias is present for the bias cell's own off state and absent when unpowered
     feed = "iin 0 ibias_feed 100u\nrin ibias_feed ibias_in 50" if cell == "bias" else ""
     return f"""* {cell} switched off
@@ -86,7 +93,7 @@ write off.raw
 
 def worst_lv_voltage(cell, cells_text, raw):
     ports = cell_ports(cell, cells_text)
-    nets = [port_tie(p) for p in ports]
+    nets = [port_tie(p, cell) for p in ports]
     devices = netlist.flatten(cells_text, MASTER.get(cell, cell), nets, "xdut", leaves=())
 
     def volts(net):
@@ -114,10 +121,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="*", default=list(CASES))
+    parser.add_argument("--rundir")
     args = parser.parse_args()
     header = header_for(args.corner)
     cells_text = sim.cell_netlist(sorted({MASTER.get(c, c) for c in args.cells}))
-    rundir = sim.ROOT / "build" / "run" / "offstate" / args.corner
+    rundir = Path(args.rundir) if args.rundir else sim.ROOT / "build" / "run" / "offstate" / args.corner
     overall = 0.0
     for cell in args.cells:
         # a node with only junction leakage to hold it can stall the operating point, so a
@@ -130,7 +138,7 @@ def main():
         worst, where = worst_lv_voltage(cell, cells_text, raw)
         overall = max(overall, worst)
         print(f"off_lv_max_{cell}_v = {worst:.4g}")
-        print(f"# {cell}: worst LV device {where}", file=sys.stderr)
+        print(f"# {cell}: worst LV device {where}, {worst:.3f} V", file=sys.stderr)
     print(f"off_lv_max_v = {overall:.4g}")
 
 

@@ -11,6 +11,7 @@ EDGE = 25e-12
 SEED = 20260
 SETTLE = 2.0e-9
 BITS = 40
+SHORT_BITS = 16
 DELAYS_PS = (30, 150)
 
 PORTS = (
@@ -314,8 +315,9 @@ def device_limits(data, found, start):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rundir", default=str(sim.ROOT / "build" / "run" / "tx_final"))
     args = parser.parse_args()
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "tx_final", cells=["tx_final", "predrv"])
+    ctx = sim.Context(args.corner, args.rundir, cells=["tx_final", "predrv"])
     found = devices(ctx.netlist, "tx_final", PORTS.lower().split())
     for segment in SEGMENTS:
         found += devices(ctx.netlist, "predrv", predrv_nodes(segment), prefix=f"xprd{segment}")
@@ -445,6 +447,21 @@ def main():
     figures["idle_max_vce_v"] = report["max_vce"]
     figures["idle_max_reverse_vbe_v"] = report["max_reverse_vbe"]
     figures["idle_max_lv_mos_v"] = report["max_lv"]
+
+    # short mode: tap line off, data running
+    even = rng.integers(0, 2, SHORT_BITS)
+    odd = rng.integers(0, 2, SHORT_BITS)
+    first_edge = phase + DELAYS_PS[0] * 1e-12
+    stop = first_edge + (SHORT_BITS + 1) * PERIOD
+    data = simulate(ctx, "short", deck(ctx, 32, stop, even, odd, first_edge, save, off=("nbl_tap",)))
+    report, _ = device_limits(data, found, 1.0e-9)
+    figures["short_max_lv_mos_v"] = report["max_lv"]
+    keep = data["time"] > SETTLE
+    swings = []
+    for segment in ("pre", "post"):
+        wave = voltage(data, f"{segment}_p") - voltage(data, f"{segment}_n")
+        swings.append(float(np.ptp(wave[keep])))
+    figures["short_tap_swing_mv"] = 1e3 * max(swings)
 
     edges = np.concatenate(edges)
     figures["final_errors"] = errors

@@ -1,7 +1,11 @@
 import numpy as np
 import pytest
 
-from benches.tx_final import worst_hbt
+from benches.tx_final import PORTS, worst_hbt
+from intrel import netlist
+from intrel.sim import ROOT
+
+KIT = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "rppd", "rhigh", "cap_cmim"}
 
 
 def test_worst_device_in_either_order():
@@ -27,3 +31,14 @@ def test_missing_or_garbled_input_fails():
         worst_hbt({}, {"a": 1.0})
     with pytest.raises(ValueError):
         worst_hbt({"a": np.array([0.1, np.nan])}, {"a": 1.0})
+
+
+def test_cell_is_flat_with_the_bench_ports():
+    text = (ROOT / "cells" / "tx_final.spice").read_text()
+    library = netlist.subcircuits(text)
+    assert list(library) == ["tx_final"]
+    ports, body = library["tx_final"]
+    assert ports == ["gnd" if p == "0" else p for p in PORTS.lower().split()]
+    assert "{" not in text
+    masters = {netlist.instance_words(line)[2] for line in body if line.lower().startswith("x")}
+    assert masters == KIT | {"cparasitic"}
