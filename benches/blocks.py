@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from benches import comparators, driver, pulse, tx_final
+from benches import comparators, driver, drvbias, pulse, tx_final
 from intrel import model, plant, sim, slicedeck
 
 CELLS = slicedeck.CELLS
@@ -108,6 +108,7 @@ def run(ctx):
     """every block figure at the corner, the driver rows at the codes that the logic drives"""
     figures, codes, ohms, _ = training(ctx)
     figures.update(driver.figures(ctx, codes["term_code"], ohms))
+    figures.update({f"drvbias_{name}": value for name, value in drvbias.main(sim.subcontext(ctx, "drvbias")).items()})
     return figures
 
 

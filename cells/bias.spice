@@ -92,7 +92,7 @@ xndp nbl_dp nbl_dp gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16
 xoffdp nbl_dp dp_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds an idle line only
 
 * nbl_tap
-xpltap tap_feed lv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u m=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 800 uA for 110 tail gates
+xpltap tap_feed lv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u m=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 800 uA for 126 tail gates
 xswtap tap_feed tap_gate nbl_tap gnd sg13_hv_nmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 800 uA with 70 mV of drop
 xdumptap tap_feed tap_dump_gate tap_dummy gnd sg13_hv_nmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ matches the line switch
 xndummytap tap_dummy tap_dummy gnd gnd sg13_lv_nmos w=8u l=0.5u m=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ same diode as the line

@@ -175,18 +175,41 @@ xreiq3 eiq3 tpost gnd rppd w=4u l=1.0u
 xreiq4 eiq4 tpost gnd rppd w=4u l=1.0u
 
 * tail switches, wide enough for about 0.3 V at full tail
-* hv devices with their gates near 0.66 vcc, so an lv dac drain stays under 1.32 V whatever the tail does
+* hv devices, so that an lv dac drain with its code at zero rises only to the lower of the tail node
+* and gm less a threshold, under 1.32 V
 xmtm tm gm dm gnd sg13_hv_nmos w=800u l=0.45u ng=80 ad=272p as=272p pd=1650u ps=1650u
 xmtp tpre gp dp gnd sg13_hv_nmos w=72u l=0.45u ng=8 ad=24p as=24p pd=150u ps=150u
 xmtq tpost gq dq gnd sg13_hv_nmos w=150u l=0.45u ng=16 ad=51p as=51p pd=310u ps=310u
-xrgm1 vcc gm gnd rppd w=0.5u l=66u
-xrgm2 gm gnd gnd rppd w=0.5u l=128u
-xrgp1 vcc gp gnd rppd w=0.5u l=66u
-xrgp2 gp gnd gnd rppd w=0.5u l=128u
-xrgq1 vcc gq gnd rppd w=0.5u l=66u
-xrgq2 gq gnd gnd rppd w=0.5u l=128u
+
+* switch gate buffer, a flipped follower that holds gm about one pmos vgs above gref
+* pmos pass, because an npn follower tops out one vbe under vcc, below the 1.8 V and more
+* that the pre and post dacs need at ss
+* 15 kohm load, because a unit of nbh_clk as the load made the loop ring for 20 ns after power-up
+* 4 um pass, because with 20 um the sense device left saturation at vcc 2.625 V and 105 C,
+* and gm floated to 2.02 V and an idle dac drain to 1.34 V
+xmgpass gm gloop vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmgsense gloop gref gm gm sg13_hv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u
+xrgy gloop gnd gnd rppd w=0.5u l=28.8u
+* gref at 0.31 vcc, 22 uA, with a mim divider of the same ratio so it follows vcc at power-up
+xrgr1 vcc gref gnd rppd w=0.5u l=150u
+xrgr2 gref gnd gnd rppd w=0.5u l=68u
+xcgr1 vcc gref cap_cmim w=7.8u l=7.8u
+xcgr2 gref gnd cap_cmim w=11.5u l=11.5u
+* 0.34 pF on gm: 1.35 pF held its power-up to the pass current and took 24 ns at ss_hot
+xcgm gm gnd cap_cmim w=15u l=15u
+
+* pre and post gates through pmos passes, held low by the pull-downs in short mode
+* 10 um passes tie the switch gates to the gm mim against the kick of their tails turning on
+xmgpp gm long_off gp vcc sg13_hv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u
+xmgqp gm long_off gq vcc sg13_hv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 xmgp gp long_b gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xmgq gq long_b gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+
+* mode level shifter to vcc, long_off low in long mode
+xmlsa long_off mode_long gnd gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmlsb long_on long_b gnd gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmlsc long_off long_on vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmlsd long_on long_off vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
 * main dac, 0.32 mA units from nbl_drv behind 8 um code switches
 * 22 um rather than 25.6 um, because the narrow 8 um unit of the line carries more current per width

@@ -13,12 +13,12 @@ xrl2 vcc y_n gnd rppd w=8u l=2.01u
 xmc tail cas mid gnd sg13_hv_nmos w=100u l=0.45u ng=10 ad=34p as=34p pd=220u ps=220u
 xmt mid nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=33 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 
-* cascode gate near 0.6 vcc
-xrc1 vcc cas gnd rppd w=0.5u l=40u
-xrc2 cas gnd gnd rppd w=0.5u l=60u
-xcc cas gnd cap_cmim w=5u l=5u
+* cascode gate one vbe under vcc, from a follower at about 60 uA on nbh
+* vcc less vbe rises at 105 C, where the hv cascode needs most vgs to keep its lv tail saturated
+xqc vcc vcc cas gnd npn13G2 Nx=1
+xmcs cas nbh gnd gnd sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xcc cas gnd cap_cmim w=26u l=26u
 
-* nbh is not used, because the driver buffers this stage with its own followers
 xcw1 y_p gnd cparasitic c=5f
 xcw2 y_n gnd cparasitic c=5f
 .ends
