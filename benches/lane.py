@@ -16,6 +16,11 @@ from intrel import measure, model, sim, slicedeck
 UI = 100e-12
 BIT_RATE = 1 / UI
 WORD_S = 4e-9
+# the window opens this long after idle falls: the tails settle within 1.6 ns of the exit and the
+# swing within 1 % in 2 ns
+EXIT_SETTLE_S = 3e-9
+# words after the exit that the lane runs: the settling time, the latency (about 22 UI) and 127 bits
+WINDOW_WORDS = 5
 SHORT_CODES = {"pre": 0, "main": 31, "post": 0}
 
 
@@ -42,10 +47,10 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
     sent = sent_stream(time_s, raw, edges, ctx.vdd)
     far = raw["v(rxp)"] - raw["v(rxn)"]
 
-    start = exits[0] + 5e-9
+    start = exits[0] + EXIT_SETTLE_S
     count = int((time_s[-1] - start) / UI) - 1
     if count < bits_wanted:
-        raise RuntimeError(f"only {count} UI recorded from 5 ns after idle exit")
+        raise RuntimeError(f"only {count} UI recorded from {EXIT_SETTLE_S * 1e9:g} ns after idle exit")
     phase, offset, result = measure.align(time_s, far, sent, start, count, bits_wanted, UI)
 
     # the eye window opens half a UI before the matched phase, so the opening lies inside it
@@ -83,6 +88,7 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         "min_vce_v": vce[weakest],
         "latency_ui": result.latency,
         "eye_start_ns": eye_start * 1e9,
+        "idle_exit_ns": exits[0] * 1e9,
         "wclk_edges": len(edges),
         "first_wclk_ns": (started[0] - setup.clock_start_ns * 1e-9) * 1e9,
         "wclk_period_ns": float(np.mean(np.diff(late))) * 1e9,
@@ -148,14 +154,18 @@ def main():
     cpu_training = blocks.cpu_seconds()
     print(f"cpu_training_s = {cpu_training:.6g}", flush=True)
 
-    slicedeck.write_word_files(ctx.rundir, setup)
     hbts = slicedeck.hbt_nets(ctx.netlist)
 
-    # from power-up with the clock held while the bias settles, pads and channel at their idle levels
-    initial = slicedeck.power_up_state(ctx, setup, args.settle_ns)
+    # from power-up with the clock held while the bias settles, idle falling at the first word that
+    # the logic's wake lead allows; thermal nodes, pads and channel start at their settled values
     setup.power_up = True
     setup.clock_start_ns = args.hold_ns
     setup.stop_ns += args.hold_ns
+    setup.idle_exit_word = slicedeck.idle_exit_word(args.hold_ns)
+    setup.done_word = setup.idle_exit_word + WINDOW_WORDS
+    slicedeck.write_word_files(ctx.rundir, setup)
+    settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
+    initial = slicedeck.warm_state(settle_nodes, setup.channel)
     cpu_settle = blocks.cpu_seconds() - cpu_training
     sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
     cpu_lane = blocks.cpu_seconds() - cpu_training - cpu_settle
@@ -170,6 +180,12 @@ def main():
     print(f"cpu_lane_s_per_ui = {(cpu_settle + cpu_lane) / lane_ui:.6g}", flush=True)
 
     figures = analyse(ctx, setup, raw, hbts, args.bits, pulses)
+
+    # nodes of the settling run that were still moving when the window opened
+    late = slicedeck.slow_nodes(settle_time, settle_nodes, figures["eye_start_ns"] * 1e-9)
+    for net, value, final in late[:20]:
+        print(f"not settled when the window opens: {net} {value:.4f} V, {final:.4f} V settled", file=sys.stderr)
+    figures["unsettled_nodes"] = len(late)
     figures["model_choice_eye_height_mv"] = trained["model_eye_height_mv"]
 
     # the short-mode energy is read only where a locked row reads it

@@ -3,16 +3,23 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from intrel import netlist, prbs, sim
 
 WORDS = 512
-# The settling run gives the pads' levels, to which the channel's coupling capacitors are
-# charged. At ss_hot the pads were still 131 mV above their final level at 20 ns, and within
-# 1 mV by 80 ns (doc/notes/lane-settling.md).
-SETTLE_NS = 80.0
-# The lane holds the clock this long after power-up. A 12 ns hold moved the window into the
-# slice's power-up settling and cost eye at ss_hot and ss_cold (doc/notes/lane-settling.md).
-CLOCK_HOLD_NS = 20.0
+# The settling run gives the final state of the slice with the clock held: the pads' levels, to
+# which the channel's coupling capacitors are charged, and the HBT temperatures. Every bias node
+# of the driver and predrivers is within 1 % by 17.3 ns (benches/drvbias.py, ss_hot).
+SETTLE_NS = 40.0
+# The lane holds the clock until those bias nodes have settled.
+CLOCK_HOLD_NS = 18.0
+# The logic raises dp_en at least this long before idle falls, and the lane's dp_en rises with the
+# supplies, so idle falls at the first word boundary this long after power-up.
+WAKE_LEAD_NS = 20.0
+# wclk's first rise comes at least this long after the clock starts (2.74 ns at ff_cold)
+FIRST_WCLK_NS = 2.5
+WORD_NS = 4.0
 RECEIVER_BIAS = 1.25
 CLOCK_HZ = 5e9
 CLOCK_SWING = 0.4
@@ -77,12 +84,25 @@ def write_word_files(rundir, setup):
     states = int(setup.stop_ns / 4) + 4
     lines = []
     for state in range(states):
-        word = words[state - 1] if state >= 1 else [0] * 40
+        idle = state < setup.idle_exit_word
+        # the logic holds d at the zero word while idle is high
+        word = [0] * 40 if idle else words[state - 1]
         done = setup.done_word is not None and state >= setup.done_word
-        controls = [state >= setup.reset_word, state < setup.idle_exit_word, True, done]
+        controls = [state >= setup.reset_word, idle, True, done]
         outputs = " ".join(f"{int(bit)}s" for bit in list(word) + controls)
         lines.append(f"{state} {outputs} 0 -> {min(state + 1, states - 1)}")
     (rundir / "words.state").write_text("\n".join(lines) + "\n")
+
+
+def idle_exit_word(hold_ns):
+    """First word at which idle may fall, WAKE_LEAD_NS after dp_en rises with the supplies.
+
+    State k of the word source starts at the k-th wclk rise, which comes at least
+    hold_ns + FIRST_WCLK_NS + (k - 1) * WORD_NS after power-up. Reset is released at word 1,
+    so idle falls at word 2 at the earliest.
+    """
+    words = math.ceil((WAKE_LEAD_NS - hold_ns - FIRST_WCLK_NS) / WORD_NS - 1e-9) + 1
+    return max(words, 2)
 
 
 def slice_text(cell_text):
@@ -188,8 +208,8 @@ def analysis_lines(setup, saves, analysis):
     return f"{stop}save {' '.join(saves)}\ntran {setup.step_ps}p {setup.stop_ns}n{limit}{uic}\nrusage all"
 
 
-def settled_state(ctx, setup, settle_ns=SETTLE_NS):
-    """Every node voltage at the end of a settling run from power-up with the clock held.
+def settling_run(ctx, setup, settle_ns=SETTLE_NS):
+    """Every node voltage of a settling run from power-up with the clock held.
 
     A DC operating point of the whole slice is unreliable, since the latches and the
     trip-point-biased clock converter have several solutions. The settling run starts from
@@ -205,15 +225,37 @@ def settled_state(ctx, setup, settle_ns=SETTLE_NS):
     raw = sim.read_raw(rundir / "slice.raw")
     if raw["time"][-1] < settle_ns * 1e-9 * (1 - 1e-6):
         raise sim.SimulationError(f"settling run ended at {raw['time'][-1]:.4g} s")
-    state = {}
-    for name, values in raw.items():
-        net = name[2:-1] if name.startswith("v(") else name
-        if name == "time" or name.startswith("i(") or "#" in name:
+    nodes = {name[2:-1]: values for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name}
+    if len(nodes) < 100:
+        raise sim.SimulationError(f"settling run gave only {len(nodes)} node voltages")
+    return raw["time"], nodes
+
+
+COMPARATOR_NODES = ("xslice.xcal.", "xslice.xdcc.", "cal_out", "dcc_out")
+
+
+def is_thermal(net):
+    """Self-heating nodes of the HBTs and resistors, in kelvin above ambient."""
+    return net.endswith((".t", ".dt"))
+
+
+def slow_nodes(time_s, nodes, at_s, fraction=0.01, floor=1e-3):
+    """Electrical nodes of the data path that at_s into the settling run are not yet within fraction of their final value.
+
+    Returns (net, value at at_s, final value) for each, the largest miss first. A node whose
+    final value is under floor / fraction in size is judged against floor instead.
+    """
+    late = []
+    for net, values in nodes.items():
+        # the comparators sit off the data path and wait for the calibration's own settling
+        if is_thermal(net) or net.startswith(COMPARATOR_NODES):
             continue
-        state[net] = float(values[-1])
-    if len(state) < 100:
-        raise sim.SimulationError(f"settling run gave only {len(state)} node voltages")
-    return state
+        final = float(values[-1])
+        value = float(np.interp(at_s, time_s, values))
+        if abs(value - final) > max(fraction * abs(final), floor):
+            late.append((net, value, final))
+    return sorted(late, key=lambda item: -abs(item[1] - item[2]))
 
 
 def line_state(channel):
@@ -232,18 +274,21 @@ def line_state(channel):
     return state
 
 
-def power_up_state(ctx, setup, settle_ns=SETTLE_NS):
-    """Pads and channel at their idle levels for a lane that starts from power-up.
+def warm_state(nodes, channel):
+    """Start values for a lane that powers up: the nodes that settle far slower than the slice.
 
     Started from the settling run's whole node state, the lane's first time point failed with
-    a NaN in an HBT's self-heating at every corner once the clock chain and driver cells had
-    changed (doc/notes/lane-operating-point.md). From power-up with the clock held, as the
-    clock-start bench runs, the slice starts at every corner. Only the coupling capacitors
-    need a start: charged from zero while the supplies ramp, they would hold the line far
-    from its bias for microseconds.
+    a NaN in an HBT's self-heating at every corner (doc/notes/lane-operating-point.md), so the
+    lane powers up from zero with the clock held. Only the thermal nodes (about 5 ns of rth
+    times cth, behind bias that takes several ns to arrive), the pads, to which the channel's
+    coupling capacitors are charged, and every channel node at the receiver's bias are given
+    their settled values. Electrical nodes get none, since a node held above a supply that
+    starts from zero forward-biases its junctions.
     """
-    state = settled_state(ctx, setup, settle_ns)
-    return {"txp": state["txp"], "txn": state["txn"], **line_state(setup.channel)}
+    warm = {net: float(values[-1]) for net, values in nodes.items() if is_thermal(net)}
+    warm.update({"txp": float(nodes["txp"][-1]), "txn": float(nodes["txn"][-1])})
+    warm.update(line_state(channel))
+    return warm
 
 
 def deck(ctx, setup, saves, analysis="tran", initial=None):
