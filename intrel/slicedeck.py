@@ -218,8 +218,11 @@ def settling_run(ctx, setup, settle_ns=SETTLE_NS):
     operating point, and charging it from zero would launch a common-mode wave that rings
     in the lossless lines.
     """
+    # Only the end state is used, so the run is integrated with gear: under the trapezoidal rule the
+    # power-up rang at ff_cold until an idle pair's self-heating took a NaN at 5.4 ns.
     settle = Setup(**{**setup.__dict__, "word_source": False, "power_up": True, "channel": None,
-                      "clock_running": False, "static_dp_en": True, "stop_ns": settle_ns})
+                      "clock_running": False, "static_dp_en": True, "stop_ns": settle_ns,
+                      "method": "gear"})
     rundir = ctx.rundir / "settle"
     sim.run(deck(ctx, settle, [], analysis="settle"), rundir, "settle")
     raw = sim.read_raw(rundir / "slice.raw")
