@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from intrel import measure, sim
+from intrel.drivedeck import term_codes
 
 UI = 100e-12
 EDGE = 25e-12
@@ -115,26 +116,6 @@ def slice_deck(
     lines.append(control)
     lines.append(".end\n")
     return "".join(lines)
-
-
-def term_codes(ctx, targets):
-    """term code nearest each target resistance, by an operating point of all 32 codes at the output common mode"""
-    vcc, vdd = ctx.vcc, ctx.vdd
-    body = [ctx.header, ctx.netlist, f"vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\n"]
-    for code in range(32):
-        for k in range(5):
-            body.append(f"vt{code}_{k} t{code}_{k} 0 {vdd if (code >> k) & 1 else 0}\n")
-        bits = " ".join(f"t{code}_{k}" for k in range(5))
-        body.append(f"xt{code} pad{code} rep{code} {bits} vcc vdd 0 term\n")
-        body.append(f"vp{code} pad{code} 0 {vcc - 0.4}\nvr{code} rep{code} 0 {vcc - 0.04}\n")
-    body.append(".control\nset num_threads=1\nop\nwrite termcodes.raw all\n.endc\n.end\n")
-    sim.run("".join(body), ctx.rundir, name="termcodes")
-    raw = sim.read_raw(ctx.rundir / "termcodes.raw")
-    ohms = np.array([0.4 / raw[f"i(vp{code})"][0] for code in range(32)])
-    ohms = np.abs(ohms)
-    if not np.all(np.isfinite(ohms)) or np.any(np.diff(ohms) > 0):
-        raise sim.SimulationError("term resistance is not monotonic in its code")
-    return [int(np.argmin(np.abs(ohms - target))) for target in targets], ohms
 
 
 def crossings(t, v):

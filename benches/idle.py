@@ -1,307 +1,207 @@
 import argparse
+import math
 import resource
 import sys
 
 import numpy as np
 
-from benches.driver import term_codes
-from benches.tx_final import PERIOD, data_source
-from intrel import netlist, prbs, sim, slicedeck
+# the lane bench takes its mode power runs from here
+from benches.wake import POWER_WORD, active_power, boundary  # noqa: F401
+from intrel import drivedeck, sim, slicedeck
+from intrel.drivedeck import run, term_codes
 
-CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
+CELLS = drivedeck.CELLS
 CODES = {"pre": 2, "main": 40, "post": 8}
-UI = 100e-12
-WORD = 20 * PERIOD
-# the data's first edge, half a clock period after the clock's first crossing at time zero
-FIRST_EDGE = 100e-12
-START = FIRST_EDGE + 5 * PERIOD
+PERIOD = 1 / slicedeck.CLOCK_HZ
+SWING = 0.3
+DATA_EDGE = 40e-12
 CONTROL_EDGE = 50e-12
-SETTLE = 2e-9
-ECHO = 5e-9
-AFTER_EXIT = 3e-9
-SEED = 0x5B
-TREE_TAIL_UNITS = 172
-TREE_TAIL_DRAIN = 0.7
-VALID_FRACTION = 0.5
-VALID_BITS_AFTER = 10
+GATE_EDGE = 20e-12
+PORT_OHMS = 50.0
+PORT_FARAD = 10e-12
 
-# 1 gohm shunts on every node are kept as a second try, because an earlier clock buffer put a nan
-# in an hbt self-heating node at two mismatch seeds; they break ff_cold, which converges without them
-OPERATING_POINT_OPTIONS = ("", "rshunt=1e9")
-
-# the kit's mismatch sections, which signoff's headers for mismatch samples name
-MISMATCH = "_mismatch"
-
-# word boundaries, counted from START
-# the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
-# and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
-ACTIVE_WORD = 0
-ENTRY_WORD = 2
-WAKE_WORD = 4
-EXIT_WORD = 5
-# the mode runs stop after the first active word: its last 2 ns gave the mode saving within
-# 0.07 mW (0.13 %) of the 6 ns of both active words at tt
-POWER_WORD = ACTIVE_WORD + 1
-
-
-def boundary(word):
-    return START + word * WORD
+# Schedule. The run powers up in idle with dp_en high, the clock held and the data at its
+# held level, and settles for POWER_UP, because a dc operating point of this deck failed for
+# several mismatch samples (doc/notes/idle-short-bench.md). The clock runs only in its windows,
+# so that the rest of the run is static and takes long steps.
+CLOCK_CYCLES = 4
+CLOCK_SKIP = 1
+POWER_UP = 30e-9
+# The latches power up holding any state, and the first clock cycles would move the data path,
+# so a few cycles once the bias is up load the held data everywhere before the residual is read.
+LOAD = 16e-9
+DP_EN_FALL = POWER_UP + CLOCK_CYCLES * PERIOD
+DP_OFF_SETTLE = 6e-9
+LOW_CLOCK = DP_EN_FALL + DP_OFF_SETTLE
+DP_EN_RISE = LOW_CLOCK + CLOCK_CYCLES * PERIOD
+DP_ON_SETTLE = 12e-9
+IDLE_FALL = DP_EN_RISE + DP_ON_SETTLE
+STATE_SETTLE = 10e-9
+STATE_READ = 1e-9
+DATA_FLIP = IDLE_FALL + STATE_SETTLE + STATE_READ
+STOP = DATA_FLIP + CLOCK_CYCLES * PERIOD + STATE_SETTLE + STATE_READ
+IDLE_READ = 1e-9
+# the data that the logic holds while idle is high, and the second static state after it
+HELD_BIT = 0
 
 
-def control_source(name, node, initial, changes, vdd):
-    """cmos control through 200 ohm, switched at word boundaries"""
-    points = [(0.0, initial)]
-    for word in sorted(changes):
-        t = boundary(word)
-        points += [(t, points[-1][1]), (t + CONTROL_EDGE, changes[word])]
-    text = " ".join(f"{t * 1e12:.1f}p {vdd if high else 0}" for t, high in points)
-    return f"v{name} {name}_src 0 pwl({text})\nr{name} {name}_src {node} 200"
+def clock_windows():
+    """Loading the held data into the latches, dp_en high, dp_en low, and the data's change"""
+    return [(LOAD, LOAD + CLOCK_CYCLES * PERIOD), (POWER_UP, DP_EN_FALL), (LOW_CLOCK, DP_EN_RISE),
+            (DATA_FLIP, DATA_FLIP + CLOCK_CYCLES * PERIOD)]
 
 
-def bias_instance(ctx):
-    """The bias cell on its own port names."""
-    ports, _ = netlist.subcircuits(ctx.netlist)["bias"]
-    return f"xbias {' '.join('0' if port == 'gnd' else port for port in ports)} bias"
+def residual_windows():
+    """Where each residual is read: every clock cycle of its window but the first CLOCK_SKIP."""
+    return [(start + CLOCK_SKIP * PERIOD, stop) for start, stop in clock_windows()[1:3]]
 
 
-def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
+def clock_lines(vcc):
+    """The slice's tanh-of-cosine clock inside its windows, and held with clk5_p high outside them.
+
+    Each window opens and shuts at a peak of the cosine, where the running and the held levels
+    meet. The held level keeps every latch of tx_final in a definite state. Held at its mean,
+    the clock left the latches balanced, and a data change in the quiet stretch ended the run
+    with a time step too small (doc/notes/idle-short-bench.md).
+    """
+    gate = {}
+    for start, stop in clock_windows():
+        gate[start] = 1.0
+        gate[stop] = 0.0
+    amplitude = slicedeck.CLOCK_SWING / math.tanh(slicedeck.CLOCK_SHAPE)
+    omega = 2 * math.pi * slicedeck.CLOCK_HZ
+    wave = f"{amplitude:.6g}*tanh({slicedeck.CLOCK_SHAPE}*cos({omega:.10g}*time))"
+    swing = slicedeck.CLOCK_SWING
+    return "\n".join([
+        f"vclkgate clkgate 0 {drivedeck.pwl(drivedeck.steps(0.0, gate, GATE_EDGE))}",
+        f"bckp sckp 0 v = {vcc} + v(clkgate)*({wave} - {swing:g})",
+        f"bckn sckn 0 v = {vcc} - {2 * swing:g} - v(clkgate)*({wave} - {swing:g})",
+        "rckp sckp clk5_p 50\nrckn sckn clk5_n 50",
+    ])
+
+
+def control_line(name, node, initial, changes, vdd):
+    """cmos control through 200 ohm"""
+    levels = {t: vdd if high else 0.0 for t, high in changes.items()}
+    points = drivedeck.steps(vdd if initial else 0.0, levels, CONTROL_EDGE)
+    return f"v{name} {name}_src 0 {drivedeck.pwl(points)}\nr{name} {name}_src {node} 200"
+
+
+def data_lines(name, vcc):
+    """e or o from the 4:2 rank, held at HELD_BIT and moved to the other state at DATA_FLIP"""
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        def level(bit):
+            return vcc if (bit == 1) == (sign == 1) else vcc - SWING
+        points = drivedeck.steps(level(HELD_BIT), {DATA_FLIP: level(1 - HELD_BIT)}, DATA_EDGE)
+        lines.append(f"v{name}{side} {name}_src{side} 0 {drivedeck.pwl(points)}")
+        lines.append(f"r{name}{side} {name}_src{side} {name}_{side} 300")
+    return "\n".join(lines)
+
+
+def deck(ctx, term_code, options="", stop=STOP, max_step=100e-12):
     vcc, vdd = ctx.vcc, ctx.vdd
-    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). It
-    # starts a quarter period early, so that the operating point sees both clock inputs at their
-    # mean and the first crossing comes at time zero (doc/notes/idle-mismatch-op.md).
-    setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long,
-                            clock_start_ns=-0.25e9 / slicedeck.CLOCK_HZ)
-    stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
-    even, odd = stream[0::2], stream[1::2]
+    setup = slicedeck.Setup(codes=CODES, term_code=term_code, dcc_code=32, mode_long=True, power_up=True)
     lines = [
         "idle testbench",
         ctx.header,
         ctx.netlist,
-        f".include {sim.ROOT / 'channel' / 'long.spice'}",
         slicedeck.rails(setup),
         slicedeck.bias_input(setup),
-        "vrx vrx 0 1.25",
-        f"vrxrail vrxrail 0 {vcc}",
+        "* 5 GHz clock through 50 ohm, in its windows only",
+        clock_lines(vcc),
+        "* idle, data-path enable and codes",
+        control_line("idle", "idle", True, {IDLE_FALL: False}, vdd),
+        control_line("dpen", "dp_en", True, {DP_EN_FALL: False, DP_EN_RISE: True}, vdd),
+        slicedeck.code_sources(ctx, setup),
+        "* e and o from the 4:2 rank, held while idle is high",
+        data_lines("e", vcc),
+        data_lines("o", vcc),
+        drivedeck.drive_lines(ctx),
+        # the channel carries no dc, so its ports load the pads through coupling capacitors only;
+        # 10 pf is 3 ohm at 5 ghz and charges within the power-up settling
+        "* channel ports",
+        f"cportp txp portp {PORT_FARAD:g}\nrportp portp 0 {PORT_OHMS:g}",
+        f"cportn txn portn {PORT_FARAD:g}\nrportn portn 0 {PORT_OHMS:g}",
+        # with the default trtol the steps grew to 28 ps with the clock running, and the run
+        # stopped with a time step too small after a quiet stretch
+        f".options method=gear reltol=1e-3 trtol=1 {options}",
+        ".control\nset num_threads=1",
+        "save v(txp) v(txn) i(vsensep) i(vsensen) v(clkgate) v(idle) v(dp_en) v(nbl_drv) v(nbl_dp) v(nbh_idle) v(portp) v(portn)",
+        f"tran 10p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p uic",
+        "write idle.raw\n.endc\n.end\n",
     ]
-
-    lines.append("* 5 GHz clock through 50 ohm")
-    lines.append(slicedeck.clock_input(setup))
-
-    lines.append("* idle and data-path enable")
-    lines.append(control_source("idle", "idle", 1, {ACTIVE_WORD: 0, ENTRY_WORD: 1, EXIT_WORD: 0}, vdd))
-    lines.append(control_source("dpen", "dp_en", 1, {ENTRY_WORD: 0, WAKE_WORD: 1}, vdd))
-    lines.append(slicedeck.code_sources(ctx, setup))
-
-    lines.append("* e and o from the 4:2 rank")
-    lines.append(data_source("e", "e_p", "e_n", even, FIRST_EDGE, vcc))
-    lines.append(data_source("o", "o_p", "o_n", odd, FIRST_EDGE, vcc))
-
-    lines.append(bias_instance(ctx))
-
-    lines.append("* tail units of the tree on nbl_dp, drains held at their operating level")
-    lines.append(f"vtreetail treetail 0 {TREE_TAIL_DRAIN}")
-    lines.append(
-        f"xtreetail treetail nbl_dp 0 0 sg13_lv_nmos w=8u l=0.5u m={TREE_TAIL_UNITS} "
-        "ad=2.72p as=2.72p pd=16.68u ps=16.68u"
-    )
-    dcc = " ".join(f"dcc{k}" for k in range(6))
-    lines.append(
-        "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap tx_final"
-    )
-    lines.append("xprdpre pre_p pre_n dpre_p dpre_n vcc 0 nbl_tap nbh_clk predrv")
-    lines.append("xprdmain main_p main_n dmain_p dmain_n vcc 0 nbl_dp nbh_clk predrv")
-    lines.append("xprdpost post_p post_n dpost_p dpost_n vcc 0 nbl_tap nbh_clk predrv")
-    pre = " ".join(f"pre{k}" for k in range(3))
-    main = " ".join(f"main{k}" for k in range(6))
-    post = " ".join(f"post{k}" for k in range(4))
-    lines.append(
-        f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long {pre} {main} {post} "
-        "vcc vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver"
-    )
-    lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0")
-    tbits = " ".join(f"t{k}" for k in range(5))
-    lines.append(f"xtermp txp repp {tbits} vcc vdd 0 term\nxtermn txn repn {tbits} vcc vdd 0 term")
-    lines.append("xpadp txp vcc 0 pad\nxpadn txn vcc 0 pad")
-
-    lines.append("* ck5o into div2, two follower bases a side")
-    hv_unit = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-    for side in "pn":
-        for k in range(2):
-            lines.append(f"xlq{side}{k} vcc ck5o_{side} lf{side}{k} 0 npn13G2 nx=1")
-            lines.append(f"xlm{side}{k} lf{side}{k} nbh_clk 0 0 {hv_unit}")
-
-    lines.append("* wire loads between blocks, as in the slice")
-    for net, load in (("ck5o", "20f"), ("pre", "10f"), ("main", "10f"), ("post", "10f"),
-                      ("dpre", "10f"), ("dmain", "10f"), ("dpost", "10f")):
-        for side in "pn":
-            lines.append(f"xcw_{net}{side} {net}_{side} 0 cparasitic c={load}")
-    lines.append("xcw_txp txp 0 cparasitic c=20f\nxcw_txn txn 0 cparasitic c=20f")
-
-    lines.append("* long channel and far-end receiver")
-    lines.append("xchan txp txn rxp rxn channel_long")
-    lines.append("xrxpadp rxp vrxrail 0 pad\nxrxpadn rxn vrxrail 0 pad")
-    lines.append("rrxp rxp vrx 50\nrrxn rxn vrx 50")
-
-    lines.append(f".options method=gear reltol=1e-3 {options}")
-    lines.append(".control\nset num_threads=1")
-    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd) v(nbh_clk)")
-    # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
-    lines.append(f"tran 2p {stop * 1e9:.4f}n 0 4p")
-    lines.append("write idle.raw\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-def mean(time, wave, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise sim.SimulationError("too few time points in a measuring window")
-    t, w = time[keep], wave[keep]
-    return float(np.trapezoid(w, t) / (t[-1] - t[0]))
+def residual(time, diff, start, stop):
+    """Largest differential level at the pads in a window."""
+    return drivedeck.peak(time, diff, start, stop)
 
 
-def peak(time, wave, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise sim.SimulationError("too few time points in a measuring window")
-    return float(np.max(np.abs(wave[keep])))
+def cm_shift(idle_leg, active_legs, term_ohm):
+    """Pad common-mode shift from idle to active: the mean leg current's change through the termination.
 
-
-def moving_mean(time, wave, width):
-    """Mean of WAVE over a window of WIDTH centred on each time point, where the window fits."""
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
-    low, high = time - width / 2, time + width / 2
-    fits = (low >= time[0]) & (high <= time[-1])
-    if not np.any(fits):
-        raise sim.SimulationError("the run is shorter than the averaging window")
-    means = (np.interp(high, time, integral) - np.interp(low, time, integral)) / width
-    return time[fits], means[fits]
-
-
-def bit_phase(time, wave, start, stop):
-    """Circular mean of the zero crossings between START and STOP, modulo one UI."""
-    keep = (time >= start) & (time <= stop)
-    t, w = time[keep], wave[keep]
-    index = np.nonzero(np.sign(w[:-1]) * np.sign(w[1:]) < 0)[0]
-    if len(index) < 4:
-        raise sim.SimulationError("too few data crossings to find the bit phase")
-    cross = t[index] - w[index] * (t[index + 1] - t[index]) / (w[index + 1] - w[index])
-    angle = 2 * np.pi * (cross % UI) / UI
-    return float((np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * UI)
-
-
-def valid_from(time, wave, stream, active, after):
-    """Centre of the first bit after AFTER from which the pads carry the stream to the end of the run.
-
-    The stream is aligned on the active window, where every bit must be right. A bit is valid when
-    its sign is right and its level is at least VALID_FRACTION of the smallest active level.
+    A leg current flows from the pad through its termination, so more current lowers the pad.
+    The active mean is the mean over the static data states.
     """
-    start = bit_phase(time, wave, *active) + UI / 2
-    centres = start + UI * np.arange(int((time[-1] - start) / UI) + 1)
-    centres = centres[(centres >= time[0]) & (centres <= time[-1])]
-    levels = np.interp(centres, time, wave)
-    sent = np.asarray(stream)
-    in_active = np.nonzero((centres >= active[0]) & (centres <= active[1]))[0]
-    if len(in_active) < 20:
-        raise sim.SimulationError("too few active bits to align the stream")
-    lag = None
-    for trial in range(0, min(int(in_active[0]), len(sent) - 1 - int(in_active[-1])) + 1):
-        if np.all((levels[in_active] > 0) == (sent[in_active - trial] == 1)):
-            lag = trial
-            break
-    if lag is None:
-        raise sim.SimulationError("the active pad data matches the sent stream at no latency")
-    threshold = VALID_FRACTION * float(np.min(np.abs(levels[in_active])))
-
-    later = np.nonzero(centres > after)[0]
-    later = later[later - lag < len(sent)]
-    expected = np.where(sent[later - lag] == 1, 1.0, -1.0)
-    good = expected * levels[later] >= threshold
-    bad = np.nonzero(~good)[0]
-    first = 0 if len(bad) == 0 else int(bad[-1]) + 1
-    if len(later) - first < VALID_BITS_AFTER:
-        raise sim.SimulationError("the pads carry no valid data by the end of the run")
-    return float(centres[later[first]])
-
-
-def run(ctx, name, make_deck):
-    """Run a deck with each set of operating-point options in turn; return the attempt that served."""
-    for attempt, options in enumerate(OPERATING_POINT_OPTIONS, 1):
-        try:
-            sim.run(make_deck(options), ctx.rundir, name=name)
-            return attempt
-        except sim.SimulationError as failure:
-            if "operating point" not in str(failure) or attempt == len(OPERATING_POINT_OPTIONS):
-                raise
-    raise sim.SimulationError("no operating-point options to try")
-
-
-def active_power(ctx, term_code, codes, mode_long):
-    """Mean supply power of the final muxes, predrivers and driver over the first active word, once settled."""
-    stop = boundary(POWER_WORD)
-    name = "modes_long" if mode_long else "modes_short"
-    run(ctx, name, lambda options: deck(ctx, term_code, stop, options, codes, mode_long))
-    raw = sim.read_raw(ctx.rundir / "idle.raw")
-    time = np.real(raw["time"])
-    power = -(ctx.vcc * np.real(raw["i(vvcc)"]) + ctx.vdd * np.real(raw["i(vvdd)"]))
-    return mean(time, power, boundary(ACTIVE_WORD) + SETTLE, stop)
+    return (float(np.mean(active_legs)) - idle_leg) * term_ohm
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rundir")
     args = parser.parse_args()
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "idle" / args.corner, CELLS)
+    ctx = sim.Context(args.corner, args.rundir or sim.ROOT / "build" / "run" / "idle" / args.corner, CELLS)
 
     (term_code,), ohms = term_codes(ctx, [50.0])
     term_ohm = float(ohms[term_code])
 
-    # a mismatch sample is read for the residual and the common-mode shift alone, so it stops
-    # when the idle window closes; the corners run on through wake and exit
-    sample = MISMATCH in ctx.header
-    stop = boundary(WAKE_WORD) if sample else boundary(EXIT_WORD) + AFTER_EXIT
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    attempt = run(ctx, "idle", lambda options: deck(ctx, term_code, stop, options))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    attempt = run(ctx, "idle", lambda options: deck(ctx, term_code, options))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
 
     raw = sim.read_raw(ctx.rundir / "idle.raw")
     time = np.real(raw["time"])
-    txp, txn = np.real(raw["v(txp)"]), np.real(raw["v(txn)"])
-    diff, common = txp - txn, (txp + txn) / 2
-    leg = np.real(raw["i(vsensep)"] + raw["i(vsensen)"]) / 2
-    if time[-1] < stop * (1 - 1e-6):
+    if time[-1] < STOP * (1 - 1e-6):
         raise sim.SimulationError(f"transient ended at {time[-1]:.4g} s")
+    txp, txn = np.real(raw["v(txp)"]), np.real(raw["v(txn)"])
+    diff = txp - txn
+    leg = np.real(raw["i(vsensep)"] + raw["i(vsensen)"]) / 2
 
-    # the idle window opens after the far-end echo of the last active bits, twice the 2 ns flight delay
-    active = (boundary(ACTIVE_WORD) + SETTLE, boundary(ENTRY_WORD))
-    idle = (boundary(ENTRY_WORD) + ECHO, boundary(WAKE_WORD))
-    wake = (boundary(WAKE_WORD), boundary(EXIT_WORD))
-    shift = (mean(time, leg, *active) - mean(time, leg, *idle)) * term_ohm
-    # averaged over one UI, so the crossing spikes of bits still in flight at entry are left out
-    smooth_time, smooth_common = moving_mean(time, common, UI)
-    excursion = peak(smooth_time, smooth_common - mean(time, common, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
+    (high_start, high_stop), (low_start, low_stop) = residual_windows()
+    residual_high = residual(time, diff, high_start, high_stop)
+    residual_low = residual(time, diff, low_start, low_stop)
+    # the settled dp_en-high state, read with the clock running
+    idle_high_leg = drivedeck.mean(time, leg, high_start, high_stop)
+    idle_low_leg = drivedeck.mean(time, leg, LOW_CLOCK - IDLE_READ, LOW_CLOCK)
+    active_legs = [drivedeck.mean(time, leg, DATA_FLIP - STATE_READ, DATA_FLIP),
+                   drivedeck.mean(time, leg, STOP - STATE_READ, STOP)]
+    # each state's read window against the nanosecond before it, to show that the state had settled
+    drift = max(abs(drivedeck.mean(time, leg, end - 2 * read, end - read) - drivedeck.mean(time, leg, end - read, end))
+                for end, read in ((LOW_CLOCK, IDLE_READ), (DATA_FLIP, STATE_READ), (STOP, STATE_READ)))
+    shift_low = cm_shift(idle_low_leg, active_legs, term_ohm)
+    shift_high = cm_shift(idle_high_leg, active_legs, term_ohm)
+    shift = max(shift_low, shift_high, key=abs)
 
     print(f"term_code = {term_code}")
     print(f"term_ohm = {term_ohm:.2f}")
-    print(f"residual_mv = {1000 * peak(time, diff, *idle):.2f}")
-    print(f"cm_shift_mv = {1000 * abs(shift):.2f}")
-    print(f"cm_shift_signed_mv = {1000 * shift:.2f}")
-    print(f"cm_entry_excursion_mv = {1000 * excursion:.2f}")
-    clock_line = np.real(raw["v(nbh_clk)"])
-    kick = peak(time, clock_line - mean(time, clock_line, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
-    print(f"nbh_clk_entry_mv = {1000 * kick:.2f}")
-    print(f"pad_cm_active_v = {mean(time, common, *active):.4f}")
-    print(f"pad_cm_idle_v = {mean(time, common, *idle):.4f}")
-    print(f"active_peak_mv = {1000 * peak(time, diff, *active):.1f}")
-    if not sample:
-        stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
-        wake_time = valid_from(time, diff, stream, active, boundary(EXIT_WORD)) - (boundary(WAKE_WORD) + CONTROL_EDGE / 2)
-        print(f"wake_ns = {1e9 * wake_time:.3f}")
-        print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")
-        print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
-    print(f"bits = {int(round(stop / UI))}")
+    print(f"residual_dp_off_mv = {1000 * residual_low:.3f}")
+    print(f"residual_dp_on_mv = {1000 * residual_high:.3f}")
+    print(f"residual_mv = {1000 * max(residual_low, residual_high):.3f}")
+    print(f"cm_shift_dp_off_mv = {1000 * shift_low:.3f}")
+    print(f"cm_shift_dp_on_mv = {1000 * shift_high:.3f}")
+    print(f"cm_shift_mv = {1000 * abs(shift):.3f}")
+    print(f"cm_shift_signed_mv = {1000 * shift:.3f}")
+    print(f"leg_idle_dp_off_ma = {1000 * idle_low_leg:.4f}")
+    print(f"leg_idle_dp_on_ma = {1000 * idle_high_leg:.4f}")
+    for bit, value in zip((HELD_BIT, 1 - HELD_BIT), active_legs):
+        print(f"leg_active_{bit}_ma = {1000 * value:.4f}")
+    print(f"leg_drift_ua = {1e6 * drift:.3f}")
+    print(f"pad_cm_idle_v = {drivedeck.mean(time, (txp + txn) / 2, high_start, high_stop):.4f}")
     print(f"operating_point_attempts = {attempt}")
+    print(f"time_points = {time.size}")
     print(f"cpu_s = {cpu:.1f}")
 
 

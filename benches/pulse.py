@@ -4,12 +4,10 @@ import sys
 
 import numpy as np
 
-from benches import idle
-from benches.driver import term_codes
-from benches.tx_final import PERIOD, data_source
-from intrel import model, sim, slicedeck
+from intrel import drivedeck, model, sim, slicedeck
+from intrel.drivedeck import PERIOD, data_source, term_codes
 
-CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
+CELLS = drivedeck.CELLS
 UI = 100e-12
 STEP = 1e-12
 FIRST_EDGE = 120e-12
@@ -64,40 +62,9 @@ def deck(ctx, codes, term_code, options=""):
     lines.append(data_source("e", "e_p", "e_n", bits[0::2], FIRST_EDGE, vcc))
     lines.append(data_source("o", "o_p", "o_n", bits[1::2], FIRST_EDGE, vcc))
 
-    lines.append("xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd 0 bias")
-    dcc = " ".join(f"dcc{k}" for k in range(6))
-    lines.append(
-        "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap tx_final"
-    )
-    lines.append("xprdpre pre_p pre_n dpre_p dpre_n vcc 0 nbl_tap nbh_clk predrv")
-    lines.append("xprdmain main_p main_n dmain_p dmain_n vcc 0 nbl_dp nbh_clk predrv")
-    lines.append("xprdpost post_p post_n dpost_p dpost_n vcc 0 nbl_tap nbh_clk predrv")
-    pre = " ".join(f"pre{k}" for k in range(3))
-    main = " ".join(f"main{k}" for k in range(6))
-    post = " ".join(f"post{k}" for k in range(4))
-    lines.append(
-        f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long {pre} {main} {post} "
-        "vcc vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver"
-    )
-    tbits = " ".join(f"t{k}" for k in range(5))
-    lines.append(f"xtermp txp repp {tbits} vcc vdd 0 term\nxtermn txn repn {tbits} vcc vdd 0 term")
-    lines.append(f"vrepp repp 0 {vcc - 0.04}\nvrepn repn 0 {vcc - 0.04}")
-    lines.append("xpadp txp vcc 0 pad\nxpadn txn vcc 0 pad")
-
-    lines.append("* ck5o into div2, two follower bases a side")
-    hv_unit = "sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-    for side in "pn":
-        for k in range(2):
-            lines.append(f"xlq{side}{k} vcc ck5o_{side} lf{side}{k} 0 npn13G2 nx=1")
-            lines.append(f"xlm{side}{k} lf{side}{k} nbh_clk 0 0 {hv_unit}")
-
-    lines.append("* wire loads between blocks, as in the slice")
-    for net, load in (("ck5o", "20f"), ("pre", "10f"), ("main", "10f"), ("post", "10f"),
-                      ("dpre", "10f"), ("dmain", "10f"), ("dpost", "10f")):
-        for side in "pn":
-            lines.append(f"xcw_{net}{side} {net}_{side} 0 cparasitic c={load}")
-    lines.append("xcw_txp txp 0 cparasitic c=20f\nxcw_txn txn 0 cparasitic c=20f")
+    # the tree's tail units stay off nbl_dp in this deck
+    lines.append(drivedeck.drive_include(ctx, tree_load=False))
+    lines.append(f"vrepn repn 0 {vcc - 0.04}")
 
     # the channel is ac-coupled, so its ports load the pads differentially only
     lines.append("* channel ports")
@@ -115,7 +82,7 @@ def deck(ctx, codes, term_code, options=""):
 def simulate(ctx, name, codes, term_code):
     """Differential pad voltage of one code set on a uniform grid from zero."""
     stop = deck(ctx, codes, term_code)[1]
-    idle.run(ctx, name, lambda options: deck(ctx, codes, term_code, options)[0])
+    drivedeck.run(ctx, name, lambda options: deck(ctx, codes, term_code, options)[0])
     raw = sim.read_raw(ctx.rundir / "pulse.raw")
     time = np.real(raw["time"])
     if time[-1] < stop * (1 - 1e-6):

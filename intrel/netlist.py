@@ -2,6 +2,10 @@
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
+
+# relative includes in the slice's netlists name files beside them in top/
+TOP = Path(__file__).resolve().parent.parent / "top"
 
 
 @dataclass
@@ -11,7 +15,12 @@ class Instance:
     nets: list
 
 
-def logical_lines(text):
+def logical_lines(text, base=None):
+    """Lines with continuations joined and comments dropped.
+
+    A .include of a relative path is replaced by the lines of that file, found in BASE (top/ by
+    default), as ngspice reads it in place. Includes of absolute paths (model files) are kept.
+    """
     lines = []
     for raw in text.splitlines():
         line = raw.split(";", 1)[0].split("$ ", 1)[0].rstrip()
@@ -22,16 +31,21 @@ def logical_lines(text):
             if not lines:
                 raise ValueError("continuation line with nothing before it")
             lines[-1] += " " + stripped[1:]
+            continue
+        words = stripped.split()
+        if words[0].lower() == ".include" and len(words) > 1 and not Path(words[1].strip("\"'")).is_absolute():
+            path = Path(base or TOP) / words[1].strip("\"'")
+            lines.extend(logical_lines(path.read_text(), path.parent))
         else:
             lines.append(stripped)
     return lines
 
 
-def subcircuits(text):
+def subcircuits(text, base=None):
     """Map subcircuit name to (ports, body lines), names in lower case."""
     # subcircuits nested in a cell are kept by name beside the others
     result, stack = {}, []
-    for line in logical_lines(text):
+    for line in logical_lines(text, base):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -55,9 +69,9 @@ def instance_words(line):
     return plain[0].lower(), [w.lower() for w in plain[1:-1]], plain[-1].lower()
 
 
-def flatten(text, top, top_nets, prefix, leaves):
+def flatten(text, top, top_nets, prefix, leaves, base=None):
     """Walk TOP (instantiated as PREFIX on TOP_NETS) down to masters in LEAVES or not defined in TEXT."""
-    library = subcircuits(text)
+    library = subcircuits(text, base)
     found = []
 
     def walk(name, nets, path):

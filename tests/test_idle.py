@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from benches.idle import UI, bit_phase, moving_mean, peak, valid_from
-from intrel import sim
+from benches import idle, wake
+from benches.wake import UI, bit_phase, moving_mean, valid_from
+from intrel import drivedeck, sim
+from intrel.drivedeck import peak
 from intrel.prbs import prbs7
 
 STEP = UI / 50
@@ -91,3 +93,59 @@ def test_moving_mean_of_a_pulse():
     assert means[np.argmin(np.abs(centres - 0.5e-9))] == pytest.approx(0.0)
     with pytest.raises(sim.SimulationError):
         moving_mean(time[:10], wave[:10], UI)
+
+
+def test_residual_of_a_planted_offset_and_feedthrough():
+    # 18 mV of offset and 3 mV of 5 GHz feedthrough read 21 mV; the 60 mV step before the window is left out
+    time = np.linspace(0.0, 2e-9, 4001)
+    diff = 0.018 + 0.003 * np.sin(2 * np.pi * 5e9 * time)
+    diff[time < 0.5e-9] = 0.06
+    assert idle.residual(time, diff, 0.6e-9, 2e-9) == pytest.approx(0.021, abs=1e-5)
+    assert idle.residual(time, -diff, 0.6e-9, 2e-9) == pytest.approx(0.021, abs=1e-5)
+
+
+def test_cm_shift_from_leg_currents():
+    # idle 9.000 mA a leg, active 9.100 and 9.060 mA: 0.080 mA more through 50 ohm lowers the pads 4 mV
+    assert idle.cm_shift(9.000e-3, [9.100e-3, 9.060e-3], 50.0) == pytest.approx(4.0e-3)
+    assert idle.cm_shift(9.100e-3, [9.000e-3, 9.000e-3], 50.0) == pytest.approx(-5.0e-3)
+
+
+def test_mean_of_a_ramp():
+    time = np.linspace(0.0, 1e-9, 101)
+    assert drivedeck.mean(time, 2.0 * time / 1e-9, 0.0, 1e-9) == pytest.approx(1.0)
+    with pytest.raises(sim.SimulationError):
+        drivedeck.mean(time, time, 2e-9, 3e-9)
+
+
+def test_clock_gate_opens_and_shuts_at_peaks():
+    # the cosine peaks at every whole period, where the running clock meets the held level
+    for start, stop in idle.clock_windows():
+        assert start / idle.PERIOD == pytest.approx(round(start / idle.PERIOD), abs=1e-6)
+        assert stop / idle.PERIOD == pytest.approx(round(stop / idle.PERIOD), abs=1e-6)
+    for (start, stop), (read_start, read_stop) in zip(idle.clock_windows()[1:3], idle.residual_windows()):
+        assert start + idle.PERIOD <= read_start < read_stop <= stop
+
+
+def test_schedule_order():
+    assert 0 < idle.clock_windows()[0][1] < idle.POWER_UP < idle.DP_EN_FALL < idle.LOW_CLOCK < idle.DP_EN_RISE < idle.IDLE_FALL < idle.DATA_FLIP < idle.STOP
+    assert idle.DATA_FLIP - idle.IDLE_FALL == pytest.approx(idle.STATE_SETTLE + idle.STATE_READ)
+    assert idle.STOP - idle.clock_windows()[-1][1] == pytest.approx(idle.STATE_SETTLE + idle.STATE_READ)
+    assert idle.LOW_CLOCK - idle.DP_EN_FALL >= 2 * idle.IDLE_READ
+
+
+def test_steps_strictly_increasing():
+    points = drivedeck.steps(0.0, {0.0: 1.0, 1e-9: 0.0, 2e-9: 1.0}, 20e-12)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert points[-1] == (2e-9 + 20e-12, 1.0)
+    assert np.interp(0.5e-9, times, [v for _, v in points]) == 1.0
+
+
+def test_wake_data_held_while_idle():
+    stream = wake.sent_stream(wake.boundary(wake.EXIT_WORD) + wake.AFTER_EXIT)
+    even, odd = stream[0::2], stream[1::2]
+    entry = int((wake.boundary(wake.ENTRY_WORD) - wake.FIRST_EDGE) / wake.PERIOD) + 1
+    exit_ = int((wake.boundary(wake.EXIT_WORD) - wake.FIRST_EDGE) / wake.PERIOD) - 1
+    assert np.all(even[entry:exit_] == even[entry])
+    assert np.all(odd[entry:exit_] == even[entry])
+    assert len(set(even[:entry - 1])) == 2

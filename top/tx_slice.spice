@@ -4,9 +4,6 @@
 + main3 main4 main5 post0 post1 post2 post3 t0 t1 t2 t3 t4 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5
 + txp txn cal_out dcc_out rref
 
-* bias lines
-xbias ibias dp_en mode_long nbl_clk nbh_clk nbl_dp nbl_tap nbh_tap nbl_drv nbh_idle vcc vdd gnd bias
-
 * word clock and 40:8
 xring ckr ckrb ph0 ph1 ph2 ph3 ph4 wclk vdd gnd ring5
 xc2c ck1g25q_p ck1g25q_n ckr ckrb vcc vdd gnd nbl_clk nbh_clk cml2cmos
@@ -18,24 +15,8 @@ xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d
 xtree s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 ck5o_p ck5o_n e_p e_n o_p
 + o_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n vcc vdd gnd nbl_clk nbh_clk nbl_dp tree
 
-* clock buffer, retiming and final muxes
-xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap tx_final
-
-* predrivers, tap segments on the switched tap line
-xprdpre pre_p pre_n dpre_p dpre_n vcc gnd nbl_tap nbh_clk predrv
-xprdmain main_p main_n dmain_p dmain_n vcc gnd nbl_dp nbh_clk predrv
-xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv
-
-* driver, terminations and pads
-xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long pre0 pre1 pre2
-+ main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk
-+ nbh_tap nbh_idle driver
-* the p side's replica leg runs to the reference resistor for calibration
-xtermp txp rref t0 t1 t2 t3 t4 vcc vdd gnd term
-xtermn txn repn t0 t1 t2 t3 t4 vcc vdd gnd term
-xpadp txp vcc gnd pad
-xpadn txn vcc gnd pad
+* bias, final muxes, predrivers, driver, terminations and pads
+.include drive.spice
 
 * calibration comparator and duty detector
 xcal rref cal_out vcc vdd gnd nbh_clk cal_cmp
@@ -43,8 +24,6 @@ xdcc ck5o_p ck5o_n dcc_out vcc vdd gnd nbh_clk dcc_det
 
 * wire-load estimates between blocks
 xcw_rref rref gnd cparasitic c=20f
-xcw_ck5op ck5o_p gnd cparasitic c=20f
-xcw_ck5on ck5o_n gnd cparasitic c=20f
 xcw_ckr ckr gnd cparasitic c=10f
 xcw_ckrb ckrb gnd cparasitic c=10f
 xcw_c2cp ck1g25q_p gnd cparasitic c=25f
@@ -69,18 +48,4 @@ xcw_s6 s6 gnd cparasitic c=10f
 xcw_sb6 sb6 gnd cparasitic c=10f
 xcw_s7 s7 gnd cparasitic c=10f
 xcw_sb7 sb7 gnd cparasitic c=10f
-xcw_prep pre_p gnd cparasitic c=10f
-xcw_pren pre_n gnd cparasitic c=10f
-xcw_mainp main_p gnd cparasitic c=10f
-xcw_mainn main_n gnd cparasitic c=10f
-xcw_postp post_p gnd cparasitic c=10f
-xcw_postn post_n gnd cparasitic c=10f
-xcw_dprep dpre_p gnd cparasitic c=10f
-xcw_dpren dpre_n gnd cparasitic c=10f
-xcw_dmainp dmain_p gnd cparasitic c=10f
-xcw_dmainn dmain_n gnd cparasitic c=10f
-xcw_dpostp dpost_p gnd cparasitic c=10f
-xcw_dpostn dpost_n gnd cparasitic c=10f
-xcw_txp txp gnd cparasitic c=20f
-xcw_txn txn gnd cparasitic c=20f
 .ends tx_slice

@@ -1,0 +1,225 @@
+import argparse
+import resource
+import sys
+
+import numpy as np
+
+from intrel import drivedeck, prbs, sim, slicedeck
+from intrel.drivedeck import PERIOD, data_source, mean, peak, term_codes
+
+CELLS = drivedeck.CELLS
+CODES = {"pre": 2, "main": 40, "post": 8}
+UI = 100e-12
+WORD = 20 * PERIOD
+# the data's first edge, half a clock period after the clock's first crossing at time zero
+FIRST_EDGE = 100e-12
+START = FIRST_EDGE + 5 * PERIOD
+CONTROL_EDGE = 50e-12
+SETTLE = 2e-9
+AFTER_EXIT = 3e-9
+SEED = 0x5B
+VALID_FRACTION = 0.5
+VALID_BITS_AFTER = 10
+
+# word boundaries, counted from START
+# the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
+# and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
+ACTIVE_WORD = 0
+ENTRY_WORD = 2
+WAKE_WORD = 4
+EXIT_WORD = 5
+# the mode runs stop after the first active word: its last 2 ns gave the mode saving within
+# 0.07 mW (0.13 %) of the 6 ns of both active words at tt
+POWER_WORD = ACTIVE_WORD + 1
+
+
+def boundary(word):
+    return START + word * WORD
+
+
+def control_source(name, node, initial, changes, vdd):
+    """cmos control through 200 ohm, switched at word boundaries"""
+    levels = {boundary(word): vdd if high else 0.0 for word, high in changes.items()}
+    points = drivedeck.steps(vdd if initial else 0.0, levels, CONTROL_EDGE)
+    return f"v{name} {name}_src 0 {drivedeck.pwl(points)}\nr{name} {name}_src {node} 200"
+
+
+def sent_stream(stop):
+    """PRBS7 as the 4:2 rank sends it, held at its last bit from idle entry until idle exit.
+
+    While idle is high the logic holds d, so the rank's outputs stop moving.
+    """
+    stream = prbs.prbs7(2 * int(stop / PERIOD) + 4, seed=SEED)
+    first = int(round((boundary(ENTRY_WORD) - FIRST_EDGE) / UI))
+    last = int(round((boundary(EXIT_WORD) - FIRST_EDGE) / UI))
+    if first % 2:
+        first += 1
+    stream[first:last] = stream[first - 1]
+    return stream
+
+
+def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
+    vcc, vdd = ctx.vcc, ctx.vdd
+    # The slice's clock source, which sets no breakpoints (doc/notes/idle-step-limit.md). It
+    # starts a quarter period early, so that the operating point sees both clock inputs at their
+    # mean and the first crossing comes at time zero (doc/notes/idle-mismatch-op.md).
+    setup = slicedeck.Setup(codes=codes, term_code=term_code, dcc_code=32, mode_long=mode_long,
+                            clock_start_ns=-0.25e9 / slicedeck.CLOCK_HZ)
+    stream = sent_stream(stop)
+    even, odd = stream[0::2], stream[1::2]
+    lines = [
+        "wake testbench",
+        ctx.header,
+        ctx.netlist,
+        f".include {sim.ROOT / 'channel' / 'long.spice'}",
+        slicedeck.rails(setup),
+        slicedeck.bias_input(setup),
+        "vrx vrx 0 1.25",
+        f"vrxrail vrxrail 0 {vcc}",
+    ]
+
+    lines.append("* 5 GHz clock through 50 ohm")
+    lines.append(slicedeck.clock_input(setup))
+
+    lines.append("* idle and data-path enable")
+    lines.append(control_source("idle", "idle", 1, {ACTIVE_WORD: 0, ENTRY_WORD: 1, EXIT_WORD: 0}, vdd))
+    lines.append(control_source("dpen", "dp_en", 1, {ENTRY_WORD: 0, WAKE_WORD: 1}, vdd))
+    lines.append(slicedeck.code_sources(ctx, setup))
+
+    lines.append("* e and o from the 4:2 rank")
+    lines.append(data_source("e", "e_p", "e_n", even, FIRST_EDGE, vcc))
+    lines.append(data_source("o", "o_p", "o_n", odd, FIRST_EDGE, vcc))
+
+    lines.append(drivedeck.drive_lines(ctx))
+
+    lines.append("* long channel and far-end receiver")
+    lines.append("xchan txp txn rxp rxn channel_long")
+    lines.append("xrxpadp rxp vrxrail 0 pad\nxrxpadn rxn vrxrail 0 pad")
+    lines.append("rrxp rxp vrx 50\nrrxn rxn vrx 50")
+
+    lines.append(f".options method=gear reltol=1e-3 {options}")
+    lines.append(".control\nset num_threads=1")
+    lines.append("save v(txp) v(txn) i(vsensep) i(vsensen) v(idle) v(dp_en) v(rxp) v(rxn) i(vvcc) i(vvdd) v(nbh_clk)")
+    # a 4 ps step limit halves the cost of the default 2 ps, and 12 ps failed with timestep too small
+    lines.append(f"tran 2p {stop * 1e9:.4f}n 0 4p")
+    lines.append("write wake.raw\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def moving_mean(time, wave, width):
+    """Mean of WAVE over a window of WIDTH centred on each time point, where the window fits."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    low, high = time - width / 2, time + width / 2
+    fits = (low >= time[0]) & (high <= time[-1])
+    if not np.any(fits):
+        raise sim.SimulationError("the run is shorter than the averaging window")
+    means = (np.interp(high, time, integral) - np.interp(low, time, integral)) / width
+    return time[fits], means[fits]
+
+
+def bit_phase(time, wave, start, stop):
+    """Circular mean of the zero crossings between START and STOP, modulo one UI."""
+    keep = (time >= start) & (time <= stop)
+    t, w = time[keep], wave[keep]
+    index = np.nonzero(np.sign(w[:-1]) * np.sign(w[1:]) < 0)[0]
+    if len(index) < 4:
+        raise sim.SimulationError("too few data crossings to find the bit phase")
+    cross = t[index] - w[index] * (t[index + 1] - t[index]) / (w[index + 1] - w[index])
+    angle = 2 * np.pi * (cross % UI) / UI
+    return float((np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * UI)
+
+
+def valid_from(time, wave, stream, active, after):
+    """Centre of the first bit after AFTER from which the pads carry the stream to the end of the run.
+
+    The stream is aligned on the active window, where every bit must be right. A bit is valid when
+    its sign is right and its level is at least VALID_FRACTION of the smallest active level.
+    """
+    start = bit_phase(time, wave, *active) + UI / 2
+    centres = start + UI * np.arange(int((time[-1] - start) / UI) + 1)
+    centres = centres[(centres >= time[0]) & (centres <= time[-1])]
+    levels = np.interp(centres, time, wave)
+    sent = np.asarray(stream)
+    in_active = np.nonzero((centres >= active[0]) & (centres <= active[1]))[0]
+    if len(in_active) < 20:
+        raise sim.SimulationError("too few active bits to align the stream")
+    lag = None
+    for trial in range(0, min(int(in_active[0]), len(sent) - 1 - int(in_active[-1])) + 1):
+        if np.all((levels[in_active] > 0) == (sent[in_active - trial] == 1)):
+            lag = trial
+            break
+    if lag is None:
+        raise sim.SimulationError("the active pad data matches the sent stream at no latency")
+    threshold = VALID_FRACTION * float(np.min(np.abs(levels[in_active])))
+
+    later = np.nonzero(centres > after)[0]
+    later = later[later - lag < len(sent)]
+    expected = np.where(sent[later - lag] == 1, 1.0, -1.0)
+    good = expected * levels[later] >= threshold
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else int(bad[-1]) + 1
+    if len(later) - first < VALID_BITS_AFTER:
+        raise sim.SimulationError("the pads carry no valid data by the end of the run")
+    return float(centres[later[first]])
+
+
+def active_power(ctx, term_code, codes, mode_long):
+    """Mean supply power of the final muxes, predrivers and driver over the first active word, once settled."""
+    stop = boundary(POWER_WORD)
+    name = "modes_long" if mode_long else "modes_short"
+    drivedeck.run(ctx, name, lambda options: deck(ctx, term_code, stop, options, codes, mode_long))
+    raw = sim.read_raw(ctx.rundir / "wake.raw")
+    time = np.real(raw["time"])
+    power = -(ctx.vcc * np.real(raw["i(vvcc)"]) + ctx.vdd * np.real(raw["i(vvdd)"]))
+    return mean(time, power, boundary(ACTIVE_WORD) + SETTLE, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rundir")
+    args = parser.parse_args()
+    ctx = sim.Context(args.corner, args.rundir or sim.ROOT / "build" / "run" / "wake" / args.corner, CELLS)
+
+    (term_code,), ohms = term_codes(ctx, [50.0])
+
+    stop = boundary(EXIT_WORD) + AFTER_EXIT
+    attempt = drivedeck.run(ctx, "wake", lambda options: deck(ctx, term_code, stop, options))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    raw = sim.read_raw(ctx.rundir / "wake.raw")
+    time = np.real(raw["time"])
+    txp, txn = np.real(raw["v(txp)"]), np.real(raw["v(txn)"])
+    diff, common = txp - txn, (txp + txn) / 2
+    if time[-1] < stop * (1 - 1e-6):
+        raise sim.SimulationError(f"transient ended at {time[-1]:.4g} s")
+
+    active = (boundary(ACTIVE_WORD) + SETTLE, boundary(ENTRY_WORD))
+    wake = (boundary(WAKE_WORD), boundary(EXIT_WORD))
+    # averaged over one UI, so the crossing spikes of bits still in flight at entry are left out
+    smooth_time, smooth_common = moving_mean(time, common, UI)
+    excursion = peak(smooth_time, smooth_common - mean(time, common, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
+    clock_line = np.real(raw["v(nbh_clk)"])
+    kick = peak(time, clock_line - mean(time, clock_line, *active), boundary(ENTRY_WORD), boundary(WAKE_WORD))
+    wake_time = valid_from(time, diff, sent_stream(stop), active, boundary(EXIT_WORD)) - (boundary(WAKE_WORD) + CONTROL_EDGE / 2)
+
+    print(f"term_code = {term_code}")
+    print(f"term_ohm = {float(ohms[term_code]):.2f}")
+    print(f"wake_ns = {1e9 * wake_time:.3f}")
+    print(f"cm_entry_excursion_mv = {1000 * excursion:.2f}")
+    print(f"nbh_clk_entry_mv = {1000 * kick:.2f}")
+    print(f"exit_glitch_mv = {1000 * peak(time, diff, *wake):.2f}")
+    print(f"exit_peak_mv = {1000 * peak(time, diff, boundary(EXIT_WORD) + SETTLE, stop):.1f}")
+    print(f"active_peak_mv = {1000 * peak(time, diff, *active):.1f}")
+    print(f"pad_cm_active_v = {mean(time, common, *active):.4f}")
+    print(f"bits = {int(round(stop / UI))}")
+    print(f"operating_point_attempts = {attempt}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, KeyError) as failure:
+        print(f"wake bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
