@@ -198,7 +198,23 @@ def data_source(name, node_p, node_n, bits, first_edge, vcc):
     )
 
 
-def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), max_step=1e-12):
+SOURCE_NODES = ("vcc", "vccb", "vdd", "ck_srcp", "ck_srcn")
+
+
+def nodeset(data, off=()):
+    """.nodeset line from the first point of a run, less the source nodes and the lines in OFF."""
+    skip = {f"v({node})" for node in SOURCE_NODES + tuple(off)}
+    pairs = [
+        f"{name}={values[0]:.5f}"
+        for name, values in data.items()
+        if name.startswith("v(") and not name.startswith("v(@") and name not in skip
+    ]
+    if not pairs:
+        raise ValueError("no node voltages to start from")
+    return ".nodeset " + " ".join(pairs)
+
+
+def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), max_step=1e-12, start=None):
     vcc, vdd = ctx.vcc, ctx.vdd
     lines = ["tx_final testbench", ctx.header, ctx.netlist]
     lines.append(f"vcc vcc 0 {vcc}\nvbench vccb 0 {vcc}\nvdd vdd 0 {vdd}")
@@ -255,6 +271,8 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), 
             lines.append(f"xlq_{segment}{side} vccb d{segment}_{side} lf_{segment}{side} 0 npn13G2 nx={nx}")
             lines.append(f"xlm_{segment}{side} lf_{segment}{side} nbh_clk 0 0 {hv_tail} m={units}")
 
+    if start:
+        lines.append(start)
     lines.append(".control\nset num_threads=1\noption method=gear")
     lines.append("save " + " ".join(save))
     lines.append(f"tran 0.5p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p")
@@ -366,6 +384,7 @@ def main():
         merge(*device_limits(data, found, 1.0e-9))
         note_window(data)
         if code == 32:
+            on_state = data
             ck5o = voltage(data, "ck5o_p") - voltage(data, "ck5o_n")
             rise = crossings(time, ck5o, True)
             rise = rise[rise > 1.5e-9]
@@ -442,7 +461,10 @@ def main():
         )
 
     # idle: data path lines off, clock running
-    data = simulate(ctx, "idle", deck(ctx, 32, 2e-9, save=save, off=("nbl_dp", "nbl_tap")))
+    # the solver starts from the code 32 operating point, because from zero its first newton step puts
+    # nan in the hbt self-heating and gmin and source stepping fail at tt (doc/notes/tx_final-idle-start.md)
+    off = ("nbl_dp", "nbl_tap")
+    data = simulate(ctx, "idle", deck(ctx, 32, 2e-9, save=save, off=off, start=nodeset(on_state, off)))
     report, _ = device_limits(data, found, 1.0e-9)
     figures["idle_max_vce_v"] = report["max_vce"]
     figures["idle_max_reverse_vbe_v"] = report["max_reverse_vbe"]
@@ -453,7 +475,9 @@ def main():
     odd = rng.integers(0, 2, SHORT_BITS)
     first_edge = phase + DELAYS_PS[0] * 1e-12
     stop = first_edge + (SHORT_BITS + 1) * PERIOD
-    data = simulate(ctx, "short", deck(ctx, 32, stop, even, odd, first_edge, save, off=("nbl_tap",)))
+    off = ("nbl_tap",)
+    start = nodeset(on_state, off)
+    data = simulate(ctx, "short", deck(ctx, 32, stop, even, odd, first_edge, save, off=off, start=start))
     report, _ = device_limits(data, found, 1.0e-9)
     figures["short_max_lv_mos_v"] = report["max_lv"]
     keep = data["time"] > SETTLE

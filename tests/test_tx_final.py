@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.tx_final import PORTS, worst_hbt
+from benches.tx_final import PORTS, nodeset, worst_hbt
 from intrel import netlist
 from intrel.sim import ROOT
 
@@ -42,3 +42,22 @@ def test_cell_is_flat_with_the_bench_ports():
     assert "{" not in text
     masters = {netlist.instance_words(line)[2] for line in body if line.lower().startswith("x")}
     assert masters == KIT | {"cparasitic"}
+
+
+def test_nodeset_takes_the_first_point_of_free_nodes():
+    data = {
+        "time": np.array([0.0, 1e-12]),
+        "v(x1.cascode)": np.array([1.63144, 1.7]),
+        "v(xprdpre.cas)": np.array([1.724746, 1.0]),
+        "v(vcc)": np.array([2.5, 2.5]),
+        "v(nbl_dp)": np.array([0.452, 0.452]),
+        "v(@q.x1.xqb1.qnpn13g2[vbc])": np.array([0.0, 0.0]),
+        "i(vcc)": np.array([-0.05, -0.05]),
+    }
+    assert nodeset(data, ("nbl_dp",)) == ".nodeset v(x1.cascode)=1.63144 v(xprdpre.cas)=1.72475"
+    assert "v(nbl_dp)=0.45200" in nodeset(data)
+
+
+def test_nodeset_without_nodes_fails():
+    with pytest.raises(ValueError):
+        nodeset({"time": np.array([0.0]), "v(vcc)": np.array([2.5])})
