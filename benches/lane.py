@@ -7,10 +7,12 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, idle
+from benches import blocks, wake
 from intrel import measure, model, sim, slicedeck
 
 UI = 100e-12
@@ -34,6 +36,22 @@ def sent_stream(time_s, raw, edges, vdd):
         for k in range(40):
             bits.append(1 if np.interp(instant, time_s, raw[f"v(d{k})"]) > 0.5 * vdd else 0)
     return np.array(bits, dtype=np.uint8)
+
+
+def far_leaving_idle(time_s, far, exit_s, window_instants, fraction=0.25):
+    """First instant after the idle exit at which the far end moves by fraction of its level in the window."""
+    level = float(np.median(np.abs(np.interp(window_instants, time_s, far))))
+    after = np.flatnonzero((time_s > exit_s) & (np.abs(far) > fraction * level))
+    if after.size == 0:
+        raise RuntimeError("the far end never left idle")
+    return float(time_s[after[0]])
+
+
+def line_symbols(sent, instants, leaving_s):
+    """Symbols the pads sent: +1 and -1 for bits sampled once the far end has left idle, 0 before."""
+    symbols = 2.0 * np.asarray(sent, dtype=float) - 1
+    symbols[np.asarray(instants) < leaving_s] = 0.0
+    return symbols
 
 
 def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
@@ -61,9 +79,15 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
     energy = measure.energy_per_bit(
         time_s, measure.lane_supplies(raw, ctx.vcc, ctx.vdd), start + result.latency * UI, stop, BIT_RATE)
 
-    # the model's eye for the same bits at the same codes
+    # The model's eye for the same bits at the same codes, with the bits the pads sent before the
+    # window: after the exit the slice's pipeline still sends the zero words that the logic held
+    # during idle, and the tail of that run reaches into the window.
     far_units = model.far_end_units(model.check_pulses(pulses), model.channel_fit(setup.channel))
-    model_height, _ = model.prbs_eye(model.combine(far_units, setup.codes), bits=expected)
+    far_pulse = model.combine(far_units, setup.codes)
+    instants = start + (result.latency + phase + np.arange(sent.size) - offset) * UI
+    symbols = line_symbols(sent, instants, far_leaving_idle(time_s, far, exits[0], instants[offset:offset + bits_wanted]))
+    model_height, _ = model.stream_eye(far_pulse, symbols, offset, bits_wanted)
+    periodic_height, _ = model.prbs_eye(far_pulse, bits=expected)
     window = (time_s >= exits[0]) & (time_s <= stop)
 
     # ngspice takes gnd as the ground node, so it has no vector of its own
@@ -83,6 +107,7 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
         "model_eye_height_mv": model_height * 1e3,
+        "model_periodic_eye_height_mv": periodic_height * 1e3,
         "model_eye_error_pct": 100 * abs(model_height - eye.height) / eye.height,
         "energy_long_pj": energy * 1e12,
         "min_vce_v": vce[weakest],
@@ -95,6 +120,13 @@ def analyse(ctx, setup, raw, hbts, bits_wanted, pulses):
         "window_end_ns": stop * 1e9,
         "ibias_ua": float(np.mean(bias)) * 1e6,
     }
+
+
+def run_cpu(folder, name=None):
+    """CPU seconds of the ngspice runs made in folder (of the one called name, if given)."""
+    folder = str(folder)
+    return sum(cpu for deck, cpu in sim.RUN_CPU.items()
+               if str(Path(deck).parent) == folder and (name is None or Path(deck).stem == name))
 
 
 def saves(hbts):
@@ -164,11 +196,22 @@ def main():
     setup.idle_exit_word = slicedeck.idle_exit_word(args.hold_ns)
     setup.done_word = setup.idle_exit_word + WINDOW_WORDS
     slicedeck.write_word_files(ctx.rundir, setup)
-    settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
-    initial = slicedeck.warm_state(settle_nodes, setup.channel)
-    cpu_settle = blocks.cpu_seconds() - cpu_training
-    sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
-    cpu_lane = blocks.cpu_seconds() - cpu_training - cpu_settle
+
+    # The short-mode energy is read only where a locked row reads it. Its two runs of the final
+    # muxes and driver need only the codes, so they run beside the lane, one at a time, to keep
+    # the bench's wall time inside its limit.
+    modes = not args.no_modes and ctx.corner in sim.figure_corners("lane.energy_short_pj")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        mode_powers = pool.submit(lambda: (
+            wake.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
+            wake.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False),
+        )) if modes else None
+        settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
+        initial = slicedeck.warm_state(settle_nodes, setup.channel)
+        sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
+        long_power, short_power = mode_powers.result() if modes else (None, None)
+    cpu_settle = run_cpu(ctx.rundir / "settle")
+    cpu_lane = run_cpu(ctx.rundir, "lane")
     raw = sim.read_raw(ctx.rundir / "slice.raw")
     lane_s = raw["time"][-1]
 
@@ -188,22 +231,16 @@ def main():
     figures["unsettled_nodes"] = len(late)
     figures["model_choice_eye_height_mv"] = trained["model_eye_height_mv"]
 
-    # the short-mode energy is read only where a locked row reads it
-    modes = not args.no_modes and ctx.corner in sim.figure_corners("lane.energy_short_pj")
     if modes:
         # short mode: the long-mode figure less the saving that the final muxes and driver show
-        long_power, short_power = sim.side_by_side([
-            lambda: idle.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
-            lambda: idle.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False),
-        ])
         figures["mode_saving_mw"] = (long_power - short_power) * 1e3
         figures["energy_short_pj"] = figures["energy_long_pj"] - (long_power - short_power) / BIT_RATE * 1e12
 
     # every UI of the settling, lane and mode runs; the block runs count in cpu_s only
     cpu = blocks.cpu_seconds()
-    simulated = args.settle_ns * 1e-9 + lane_s + (2 * idle.boundary(idle.POWER_WORD) if modes else 0.0)
+    simulated = args.settle_ns * 1e-9 + lane_s + (2 * wake.boundary(wake.POWER_WORD) if modes else 0.0)
     figures["cpu_training_s"] = cpu_training
-    figures["cpu_modes_s"] = cpu - cpu_training - cpu_settle - cpu_lane
+    figures["cpu_modes_s"] = run_cpu(ctx.rundir / "modes_long") + run_cpu(ctx.rundir / "modes_short")
     figures["cpu_s"] = cpu
     figures["simulated_ui"] = simulated / UI
     figures["cpu_s_per_ui"] = cpu / (simulated / UI)

@@ -234,6 +234,36 @@ def prbs_eye(pulse, step=STEP, bits=None):
     return float(heights[best]), int(phases[best])
 
 
+def stream_eye(pulse, symbols, first, count, step=STEP):
+    """Noise-free eye over symbols[first:first + count] of a stream whose earlier symbols are also sent.
+
+    Symbols are +1 and -1 for sent bits and 0 where the line sends nothing (electrical idle), so a
+    window that follows a run of one level sees that run's tail, which a periodic pattern never
+    has. Returns 2 min(min v|1, -max v|0) at the best phase and that phase's index.
+    """
+    symbols = np.asarray(symbols, dtype=float)
+    if first < 0 or count < 1 or first + count > symbols.size:
+        raise ValueError("the eye window must lie inside the stream")
+    window = symbols[first:first + count]
+    if np.any(window == 0):
+        raise ValueError("the eye window must hold sent bits only")
+    phases = scan_phases(pulse, step, UI)
+    table, main = cursor_table(pulse, step, phases)
+    bits = np.arange(first, first + count)
+    values = np.zeros((phases.size, count))
+    for j in range(table.shape[1]):
+        # cursor j - main of the pulse carries the symbol sent that many UI before
+        source = bits - (j - main)
+        inside = (source >= 0) & (source < symbols.size)
+        sent = np.zeros(count)
+        sent[inside] = symbols[source[inside]]
+        values += table[:, j][:, None] * sent[None, :]
+    ones = window > 0
+    heights = 2 * np.minimum(values[:, ones].min(axis=1), -values[:, ~ones].max(axis=1))
+    best = int(np.argmax(heights))
+    return float(heights[best]), int(phases[best])
+
+
 def jitter_weights(step, rj=RJ_RMS, dj=DJ_PP):
     """Probability of each sampling offset on the grid: dual Dirac at +-dj/2 blurred by Gaussian rj."""
     if rj < 0 or dj < 0:

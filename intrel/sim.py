@@ -27,6 +27,10 @@ LIB_SECTIONS = (
 RES_NAMES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
+# CPU seconds of every ngspice run of this process, by deck path
+RUN_CPU = {}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -141,8 +145,13 @@ def run(deck_text, rundir, name="run", timeout_steps=None):
     # the log is written as ngspice runs, so a long run can be followed with tail
     log_path = rundir / f"{name}.log"
     with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        # waited for here, so that this run's own CPU time is known when runs overlap
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU[str(deck)] = usage.ru_utime + usage.ru_stime
+    result = process
     log = log_path.read_text(errors="replace")
     fatal = [
         line

@@ -115,6 +115,40 @@ def test_single_cursor_eye():
     assert height == pytest.approx(0.6, abs=1e-9)
 
 
+def test_stream_eye_sees_the_run_before_the_window():
+    # main cursor 0.3 V and one post-cursor of 0.1 V: after a one the eye's low side is 0.2 V
+    pulse = rectangle([0.3, 0.1])
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    symbols = np.concatenate([np.zeros(4), 2.0 * bits - 1])
+    height, _ = model.stream_eye(pulse, symbols, 4, bits.size)
+    # the first bit follows idle (no post-cursor), the rest see +-0.1: worst 0.3 - 0.1 on both sides
+    assert height == pytest.approx(2 * 0.2, abs=1e-9)
+
+    # a long tail of 0.05 V a UI for four UI: a run of ones before a window [0, 1] lifts the zero
+    # to -0.3 + 4 x 0.05 = -0.1 V, while after idle it sits at -0.3 V and the one at 0.3 - 0.05
+    tail = rectangle([0.3, 0.05, 0.05, 0.05, 0.05])
+    window = [-1.0, 1.0]
+    after_run = np.concatenate([np.ones(10), window])
+    after_idle = np.concatenate([np.zeros(10), window])
+    assert model.stream_eye(tail, after_run, 10, 2)[0] == pytest.approx(2 * 0.1, abs=1e-9)
+    assert model.stream_eye(tail, after_idle, 10, 2)[0] == pytest.approx(2 * 0.25, abs=1e-9)
+
+
+def test_stream_eye_of_a_repeated_pattern_is_the_periodic_eye():
+    pulse = rectangle([0.05, 0.3, 0.12, -0.04])
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0])
+    stream = np.tile(2.0 * bits - 1, 5)
+    periodic, _ = model.prbs_eye(pulse, bits=bits)
+    assert model.stream_eye(pulse, stream, 2 * bits.size, bits.size)[0] == pytest.approx(periodic, abs=1e-12)
+
+
+def test_stream_eye_refuses_idle_inside_the_window():
+    with pytest.raises(ValueError):
+        model.stream_eye(rectangle([0.3]), np.array([1.0, 0.0, -1.0]), 0, 3)
+    with pytest.raises(ValueError):
+        model.stream_eye(rectangle([0.3]), np.array([1.0, -1.0]), 1, 3)
+
+
 def test_jitter_closes_the_width_by_hand():
     sigma, dj = 0.5e-12, 6e-12
     # near an edge, an error needs the jitter to cross it (a quarter of the dual-Dirac mass
