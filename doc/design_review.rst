@@ -39,11 +39,10 @@ test. A run marked as later comes with the part that it needs.
      - serious
      - Data-pair bases pulled at least 0.5 V below the idle-pair bases, idle
        pairs degenerated with rppd.
-     - ``benches/idle.py``: the idle_residual_mismatch row with 20 samples
-       (all 20 ran by hand at commit d081766 with signoff's sample headers,
-       schematic: at most 23.27 mV, sample 4, against 25 mV). The planted
-       broken idle pair (tests/faults/idle_pair.patch) must fail
-       idle_residual.
+     - ``benches/idle.py``, the short idle bench (V3): the
+       idle_residual_mismatch row with 20 samples in the clean-clone
+       ``signoff run`` that the README cites. The planted broken idle pair
+       (tests/faults/idle_pair.patch) must fail idle_residual.
    * - R4
      - With the pair bases at the predriver collectors the on device
        saturated and the off device passed 1.4 V.
@@ -68,9 +67,11 @@ test. A run marked as later comes with the part that it needs.
        more than the CI time.
      - serious
      - Idle rows from a short run, whole burst sequences as a make target.
-     - The lane prints its cost per simulated bit (``cpu_s_per_bit``). One
-       idle run of 241 bits costs 111 to 182 CPU seconds. The burst-sequence
-       make target is not built yet.
+     - The lane prints its cost per simulated UI (``cpu_s_per_ui``) and the
+       idle bench its ``cpu_s``: 47 to 62 CPU s a run at the four corners and
+       48 to 60 s a mismatch sample (by hand on commit 28a08bc, schematic,
+       doc/notes/idle-short-bench.md). The burst-sequence make target is not
+       built yet.
    * - R7
      - A switched-off cell's nodes floated until an LV nMOS tail saw 1.45 to
        1.63 V.
@@ -97,9 +98,11 @@ test. A run marked as later comes with the part that it needs.
      - A separate data-path enable port ``dp_en`` powers the tree, the final
        main path and the predrivers. The logic raises it at least 20 ns before
        idle falls, and idle only steers the driver tails.
-     - The lane raises dp_en at once and leaves idle about 17 ns later.
-       ``benches/idle.py`` prints the largest differential at the pads
-       between dp_en rising and idle falling (up to 20.3 mV at ff_cold).
+     - The lane raises dp_en with the supplies and leaves idle at the first
+       word boundary 20 ns later (``idle_exit_ns``). ``benches/wake.py``
+       prints the largest differential at the pads between dp_en rising and
+       idle falling (``exit_glitch_mv``, row exit_glitch), about 1 mV at
+       every corner with the data held (doc/notes/idle-short-bench.md).
    * - S2
      - A short idle run from a capacitor state set by idle reads about half
        of the settled common-mode shift, because the coupling capacitors
@@ -108,8 +111,10 @@ test. A run marked as later comes with the part that it needs.
      - The common-mode shift is taken as the change in mean driver leg
        current, idle against active, times the calibrated termination
        resistance.
-     - ``benches/idle.py`` computes it that way: 9.9 to 22.2 mV over the
-       corners.
+     - ``benches/idle.py`` computes it that way, against both idle states,
+       with the active legs from the two static data states: 0.01 to 1.5 mV
+       over the corners (by hand on commit 28a08bc, schematic,
+       doc/notes/idle-short-bench.md).
 
 Review of the first lane
 ------------------------
@@ -171,7 +176,7 @@ outside the project. The serious findings and what holds each now:
        bench carries the tree's 172 units as dummy tails.
      - ``benches/bias.py`` with all 263 units: nbl_dp at 99 % 7.1, 9.5,
        7.1 and 5.8 ns after dp_en at tt, ss_hot, ss_cold and ff_cold.
-       ``benches/idle.py`` prints ``wake_ns``, dp_en to valid data at the
+       ``benches/wake.py`` prints ``wake_ns``, dp_en to valid data at the
        pads: 4.9, 5.6, 5.1 and 4.6 ns.
    * - L5
      - At ss_cold the clock chain gave 2 wclk edges in 40 ns from power-up,
@@ -231,11 +236,20 @@ the tree beyond its ports, the solver options or tx_final's resized stages.
        pair at 0.49 V of forward Vbc at tt, which is why it was dropped.
    * - C2
      - The tap select followers of tx_final sink through LV units under HV
-       cascodes, which see about 1.43 V when nbl_tap is off at vcc 2.625 V and
-       105 C.
+       cascodes, reported at about 1.43 V when nbl_tap is off at vcc 2.625 V
+       and 105 C. Run at that condition, those units read 1.05 V and the LV
+       tail units of the pre and post muxes 1.346 V (1.348 V with the clock
+       running). The followers were never moved to nbh_tap, because that
+       failed tx_final's operating point at tt.
      - moderate
-     - The followers sink from HV units on nbh_tap.
-     - ``benches/offstate.py`` at ff_hot_high.
+     - The followers keep LV units on nbl_tap under HV cascodes. 26 kohm
+       bleeders under the follower cascodes and on every mux tail keep tens
+       of microamps in the off devices (V7).
+     - ``benches/offstate.py`` at ff_hot_high and the locked corners: the
+       tap mux tail 1.252 V and the follower units 0.946 V at ff_hot_high;
+       ``benches/tx_final.py`` prints ``idle_max_lv_mos_v`` and
+       ``short_max_lv_mos_v``, at most 1.262 V (by hand on the work tree of
+       commit 0d67015, schematic, doc/notes/tx_final-select-followers.md).
    * - C3
      - With ring5 on the quadrature clock, rank 1 keeps only about 25 to
        75 ps of hold at ff_cold.
@@ -269,3 +283,119 @@ the tree beyond its ports, the solver options or tx_final's resized stages.
      - minor
      - The figure is entered in the datasheet's power table.
      - The lane's energy figures.
+
+Review of the corners landing
+-----------------------------
+
+The landed slice was read again as a design review, and its own decks were
+run outside the project at ss_hot and tt. One more reviewer read the fixes
+and the work order by reading and arithmetic. The findings and what holds
+each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - The driver's tail-switch gates (gm, gp, gq) hung on rppd dividers of
+       about 22 kohm with no decoupling, into an 800 um HV gate, and the
+       predriver cascode gates on a 12.5 kohm divider that dp_en kicked by
+       0.23 V. gm took about 70 ns to settle after power-up, and at ss_hot
+       the DAC drains sat 30 to 36 mV inside saturation at full code.
+     - serious
+     - A flipped pMOS follower with MIM decoupling drives gm, and gp and gq
+       through pMOS passes that a vcc-level mode switch opens, with the
+       pull-downs still turning the pre and post tails off in short mode.
+       Each predriver's cascode gate comes from an npn follower on its nbh
+       port, decoupled by 1 pF (doc/notes/driver-bias-gates.md).
+     - ``benches/drvbias.py``, printed by the blocks bench at every corner
+       (``drvbias_*``): DAC margins at full code 52, 93 and 45 mV (pre, main,
+       post) at ss_hot and 160 to 294 mV elsewhere; every driver and
+       predriver bias node within 1 % 17.3 ns after power-up and 7.8 ns after
+       dp_en at the worst corner (ss_hot), and the short-mode pre and post
+       tails under 1 nA (by hand on the work tree of commit f48b164,
+       schematic). ``tests/test_drvbias.py`` checks the arithmetic.
+   * - V2
+     - The lane read its window while gm was still settling, so at ss_hot
+       the far end was 0.92 to 0.93 of the model's pulses, and it paid 56 ns
+       of simulation for a 12.7 ns window.
+     - serious
+     - The power-up start with V1's bias, the thermal nodes warmed from a
+       40 ns settling run in the same bench run, an 18 ns clock hold, idle
+       falling at the first word 20 ns after dp_en and the window 3 ns after
+       the exit. The lane lists the data-path nodes of the settling run that
+       are not within 1 % when its window opens (``unsettled_nodes``). The
+       model's eye for the window is taken over the stream that the pads
+       sent, since the pipeline's held zero word reaches into it.
+     - The lane at the four corners (``make lane``, README), its 2 ps-step
+       reference at tt (``make lane-reference``, results/), model_agreement
+       at every corner, and ``tests/test_slicedeck.py``,
+       ``tests/test_lane.py`` and the stream-eye tests of
+       ``tests/test_model.py``.
+   * - V3
+     - Every idle mismatch sample ran entry and exit with the clock and
+       data, 224 to 339 CPU s each, and the rows read an idle state in which
+       the logic's running data coupled 10.9 to 25.6 mV to the pads.
+     - serious
+     - The logic holds d at the zero word while idle is high. The idle bench
+       powers up into idle, reads the residual with dp_en low and with dp_en
+       high on held data, and the active legs in the two static data
+       states. Entry, exit and wake moved to ``benches/wake.py``
+       (doc/notes/idle-short-bench.md, doc/notes/logic-idle-data-hold.md).
+     - The idle rows with 20 samples, ``cpu_s`` of every run (48 to 62 CPU
+       s), the wake rows wake_time and exit_glitch at every corner, and the
+       logic bench's check that d never changes while idle is high.
+   * - V4
+     - CI took about 70 minutes on 8 cores at the last three landings.
+     - serious
+     - V2 and V3, one thread a process (threaded NumPy made the unit tests
+       thirty times slower under load), and the short idle bench under the
+       idle_pair fault.
+     - ``.ci/run`` prints its wall time and the CPU time of every process
+       that it started; the README gives both for the clean-clone run.
+   * - V5
+     - Waking with power_down still set left the line in idle for ever, with
+       no time-out and no fault.
+     - serious
+     - dp_en follows the request, and the wake has a 128 ns time-out that
+       faults the sequencer (doc/notes/logic-wake-power-down.md).
+     - ``benches/logic.py`` cases wake_power_down (exit 38 ns after the
+       request) and wake_timeout (fault 138 ns after it), and two
+       calibration cases with the comparator settling of the slow crossed
+       corner and twice that.
+   * - V6
+     - The drive end's instance lines were typed again in the benches' deck
+       strings.
+     - moderate
+     - ``top/drive.spice`` holds them, and the slice top level and the pulse
+       bench include it. The idle and wake decks still type the drive end
+       in ``intrel/drivedeck.py``, because they read the leg currents
+       through sense sources that the drivers bench's own instance list
+       does not carry.
+     - ``tests/test_slice_instances.py``, with the idle and wake decks as
+       its one named exception.
+   * - V7
+     - The tap select followers of tx_final were reported to overstress LV
+       units with nbl_tap off, and tx_final held six subcircuits.
+     - moderate
+     - See C2. tx_final is one flat subcircuit, as it will be drawn
+       (doc/notes/tx_final-flat.md).
+     - ``benches/offstate.py`` at ff_hot_high, and
+       ``tests/test_tx_final.py`` checks that the cell is flat.
+   * - V8
+     - No test pinned the BER level of the statistical eye (a tenfold error
+       passed), and the model takes one pulse for both phases of the final
+       mux.
+     - moderate
+     - Known-answer tests: RJ only on a single cursor (0.3063 UI at 1e-12
+       and 0.3396 UI at 1e-11), and the post code that cancels a known
+       first-order tail (doc/notes/model-ber-level.md). Even and odd pulses
+       and a DJ from the measured duty are not built, since model_agreement
+       holds without them.
+     - ``tests/test_model.py``: a tenfold BER error, a search that keeps the
+       worst candidate and a post tap of the wrong sign each fail a test.
