@@ -135,24 +135,40 @@ xreib eib vib gnd rppd w=2u l=2.05u
 xrcib vcc cib gnd rppd w=1u l=3.75u
 xmvib vib nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=3 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 
-* main idle pair, 4 instances a side with 0.1 V of rppd degeneration
+* main idle pair, 8 instances a side with 0.1 V of rppd degeneration
 * split and degenerated because the kit draws each instance's area with 10 % sigma
-xqimp1 cep vib eim1 gnd npn13G2 Nx=4
-xqimp2 cep vib eim2 gnd npn13G2 Nx=4
-xqimp3 cep vib eim3 gnd npn13G2 Nx=4
-xqimp4 cep vib eim4 gnd npn13G2 Nx=4
-xqimn1 cen vib eim5 gnd npn13G2 Nx=4
-xqimn2 cen vib eim6 gnd npn13G2 Nx=4
-xqimn3 cen vib eim7 gnd npn13G2 Nx=4
-xqimn4 cen vib eim8 gnd npn13G2 Nx=4
-xreim1 eim1 tm gnd rppd w=8u l=1.27u
-xreim2 eim2 tm gnd rppd w=8u l=1.27u
-xreim3 eim3 tm gnd rppd w=8u l=1.27u
-xreim4 eim4 tm gnd rppd w=8u l=1.27u
-xreim5 eim5 tm gnd rppd w=8u l=1.27u
-xreim6 eim6 tm gnd rppd w=8u l=1.27u
-xreim7 eim7 tm gnd rppd w=8u l=1.27u
-xreim8 eim8 tm gnd rppd w=8u l=1.27u
+xqimp1 cep vib eim1 gnd npn13G2 Nx=2
+xqimp2 cep vib eim2 gnd npn13G2 Nx=2
+xqimp3 cep vib eim3 gnd npn13G2 Nx=2
+xqimp4 cep vib eim4 gnd npn13G2 Nx=2
+xqimp5 cep vib eim5 gnd npn13G2 Nx=2
+xqimp6 cep vib eim6 gnd npn13G2 Nx=2
+xqimp7 cep vib eim7 gnd npn13G2 Nx=2
+xqimp8 cep vib eim8 gnd npn13G2 Nx=2
+xqimn1 cen vib eim9 gnd npn13G2 Nx=2
+xqimn2 cen vib eim10 gnd npn13G2 Nx=2
+xqimn3 cen vib eim11 gnd npn13G2 Nx=2
+xqimn4 cen vib eim12 gnd npn13G2 Nx=2
+xqimn5 cen vib eim13 gnd npn13G2 Nx=2
+xqimn6 cen vib eim14 gnd npn13G2 Nx=2
+xqimn7 cen vib eim15 gnd npn13G2 Nx=2
+xqimn8 cen vib eim16 gnd npn13G2 Nx=2
+xreim1 eim1 tm gnd rppd w=4u l=1.27u
+xreim2 eim2 tm gnd rppd w=4u l=1.27u
+xreim3 eim3 tm gnd rppd w=4u l=1.27u
+xreim4 eim4 tm gnd rppd w=4u l=1.27u
+xreim5 eim5 tm gnd rppd w=4u l=1.27u
+xreim6 eim6 tm gnd rppd w=4u l=1.27u
+xreim7 eim7 tm gnd rppd w=4u l=1.27u
+xreim8 eim8 tm gnd rppd w=4u l=1.27u
+xreim9 eim9 tm gnd rppd w=4u l=1.27u
+xreim10 eim10 tm gnd rppd w=4u l=1.27u
+xreim11 eim11 tm gnd rppd w=4u l=1.27u
+xreim12 eim12 tm gnd rppd w=4u l=1.27u
+xreim13 eim13 tm gnd rppd w=4u l=1.27u
+xreim14 eim14 tm gnd rppd w=4u l=1.27u
+xreim15 eim15 tm gnd rppd w=4u l=1.27u
+xreim16 eim16 tm gnd rppd w=4u l=1.27u
 
 * pre idle pair, 0.1 V of degeneration at full code
 xqipp1 cep vib eip1 gnd npn13G2 Nx=1

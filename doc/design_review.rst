@@ -38,7 +38,8 @@ test. A run marked as later comes with the part that it needs.
        the tail.
      - serious
      - Data-pair bases pulled at least 0.5 V below the idle-pair bases, idle
-       pairs degenerated with rppd.
+       pairs degenerated with rppd, and the main idle pair split into eight
+       instances a side (doc/notes/driver-idle-mismatch.md).
      - ``benches/idle.py``, the short idle bench (V3): the
        idle_residual_mismatch row with 20 samples in the clean-clone
        ``signoff run`` that the README cites. The planted broken idle pair

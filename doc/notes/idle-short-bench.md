@@ -38,13 +38,13 @@ From `signoff sim signoff/intrel.toml idle --samples 20 -j 3` on the cells of co
 | ss_cold | 18 | 0.195 | 0.004 | 1.454 | 0.68 | 59.8 |
 | ff_cold | 7 | 0.266 | 0.002 | 1.224 | 0.26 | 60.4 |
 
-Over the 20 mismatch samples at tt every run completed on its first try, in 48.4 to 60.1 CPU s. residual_mv ran from 0.88 mV (sample 17) to 26.06 mV (sample 1), and cm_shift_mv from 0.015 to 1.077 mV (sample 20). In every sample the residual with dp_en high was 0.19 to 0.33 mV above the one with dp_en low, the clock feedthrough of the running data path on constant data.
+On the cells of commit 28a08bc, over the 20 mismatch samples at tt every run completed on its first try, in 48.4 to 60.1 CPU s. residual_mv ran from 0.88 mV (sample 17) to 26.06 mV (sample 1), and cm_shift_mv from 0.015 to 1.077 mV (sample 20). In every sample the residual with dp_en high was 0.19 to 0.33 mV above the one with dp_en low, the clock feedthrough of the running data path on constant data.
 
-The planted idle_pair fault (one main idle-pair emitter resistor ten times too long), applied to a copy of the tree, gave 83.16 mV of residual at tt (`benches/idle.py --corner tt`).
+The planted idle_pair fault (one main idle-pair emitter resistor ten times too long), applied to a copy of the tree, gave 83.16 mV of residual at tt (`benches/idle.py --corner tt`) on those cells, and 39.38 mV once the main idle pair was split (driver-idle-mismatch.md).
 
 ## Residual of sample 1
 
-Sample 1 reads 26.06 mV with dp_en high and 25.76 mV with dp_en low, over the 25 mV of the specification, so idle_residual_mismatch fails on these cells. The residual is static, since it is 25.76 mV with the data path off and the clock feedthrough adds 0.3 mV, so it is set by the mismatch of the idle pairs, their degeneration, the tails or the terminations. Which of these dominates was not checked. The previous idle bench gave 22.26 mV at most over 17 samples on earlier cells (idle-bias-load.md). The architecture's remedy for an idle pair that is not balanced well enough is more degeneration or more instances.
+Sample 1 reads 26.06 mV with dp_en high and 25.76 mV with dp_en low, over the 25 mV of the specification, so idle_residual_mismatch fails on these cells. The residual is static, since it is 25.76 mV with the data path off and the clock feedthrough adds 0.3 mV, so it is set by the mismatch of the idle pairs, their degeneration, the tails or the terminations. The previous idle bench gave 22.26 mV at most over 17 samples on earlier cells (idle-bias-load.md). The main idle pair set it, and splitting that pair into eight instances a side brought every sample to 14.60 mV or less (driver-idle-mismatch.md).
 
 ## The drive end in one netlist
 
