@@ -108,3 +108,20 @@ The bench's block runs need nothing from each other within each stage: the term 
 In the clean-clone run at commit 0b21362 (../shared beside it, an empty HOME), with the runs side by side under signoff too, the whole CI took 67.4 minutes against 61.3 at commit 99667a4: the specification rows 48.7 minutes against 44, and the faults 16.0 against 16. The ff_cold lane bench took 2,686 CPU s in 48 wall minutes. Since commit bd15137 the runs go side by side only by hand, and one after another under signoff (`sim.side_by_side`, which reads SIGNOFF_DIR).
 
 The clean-clone run at commit bd15137, with the runs one after another under signoff, took 71.6 minutes: the specification rows 48.5 (48.7 before) and the faults 20.4 (16.0 before), with the lane benches at 2,109 to 2,588 CPU s. One after another did not shorten the lanes' wall time, and it lengthened the planted faults, whose blocks benches run two at a time on a half-empty machine. Side by side under signoff was the quicker of the two, and the choice stays open.
+
+## From a settled slice
+
+Once the driver's and predrivers' bias gates were made fast (driver-bias-gates.md), the lane's window no longer waits for gm. The settling run is 40 ns (gear, since the trapezoidal power-up rang into a NaN in an idle pair's self-heating at ff_cold), the clock is held 18 ns, idle falls at word 2, the first word boundary 20 ns after dp_en, and the run stops five words later. The thermal nodes, the pads and the channel start from the settling run. The lane lists every data-path node of the settling run that is not within 1 % when its window opens: none at tt and ff_cold, and only cml2cmos's first stage (9 to 24 mV) and, at ss_cold, two bias stack nodes (4 mV) at the ss corners.
+
+`make lane CORNER=...` at the four corners (results/lane-*.txt, schematic):
+
+| corner | training | settling | lane | mode runs | whole bench |
+|---|---|---|---|---|---|
+| tt | 254 s | 34 s | 1,203 s for 41.9 ns | 193 s | 1,683 s |
+| ss_hot | 246 s | 34 s | 1,155 s for 42.1 ns | | 1,436 s |
+| ss_cold | 214 s | 39 s | 1,394 s for 42.9 ns | | 1,648 s |
+| ff_cold | 231 s | 60 s | 1,531 s for 41.8 ns | | 1,822 s |
+
+That is 24 to 34 % less than the landed lane, still over the 25-minute target at tt, ss_cold and ff_cold (results/attempts/lane_cost-4.txt). About half of the 42 ns comes before the window, because the lane powers up and waits for the plan's wake lead before idle falls. The mode runs at tt now run beside the lane, one at a time, which takes them off the bench's wall time.
+
+The window begins with the first PRBS word, right after the zero word that the pipeline still holds when idle falls, since the logic holds d at zero while idle is high. That run's tail reaches into the window and closes the eye by about 30 mV at tt against a periodic PRBS7 pattern, so the model's eye for the comparison is taken over the stream that the pads sent (`model.stream_eye`), from the bit at which the far end leaves idle.
