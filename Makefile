@@ -37,7 +37,7 @@ logic:
 	$(RUNS) --summary logic-status "logic=$(PYTHON) benches/logic.py" "logic-fault=$(MAKE) -C logic fault"
 
 # each block's short bench at the crossed corners, recorded under results/crossed
-CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver comparators offstate
+CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver drvbias comparators offstate
 crossed:
 	$(PYTHON) tools/crossed.py --jobs 3 $(CROSSED_BENCHES)
 
@@ -69,6 +69,7 @@ reviews:
 	$(RUNS) --summary reviews-status \
 		$(foreach corner,$(CORNERS),"r1-$(corner)=$(PYTHON) benches/r1_clock.py --corner $(corner)") \
 		$(foreach corner,$(CORNERS),"r4-$(corner)=$(PYTHON) benches/driver_op.py --corner $(corner)") \
+		$(foreach corner,$(CORNERS),"v1-$(corner)=$(PYTHON) benches/drvbias.py --corner $(corner)") \
 		$(foreach corner,$(CORNERS),"r5-$(corner)=$(PYTHON) benches/tree.py --corner $(corner)") \
 		$(foreach corner,$(CORNERS),"r8-$(corner)=$(PYTHON) benches/ser40to8.py --corner $(corner)") \
 		$(foreach corner,$(OFFSTATE_CORNERS),"r7-$(corner)=$(PYTHON) benches/offstate.py --corner $(corner)")

@@ -64,15 +64,17 @@ def train(ctx, slice_model, name, mode_long=True):
     return codes
 
 
-def training(ctx):
+def training(ctx, checks=True):
     """the codes that the logic finds around this corner's block figures, with the model's taps
 
     The lane bench runs this same part before the whole slice, so its codes come from its own run.
+    It leaves out the runs that only check (comparator settling, the pulses' linearity), which
+    no code depends on.
     """
     # the term codes, the comparators and the duty runs need nothing from each other
     jobs = [
         lambda: driver.term_codes(sim.subcontext(ctx, "termcodes"), [50.0]),
-        lambda: comparators.comparator_figures(sim.subcontext(ctx, "comparators")),
+        lambda: comparators.comparator_figures(sim.subcontext(ctx, "comparators"), settling=checks),
     ]
     jobs += [lambda code=code: duty(sim.subcontext(ctx, f"duty{code}"), code) for code in DUTY_CODES]
     ((_,), ohms), figures, *duty_values = sim.side_by_side(jobs)
@@ -85,8 +87,9 @@ def training(ctx):
     calibrated = train(ctx, first, "logic_cal")
     term_code = calibrated["term_code"]
 
-    pulses = pulse.pulse_responses(ctx, term_code)
-    figures["pulse_linearity_pct"] = pulses["linearity_pct"]
+    pulses = pulse.pulse_responses(ctx, term_code, check=checks)
+    if checks:
+        figures["pulse_linearity_pct"] = pulses["linearity_pct"]
     long = model.choose_taps(pulses, "long")
     short = model.choose_taps(pulses, "short")
     figures.update(long.figures("model"))

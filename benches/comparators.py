@@ -243,7 +243,8 @@ def dcc_settling(ctx, centre):
     return max(delays)
 
 
-def comparator_figures(ctx):
+def comparator_figures(ctx, settling=True):
+    """Calibration code, offsets and gain, and with settling the comparators' settling times."""
     figures = {}
 
     # calibration by sar, comparator in the loop
@@ -256,9 +257,9 @@ def comparator_figures(ctx):
     error = resistance_error_pct(flip, replica)
     figures["cal_offset_pct"] = error
     figures["cal_offset_ohm"] = error / 100 * TARGET_OHM
-    if code < 31:
+    if settling and code < 31:
         figures["cal_settle_ns"] = 1e9 * cal_settling(ctx, code, code + 1)
-    else:
+    elif settling:
         figures["cal_settle_ns"] = 1e9 * cal_settling(ctx, code - 1, code)
 
     # duty detector
@@ -272,7 +273,8 @@ def comparator_figures(ctx):
     edge = bisect(high_duty, low, high, DUTY_RESOLUTION)
     figures["dcc_offset_pct"] = edge
     figures["dcc_gain_mv_per_pct"] = 1000 * (means[high] - means[low]) / (high - low)
-    figures["dcc_settle_ns"] = 1e9 * dcc_settling(ctx, edge)
+    if settling:
+        figures["dcc_settle_ns"] = 1e9 * dcc_settling(ctx, edge)
     return figures
 
 

@@ -178,7 +178,7 @@ def main():
             setattr(setup, name, getattr(args, name))
 
     # the codes that the logic finds on the model, from this run's own block simulations
-    trained, codes, _, pulses = blocks.training(ctx)
+    trained, codes, _, pulses = blocks.training(ctx, checks=False)
     setup.codes = {tap: codes[f"{tap}_code"] for tap in model.TAPS}
     setup.term_code, setup.dcc_code = codes["term_code"], codes["dcc_code"]
     for name in ("term_code", "dcc_code", "pre_code", "main_code", "post_code"):

@@ -133,19 +133,29 @@ def unit_pulses(responses):
     return dict(zip(TAPS, units))
 
 
-def pulse_responses(ctx, term_code):
-    """Per-unit differential pulse of each tap at the pads into the channel's port impedance."""
-    names = [f"pulse{index}" for index in range(len(SOLVE_CODES))] + ["pulse_check"]
+def pulse_responses(ctx, term_code, check=True):
+    """Per-unit differential pulse of each tap at the pads into the channel's port impedance.
+
+    With check, a fourth code set is run and compared with the sum of the unit pulses.
+    """
+    names = [f"pulse{index}" for index in range(len(SOLVE_CODES))]
+    sets = list(SOLVE_CODES)
+    if check:
+        names.append("pulse_check")
+        sets.append(CHECK_CODES)
     jobs = [lambda name=name, codes=codes: simulate(sim.subcontext(ctx, name), name, codes, term_code)
-            for name, codes in zip(names, SOLVE_CODES + (CHECK_CODES,))]
-    *solved, (grid, wave) = sim.side_by_side(jobs)
+            for name, codes in zip(names, sets)]
+    runs = sim.side_by_side(jobs)
+    solved = runs[:len(SOLVE_CODES)]
     launch = launch_time(*solved[0])
     units = unit_pulses([step_pulse(g, w, launch) for g, w in solved])
-    simulated = step_pulse(grid, wave, launch)
-    predicted = model.combine(units, CHECK_CODES)
-    linearity = 100 * float(np.max(np.abs(simulated - predicted)) / np.max(np.abs(simulated)))
 
-    result = {"step": STEP, "ui": UI, "ohms": PORT_OHMS, "linearity_pct": linearity}
+    result = {"step": STEP, "ui": UI, "ohms": PORT_OHMS}
+    if check:
+        grid, wave = runs[-1]
+        simulated = step_pulse(grid, wave, launch)
+        predicted = model.combine(units, CHECK_CODES)
+        result["linearity_pct"] = 100 * float(np.max(np.abs(simulated - predicted)) / np.max(np.abs(simulated)))
     result.update({tap: units[tap] for tap in TAPS})
     return result
 

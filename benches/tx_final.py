@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from intrel import sim
+from intrel.drivedeck import data_source
 
 PERIOD = 200e-12
 UI = 100e-12
@@ -176,27 +177,6 @@ def edge_times(time, wave, bits, centres):
 
 
 # deck
-
-def pwl(times, levels):
-    points = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in zip(times, levels))
-    return f"pwl({points})"
-
-
-def data_source(name, node_p, node_n, bits, first_edge, vcc):
-    times, high = [0.0], [bits[0]]
-    for k in range(1, len(bits)):
-        t = first_edge + k * PERIOD
-        times += [t - EDGE / 2, t + EDGE / 2]
-        high += [bits[k - 1], bits[k]]
-    level_p = [vcc if b else vcc - 0.3 for b in high]
-    level_n = [vcc - 0.3 if b else vcc for b in high]
-    return (
-        f"v{name}p {name}_srcp 0 {pwl(times, level_p)}\n"
-        f"r{name}p {name}_srcp {node_p} 300\n"
-        f"v{name}n {name}_srcn 0 {pwl(times, level_n)}\n"
-        f"r{name}n {name}_srcn {node_n} 300\n"
-    )
-
 
 SOURCE_NODES = ("vcc", "vccb", "vdd", "ck_srcp", "ck_srcn")
 

@@ -32,13 +32,14 @@ BENCHES = {
     "tx_final": ["tx_final", "predrv"],
     "driver_op": ["predrv", "driver", "term", "pad"],
     "driver": ["predrv", "driver", "term", "pad"],
+    "drvbias": ["bias", "predrv", "driver", "term", "pad"],
     "comparators": ["term", "cal_cmp", "dcc_det"],
     "offstate": [],
     "idle": ["tx_final", "predrv", "driver", "term", "pad", "bias"],
 }
 
 DEFAULT_BENCHES = ["bias", "clockpath", "tree", "ser40to8", "tx_final", "driver_op", "driver",
-                   "comparators", "offstate"]
+                   "drvbias", "comparators", "offstate"]
 
 
 def load_corners(path=CORNERS):
