@@ -241,26 +241,8 @@ def deemph_ladder(ctx, term_code, posts=range(16)):
     return measure.deemphasis_ladder(transition, settled)
 
 
-def idle_check(ctx, term_code, codes, term_ohm):
-    """static operating points active and in idle, with the leg currents at the driver pins"""
-    results = {}
-    for state in ("active", "idle"):
-        bits = [1] * 4
-        patterns = {"main": bits, "pre": bits, "post": bits}
-        control = f".control\nset num_threads=1\nop\nwrite idle_{state}.raw all\n.endc\n"
-        deck = slice_deck(ctx, codes, term_code, patterns, idle=(state == "idle"), control=control)
-        sim.run(deck, ctx.rundir, name=f"idle_{state}")
-        raw = sim.read_raw(ctx.rundir / f"idle_{state}.raw")
-        results[state] = raw
-    idle = results["idle"]
-    residual = abs(idle["v(txp)"][0] - idle["v(txn)"][0])
-    mean_active = (results["active"]["i(vsensep)"][0] + results["active"]["i(vsensen)"][0]) / 2
-    mean_idle = (idle["i(vsensep)"][0] + idle["i(vsensen)"][0]) / 2
-    return float(np.real(residual)), float(np.real(mean_idle - mean_active) * term_ohm)
-
-
 def figures(ctx, term_code, ohms):
-    """swing, edge, supply currents, rout, de-emphasis ladder and idle figures at one term code"""
+    """swing, edge, supply currents, rout and de-emphasis ladder at one term code"""
     result = {"term_code": term_code, "term_ohm": float(ohms[term_code])}
     codes = {"pre": 0, "main": 50, "post": 0}
 
@@ -294,10 +276,8 @@ def figures(ctx, term_code, ohms):
         lambda: deemph_ladder(sim.subcontext(ctx, "ladder"), term_code),
         lambda: transient_ratio(0),
         lambda: transient_ratio(15),
-        lambda: idle_check(sim.subcontext(ctx, "idle"), term_code, {"pre": 2, "main": 40, "post": 8},
-                           result["term_ohm"]),
     ]
-    swing, rout_high, rout_low, ladder, transient_min, transient_max, (residual, shift) = sim.side_by_side(jobs)
+    swing, rout_high, rout_low, ladder, transient_min, transient_max = sim.side_by_side(jobs)
 
     result.update(swing)
     result["rout_p_ohm"] = measure.worst_resistance([rout_high[0], rout_low[0]], 50.0)
@@ -308,8 +288,6 @@ def figures(ctx, term_code, ohms):
     result["deemph_step_db"] = ladder.step
     result["deemph_transient_min_db"] = transient_min
     result["deemph_transient_max_db"] = transient_max
-    result["residual_mv"] = 1000 * residual
-    result["cm_shift_mv"] = 1000 * abs(shift)
     return result
 
 

@@ -149,13 +149,15 @@ design-review benches of `doc/design_review.rst`), `make lane-reference`
 `make crossed` (each block's short bench at the crossed corners of
 `signoff/crossed.corners.toml`, doc/notes/crossed-corners.md).
 
-Every ngspice run uses one thread. The blocks and lane benches start the
+Every ngspice run uses one thread, and `.ci/run` and the Makefile set
+`OMP_NUM_THREADS=1` for Python too. The blocks and lane benches start the
 block runs that need nothing from each other side by side, in folders of
 their own: up to five at a time (term codes, comparators and the three duty
-runs), then the four pulse runs, and in the blocks bench the driver's seven
-runs. By hand a bench therefore briefly takes up to seven cores, and its CPU
-time is the same as when the runs follow one another. Under signoff, which
-already runs one bench a core, the runs follow one another.
+runs), then the pulse runs, and in the blocks bench the driver's six runs.
+By hand a bench therefore briefly takes up to six cores, and its CPU time
+is the same as when the runs follow one another. Under signoff, which
+already runs one bench a core, the runs follow one another. The lane's two
+short-mode runs at tt always run beside the lane's own run, one at a time.
 
 The package names of the specification are all served: scikit-rf for the
 channel fit, NumPy for the statistical eye.
@@ -165,7 +167,7 @@ channel fit, NumPy for the statistical eye.
 | path | contents |
 |---|---|
 | `cells/` | leaf cells, one subcircuit a file |
-| `top/` | slice top level and the tree assembly |
+| `top/` | slice top level, its drive end (`drive.spice`, which the pulse bench includes too) and the tree assembly |
 | `channel/` | generated RLGC channel subcircuits (`python3 -m intrel.channel`) |
 | `logic/` | SystemVerilog logic (`rtl/`), its Icarus benches (`tb/`) and synthesis script |
 | `benches/` | testbenches, each runnable with `--corner` |
