@@ -54,7 +54,9 @@ def sent_stream(stop):
     last = int(round((boundary(EXIT_WORD) - FIRST_EDGE) / UI))
     if first % 2:
         first += 1
-    stream[first:last] = stream[first - 1]
+    # a run that stops before idle entry, as the mode runs do, holds nothing
+    if first <= stream.size:
+        stream[first:last] = stream[first - 1]
     return stream
 
 

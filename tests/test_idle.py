@@ -149,3 +149,12 @@ def test_wake_data_held_while_idle():
     assert np.all(even[entry:exit_] == even[entry])
     assert np.all(odd[entry:exit_] == even[entry])
     assert len(set(even[:entry - 1])) == 2
+
+
+def test_a_run_that_stops_before_entry_holds_nothing():
+    from benches import wake
+
+    # the mode runs stop one word in, before idle entry: the stream is the plain PRBS7
+    stream = wake.sent_stream(wake.boundary(wake.POWER_WORD))
+    assert len(stream) == 2 * int(wake.boundary(wake.POWER_WORD) / wake.PERIOD) + 4
+    assert list(stream) == list(wake.prbs.prbs7(len(stream), seed=wake.SEED))
