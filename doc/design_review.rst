@@ -376,8 +376,8 @@ each now:
      - ``top/drive.spice`` holds them, and the slice top level and the pulse
        bench include it. The idle and wake decks still type the drive end
        in ``intrel/drivedeck.py``, because they read the leg currents
-       through sense sources that the drivers bench's own instance list
-       does not carry.
+       through sense sources that ``benches/drvbias.py``, which picks its
+       instances out of the same sub-deck, does not carry.
      - ``tests/test_slice_instances.py``, with the idle and wake decks as
        its one named exception.
    * - V7
