@@ -77,8 +77,10 @@ times its load.
    * - ``nbh_clk``
      - ``sg13_hv_nmos w=4u l=0.5u``
      - ibias present
-     - every emitter-follower tail, the div2 output buffers, and the small
-       sinks that hold a switched-off cml_latch or cml_mux2 tail node
+     - every emitter-follower tail, the div2 output buffers, the small
+       sinks that hold a switched-off cml_latch or cml_mux2 tail node, and
+       the sinks of the driver's tail-gate buffer and of each predriver's
+       cascode-gate follower
    * - ``nbl_dp``
      - ``sg13_lv_nmos w=8u l=0.5u``
      - ``dp_en``
@@ -110,8 +112,9 @@ feed into 16 diode units, so the 263 tail units on it settle within the
 keep about 19 uA on their tail node from the same line, so the LV nMOS tail
 under a switched-off pair stays under 1.32 V. The off-state run
 (``benches/offstate.py``) checks this for every switchable cell at every
-corner and at vcc 2.625 V and 105 C. The predriver's ``nbh`` port is not used
-inside the cell, because the driver's own followers take its outputs.
+corner and at vcc 2.625 V and 105 C. The predriver's ``nbh`` port sinks the
+npn follower that sets its cascode gate, which a 1 pF MIM decouples, so the
+gate barely moves when the tail turns on at dp_en.
 
 Cells
 -----
@@ -156,7 +159,8 @@ Port order is as listed.
      - 5 GHz input buffer with 50 ohm rppd terminations to vcc and the DCC
        offset DAC, clock fan-out (ck5o to div2 and dcc_det), retiming
        latches and the final 2:1 muxes. main carries e and o interleaved, pre
-       is main one UI early and post is main one UI late
+       is main one UI early and post is main one UI late. One flat
+       subcircuit of kit devices, as it will be drawn
    * - ``predrv``
      - ``a_p a_n y_p y_n vcc gnd nbl nbh``
      - CML predriver of one segment
@@ -165,7 +169,11 @@ Port order is as listed.
        pre0 .. pre2 main0 .. main5 post0 .. post3 vcc vdd gnd nbl_drv nbh_clk
        nbh_tap nbh_idle``
      - three segments with followers, cascodes, idle pairs, tail switches and
-       tail DACs in 0.32 mA units. pre and post subtract from main
+       tail DACs in 0.32 mA units. pre and post subtract from main. The tail
+       switches' gates come from one flipped pMOS follower decoupled by a MIM,
+       and the pre and post gates through pMOS passes that mode_long opens,
+       so the gates settle within a few ns and short mode turns those tails
+       off
    * - ``term``
      - ``pad rep t0 .. t4 vcc vdd gnd``
      - rppd termination of one side to vcc with 5-bit calibration legs
