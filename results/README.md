@@ -13,3 +13,6 @@ any of its runs failed. Runs made by hand carry a note saying so.
 | r1-, r4-, r5-, r7-, r8-CORNER.txt | `make reviews` |
 | unit.txt | `make unit` |
 | lane-ac-*.txt | runs of the lane with the AC-coupled clock input that was dropped (doc/notes/lane-clock-input.md) |
+| signoff-clean-clone.txt | the printed table of `bash .ci/run` on a clean clone and every figure line of its benches, copied by hand from that run |
+| crossed/BENCH-CORNER.txt | `make crossed` or `tools/crossed.py` |
+| attempts/ROW-N.txt | recorded attempts at a limit still missed, written by hand from the runs that they name |

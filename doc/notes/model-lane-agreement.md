@@ -56,3 +56,9 @@ Each check below was run by hand outside the project at commits afa217e to 99d9e
 ### Attempt 3: one bias source
 
 The pulse and idle decks now take ibias from the lane's own source, 2.5 V through 20.4 kohm (`slicedeck.bias_input`), in place of an ideal 100 uA, so that the model's pulses see the bias that the lane sees at each corner. The blocks bench by hand at ss_hot (commit 2832485) chose the same codes as before and gave a model eye of 145.24 mV against 146.80 mV; tt, ss_cold and ff_cold pulse runs outside the project gave 176.9, 157.5 and 217.5 mV against 176.3, 160.7 and 214.6 mV, with the same codes. The idle bench at tt moved by at most 0.3 mV (residual 0.41 mV, common-mode shift 0.06 mV, excursion 39.71 mV). Against the lane's 120.2 mV the ss_hot model is 20.8 % apart, still over 20 %. The lane's result is in results/attempts/model_agreement-3.txt.
+
+### The settled lane
+
+The review of the corners landing ran the same decks with every node saved and put the gap on the driver's tail-switch gate gm, still settling when the window opened (lane-settling.md). Once the driver's bias gates were buffered and decoupled (driver-bias-gates.md), the lane was rebuilt to read a settled slice (lane-cost.md). Its far end then moved from 0.926 of the model at ss_hot to the model's own level, and the remaining difference came from the window's history: the logic holds d at the zero word while idle is high, so for about 4 ns after idle falls the pipeline still sends that word, and the window's first bits carry the tail of a 40-bit run, which a periodic PRBS7 eye never has.
+
+`make lane` at the four corners (results/lane-*.txt, commits 28a08bc and 81b91d0, schematic) read 142.8, 131.4, 136.1 and 183.0 mV at tt, ss_hot, ss_cold and ff_cold, against periodic model eyes of 181.6, 151.4, 162.8 and 221.9 mV, 15 to 27 % apart. `model.stream_eye` takes the model's eye over the stream that the pads actually sent, from the bit at which the far end leaves idle, and gives 150.1, 130.5, 142.5 and 194.1 mV for the same runs, 5.1, 0.7, 4.7 and 6.1 % from the lane. The lane bench prints that figure as `model_eye_height_mv` and the periodic one as `model_periodic_eye_height_mv`, and model_agreement is met at every corner in the clean-clone run that the README cites. Even and odd pulses and a DJ from the measured duty were not needed.
