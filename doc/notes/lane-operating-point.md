@@ -50,3 +50,7 @@ The lane from the 80 ns settling run's whole node state was tried once more at t
 - With `.nodeset` on the same nodes in place of `.ic`, the same: gmin stepping, stopped after 9 CPU minutes.
 
 So the whole-slice operating point stays out of reach even from the settled state, and the lane keeps its power-up start.
+
+## Warm thermal nodes, and a gear settling run
+
+The lane still powers up, and now also gives every thermal node of the slice (HBTs and resistors) its settling run's final value by `.ic`, beside the pads and the channel. Electrical nodes get none, since a node held above a supply that starts from zero forward-biases its junctions. With the driver's bias gates buffered, the lane ran at all four corners that way with an 18 ns clock hold (results/lane-*.txt). The settling run itself is integrated with gear: under the trapezoidal rule, the power-up of the present driver rang at ff_cold until an idle pair's self-heating took a NaN at 5.4 ns ("timestep too small" at xslice.xdrv.xqiqn2), while gear ran at all four corners in 39 to 48 CPU s for 40 ns. Only its last point is used.
