@@ -79,8 +79,7 @@ times its load.
      - ibias present
      - every emitter-follower tail, the div2 output buffers, the small
        sinks that hold a switched-off cml_latch or cml_mux2 tail node, and
-       the sinks of the driver's tail-gate buffer and of each predriver's
-       cascode-gate follower
+       the sink of each predriver's cascode-gate follower
    * - ``nbl_dp``
      - ``sg13_lv_nmos w=8u l=0.5u``
      - ``dp_en``
