@@ -14,7 +14,7 @@ so no figure comes from an extracted layout. Model figures come from the
 Python model on pulse responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
-commit 0b21362 (the clean-clone run). The lane compares 127 PRBS7 bits a run,
+commit 6c6a3ec (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
 and ngspice's devices are noiseless in transient, so a clean run shows the
 eye but proves no error rate.
 
@@ -103,13 +103,16 @@ Lane
 ----
 
 The lane runs every block of the data path as transistors, the long channel
-and the far-end receiver, from power-up with the clock held 20 ns, with the
-codes that the logic found on the model at the same corner (next section).
-The figures below come from the clean-clone run (schematic). Bits, eyes,
-energy and Vce are the same to the last digit as those of
-``make lane CORNER=...`` run by hand for the four corners at commit ec1118a
-(records in results/lane-*.txt); the model's eye moved with the pulse decks'
-ibias source.
+and the far-end receiver, with the codes that the logic found on the model at
+the same corner (next section). It powers up with the supplies, holds the
+clock 18 ns while the driver's and predrivers' bias settles, and lets idle
+fall at the first word 20 ns after dp_en. The thermal nodes, the pads and the
+channel start from a 40 ns settling run of the same bench. The window is the
+first 127 aligned bits, which begin with the first PRBS word, right after the
+zero word that the pipeline still holds when idle falls. The model's eye is
+taken over the same stream with the bits before the window; the periodic
+PRBS7 figure of the same bits is given beside it. Figures from the
+clean-clone run (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -127,37 +130,43 @@ ibias source.
      - 0
      - 0
    * - far-end eye height (mV)
-     - 169.6
-     - 120.2
-     - 149.4
-     - 211.8
+     - 142.9
+     - 131.4
+     - 136.0
+     - 183.0
      - at least 60
    * - far-end eye width (UI)
-     - 0.886
-     - 0.849
-     - 0.875
-     - 0.880
+     - 0.778
+     - 0.817
+     - 0.791
+     - 0.787
      - at least 0.5
-   * - model eye for the same bits (mV)
-     - 176.9
-     - 145.2
-     - 157.5
-     - 219.3
-     - 
+   * - model eye for the same stream (mV)
+     - 150.1
+     - 130.5
+     - 142.5
+     - 194.1
+     -
+   * - model eye, periodic pattern of the same bits (mV)
+     - 181.6
+     - 151.4
+     - 162.8
+     - 221.9
+     -
    * - model against lane (%)
-     - 4.3
-     - 20.8
-     - 5.4
-     - 3.6
+     - 5.0
+     - 0.6
+     - 4.8
+     - 6.1
      - at most 20
    * - energy, long mode (pJ/bit)
-     - 25.93
-     - 22.01
-     - 20.90
-     - 30.79
+     - 26.25
+     - 22.41
+     - 21.11
+     - 31.11
      - at most 34 (tt)
    * - energy, short mode (pJ/bit)
-     - 20.51
+     - 20.66
      - not run
      - not run
      - not run
@@ -165,16 +174,22 @@ ibias source.
    * - smallest HBT Vce while data ran (V)
      - 0.342
      - 0.321
-     - 0.512
-     - 0.397
-     - 
+     - 0.510
+     - 0.384
+     -
+   * - idle falls after power-up (ns)
+     - 21.95
+     - 22.18
+     - 23.01
+     - 21.80
+     - at least 20
 
 Short mode is the long-mode figure less the saving that the final-mux and
-driver deck of ``benches/idle.py`` shows between modes (54.3 mW at tt); those
-runs are made only at tt, where the energy rows read the figure. At
-ss_hot the model and the lane are 20.8 % apart, over the 20 % of the
-specification's agreement row, which is listed as unmet in signoff/pending
-(doc/notes/model-lane-agreement.md). The plot is the tt eye of the same run.
+driver deck of ``benches/wake.py`` shows between modes; those runs are made
+only at tt, where the energy rows read the figure. Against a 2 ps-step
+reference of the same window at tt, the lane's far end is within 1.12 mV, with
+the same bits and latency (results/lane-compare-tt.txt). The plot is the tt
+eye of ``make lane`` at commit 28a08bc (results/lane-tt.txt).
 
 .. image:: plots/eye_long_tt.png
 
@@ -186,48 +201,72 @@ dcc_det, the duty of the buffered clock at three dcc codes and the driver's
 pulse responses, lets the model choose the taps, and runs the logic's RTL in
 Icarus around a slice model built from those figures. The lane bench does the
 same before the transistor lane and drives exactly the codes that the logic
-puts out.
+puts out. Codes from the lane bench and model figures from the blocks bench,
+both in the clean-clone run.
 
 .. list-table::
    :header-rows: 1
 
-   * - code
+   * - figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
+     - 
    * - term_code
      - 13
      - 22
      - 18
      - 6
+     -
    * - dcc_code
      - 32
      - 32
      - 32
      - 32
-   * - pre, main, post
-     - 1, 34, 15
-     - 4, 31, 15
-     - 2, 33, 15
-     - 2, 33, 15
+     -
+   * - pre_code
+     - 1
+     - 2
+     - 2
+     - 2
+     -
+   * - main_code
+     - 34
+     - 33
+     - 33
+     - 33
+     -
+   * - post_code
+     - 15
+     - 15
+     - 15
+     - 15
+     -
    * - model eye height, 127-bit PRBS7 (mV)
-     - 176.9
-     - 145.2
-     - 157.5
-     - 219.3
-   * - model eye height and width at 1e-12 (mV, UI)
-     - 140.8, 0.680
-     - 118.4, 0.670
-     - 131.2, 0.678
-     - 182.0, 0.678
+     - 181.6
+     - 151.4
+     - 162.8
+     - 221.9
+     - at least 60
+   * - model eye height at 1e-12 (mV)
+     - 147.6
+     - 125.6
+     - 136.0
+     - 184.4
+     -
+   * - model eye width at 1e-12 (UI)
+     - 0.680
+     - 0.675
+     - 0.680
+     - 0.680
+     - at least 0.3 (stretch)
 
 The model figures assume RJ of 0.5 ps rms and DJ of 6 ps pp, and the
 figures at 1e-12 are estimates. The post code sits at its top code of 15 at
 every corner. The training trace at tt, from the logic's RTL around the slice
-model, is below, and the model's eye against BER at ss_hot follows it. That
-plot was made before the pulse decks took the lane's ibias source, with the
-ideal 100 uA (model eye 146.8 mV), and was not made again.
+model, is below, and the model's eye against BER at ss_hot follows it (pulses
+of the present driver at term code 22, by hand).
 
 .. image:: plots/training_tt.png
 
@@ -239,7 +278,11 @@ Driver
 From the blocks bench (schematic): three predrivers, the driver, both
 terminations and pads into 100 ohm, at the termination code that the logic
 found, de-emphasis from the driver's tap levels at each post code with main
-at 50 less post.
+at 50 less post. The DAC margins and bias settling times come from
+``benches/drvbias.py``, which the blocks bench runs: the tail-switch gates are
+driven by a flipped pMOS follower and the predriver cascode gates by an npn
+follower, both decoupled, so every bias node settles within a few ns of
+dp_en.
 
 .. list-table::
    :header-rows: 1
@@ -251,16 +294,16 @@ at 50 less post.
      - ff_cold
      - limit
    * - swing, de-emphasis off (mVppd)
-     - 853.7
-     - 762.4
-     - 818.0
-     - 934.8
+     - 869.8
+     - 795.5
+     - 836.1
+     - 943.9
      - at least 700
    * - output impedance per side (ohm)
-     - 51.46
-     - 52.06
-     - 51.96
-     - 51.52
+     - 51.51
+     - 52.23
+     - 52.04
+     - 51.53
      - 45 to 55
    * - de-emphasis at post code 0 (dB)
      - 0.000
@@ -269,38 +312,69 @@ at 50 less post.
      - 0.000
      - at most 0.1
    * - de-emphasis at post code 15 (dB)
-     - 7.613
-     - 7.263
-     - 7.515
-     - 7.716
+     - 7.75
+     - 7.63
+     - 7.70
+     - 7.79
      - at least 6
    * - largest step between codes (dB)
-     - 0.740
-     - 0.630
-     - 0.713
-     - 0.768
+     - 0.772
+     - 0.732
+     - 0.760
+     - 0.785
      - at most 1
    * - edge, 20 to 80 % (ps)
-     - 21.3
-     - 25.7
-     - 21.1
-     - 18.4
+     - 20.4
+     - 24.6
+     - 20.3
+     - 17.7
      - 35 (plan)
+   * - smallest DAC margin at full code (mV)
+     - 160
+     - 45
+     - 79
+     - 257
+     -
+   * - bias nodes within 1 % after power-up (ns)
+     - 13.7
+     - 17.3
+     - 15.7
+     - 11.6
+     -
+   * - bias nodes within 1 % after dp_en (ns)
+     - 5.0
+     - 7.8
+     - 5.2
+     - 3.9
+     -
+   * - driver current from vcc (mA)
+     - 23.85
+     - 22.22
+     - 22.71
+     - 25.59
+     -
+   * - predriver current from vcc (mA)
+     - 10.34
+     - 9.72
+     - 9.23
+     - 11.07
+     -
 
 In transient the first bit after a run reaches about 94 % of the settled
-level at mid-UI, so the transition de-emphasis at post code 0 reads -0.55 dB
-at tt (``deemph_transient_min_db``).
+level at mid-UI, so the transition de-emphasis at post code 0 reads about
+-0.5 dB (``deemph_transient_min_db``).
 
 Electrical idle
 ---------------
 
 From ``benches/idle.py`` (schematic, the clean-clone run): the bias cell, fed
 by the lane's ibias source, with the tree's 172 tail units as dummies,
-tx_final, predrivers, driver, terminations, pads and the long channel with
-its far-end receiver, with idle entry and exit at word boundaries. The common-mode shift is the change in mean leg current, idle
-against active, times the calibrated termination, because the coupling
-capacitors do not settle in a short run. The entry excursion is the largest
-pad common-mode move after the entry instant, averaged over one UI.
+tx_final, predrivers, driver, terminations and pads, each pad into 10 pF and
+50 ohm. The deck powers up into idle, runs the clock a few cycles, and reads
+the residual in both idle states that the logic uses: dp_en low, and dp_en
+high with the data held. It then leaves idle and reads the leg currents in
+the two static data states. The common-mode shift is the change in mean leg
+current, idle against active, times the calibrated termination.
 
 .. list-table::
    :header-rows: 1
@@ -311,41 +385,86 @@ pad common-mode move after the entry instant, averaged over one UI.
      - ss_cold
      - ff_cold
      - limit
-   * - residual differential (mV)
-     - 0.41
-     - 0.51
-     - 0.46
-     - 0.46
+   * - residual, dp_en low (mV)
+     - 0.003
+     - 0.008
+     - 0.004
+     - 0.002
+     -
+   * - residual, dp_en high on held data (mV)
+     - 0.242
+     - 0.249
+     - 0.195
+     - 0.269
+     -
+   * - residual, the worse of the two (mV)
+     - 0.242
+     - 0.249
+     - 0.195
+     - 0.269
      - at most 25
    * - common-mode shift (mV)
-     - 0.06
-     - 0.93
-     - 0.81
-     - 1.32
+     - 0.339
+     - 0.014
+     - 1.460
+     - 1.232
      - at most 40
-   * - pad common-mode excursion after entry (mV)
-     - 39.7
-     - 31.3
-     - 48.5
-     - 50.4
+   * - bench CPU (s)
+     - 74
+     - 60
+     - 79
+     - 86
      -
+
+With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
+samples ran in the clean-clone run and gave a residual of at most 14.60 mV (sample 1)
+against 25 mV and a common-mode shift of at most 1.01 mV (sample 20) against 40 mV.
+The main idle pair is split into eight instances a side, because the PDK
+draws each instance's area with its own spread (doc/notes/driver-idle-mismatch.md).
+
+Entry, exit and wake come from ``benches/wake.py``: the same deck with the
+long channel, active PRBS, idle entry at a word boundary, dp_en falling and
+rising again, and exit, with the data held while idle is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - limit
    * - wake, dp_en to valid data at the pads (ns)
      - 4.78
      - 5.20
      - 4.99
-     - 4.67
-     - 20 (plan)
-
-With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-samples ran in the clean-clone run and gave a residual of at most 23.31 mV
-(sample 4) against 25 mV and a common-mode shift of at most 1.12 mV
-(sample 9) against 40 mV; with the ideal 100 uA source, in the clean-clone
-run at commit 8e4a235, they gave 23.27 and 1.08 mV. Samples 11
-and 19 had failed the idle deck's operating point before the deck's clock was
-started at its mean (doc/notes/idle-mismatch-op.md). A mismatch sample stops
-when the idle window closes, so it gives no wake or exit figures. The driver's idle pull-downs have a bias line of their own
-(nbh_idle), and the always-on lines have their own mirror gates, so the
-common-mode shift no longer carries the bias kick of the first lane.
+     - 4.57
+     - at most 20 (plan)
+   * - differential at the pads before an exit (mV)
+     - 1.16
+     - 0.96
+     - 1.20
+     - 1.25
+     - at most 25
+   * - pad common-mode excursion after entry (mV)
+     - 40.0
+     - 29.5
+     - 44.8
+     - 51.6
+     -
+   * - nbh_clk move at entry (mV)
+     - 1.19
+     - 1.04
+     - 0.94
+     - 1.33
+     -
+samples idle.residual_mv: 20 of 20, min 0.228, max 14.6 (sample 1)
+samples idle.cm_shift_mv: 20 of 20, min 0.036, max 1.014 (sample 20)
+samples idle.cpu_s: 20 of 20, min 56.6, max 71.1 (sample 7)
+samples comparators.cal_offset_pct: 20 of 20, min -0.6253, max 0.8305 (sample 10)
+samples comparators.dcc_offset_pct: 20 of 20, min -0.4922, max 0.3516 (sample 13)
+samples comparators.rout_cal_ohm: 20 of 20, min 49.97, max 51.15 (sample 14)
 
 Calibration and duty detection
 ------------------------------
@@ -409,16 +528,18 @@ Blocks
        413 mV differential, 32.5 mA from vcc
    * - tx_final
      - ``benches/tx_final.py``
-     - no errors with the real predrivers as load, final mux edge 17.9 ps
-       (24.5 ps at ss_hot), worst internal Vbc 0.283 V, by hand. Buffered
-       clock duty 49.8 % at code 32 and 42.6 to 56.5 % over the code range
-       (clean-clone run, blocks bench)
+     - no errors with the real predrivers as load, final mux edge 18.0 ps
+       (23.9 ps at ss_hot), worst internal Vbc 0.295 V (on a predriver pair),
+       largest voltage across an LV device with the data path off 1.20 V,
+       by hand on commits 0d67015 and 3ba572a (doc/notes/tx_final-idle-start.md).
+       Buffered clock duty 49.8 % at code 32 and 42.6 to 56.5 %
+       over the code range (clean-clone run, blocks bench)
    * - predrivers
      - ``benches/driver.py``
-     - 9.6 mA from vcc
+     - 10.3 mA from vcc (clean-clone run)
    * - driver and terminations
      - ``benches/driver.py``
-     - 23.5 mA from vcc, edge 21 ps into 100 ohm
+     - 23.9 mA from vcc, edge 20.4 ps into 100 ohm (clean-clone run)
    * - bias
      - ``benches/bias.py``
      - 1.86 mA from vcc, 4.79 mA from vdd, nbl_dp at 99 % 7.1 ns after

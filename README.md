@@ -27,99 +27,128 @@ areas and estimated wire loads. No block is drawn yet, so no figure comes from
 an extracted layout. Model figures come from the Python model on pulse
 responses simulated at the same corner. Unless a row says otherwise, the
 figures come from one `signoff run signoff/intrel.toml` in `bash .ci/run` on
-a clean clone of commit 0b21362 (called "the clean-clone run" below).
-
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
-|---|---|---|---|---|---|---|
-| swing, de-emphasis off (mVppd) | 853.7 | 762.4 | 818.0 | 934.8 | at least 700 | schematic, blocks |
-| output impedance per side after calibration (ohm) | 51.46 | 52.06 | 51.96 | 51.52 | 45 to 55 | schematic, blocks |
-| de-emphasis range (dB) | 0 to 7.61 | 0 to 7.26 | 0 to 7.51 | 0 to 7.72 | 0 to at least 6 | schematic, blocks |
-| largest de-emphasis step (dB) | 0.740 | 0.630 | 0.713 | 0.768 | at most 1 | schematic, blocks |
-| driver edge, 20 to 80 % into 100 ohm (ps) | 21.3 | 25.7 | 21.1 | 18.4 | 35 (plan) | schematic, blocks |
-| model eye height, 127-bit PRBS7, long channel (mV) | 176.9 | 145.2 | 157.5 | 219.3 | at least 60 | model on schematic pulses, blocks |
-| model eye height and width at 1e-12 (mV, UI) | 140.8, 0.680 | 118.4, 0.670 | 131.2, 0.678 | 182.0, 0.678 | width at least 0.3 (stretch) | model, RJ 0.5 ps rms and DJ 6 ps pp assumed |
-| model eye height, short channel, main only (mV) | 320.5 | 256.9 | 277.0 | 387.8 | | model, blocks |
-| idle residual (mV) | 0.41 | 0.51 | 0.46 | 0.46 | at most 25 | schematic, idle |
-| idle common-mode shift (mV) | 0.06 | 0.93 | 0.81 | 1.32 | at most 40 | schematic, idle |
-| pad common-mode excursion after idle entry (mV) | 39.7 | 31.3 | 48.5 | 50.4 | | schematic, idle |
-| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.67 | 20 (plan) | schematic, idle |
-| calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 | | schematic, comparators |
-| long and short channel loss at 5 GHz (dB) | 14.27, 4.26 | | | | 14 to 14.5, 4 to 4.5 | channel model, channel |
-
-Over 20 fixed-seed mismatch samples at tt (clean-clone run), cal_cmp's
-offset lies between -0.63 and +0.83 % of the termination resistance,
-dcc_det's between -0.49 and +0.35 % of duty, and the termination after a SAR
-calibration with cal_cmp in the loop between 49.97 and 51.15 ohm. The idle
-bench's 20 samples all ran in the clean-clone run, with at most 23.31 mV of
-residual (sample 4, against 25 mV) and 1.12 mV of common-mode shift
-(sample 9), with the lane's ibias source; with the ideal 100 uA they gave
-23.27 and 1.08 mV in the clean-clone run at commit 8e4a235. Samples 11 and
-19 had failed their operating point before the idle deck's clock was started
-at its mean (doc/notes/idle-mismatch-op.md).
-
-The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
-ss_cold and about 103 uA hot), and since commit 2832485 the pulse and idle
-decks behind the model and the idle rows take the same source, so the model
-and the lane see the same bias at each corner. The lane prints `ibias_ua`.
-
-The logic found these codes on the model at each corner, and the lane runs
-with exactly them (clean-clone run, blocks bench):
-
-| code | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| term_code | 13 | 22 | 18 | 6 |
-| dcc_code | 32 | 32 | 32 | 32 |
-| pre_code, main_code, post_code | 1, 34, 15 | 4, 31, 15 | 2, 33, 15 | 2, 33, 15 |
-
-The logic's self-checking bench has no failures and the reset test no
-unknown output (`benches/logic.py`, RTL and the synthesised gate netlist in
-Icarus). The training trace is in `doc/plots/training_tt.png`, and the model's
-eye against BER at ss_hot, the corner with the smallest model eye, in
-`doc/plots/stat_eye_ss_hot.png` (`benches/pulse.py --corner ss_hot` at the
-term code nearest 50 ohm, 22).
-
-The transistor lane at every corner comes from the clean-clone run
-(schematic), with the codes above. Its bits, eyes, energy and Vce are the
-same to the last digit as those of `make lane CORNER=...` run by hand for the
-four corners at commit ec1118a (records in `results/lane-*.txt`); the model's
-eye moved with the pulse decks' ibias source, and the CPU times with the
-cheaper runs:
+a clean clone of commit 6c6a3ec (called "the clean-clone run" below), whose
+printed table and figures are kept in `results/signoff-clean-clone.txt`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
-| far-end eye height (mV) | 169.6 | 120.2 | 149.4 | 211.8 | at least 60 |
-| far-end eye width (UI) | 0.886 | 0.849 | 0.875 | 0.880 | at least 0.5 |
-| model eye for the same bits (mV) | 176.9 | 145.2 | 157.5 | 219.3 | |
-| model against lane (%) | 4.3 | 20.8 | 5.4 | 3.6 | at most 20 |
-| energy, long mode (pJ/bit) | 25.9 | 22.0 | 20.9 | 30.8 | 34 at tt |
-| energy, short mode (pJ/bit) | 20.5 | | | | 23 at tt |
-| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.512 | 0.397 | |
-| first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 | |
-| whole lane bench (CPU s) | 2,483 | 2,224 | 2,623 | 2,686 | 1,200 (target) |
+| swing, de-emphasis off (mVppd) | 869.8 | 795.5 | 836.1 | 943.9 | at least 700 |
+| output impedance per side after calibration (ohm) | 51.51 | 52.23 | 52.04 | 51.53 | 45 to 55 |
+| de-emphasis at post code 15 (dB) | 7.75 | 7.63 | 7.70 | 7.79 | at least 6 |
+| largest de-emphasis step (dB) | 0.772 | 0.732 | 0.760 | 0.785 | at most 1 |
+| driver edge, 20 to 80 % into 100 ohm (ps) | 20.4 | 24.6 | 20.3 | 17.7 | 35 (plan) |
+| smallest DAC margin at full code (mV) | 160 | 45 | 79 | 257 |  |
+| driver and predriver bias within 1 % after power-up (ns) | 13.7 | 17.3 | 15.7 | 11.6 |  |
+| the same after dp_en (ns) | 5.0 | 7.8 | 5.2 | 3.9 |  |
+| model eye height, 127-bit PRBS7, long channel (mV) | 181.6 | 151.4 | 162.8 | 221.9 | at least 60 |
+| model eye height at 1e-12 (mV) | 147.6 | 125.6 | 136.0 | 184.4 |  |
+| model eye width at 1e-12 (UI) | 0.680 | 0.675 | 0.680 | 0.680 | at least 0.3 (stretch) |
+| model eye height, short channel, main only (mV) | 326.1 | 269.4 | 282.6 | 390.7 |  |
+| idle residual, worse of the two idle states (mV) | 0.242 | 0.249 | 0.195 | 0.269 | at most 25 |
+| idle common-mode shift (mV) | 0.339 | 0.014 | 1.460 | 1.232 | at most 40 |
+| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.57 | at most 20 (plan) |
+| differential at the pads before an exit (mV) | 1.16 | 0.96 | 1.20 | 1.25 | at most 25 |
+| pad common-mode excursion after idle entry (mV) | 40.0 | 29.5 | 44.8 | 51.6 |  |
+| calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 |  |
 
-The model and the lane are 20.8 % apart at ss_hot against the 20 % of
-model_agreement, which stays in `signoff/pending` with its three attempts
-(doc/notes/model-lane-agreement.md): about a third of the gap is in tx_final
-and the driver around ideal e and o sources, and two thirds between that deck
-and the whole slice. Short mode is the long-mode figure less the saving that
-the final-mux and driver deck shows between modes (54.3 mW at tt); those two
-runs are made only at tt, where the energy rows read it. A clean lane run
-compares 127 bits, and ngspice's devices are noiseless in transient, so it
-proves no error rate. The far-end eye at tt is in `doc/plots/eye_long_tt.png`.
+Over 20 fixed-seed mismatch samples at tt (clean-clone run), the idle
+residual is at most 14.60 mV (sample 1) and the
+common-mode shift at most 1.01 mV, in 57 to 71 CPU s a sample on
+the loaded CI machine; cal_cmp's offset lies between -0.63 and +0.83 %
+of the termination resistance, dcc_det's between -0.49 and +0.35 %
+of duty, and the termination after a SAR calibration with cal_cmp in the loop
+between 49.97 and 51.15 ohm. The idle bench reads the residual in
+both idle states that the logic uses, dp_en low and dp_en high on held data,
+and the main idle pair is split into eight instances a side, which brought
+the worst sample from 26.06 to 14.60 mV (doc/notes/driver-idle-mismatch.md).
+The DAC margins and bias settling times are those of `benches/drvbias.py`,
+which the blocks bench runs at every corner; at ss_hot the pre and post DACs
+keep the least margin (doc/notes/driver-bias-gates.md).
 
-The clean-clone `bash .ci/run` at commit 0b21362 (../shared beside it, an
-empty HOME) ended SIGNOFF OPEN in 67.4 minutes of wall time on 8 cores (the
-specification rows 48.7 minutes, the three planted faults 16.0): every
-failure in it is a row of `signoff/pending`, the three faults were caught, and
-all 20 mismatch samples of the idle rows ran and held. That is past the
-45-minute bound, which `signoff/pending` lists. In that run the benches
-started their block runs side by side under signoff too. At commit bd15137
-they do so only by hand, and the clean-clone run there also ended SIGNOFF
-OPEN with the same failures and the three faults caught, in 71.6 minutes
-(specification rows 48.5, faults 20.4): the lanes gained nothing and the
-faults' blocks benches took longer (doc/notes/lane-cost.md). No run in a
-clone with nothing beside it is recorded here.
+The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
+ss_cold and about 103 uA hot). The pulse and idle decks behind the model and
+the idle rows take the same source, so the model and the lane see the same
+bias at each corner. The lane prints `ibias_ua`.
+
+The logic found these codes on the model at each corner, and the lane runs
+with exactly them (clean-clone run, lane bench):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| term_code | 13 | 22 | 18 | 6 |  |
+| dcc_code | 32 | 32 | 32 | 32 |  |
+| pre_code | 1 | 2 | 2 | 2 |  |
+| main_code | 34 | 33 | 33 | 33 |  |
+| post_code | 15 | 15 | 15 | 15 |  |
+
+The logic's self-checking bench has no failures and the reset test no
+unknown output (`benches/logic.py`, RTL and the synthesised gate netlist in
+Icarus). It wakes with power_down still set, times out a stalled wake, and
+checks that d never changes while idle is high. The training trace is in
+`doc/plots/training_tt.png`, and the model's eye against BER at ss_hot in
+`doc/plots/stat_eye_ss_hot.png` (pulses of the present driver at term code
+22, by hand).
+
+The transistor lane at every corner (clean-clone run, schematic):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 127 | 127 | 127 | 127 | at least 127 |
+| far-end eye height (mV) | 142.9 | 131.4 | 136.0 | 183.0 | at least 60 |
+| far-end eye width (UI) | 0.778 | 0.817 | 0.791 | 0.787 | at least 0.5 |
+| model eye for the same bits, with the bits before them (mV) | 150.1 | 130.5 | 142.5 | 194.1 |  |
+| model eye for the same bits as a periodic pattern (mV) | 181.6 | 151.4 | 162.8 | 221.9 |  |
+| model against lane (%) | 5.0 | 0.6 | 4.8 | 6.1 | at most 20 |
+| energy, long mode (pJ/bit) | 26.25 | 22.41 | 21.11 | 31.11 | at most 34 (tt) |
+| energy, short mode (pJ/bit) | 20.66 |  |  |  | at most 23 (tt) |
+| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.510 | 0.384 |  |
+| first wclk edge after the clock starts (ns) | 2.89 | 3.11 | 3.94 | 2.74 |  |
+| idle falls after power-up (ns) | 21.95 | 22.18 | 23.01 | 21.80 | at least 20 |
+| data-path nodes not settled when the window opens | 0 | 2 | 4 | 0 |  |
+| training CPU (s) | 234 | 230 | 208 | 221 |  |
+| settling run CPU (s) | 52 | 49 | 57 | 57 |  |
+| lane run CPU (s) | 1,386 | 1,308 | 1,512 | 1,593 |  |
+| lane run (ns) | 41.9 | 42.1 | 42.9 | 41.8 |  |
+| mode runs CPU (s) | 181 | not run | not run | not run |  |
+| whole lane bench CPU (s) | 1,854 | 1,588 | 1,778 | 1,872 | 1,500 (target) |
+| CPU per simulated UI (s) | 2.01 | 1.93 | 2.14 | 2.29 | 2.5 (aim) |
+
+The lane powers up with the supplies, holds the clock 18 ns while the
+driver's and predrivers' bias settles (every bias node within 1 % by
+17.3 ns, `benches/drvbias.py`), and lets idle fall at the first word 20 ns
+after dp_en, as the logic's wake lead allows. The thermal nodes, the pads
+and the channel start from a 40 ns settling run made in the same bench run.
+The window is the first 127 aligned bits, which start with the first PRBS
+word. Because the logic holds d at the zero word while idle is high, the
+pipeline still sends that word for about 4 ns after idle falls, and its tail
+reaches into the window, so the lane's eye is smaller than that of a periodic
+PRBS7 pattern. The model's eye for the comparison is taken over the same
+stream, from the bit at which the far end leaves idle (`model.stream_eye`),
+and the periodic figure is printed beside it. The lane prints the data-path
+nodes of the settling run that are not within 1 % when its window opens.
+
+Against a 2 ps-step reference of the same window at tt (`make
+lane-reference`, results/lane-compare-tt.txt), the lane's far end is within
+1.12 mV, its bits and latency are identical, and its eye is 0.92 mV and
+0.0009 UI apart. A clean lane run compares 127 bits, and ngspice's devices
+are noiseless in transient, so it proves no error rate. The far-end eye at
+tt is in `doc/plots/eye_long_tt.png` (`make lane` at commit 28a08bc).
+
+The lane bench misses its 25 CPU-minute target at every corner in the clean-
+clone run, where the machine was fully loaded (by hand, four lanes at once, it
+took 1,436 to 1,822 CPU s, results/lane-*.txt), and `signoff/pending` lists it
+with four recorded attempts: about half of the 42 ns that it simulates comes
+before the window, because it powers up and waits for the wake lead.
+
+The clean-clone `bash .ci/run` at commit 6c6a3ec (../shared beside it, an
+empty HOME) ended SIGNOFF OPEN (exit 0) in 55.6 minutes of wall time on 8
+cores and used 4.41 CPU hours (aim 3), as `.ci/run` prints at its end. The
+specification rows took 31.8 minutes and the three planted faults, which were
+all caught, 21.3 minutes; the unit tests took 2.3 minutes. That is past the
+45-minute bound, which `signoff/pending` lists: the lanes set the
+specification phase, and the post-cursor fault reruns the blocks bench at
+every corner. Every failure in the run is a row of `signoff/pending`.
 
 ## Use
 
