@@ -417,7 +417,6 @@ current, idle against active, times the calibrated termination.
      -
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-samples ran in the clean-clone run and gave a residual of at most 14.60 mV (sample 1)
 against 25 mV and a common-mode shift of at most 1.01 mV (sample 20) against 40 mV.
 The main idle pair is split into eight instances a side, because the PDK
 draws each instance's area with its own spread (doc/notes/driver-idle-mismatch.md).
@@ -459,12 +458,6 @@ rising again, and exit, with the data held while idle is high.
      - 0.94
      - 1.33
      -
-samples idle.residual_mv: 20 of 20, min 0.228, max 14.6 (sample 1)
-samples idle.cm_shift_mv: 20 of 20, min 0.036, max 1.014 (sample 20)
-samples idle.cpu_s: 20 of 20, min 56.6, max 71.1 (sample 7)
-samples comparators.cal_offset_pct: 20 of 20, min -0.6253, max 0.8305 (sample 10)
-samples comparators.dcc_offset_pct: 20 of 20, min -0.4922, max 0.3516 (sample 13)
-samples comparators.rout_cal_ohm: 20 of 20, min 49.97, max 51.15 (sample 14)
 
 Calibration and duty detection
 ------------------------------
