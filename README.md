@@ -149,6 +149,10 @@ all caught, 21.3 minutes; the unit tests took 2.3 minutes. That is past the
 45-minute bound, which `signoff/pending` lists: the lanes set the
 specification phase, and the post-cursor fault reruns the blocks bench at
 every corner. Every failure in the run is a row of `signoff/pending`.
+A second clean-clone run at commit ec739da, which changes only documents, in a
+clone with nothing beside it (so the lock check had nothing to compare), also
+ended SIGNOFF OPEN (exit 0) with the same 31 of 37 rows and the three faults
+caught, in 54.6 minutes and 4.54 CPU hours.
 
 ## Use
 
