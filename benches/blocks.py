@@ -110,8 +110,10 @@ def training(ctx, checks=True):
 def run(ctx):
     """every block figure at the corner, the driver rows at the codes that the logic drives"""
     figures, codes, ohms, _ = training(ctx)
-    figures.update(driver.figures(ctx, codes["term_code"], ohms))
-    figures.update({f"drvbias_{name}": value for name, value in drvbias.main(sim.subcontext(ctx, "drvbias")).items()})
+    driven, bias = sim.side_by_side([lambda: driver.figures(ctx, codes["term_code"], ohms),
+                                     lambda: drvbias.main(sim.subcontext(ctx, "drvbias"))])
+    figures.update(driven)
+    figures.update({f"drvbias_{name}": value for name, value in bias.items()})
     return figures
 
 

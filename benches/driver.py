@@ -217,25 +217,27 @@ def deemph_ladder(ctx, term_code, posts=range(16)):
     On the first bit after a transition the post pair still holds the previous bit and adds to main.
     On a run it opposes main.
     """
-    levels = {}
-    for state in ("run", "transition"):
-        for main_high in (True, False):
-            bit = 1 if main_high else 0
-            post_bit = bit if state == "run" else 1 - bit
-            patterns = {"main": [bit] * 4, "pre": [bit] * 4, "post": [post_bit] * 4}
-            control = [".control", "set num_threads=1", "set numdgt=10"]
-            for post in posts:
-                control += code_alters({"pre": 0, "main": 50 - post, "post": post}, ctx.vdd)
-                control += ["op", "print v(txp)-v(txn)"]
-            control += [".endc", ""]
-            name = f"ladder_{state}_{bit}"
-            first = {"pre": 0, "main": 50 - posts[0], "post": posts[0]}
-            deck = slice_deck(ctx, first, term_code, patterns, control="\n".join(control))
-            log = sim.run(deck, ctx.rundir, name=name)
-            values = [float(v) for v in re.findall(r"^v\(txp\)-v\(txn\) = (\S+)$", log, re.M)]
-            if len(values) != len(posts):
-                raise sim.SimulationError(f"{name}: {len(values)} operating points, {len(posts)} expected")
-            levels[state, main_high] = np.abs(values)
+    def levels_of(state, main_high):
+        bit = 1 if main_high else 0
+        post_bit = bit if state == "run" else 1 - bit
+        patterns = {"main": [bit] * 4, "pre": [bit] * 4, "post": [post_bit] * 4}
+        control = [".control", "set num_threads=1", "set numdgt=10"]
+        for post in posts:
+            control += code_alters({"pre": 0, "main": 50 - post, "post": post}, ctx.vdd)
+            control += ["op", "print v(txp)-v(txn)"]
+        control += [".endc", ""]
+        name = f"ladder_{state}_{bit}"
+        first = {"pre": 0, "main": 50 - posts[0], "post": posts[0]}
+        sub = sim.subcontext(ctx, name)
+        log = sim.run(slice_deck(sub, first, term_code, patterns, control="\n".join(control)), sub.rundir, name=name)
+        values = [float(v) for v in re.findall(r"^v\(txp\)-v\(txn\) = (\S+)$", log, re.M)]
+        if len(values) != len(posts):
+            raise sim.SimulationError(f"{name}: {len(values)} operating points, {len(posts)} expected")
+        return np.abs(values)
+
+    # the four static states need nothing from each other
+    states = [(state, main_high) for state in ("run", "transition") for main_high in (True, False)]
+    levels = dict(zip(states, sim.side_by_side([lambda key=key: levels_of(*key) for key in states])))
     transition = (levels["transition", True] + levels["transition", False]) / 2
     settled = (levels["run", True] + levels["run", False]) / 2
     return measure.deemphasis_ladder(transition, settled)

@@ -10,7 +10,8 @@ import numpy as np
 from intrel import netlist, sim, slicedeck
 
 CELLS = ["bias", "predrv", "driver", "term", "pad"]
-INSTANCES = ("xbias", "xprdpre", "xprdmain", "xprdpost", "xdrv", "xtermp", "xtermn", "xpadp", "xpadn")
+INSTANCES = ("xbias", "xprdpre", "xprdmain", "xprdpost", "xdrv", "vsensep", "vsensen", "xtermp", "xtermn",
+             "xpadp", "xpadn")
 
 # each DAC at its largest code: pre and post all ones, main at 50, the most the register block
 # derives (main_code is 50 less pre and post)

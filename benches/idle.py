@@ -117,7 +117,7 @@ def deck(ctx, term_code, options="", stop=STOP, max_step=100e-12):
         "* e and o from the 4:2 rank, held while idle is high",
         data_lines("e", vcc),
         data_lines("o", vcc),
-        drivedeck.drive_lines(ctx),
+        drivedeck.drive_include(ctx),
         # the channel carries no dc, so its ports load the pads through coupling capacitors only;
         # 10 pf is 3 ohm at 5 ghz and charges within the power-up settling
         "* channel ports",

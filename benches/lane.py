@@ -198,14 +198,17 @@ def main():
     slicedeck.write_word_files(ctx.rundir, setup)
 
     # The short-mode energy is read only where a locked row reads it. Its two runs of the final
-    # muxes and driver need only the codes, so they run beside the lane, one at a time, to keep
-    # the bench's wall time inside its limit.
+    # muxes and driver need only the codes, so they run beside the lane, one at a time, on a core
+    # that no other run holds, while the settling run and the lane keep the bench's own core.
     modes = not args.no_modes and ctx.corner in sim.figure_corners("lane.energy_short_pj")
+
+    def mode_runs():
+        with sim.background_runs():
+            return (wake.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
+                    wake.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False))
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        mode_powers = pool.submit(lambda: (
-            wake.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
-            wake.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False),
-        )) if modes else None
+        mode_powers = pool.submit(mode_runs) if modes else None
         settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
         initial = slicedeck.warm_state(settle_nodes, setup.channel)
         sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")

@@ -22,8 +22,10 @@ VALID_FRACTION = 0.5
 VALID_BITS_AFTER = 10
 
 # word boundaries, counted from START
-# the run opens in idle so that the ac-coupling capacitors start at the idle common mode,
-# and dp_en returns one word before idle falls so that the data path wakes behind the idle pairs
+# The run opens in idle so that the ac-coupling capacitors start at the idle common mode. dp_en
+# returns one word before idle falls, where the logic gives it six or more, so that wake_ns is the data
+# path's own wake time and not the lead; the idle bench reads the residual of the rest of the
+# logic's lead, in its state with dp_en high on held data.
 ACTIVE_WORD = 0
 ENTRY_WORD = 2
 WAKE_WORD = 4
@@ -92,7 +94,7 @@ def deck(ctx, term_code, stop, options="", codes=CODES, mode_long=True):
     lines.append(data_source("e", "e_p", "e_n", even, FIRST_EDGE, vcc))
     lines.append(data_source("o", "o_p", "o_n", odd, FIRST_EDGE, vcc))
 
-    lines.append(drivedeck.drive_lines(ctx))
+    lines.append(drivedeck.drive_include(ctx))
 
     lines.append("* long channel and far-end receiver")
     lines.append("xchan txp txn rxp rxn channel_long")

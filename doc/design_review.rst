@@ -355,8 +355,9 @@ each now:
      - CI took about 70 minutes on 8 cores at the last three landings.
      - serious
      - V2 and V3, one thread a process (threaded NumPy made the unit tests
-       thirty times slower under load), and the short idle bench under the
-       idle_pair fault.
+       thirty times slower under load), the short idle bench under the
+       idle_pair fault, and core slots that let a bench's independent runs
+       fill idle cores without crowding busy ones (doc/notes/lane-cost.md).
      - ``.ci/run`` prints its wall time and the CPU time of every process
        that it started; the README gives both for the clean-clone run.
    * - V5
@@ -373,13 +374,14 @@ each now:
      - The drive end's instance lines were typed again in the benches' deck
        strings.
      - moderate
-     - ``top/drive.spice`` holds them, and the slice top level and the pulse
-       bench include it. The idle and wake decks still type the drive end
-       in ``intrel/drivedeck.py``, because they read the leg currents
-       through sense sources that ``benches/drvbias.py``, which picks its
-       instances out of the same sub-deck, does not carry.
-     - ``tests/test_slice_instances.py``, with the idle and wake decks as
-       its one named exception.
+     - ``top/drive.spice`` holds them, with the zero-volt sources between
+       the driver and the pads that the benches read the leg currents from.
+       The slice top level, the pulse, idle and wake decks include it, and
+       ``benches/drvbias.py`` picks its instance lines out of it.
+     - ``tests/test_slice_instances.py``: no bench deck types a cell of the
+       drive end outside that cell's own bench; the blocks bench at ss_hot
+       and the idle bench at tt gave the same figures to the last printed
+       digit before and after the move (doc/notes/lane-cost.md).
    * - V7
      - The tap select followers of tx_final were reported to overstress LV
        units with nbl_tap off, and tx_final held six subcircuits.

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from intrel import netlist, sim, slicedeck
+from intrel import sim, slicedeck
 
 CELLS = ["tx_final", "predrv", "driver", "term", "pad", "bias"]
 PERIOD = 200e-12
@@ -57,50 +57,6 @@ def drive_include(ctx, tree_load=True):
     if tree_load:
         lines.append(tree_tails())
     lines.append(div2_bases())
-    return "\n".join(lines)
-
-
-def bias_instance(ctx):
-    """The bias cell on its own port names."""
-    ports, _ = netlist.subcircuits(ctx.netlist)["bias"]
-    return f"xbias {' '.join('0' if port == 'gnd' else port for port in ports)} bias"
-
-
-def drive_lines(ctx):
-    """The drive end with zero-volt sources between the driver and the pads, whose currents are the legs.
-
-    The pads are txp and txn, the driver's outputs dtxp and dtxn. top/drive.spice can't hold the
-    sources while benches/drvbias.py takes the driver, terminations and pads from it line by line,
-    so these lines repeat it with the driver's outputs moved.
-    """
-    lines = [bias_instance(ctx), tree_tails()]
-    dcc = " ".join(f"dcc{k}" for k in range(6))
-    lines.append(
-        "xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n post_p post_n "
-        f"{dcc} vcc vdd 0 nbl_clk nbh_clk nbl_dp nbl_tap tx_final"
-    )
-    lines.append("xprdpre pre_p pre_n dpre_p dpre_n vcc 0 nbl_tap nbh_clk predrv")
-    lines.append("xprdmain main_p main_n dmain_p dmain_n vcc 0 nbl_dp nbh_clk predrv")
-    lines.append("xprdpost post_p post_n dpost_p dpost_n vcc 0 nbl_tap nbh_clk predrv")
-    pre = " ".join(f"pre{k}" for k in range(3))
-    main = " ".join(f"main{k}" for k in range(6))
-    post = " ".join(f"post{k}" for k in range(4))
-    lines.append(
-        f"xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long {pre} {main} {post} "
-        "vcc vdd 0 nbl_drv nbh_clk nbh_tap nbh_idle driver"
-    )
-    lines.append("vsensep txp dtxp 0\nvsensen txn dtxn 0")
-    tbits = " ".join(f"t{k}" for k in range(5))
-    lines.append(f"xtermp txp repp {tbits} vcc vdd 0 term\nxtermn txn repn {tbits} vcc vdd 0 term")
-    lines.append("xpadp txp vcc 0 pad\nxpadn txn vcc 0 pad")
-    lines.append(div2_bases())
-
-    lines.append("* wire loads between blocks, as in the slice")
-    for net, load in (("ck5o", "20f"), ("pre", "10f"), ("main", "10f"), ("post", "10f"),
-                      ("dpre", "10f"), ("dmain", "10f"), ("dpost", "10f")):
-        for side in "pn":
-            lines.append(f"xcw_{net}{side} {net}_{side} 0 cparasitic c={load}")
-    lines.append("xcw_txp txp 0 cparasitic c=20f\nxcw_txn txn 0 cparasitic c=20f")
     return "\n".join(lines)
 
 

@@ -123,7 +123,7 @@ def compile_bench(rundir):
         raise RuntimeError("iverilog is not on the path")
     image = Path(rundir) / "tb_logic.vvp"
     command = [iverilog, "-g2012", "-o", str(image)] + [str(LOGIC / source) for source in SOURCES]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
     return image
@@ -168,7 +168,7 @@ def gate_netlist(rundir):
         raise RuntimeError("yosys is not on the path")
     netlist = Path(rundir).resolve() / "intrel_logic_gates.v"
     command = [yosys, "-q", "-p", f"script synth.ys; write_verilog -noattr {netlist}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=LOGIC)
+    done = subprocess.run(command, capture_output=True, text=True, cwd=LOGIC)
     if done.returncode != 0 or not netlist.exists():
         raise RuntimeError(f"yosys failed: {done.stderr.strip() or done.stdout.strip()}")
     return netlist
@@ -182,13 +182,13 @@ def run_gates(plant, rundir):
     image = rundir / "tb_reset_gates.vvp"
     sources = [LOGIC / "tb/tb_reset_gates.sv", LOGIC / "tb/slice_model.sv", netlist]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in sources],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"iverilog failed on the gates: {done.stderr.strip()}")
     table = rundir / "plant.mem"
     write_table(plant, table)
     done = subprocess.run(["vvp", "-n", str(image), f"+table={table}"] + delay_arguments(plant),
-                          capture_output=True, text=True, timeout=120, cwd=rundir)
+                          capture_output=True, text=True, cwd=rundir)
     if done.returncode != 0:
         raise RuntimeError(f"vvp failed on the gates: {done.stderr.strip()}")
     results, _, _, _ = parse_output(done.stdout, ("state", "timed_out", "term_code", "dcc_code",
@@ -201,7 +201,8 @@ def run_gates(plant, rundir):
 def run_bench(plant, rundir=None, image=None, **plusargs):
     """one Icarus run around this plant; plusargs go to the testbench as +name=value"""
     with tempfile.TemporaryDirectory() as scratch:
-        rundir = Path(rundir or scratch)
+        # absolute, since vvp runs in the folder and reads the image from there
+        rundir = Path(rundir or scratch).resolve()
         rundir.mkdir(parents=True, exist_ok=True)
         image = image or compile_bench(rundir)
         table = rundir / "plant.mem"
@@ -210,7 +211,7 @@ def run_bench(plant, rundir=None, image=None, **plusargs):
         arguments += delay_arguments(plant)
         arguments += [f"+{name}={int(value)}" for name, value in plusargs.items()]
         done = subprocess.run([shutil.which("vvp") or "vvp", "-n", str(image)] + arguments,
-                              capture_output=True, text=True, timeout=120, cwd=rundir)
+                              capture_output=True, text=True, cwd=rundir)
         if done.returncode != 0:
             raise RuntimeError(f"vvp failed: {done.stderr.strip()}")
         output = parse_output(done.stdout)

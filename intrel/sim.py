@@ -1,10 +1,15 @@
 """ngspice runs for the benches: corner headers, one run folder a run, raw output."""
 
 import copy
+import fcntl
 import os
 import shutil
 import subprocess
+import tempfile
+import threading
+import time
 import tomllib
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,7 +32,7 @@ LIB_SECTIONS = (
 RES_NAMES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
-# CPU seconds of every ngspice run of this process, by deck path
+# CPU seconds of the ngspice runs of this process, by deck path, a rerun of a deck added to its first
 RUN_CPU = {}
 
 
@@ -116,14 +121,76 @@ def subcontext(ctx, name):
 def side_by_side(jobs):
     """Call every job and return their results in order, raising a failure once every job has ended.
 
-    Each job makes its own ngspice runs on one thread, in a folder of its own. By hand the jobs run
-    at once. Under signoff, which already runs one bench a core, they run one after another
-    (doc/notes/lane-cost.md compares the two in clean-clone runs).
+    Each job makes its own ngspice runs on one thread, in a folder of its own. Every job starts at
+    once, and core_slot decides how many of their runs go at the same time.
     """
-    workers = 1 if os.environ.get("SIGNOFF_DIR") else len(jobs)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(job) for job in jobs]
     return [future.result() for future in futures]
+
+
+# One lock file a core, shared by every bench process of this user on the machine. Signoff runs one
+# bench a core, so each bench process keeps one slot as its own core from its first run to its
+# exit, and makes its main runs there one after another. Every further run at the same time takes
+# another free slot or waits for one. Runs side by side thus fill idle cores and never crowd busy
+# ones. A process that finds no slot free for its own core still runs, one run at a time.
+SLOTS = len(os.sched_getaffinity(0))
+SLOT_DIR = Path(tempfile.gettempdir()) / f"intrel-core-slots-{os.getuid()}"
+SLOT_POLL_S = 0.2
+_slot_lock = threading.Lock()
+_own = {"handle": None, "busy": False}
+_thread = threading.local()
+
+
+def _take_free_slot():
+    """An open, locked slot file, or None when every slot is held."""
+    SLOT_DIR.mkdir(exist_ok=True)
+    for index in range(SLOTS):
+        handle = open(SLOT_DIR / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextmanager
+def background_runs():
+    """Runs of this thread always wait for a slot besides the own core, which the main runs keep."""
+    _thread.background = True
+    try:
+        yield
+    finally:
+        _thread.background = False
+
+
+@contextmanager
+def core_slot():
+    """Hold a core for one run: the process's own core when it is free, else another free slot."""
+    extra = None
+    own = False
+    while True:
+        with _slot_lock:
+            if not _own["busy"] and not getattr(_thread, "background", False):
+                if _own["handle"] is None:
+                    # held until the process exits, when the kernel drops the lock
+                    _own["handle"] = _take_free_slot()
+                _own["busy"] = own = True
+                break
+            extra = _take_free_slot()
+            if extra is not None:
+                break
+        time.sleep(SLOT_POLL_S)
+    try:
+        yield
+    finally:
+        if own:
+            with _slot_lock:
+                _own["busy"] = False
+        if extra is not None:
+            extra.close()
 
 
 def write_spiceinit(rundir):
@@ -144,13 +211,13 @@ def run(deck_text, rundir, name="run", timeout_steps=None):
     env["OMP_NUM_THREADS"] = "1"
     # the log is written as ngspice runs, so a long run can be followed with tail
     log_path = rundir / f"{name}.log"
-    with open(log_path, "w") as handle:
+    with core_slot(), open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=rundir, env=env,
                                    stdout=handle, stderr=subprocess.STDOUT)
         # waited for here, so that this run's own CPU time is known when runs overlap
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    RUN_CPU[str(deck)] = usage.ru_utime + usage.ru_stime
+    RUN_CPU[str(deck)] = RUN_CPU.get(str(deck), 0.0) + usage.ru_utime + usage.ru_stime
     result = process
     log = log_path.read_text(errors="replace")
     fatal = [

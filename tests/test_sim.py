@@ -1,3 +1,4 @@
+import fcntl
 import threading
 import time
 
@@ -20,25 +21,92 @@ def test_side_by_side_keeps_the_order_of_the_jobs():
     assert sim.side_by_side([job("a", 0.05), job("b", 0.0), job("c", 0.02)]) == ["a", "b", "c"]
 
 
-def test_side_by_side_runs_the_jobs_at_once(monkeypatch):
+def test_side_by_side_runs_the_jobs_at_once():
     # three jobs that each wait for all three to have started finish only if they run together
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     barrier = threading.Barrier(3, timeout=5)
     assert sim.side_by_side([barrier.wait] * 3) is not None
 
 
-def test_side_by_side_runs_one_job_at_a_time_under_signoff(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    running, most = [], []
+@pytest.fixture
+def slots(monkeypatch, tmp_path):
+    """Three core slots of a folder of the test's own, and a process that holds no core yet."""
+    monkeypatch.setattr(sim, "SLOT_DIR", tmp_path / "slots")
+    monkeypatch.setattr(sim, "SLOTS", 3)
+    monkeypatch.setattr(sim, "SLOT_POLL_S", 0.01)
+    monkeypatch.setattr(sim, "_own", {"handle": None, "busy": False})
+    return tmp_path / "slots"
+
+
+def most_at_once(count, hold_s=0.05):
+    """Largest number of core_slot holders at one time among COUNT threads."""
+    running, most, lock = [0], [0], threading.Lock()
 
     def job():
-        running.append(1)
-        most.append(len(running))
-        time.sleep(0.02)
-        running.pop()
+        with sim.core_slot():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(hold_s)
+            with lock:
+                running[0] -= 1
 
-    sim.side_by_side([job] * 4)
-    assert max(most) == 1
+    sim.side_by_side([job] * count)
+    return most[0]
+
+
+def hold_every_slot(folder):
+    """Lock every slot file as another bench process would; the caller closes the handles."""
+    folder.mkdir(exist_ok=True)
+    handles = [open(folder / f"slot{index}", "a") for index in range(sim.SLOTS)]
+    for handle in handles:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    return handles
+
+
+def test_runs_side_by_side_fill_the_free_slots_and_no_more(slots):
+    # three slots, none held elsewhere: the own core and two more, so five runs go three at a time
+    assert most_at_once(5) == 3
+
+
+def test_the_own_core_runs_one_at_a_time_when_every_slot_is_held(slots):
+    handles = hold_every_slot(slots)
+    try:
+        assert most_at_once(4, hold_s=0.02) == 1
+    finally:
+        for handle in handles:
+            handle.close()
+
+
+def test_a_background_run_waits_for_a_free_slot(slots):
+    handles = hold_every_slot(slots)
+    started = threading.Event()
+
+    def background():
+        with sim.background_runs(), sim.core_slot():
+            started.set()
+
+    thread = threading.Thread(target=background)
+    thread.start()
+    try:
+        # the own core is free, but a background run leaves it to the main runs
+        assert not started.wait(0.2)
+        handles.pop().close()
+        assert started.wait(5)
+    finally:
+        thread.join(5)
+        for handle in handles:
+            handle.close()
+
+
+def test_the_own_core_is_kept_from_the_first_run_to_the_exit(slots):
+    with sim.core_slot():
+        pass
+    # slot0 stays locked by this process after its run has ended
+    probe = open(slots / "slot0", "a")
+    with pytest.raises(BlockingIOError):
+        fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    probe.close()
+    sim._own["handle"].close()
 
 
 def test_side_by_side_raises_after_every_job_has_ended():

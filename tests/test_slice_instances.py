@@ -8,17 +8,16 @@ SOURCES = [sim.ROOT / "benches", sim.ROOT / "intrel"]
 DRIVE = sim.TOP / "drive.spice"
 
 # Files that may instantiate a cell of the drive end on their own: the cell's own bench, and
-# the clock benches, which hold the bias cell and no other cell of the drive end. Every other
+# the clock benches, which hold the bias cell and no other cell of the drive end, and the term
+# code table of intrel/drivedeck.py, which holds the term cell alone. Every other
 # deck takes these cells from top/drive.spice, so that every bench sees the slice's instances.
-# The idle and wake decks in drivedeck.py repeat the drive end with zero-volt sources between
-# the driver and the pads for the leg currents, until top/drive.spice can hold those sources.
 OWN_BENCHES = {
-    "bias": {"bias.py", "clockpath.py", "r1_clock.py", "drivedeck.py"},
-    "tx_final": {"tx_final.py", "drivedeck.py"},
-    "predrv": {"tx_final.py", "driver.py", "drivedeck.py"},
-    "driver": {"driver.py", "drivedeck.py"},
+    "bias": {"bias.py", "clockpath.py", "r1_clock.py"},
+    "tx_final": {"tx_final.py"},
+    "predrv": {"tx_final.py", "driver.py"},
+    "driver": {"driver.py"},
     "term": {"driver.py", "comparators.py", "drivedeck.py"},
-    "pad": {"driver.py", "drivedeck.py"},
+    "pad": {"driver.py"},
 }
 # the far end's receiver pads
 RECEIVER_PREFIX = "xrx"
@@ -87,6 +86,8 @@ def test_slice_reaches_the_drive_end_by_its_old_paths():
         assert found[path].master == master
     assert found["xslice.xpadp"].nets == ["txp", "vcc", "gnd"]
     assert found["xslice.xtermp"].nets[:2] == ["txp", "rref"]
+    # the driver reaches the pads through the zero-volt sources that the benches read the legs from
+    assert found["xslice.xdrv"].nets[6:8] == ["xslice.dtxp", "xslice.dtxn"]
 
 
 def test_include_is_followed_inside_a_subcircuit(tmp_path):

@@ -13,9 +13,12 @@ xprdmain main_p main_n dmain_p dmain_n vcc gnd nbl_dp nbh_clk predrv
 xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv
 
 * driver, terminations and pads
-xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n txp txn idle mode_long pre0 pre1 pre2
+xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long pre0 pre1 pre2
 + main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 vcc vdd gnd nbl_drv nbh_clk
 + nbh_tap nbh_idle driver
+* zero-volt sources between the driver and the pads: the benches read the leg currents from them
+vsensep txp dtxp 0
+vsensen txn dtxn 0
 * the p side's replica leg runs to the reference resistor for calibration
 xtermp txp rref t0 t1 t2 t3 t4 vcc vdd gnd term
 xtermn txn repn t0 t1 t2 t3 t4 vcc vdd gnd term

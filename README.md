@@ -185,12 +185,14 @@ design-review benches of `doc/design_review.rst`), `make lane-reference`
 Every ngspice run uses one thread, and `.ci/run` and the Makefile set
 `OMP_NUM_THREADS=1` for Python too. The blocks and lane benches start the
 block runs that need nothing from each other side by side, in folders of
-their own: up to five at a time (term codes, comparators and the three duty
-runs), then the pulse runs, and in the blocks bench the driver's six runs.
-By hand a bench therefore briefly takes up to six cores, and its CPU time
-is the same as when the runs follow one another. Under signoff, which
-already runs one bench a core, the runs follow one another. The lane's two
-short-mode runs at tt always run beside the lane's own run, one at a time.
+their own: the term codes, comparators and three duty runs, then the pulse
+runs, and in the blocks bench the driver's runs, the four ladder runs and
+the bias bench. The machine's cores are shared as lock files in the
+temporary folder (`sim.core_slot`): each bench process keeps one core from
+its first run to its exit, and a further run at the same time takes a free
+core or waits for one, so that runs side by side fill idle cores and never
+crowd busy ones, by hand and under signoff alike. The lane's two short-mode
+runs at tt run beside the lane's own run, one at a time, on free cores only.
 
 The package names of the specification are all served: scikit-rf for the
 channel fit, NumPy for the statistical eye.

@@ -50,7 +50,7 @@ Sample 1 reads 26.06 mV with dp_en high and 25.76 mV with dp_en low, over the 25
 
 The instance lines of the bias cell, tx_final, the predrivers, the driver, the terminations and the pads, with the wire loads between them, are in `top/drive.spice`, which `top/tx_slice.spice` includes, so the lane keeps its instance paths (xslice.xbias, xslice.xfinal, xslice.xdrv and so on) and net names. `intrel/netlist.py` reads a relative include in place, so the lane's HBT list is unchanged (495 devices, the same collector and emitter nets). The pulse bench includes the same file at its top level, where ngspice takes gnd as ground.
 
-The idle and wake decks need the driver's leg currents, so they put zero-volt sources between the driver and the pads. The file can't hold them while `benches/drvbias.py` takes the driver, terminations and pads from the slice line by line, because the driver's outputs would then be cut off from the pads in that bench. Until then `intrel/drivedeck.drive_lines` repeats the drive end with the driver's outputs moved. With the sources in `top/drive.spice` and the include in place of those lines, `benches/idle.py --corner tt` gave the same figures as the repeated lines (0.242 mV and 0.336 mV).
+The idle and wake decks need the driver's leg currents, which they read from zero-volt sources between the driver and the pads. Those sources now sit in `top/drive.spice` (vsensep and vsensen, the driver's outputs on dtxp and dtxn), `benches/drvbias.py` takes them with the driver's instance line, and the idle and wake decks include the file in place of the lines that `intrel/drivedeck.py` had repeated. The reference resistor of the p-side replica leg now loads rref as in the slice, where the repeated lines had left the replica open. `benches/idle.py --corner tt` gave the same figures as before, 0.242 mV of residual and 0.339 mV of common-mode shift, and the blocks bench at ss_hot the same pulses, swing, rout, ladder and DAC headroom (commit 13fd50b with the change, schematic).
 
 ## Wake bench
 

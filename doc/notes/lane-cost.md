@@ -109,6 +109,12 @@ In the clean-clone run at commit 0b21362 (../shared beside it, an empty HOME), w
 
 The clean-clone run at commit bd15137, with the runs one after another under signoff, took 71.6 minutes: the specification rows 48.5 (48.7 before) and the faults 20.4 (16.0 before), with the lane benches at 2,109 to 2,588 CPU s. One after another did not shorten the lanes' wall time, and it lengthened the planted faults, whose blocks benches run two at a time on a half-empty machine. Side by side under signoff was the quicker of the two, and the choice stays open.
 
+## Core slots
+
+Side by side under signoff had crowded the cores: eight benches each started up to five runs at once. One after another had left them empty in the fault phase, where the blocks benches of the post-cursor fault ran two at a time for 17 of its 20 minutes with six cores idle (clean-clone run at commit 6c6a3ec). `sim.core_slot` now shares the machine's cores as lock files in the temporary folder: each bench process keeps one slot from its first ngspice run to its exit, as signoff's one bench a core assumes, and any further run at the same time takes another free slot or waits for one. Every stage runs side by side again, under signoff too, and the total of running ngspice processes stays at the core count except where a process finds no slot at all for its first run. The lane's short-mode runs always wait for a free slot, so that the settling run and the lane keep the bench's own core.
+
+By hand on a quiet machine at ss_hot (commit 13fd50b with these changes), the blocks bench took 2.4 wall minutes and 591 CPU s, against 14.4 wall minutes and 832 CPU s under signoff in the clean-clone run, with every figure the same to the last printed digit.
+
 ## From a settled slice
 
 Once the driver's and predrivers' bias gates were made fast (driver-bias-gates.md), the lane's window no longer waits for gm. The settling run is 40 ns (gear, since the trapezoidal power-up rang into a NaN in an idle pair's self-heating at ff_cold), the clock is held 18 ns, idle falls at word 2, the first word boundary 20 ns after dp_en, and the run stops five words later. The thermal nodes, the pads and the channel start from the settling run. The lane lists every data-path node of the settling run that is not within 1 % when its window opens: none at tt and ff_cold, and only cml2cmos's first stage (9 to 24 mV) and, at ss_cold, two bias stack nodes (4 mV) at the ss corners.
