@@ -37,7 +37,7 @@ logic:
 	$(RUNS) --summary logic-status "logic=$(PYTHON) benches/logic.py" "logic-fault=$(MAKE) -C logic fault"
 
 # each block's short bench at the crossed corners, recorded under results/crossed
-CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver drvbias comparators offstate
+CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver drvbias comparators offstate idle
 crossed:
 	$(PYTHON) tools/crossed.py --jobs 3 $(CROSSED_BENCHES)
 

@@ -39,7 +39,7 @@ BENCHES = {
 }
 
 DEFAULT_BENCHES = ["bias", "clockpath", "tree", "ser40to8", "tx_final", "driver_op", "driver",
-                   "drvbias", "comparators", "offstate"]
+                   "drvbias", "comparators", "offstate", "idle"]
 
 
 def load_corners(path=CORNERS):
@@ -94,7 +94,9 @@ def cells_for(bench):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the records that this script writes itself don't count as changes to what it runs
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                             ":(exclude)results/crossed"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
     return head, bool(status)
 
@@ -187,7 +189,7 @@ def offstate_at(name):
     corner = load_corners()[name]
     text = header(corner)
     offstate.header_for = lambda _name: text
-    sys.argv = ["offstate", "--corner", name]
+    sys.argv = ["offstate", "--corner", name, "--rundir", os.environ.get("SIGNOFF_DIR", str(RUNS / f"offstate-{name}"))]
     try:
         offstate.main()
     except (sim.SimulationError, KeyError, ValueError) as error:
