@@ -11,7 +11,7 @@ The four locked corners move the supplies, the temperature and every model secti
 
 ## Running
 
-`make crossed` runs every bench below but idle at every crossed corner, at most three at once. `python3 tools/crossed.py --corner NAME BENCH ...` runs a subset. The script writes the corner header in the form of the locked headers and sets the SIGNOFF_* variables that a command bench reads under signoff, so each bench runs unchanged in its own folder under build/crossed/. benches/offstate.py builds its header from the locked corners, so the script calls it in-process with the crossed header instead.
+`make crossed` runs every bench below at every crossed corner, three benches at once. `python3 tools/crossed.py --corner NAME BENCH ...` runs a subset. The script writes the corner header in the form of the locked headers and sets the SIGNOFF_* variables that a command bench reads under signoff, so each bench runs unchanged in its own folder under build/crossed/. benches/offstate.py builds its header from the locked corners, so the script calls it in-process with the crossed header instead.
 
 Every run leaves results/crossed/BENCH-CORNER.txt with the commit, the command, the corner, the exit status, the CPU time of the bench and its ngspice runs, and the bench's whole output. A run that exits non-zero, prints no figure or prints an error line counts as failed, and the script then exits non-zero. The figures are not judged by the script.
 
@@ -38,6 +38,6 @@ ser40to8 and comparators were run before the clock and driver work was merged, w
 
 ## Configuration
 
-The misses are not rows of a configuration in CI. Each stands in signoff/pending under a key of the project's own with its figure (crossed_driver_ss_cold_high, crossed_driver_ff_hot_low, crossed_driver_ff_passive_wcs, crossed_final_ff_passive_wcs, crossed_tree_ss_cold_high and crossed_tree_ff_passive_wcs), except the tx_final miss at ss_cold_high, which has no key yet, and `make crossed` repeats the runs. signoff/crossed.corners.toml holds only the corners, so the Makefile's signoff target leaves it out.
+The misses are not rows of a configuration in CI. Each stands in signoff/pending under a key of the project's own with its figure (crossed_driver_ss_cold_high, crossed_driver_ff_hot_low, crossed_driver_ff_passive_wcs, crossed_final_ff_passive_wcs, crossed_final_ss_cold_high, crossed_tree_ss_cold_high and crossed_tree_ff_passive_wcs), and `make crossed` repeats the runs. signoff/crossed.corners.toml holds only the corners, so the Makefile's signoff target leaves it out.
 
-The whole set of 40 runs in the table took about 5,700 CPU s.
+The whole set of 40 runs in the table took about 5,700 CPU s. A bench that makes its runs side by side takes free cores besides its own, so three benches at once can use more than three cores.
