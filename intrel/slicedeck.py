@@ -40,8 +40,8 @@ class Setup:
     stop_ns: float = 64.0
     done_word: int | None = 10
     step_ps: float = 4.0
-    # 4 ps steps left the far end 2.15 mV from a 2 ps reference, 3 ps 1.08 mV
-    max_step_ps: float | None = 3.0
+    # against a 2 ps reference at tt the far end came 2.15 mV apart at a 4 ps limit, 1.58 mV at 3.5 ps
+    max_step_ps: float | None = 3.5
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 13
     dcc_code: int = 32

@@ -1,10 +1,11 @@
 # lane: run cost and accuracy
 
-The lane bench makes a settling run of 20 ns from power-up and then the lane
-itself from the settling run's last point (doc/notes/lane-operating-point.md).
-The lane runs with KLU, the trapezoidal method, reltol 1e-3, trtol 7 (set
-through xtrtol, since the XSPICE word source would otherwise pull it down to 1)
-and a 4 ps step limit, which is also the output step. The clock source is a
+The lane bench makes a 40 ns settling run from power-up with the clock held,
+and then the lane itself from power-up, with the settling run's thermal nodes,
+pads and channel state (doc/notes/lane-operating-point.md). The lane runs
+with KLU, the trapezoidal method, reltol 1e-3, trtol 7 (set through xtrtol,
+since the XSPICE word source would otherwise pull it down to 1), a 3.5 ps
+step limit and a 4 ps output step. The clock source is a
 B source with no breakpoints (doc/notes/lane-clock-input.md). The word source
 drives a done line ten words after the first wclk edge, and the lane stops
 there, so a corner whose clock starts late runs longer. After the lane the
@@ -131,3 +132,16 @@ Once the driver's and predrivers' bias gates were made fast (driver-bias-gates.m
 That is 24 to 34 % less than the landed lane, still over the 25-minute target at tt, ss_cold and ff_cold (results/attempts/lane_cost-4.txt). About half of the 42 ns comes before the window, because the lane powers up and waits for the plan's wake lead before idle falls. The mode runs at tt now run beside the lane, one at a time, which takes them off the bench's wall time.
 
 The window begins with the first PRBS word, right after the zero word that the pipeline still holds when idle falls, since the logic holds d at zero while idle is high. That run's tail reaches into the window and closes the eye by about 30 mV at tt against a periodic PRBS7 pattern, so the model's eye for the comparison is taken over the stream that the pads sent (`model.stream_eye`), from the bit at which the far end leaves idle.
+
+## Step limit of 3.5 ps
+
+Every step of the lane sits at its step limit, so the limit sets the cost. Two lanes at tt by hand (`benches/lane.py --corner tt --no-modes --max-step-ps N`) were compared with the 2 ps reference of the same window (results/lane-reference-tt.txt, same cells), schematic:
+
+| limit | commit | far end | eye height | eye width | lane iterations | lane CPU |
+|---|---|---|---|---|---|---|
+| 3 ps | 28a08bc (results/lane-tt.txt, results/lane-compare-tt.txt) | 1.12 mV | 0.92 mV | 0.0009 UI | | 1,203 s, four lanes at once |
+| 3.5 ps | 8d3cc53 (results/lane-max35-tt.txt, results/lane-compare-max35-tt.txt) | 1.58 mV | 1.24 mV | 0.0014 UI | 47,365 | 1,165 s, alone |
+| 4 ps | c731a94 (results/lane-max4-tt.txt, results/lane-compare-max4-tt.txt) | 2.15 mV, over 2 mV | 1.79 mV | 0.0019 UI | 42,825 | 867 s, beside three short benches |
+
+Bits and latency matched the reference in both. The CPU time an iteration moved from 20 to 25 ms between these runs with the machine's state, so the iteration count is the fairer measure of the step: 3.5 ps is about 12 % fewer steps than 3 ps. The lane now runs at 3.5 ps (results/attempts/lane_cost-6.txt).
+
