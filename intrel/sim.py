@@ -129,24 +129,56 @@ def side_by_side(jobs):
     return [future.result() for future in futures]
 
 
-# One lock file a core, shared by every bench process of this user on the machine. Signoff runs one
-# bench a core, so each bench process keeps one slot as its own core from its first run to its
-# exit, and makes its main runs there one after another. Every further run at the same time takes
-# another free slot or waits for one. Runs side by side thus fill idle cores and never crowd busy
-# ones. A process that finds no slot free for its own core still runs, one run at a time.
+# Cores shared by every bench process of this user on the machine, as lock files. Signoff runs one
+# bench a core, so each process that imports this module is a member that keeps a core of its own
+# until it exits, and makes its main runs there one after another. A further run at the same time
+# takes one of the cores that no member keeps, or waits for one. Runs side by side thus fill idle
+# cores and never crowd busy ones. Membership starts at import, before any run, so that benches
+# started together count each other before their first runs.
 SLOTS = len(os.sched_getaffinity(0))
 SLOT_DIR = Path(tempfile.gettempdir()) / f"intrel-core-slots-{os.getuid()}"
 SLOT_POLL_S = 0.2
 _slot_lock = threading.Lock()
-_own = {"handle": None, "busy": False}
+_own = {"member": None, "busy": False}
 _thread = threading.local()
 
 
-def _take_free_slot():
-    """An open, locked slot file, or None when every slot is held."""
+def join_members():
+    """Count this process as a member until it exits, when the kernel drops its lock."""
+    if _own["member"] is not None:
+        return
     SLOT_DIR.mkdir(exist_ok=True)
-    for index in range(SLOTS):
-        handle = open(SLOT_DIR / f"slot{index}", "a")
+    # locked before it takes its name, so that no one takes it for the file of an ended process
+    joining = SLOT_DIR / f".joining-{os.getpid()}-{threading.get_ident()}"
+    handle = open(joining, "a")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    os.replace(joining, SLOT_DIR / f"member-{os.getpid()}")
+    _own["member"] = handle
+
+
+def members():
+    """Live members; the files of ended ones are removed."""
+    count = 0
+    for path in SLOT_DIR.glob("member-*"):
+        try:
+            handle = open(path, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            count += 1
+        else:
+            path.unlink(missing_ok=True)
+        finally:
+            handle.close()
+    return count
+
+
+def _take_spare_core():
+    """A locked file of one of the cores that no member keeps, or None."""
+    for index in range(SLOTS - members()):
+        handle = open(SLOT_DIR / f"spare{index}", "a")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -158,7 +190,7 @@ def _take_free_slot():
 
 @contextmanager
 def background_runs():
-    """Runs of this thread always wait for a slot besides the own core, which the main runs keep."""
+    """Runs of this thread always wait for a spare core, leaving the own core to the main runs."""
     _thread.background = True
     try:
         yield
@@ -168,19 +200,17 @@ def background_runs():
 
 @contextmanager
 def core_slot():
-    """Hold a core for one run: the process's own core when it is free, else another free slot."""
-    extra = None
+    """Hold a core for one run: the process's own core when no run of it holds that, else a spare."""
+    join_members()
+    spare = None
     own = False
     while True:
         with _slot_lock:
             if not _own["busy"] and not getattr(_thread, "background", False):
-                if _own["handle"] is None:
-                    # held until the process exits, when the kernel drops the lock
-                    _own["handle"] = _take_free_slot()
                 _own["busy"] = own = True
                 break
-            extra = _take_free_slot()
-            if extra is not None:
+            spare = _take_spare_core()
+            if spare is not None:
                 break
         time.sleep(SLOT_POLL_S)
     try:
@@ -189,8 +219,11 @@ def core_slot():
         if own:
             with _slot_lock:
                 _own["busy"] = False
-        if extra is not None:
-            extra.close()
+        if spare is not None:
+            spare.close()
+
+
+join_members()
 
 
 def write_spiceinit(rundir):

@@ -1,4 +1,5 @@
 import fcntl
+import os
 import threading
 import time
 
@@ -29,12 +30,14 @@ def test_side_by_side_runs_the_jobs_at_once():
 
 @pytest.fixture
 def slots(monkeypatch, tmp_path):
-    """Three core slots of a folder of the test's own, and a process that holds no core yet."""
+    """Three cores in a folder of the test's own, with this process as their one member."""
     monkeypatch.setattr(sim, "SLOT_DIR", tmp_path / "slots")
     monkeypatch.setattr(sim, "SLOTS", 3)
     monkeypatch.setattr(sim, "SLOT_POLL_S", 0.01)
-    monkeypatch.setattr(sim, "_own", {"handle": None, "busy": False})
-    return tmp_path / "slots"
+    monkeypatch.setattr(sim, "_own", {"member": None, "busy": False})
+    sim.join_members()
+    yield tmp_path / "slots"
+    sim._own["member"].close()
 
 
 def most_at_once(count, hold_s=0.05):
@@ -54,31 +57,31 @@ def most_at_once(count, hold_s=0.05):
     return most[0]
 
 
-def hold_every_slot(folder):
-    """Lock every slot file as another bench process would; the caller closes the handles."""
-    folder.mkdir(exist_ok=True)
-    handles = [open(folder / f"slot{index}", "a") for index in range(sim.SLOTS)]
-    for handle in handles:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    return handles
+def other_member(folder, pid):
+    """A member file locked as another bench process would hold it; the caller closes the handle."""
+    handle = open(folder / f"member-{pid}", "a")
+    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    return handle
 
 
-def test_runs_side_by_side_fill_the_free_slots_and_no_more(slots):
-    # three slots, none held elsewhere: the own core and two more, so five runs go three at a time
+def test_runs_side_by_side_take_the_cores_that_no_member_keeps(slots):
+    # three cores and one member: its own core and two spares, so five runs go three at a time
+    assert sim.members() == 1
     assert most_at_once(5) == 3
 
 
-def test_the_own_core_runs_one_at_a_time_when_every_slot_is_held(slots):
-    handles = hold_every_slot(slots)
+def test_the_own_core_runs_one_at_a_time_when_members_keep_every_core(slots):
+    others = [other_member(slots, pid) for pid in (101, 102)]
     try:
+        assert sim.members() == 3
         assert most_at_once(4, hold_s=0.02) == 1
     finally:
-        for handle in handles:
+        for handle in others:
             handle.close()
 
 
-def test_a_background_run_waits_for_a_free_slot(slots):
-    handles = hold_every_slot(slots)
+def test_a_background_run_waits_for_a_spare_core(slots):
+    others = [other_member(slots, pid) for pid in (101, 102)]
     started = threading.Event()
 
     def background():
@@ -90,23 +93,20 @@ def test_a_background_run_waits_for_a_free_slot(slots):
     try:
         # the own core is free, but a background run leaves it to the main runs
         assert not started.wait(0.2)
-        handles.pop().close()
+        # a member that ends leaves its core spare
+        others.pop().close()
         assert started.wait(5)
     finally:
         thread.join(5)
-        for handle in handles:
+        for handle in others:
             handle.close()
 
 
-def test_the_own_core_is_kept_from_the_first_run_to_the_exit(slots):
-    with sim.core_slot():
-        pass
-    # slot0 stays locked by this process after its run has ended
-    probe = open(slots / "slot0", "a")
-    with pytest.raises(BlockingIOError):
-        fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    probe.close()
-    sim._own["handle"].close()
+def test_the_file_of_an_ended_member_is_removed(slots):
+    (slots / "member-103").touch()
+    assert sim.members() == 1
+    assert not (slots / "member-103").exists()
+    assert (slots / f"member-{os.getpid()}").exists()
 
 
 def test_side_by_side_raises_after_every_job_has_ended():
@@ -130,3 +130,4 @@ def test_subcontext_is_a_folder_of_its_own(tmp_path):
     assert sub.rundir == tmp_path / "run" / "duty0" and sub.rundir.is_dir()
     assert ctx.rundir == tmp_path / "run"
     assert (sub.corner, sub.vcc, sub.vdd) == (ctx.corner, ctx.vcc, ctx.vdd)
+

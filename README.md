@@ -189,10 +189,11 @@ their own: the term codes, comparators and three duty runs, then the pulse
 runs, and in the blocks bench the driver's runs, the four ladder runs and
 the bias bench. The machine's cores are shared as lock files in the
 temporary folder (`sim.core_slot`): each bench process keeps one core from
-its first run to its exit, and a further run at the same time takes a free
-core or waits for one, so that runs side by side fill idle cores and never
-crowd busy ones, by hand and under signoff alike. The lane's two short-mode
-runs at tt run beside the lane's own run, one at a time, on free cores only.
+its import of `intrel.sim` to its exit, and a further run at the same time
+takes a core that no process keeps or waits for one, so that runs side by
+side fill idle cores and never crowd busy ones, by hand and under signoff
+alike. The lane's two short-mode runs at tt run beside the lane's own run,
+one at a time, on spare cores only.
 
 The package names of the specification are all served: scikit-rf for the
 channel fit, NumPy for the statistical eye.
