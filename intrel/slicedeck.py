@@ -40,8 +40,9 @@ class Setup:
     stop_ns: float = 64.0
     done_word: int | None = 10
     step_ps: float = 4.0
-    # against a 2 ps reference at tt the far end came 2.15 mV apart at a 4 ps limit, 1.58 mV at 3.5 ps
-    max_step_ps: float | None = 3.5
+    # against a 2 ps reference at tt the far end came 2.15 mV apart at a 4 ps limit, 1.12 mV at 3 ps;
+    # 3.5 ps met the bound at tt but stopped with a time step too small at ss_hot and ss_cold
+    max_step_ps: float | None = 3.0
     codes: dict = field(default_factory=lambda: {"pre": 2, "main": 40, "post": 8})
     term_code: int = 13
     dcc_code: int = 32

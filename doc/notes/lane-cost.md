@@ -4,7 +4,7 @@ The lane bench makes a 40 ns settling run from power-up with the clock held,
 and then the lane itself from power-up, with the settling run's thermal nodes,
 pads and channel state (doc/notes/lane-operating-point.md). The lane runs
 with KLU, the trapezoidal method, reltol 1e-3, trtol 7 (set through xtrtol,
-since the XSPICE word source would otherwise pull it down to 1), a 3.5 ps
+since the XSPICE word source would otherwise pull it down to 1), a 3 ps
 step limit and a 4 ps output step. The clock source is a
 B source with no breakpoints (doc/notes/lane-clock-input.md). The word source
 drives a done line ten words after the first wclk edge, and the lane stops
@@ -145,5 +145,5 @@ Every step of the lane sits at its step limit, so the limit sets the cost. Two l
 | 3.5 ps | 8d3cc53 (results/lane-max35-tt.txt, results/lane-compare-max35-tt.txt) | 1.58 mV | 1.24 mV | 0.0014 UI | 47,365 | 1,165 s, alone |
 | 4 ps | c731a94 (results/lane-max4-tt.txt, results/lane-compare-max4-tt.txt) | 2.15 mV, over 2 mV | 1.79 mV | 0.0019 UI | 42,825 | 867 s, beside three short benches |
 
-Bits and latency matched the reference in both. The CPU time an iteration moved from 20 to 25 ms between these runs with the machine's state, so the iteration count is the fairer measure of the step: 3.5 ps is about 12 % fewer steps than 3 ps. The lane now runs at 3.5 ps (results/attempts/lane_cost-6.txt).
+Bits and latency matched the reference in both. The CPU time an iteration moved from 20 to 25 ms between these runs with the machine's state, so the iteration count is the fairer measure of the step: 3.5 ps is about 12 % fewer steps than 3 ps. At 3.5 ps the lanes at ss_hot and ss_cold then stopped with a time step too small (lane-step-sensitivity.md), so the lane stays at 3 ps (results/attempts/lane_cost-6.txt).
 
