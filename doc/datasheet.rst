@@ -14,7 +14,7 @@ so no figure comes from an extracted layout. Model figures come from the
 Python model on pulse responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
-commit 6c6a3ec (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
+commit b62a1bf (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
 and ngspice's devices are noiseless in transient, so a clean run shows the
 eye but proves no error rate.
 
@@ -152,14 +152,14 @@ clean-clone run (schematic).
      - 0
    * - far-end eye height (mV)
      - 142.9
-     - 131.4
-     - 136.0
-     - 183.0
+     - 131.3
+     - 136.3
+     - 183.1
      - at least 60
    * - far-end eye width (UI)
      - 0.778
      - 0.817
-     - 0.791
+     - 0.792
      - 0.787
      - at least 0.5
    * - model eye for the same stream (mV)
@@ -177,8 +177,8 @@ clean-clone run (schematic).
    * - model against lane (%)
      - 5.0
      - 0.6
-     - 4.8
-     - 6.1
+     - 4.6
+     - 6.0
      - at most 20
    * - energy, long mode (pJ/bit)
      - 26.25
@@ -200,7 +200,7 @@ clean-clone run (schematic).
      -
    * - idle falls after power-up (ns)
      - 21.95
-     - 22.18
+     - 22.19
      - 23.01
      - 21.80
      - at least 20
@@ -431,14 +431,16 @@ current, idle against active, times the calibrated termination.
      - 1.232
      - at most 40
    * - bench CPU (s)
-     - 74
-     - 60
-     - 79
-     - 86
+     - 65
+     - 58
+     - 70
+     - 80
      -
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-against 25 mV and a common-mode shift of at most 1.01 mV (sample 20) against 40 mV.
+samples ran, with a residual of at most 10.95 mV (sample 18) against 25 mV
+and a common-mode shift of at most 0.98 mV (sample 18) against 40 mV, in 62
+to 84 CPU s a sample.
 The main idle pair is split into eight instances a side, because the PDK
 draws each instance's area with its own spread (doc/notes/driver-idle-mismatch.md).
 

@@ -27,7 +27,7 @@ areas and estimated wire loads. No block is drawn yet, so no figure comes from
 an extracted layout. Model figures come from the Python model on pulse
 responses simulated at the same corner. Unless a row says otherwise, the
 figures come from one `signoff run signoff/intrel.toml` in `bash .ci/run` on
-a clean clone of commit 6c6a3ec (called "the clean-clone run" below), whose
+a clean clone of commit b62a1bf (called "the clean-clone run" below), whose
 printed table and figures are kept in `results/signoff-clean-clone.txt`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
@@ -52,8 +52,8 @@ printed table and figures are kept in `results/signoff-clean-clone.txt`.
 | calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 |  |
 
 Over 20 fixed-seed mismatch samples at tt (clean-clone run), the idle
-residual is at most 14.60 mV (sample 1) and the
-common-mode shift at most 1.01 mV, in 57 to 71 CPU s a sample on
+residual is at most 10.95 mV (sample 18) and the
+common-mode shift at most 0.98 mV, in 62 to 84 CPU s a sample on
 the loaded CI machine; cal_cmp's offset lies between -0.63 and +0.83 %
 of the termination resistance, dcc_det's between -0.49 and +0.35 %
 of duty, and the termination after a SAR calibration with cal_cmp in the loop
@@ -61,6 +61,11 @@ between 49.97 and 51.15 ohm. The idle bench reads the residual in
 both idle states that the logic uses, dp_en low and dp_en high on held data,
 and the main idle pair is split into eight instances a side, which brought
 the worst sample from 26.06 to 14.60 mV (doc/notes/driver-idle-mismatch.md).
+The idle samples of this run differ from those of the clean-clone run at
+commit 6c6a3ec (worst 14.60 mV, sample 1), since the idle deck now takes the
+drive end from `top/drive.spice`, with its sense sources and the reference
+resistor on rref; the figures at the four corners without mismatch did not
+move.
 The DAC margins and bias settling times are those of `benches/drvbias.py`,
 which the blocks bench runs at every corner; at ss_hot the pre and post DACs
 keep the least margin (doc/notes/driver-bias-gates.md).
@@ -95,24 +100,24 @@ The transistor lane at every corner (clean-clone run, schematic):
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | 127 | at least 127 |
-| far-end eye height (mV) | 142.9 | 131.4 | 136.0 | 183.0 | at least 60 |
-| far-end eye width (UI) | 0.778 | 0.817 | 0.791 | 0.787 | at least 0.5 |
+| far-end eye height (mV) | 142.9 | 131.3 | 136.3 | 183.1 | at least 60 |
+| far-end eye width (UI) | 0.778 | 0.817 | 0.792 | 0.787 | at least 0.5 |
 | model eye for the same bits, with the bits before them (mV) | 150.1 | 130.5 | 142.5 | 194.1 |  |
 | model eye for the same bits as a periodic pattern (mV) | 181.6 | 151.4 | 162.8 | 221.9 |  |
-| model against lane (%) | 5.0 | 0.6 | 4.8 | 6.1 | at most 20 |
+| model against lane (%) | 5.0 | 0.6 | 4.6 | 6.0 | at most 20 |
 | energy, long mode (pJ/bit) | 26.25 | 22.41 | 21.11 | 31.11 | at most 34 (tt) |
 | energy, short mode (pJ/bit) | 20.66 |  |  |  | at most 23 (tt) |
 | smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.510 | 0.384 |  |
 | first wclk edge after the clock starts (ns) | 2.89 | 3.11 | 3.94 | 2.74 |  |
-| idle falls after power-up (ns) | 21.95 | 22.18 | 23.01 | 21.80 | at least 20 |
+| idle falls after power-up (ns) | 21.95 | 22.19 | 23.01 | 21.80 | at least 20 |
 | data-path nodes not settled when the window opens | 0 | 2 | 4 | 0 |  |
-| training CPU (s) | 234 | 230 | 208 | 221 |  |
-| settling run CPU (s) | 52 | 49 | 57 | 57 |  |
-| lane run CPU (s) | 1,386 | 1,308 | 1,512 | 1,593 |  |
+| training CPU (s) | 245 | 236 | 229 | 222 |  |
+| settling run CPU (s) | 47 | 50 | 54 | 54 |  |
+| lane run CPU (s) | 1,377 | 1,434 | 1,627 | 1,672 |  |
 | lane run (ns) | 41.9 | 42.1 | 42.9 | 41.8 |  |
-| mode runs CPU (s) | 181 | not run | not run | not run |  |
-| whole lane bench CPU (s) | 1,854 | 1,588 | 1,778 | 1,872 | 1,500 (target) |
-| CPU per simulated UI (s) | 2.01 | 1.93 | 2.14 | 2.29 | 2.5 (aim) |
+| mode runs CPU (s) | 196 | not run | not run | not run |  |
+| whole lane bench CPU (s) | 1,868 | 1,720 | 1,911 | 1,948 | 1,500 (target) |
+| CPU per simulated UI (s) | 2.03 | 2.09 | 2.30 | 2.38 | 2.5 (aim) |
 
 The lane powers up with the supplies, holds the clock 18 ns while the
 driver's and predrivers' bias settles (every bias node within 1 % by
@@ -138,21 +143,24 @@ tt is in `doc/plots/eye_long_tt.png` (`make lane` at commit 28a08bc).
 The lane bench misses its 25 CPU-minute target at every corner in the clean-
 clone run, where the machine was fully loaded (by hand, four lanes at once, it
 took 1,436 to 1,822 CPU s, results/lane-*.txt), and `signoff/pending` lists it
-with four recorded attempts: about half of the 42 ns that it simulates comes
-before the window, because it powers up and waits for the wake lead.
+with six recorded attempts: about half of the 42 ns that it simulates comes
+before the window, because it powers up and waits for the wake lead. A 3.5 ps
+step limit met the reference at tt but stopped the slow corners' lanes
+(doc/notes/lane-step-sensitivity.md), so the lane keeps 3 ps.
 
-The clean-clone `bash .ci/run` at commit 6c6a3ec (../shared beside it, an
-empty HOME) ended SIGNOFF OPEN (exit 0) in 55.6 minutes of wall time on 8
-cores and used 4.41 CPU hours (aim 3), as `.ci/run` prints at its end. The
-specification rows took 31.8 minutes and the three planted faults, which were
-all caught, 21.3 minutes; the unit tests took 2.3 minutes. That is past the
-45-minute bound, which `signoff/pending` lists: the lanes set the
-specification phase, and the post-cursor fault reruns the blocks bench at
-every corner. Every failure in the run is a row of `signoff/pending`.
-A second clean-clone run at commit ec739da, which changes only documents, in a
-clone with nothing beside it (so the lock check had nothing to compare), also
-ended SIGNOFF OPEN (exit 0) with the same 31 of 37 rows and the three faults
-caught, in 54.6 minutes and 4.54 CPU hours.
+The clean-clone `bash .ci/run` at commit b62a1bf (../shared beside it, an
+empty HOME) ended SIGNOFF OPEN (exit 0) in 43.2 minutes of wall time on 8
+cores (2,591 s) and used 4.70 CPU hours (16,916 s, aim 3), as `.ci/run`
+prints at its end. The unit tests took 2.1 minutes, the specification rows
+33.4 and the three planted faults, which were all caught, 7.4. The lanes set
+the specification phase (28.8 to 33.4 wall minutes each), and the blocks
+benches of the post-cursor fault now fill the cores that the other faults
+leave free. Every failure in the run is a row of `signoff/pending`: the six
+flow rows.
+A second clean-clone run of the same commit, in a clone with nothing beside
+it (so the lock check had nothing to compare), also ended SIGNOFF OPEN
+(exit 0) with the same 31 of 37 rows and the three faults caught, in 43.1
+minutes (2,584 s) and 4.66 CPU hours (16,766 s).
 
 ## Use
 
