@@ -7,6 +7,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -199,19 +200,24 @@ def main():
 
     # The short-mode energy is read only where a locked row reads it. Its two runs of the final
     # muxes and driver need only the codes, so they run beside the lane, one at a time, on a core
-    # that no other run holds, while the settling run and the lane keep the bench's own core.
+    # that no other run holds, while the settling run and the lane keep the bench's own core; once
+    # the lane has ended, the own core is theirs too.
     modes = not args.no_modes and ctx.corner in sim.figure_corners("lane.energy_short_pj")
+    lane_over = threading.Event()
 
     def mode_runs():
-        with sim.background_runs():
+        with sim.background_runs(until=lane_over):
             return (wake.active_power(sim.subcontext(ctx, "modes_long"), setup.term_code, setup.codes, True),
                     wake.active_power(sim.subcontext(ctx, "modes_short"), setup.term_code, SHORT_CODES, False))
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         mode_powers = pool.submit(mode_runs) if modes else None
-        settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
-        initial = slicedeck.warm_state(settle_nodes, setup.channel)
-        sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
+        try:
+            settle_time, settle_nodes = slicedeck.settling_run(ctx, setup, args.settle_ns)
+            initial = slicedeck.warm_state(settle_nodes, setup.channel)
+            sim.run(slicedeck.deck(ctx, setup, saves(hbts), initial=initial), ctx.rundir, "lane")
+        finally:
+            lane_over.set()
         long_power, short_power = mode_powers.result() if modes else (None, None)
     cpu_settle = run_cpu(ctx.rundir / "settle")
     cpu_lane = run_cpu(ctx.rundir, "lane")

@@ -189,13 +189,14 @@ def _take_spare_core():
 
 
 @contextmanager
-def background_runs():
-    """Runs of this thread always wait for a spare core, leaving the own core to the main runs."""
-    _thread.background = True
+def background_runs(until):
+    """Runs of this thread wait for a spare core, leaving the own core to the main runs, until the
+    event UNTIL is set, when the main runs are over and the own core is theirs too."""
+    _thread.background = until
     try:
         yield
     finally:
-        _thread.background = False
+        _thread.background = None
 
 
 @contextmanager
@@ -204,9 +205,10 @@ def core_slot():
     join_members()
     spare = None
     own = False
+    background = getattr(_thread, "background", None)
     while True:
         with _slot_lock:
-            if not _own["busy"] and not getattr(_thread, "background", False):
+            if not _own["busy"] and (background is None or background.is_set()):
                 _own["busy"] = own = True
                 break
             spare = _take_spare_core()

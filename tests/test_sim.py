@@ -85,7 +85,7 @@ def test_a_background_run_waits_for_a_spare_core(slots):
     started = threading.Event()
 
     def background():
-        with sim.background_runs(), sim.core_slot():
+        with sim.background_runs(until=threading.Event()), sim.core_slot():
             started.set()
 
     thread = threading.Thread(target=background)
@@ -95,6 +95,28 @@ def test_a_background_run_waits_for_a_spare_core(slots):
         assert not started.wait(0.2)
         # a member that ends leaves its core spare
         others.pop().close()
+        assert started.wait(5)
+    finally:
+        thread.join(5)
+        for handle in others:
+            handle.close()
+
+
+def test_a_background_run_takes_the_own_core_once_the_main_runs_are_over(slots):
+    others = [other_member(slots, pid) for pid in (101, 102)]
+    main_over = threading.Event()
+    started = threading.Event()
+
+    def background():
+        with sim.background_runs(until=main_over), sim.core_slot():
+            started.set()
+
+    thread = threading.Thread(target=background)
+    thread.start()
+    try:
+        # no spare core, and the own core idle but kept for the main runs
+        assert not started.wait(0.2)
+        main_over.set()
         assert started.wait(5)
     finally:
         thread.join(5)
@@ -130,4 +152,3 @@ def test_subcontext_is_a_folder_of_its_own(tmp_path):
     assert sub.rundir == tmp_path / "run" / "duty0" and sub.rundir.is_dir()
     assert ctx.rundir == tmp_path / "run"
     assert (sub.corner, sub.vcc, sub.vdd) == (ctx.corner, ctx.vcc, ctx.vdd)
-

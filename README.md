@@ -201,7 +201,8 @@ its import of `intrel.sim` to its exit, and a further run at the same time
 takes a core that no process keeps or waits for one, so that runs side by
 side fill idle cores and never crowd busy ones, by hand and under signoff
 alike. The lane's two short-mode runs at tt run beside the lane's own run,
-one at a time, on spare cores only.
+one at a time, on spare cores, and on the bench's own core once the lane
+has ended.
 
 The package names of the specification are all served: scikit-rf for the
 channel fit, NumPy for the statistical eye.

@@ -112,7 +112,7 @@ The clean-clone run at commit bd15137, with the runs one after another under sig
 
 ## Core slots
 
-Side by side under signoff had crowded the cores: eight benches each started up to five runs at once. One after another had left them empty in the fault phase, where the blocks benches of the post-cursor fault ran two at a time for 17 of its 20 minutes with six cores idle (clean-clone run at commit 6c6a3ec). `sim.core_slot` now shares the machine's cores through lock files in the temporary folder. Every process that imports `intrel.sim` is a member that keeps one core of its own until it exits, as signoff's one bench a core assumes, and makes its main runs there one after another. A further run at the same time takes one of the cores that no member keeps, or waits for one. Every stage runs side by side again, under signoff too. The lane's short-mode runs always wait for such a spare core, so that the settling run and the lane keep the bench's own core.
+Side by side under signoff had crowded the cores: eight benches each started up to five runs at once. One after another had left them empty in the fault phase, where the blocks benches of the post-cursor fault ran two at a time for 17 of its 20 minutes with six cores idle (clean-clone run at commit 6c6a3ec). `sim.core_slot` now shares the machine's cores through lock files in the temporary folder. Every process that imports `intrel.sim` is a member that keeps one core of its own until it exits, as signoff's one bench a core assumes, and makes its main runs there one after another. A further run at the same time takes one of the cores that no member keeps, or waits for one. Every stage runs side by side again, under signoff too. The lane's short-mode runs wait for such a spare core while the settling run and the lane keep the bench's own core, and take the own core once the lane has ended, so that a bench whose lane is over never waits with its own core idle.
 
 A first form of the scheme let each process lock a core file at its first run. In a clean-clone run at commit 957643a, the blocks benches' side runs took every file before the lanes' first runs, so the four lanes ran without one and the machine held 12 to 13 ngspice processes on 8 cores; the run was stopped. Membership now starts when the module is imported, before any run. Eight processes that each started runs right after their import still reached 12 at once, one job long, because the first of them counted fewer members than came a tenth of a second later. With one second between import and the first run, which is less than the benches spend reading their netlists, they never held more than 8 (a synthetic check by hand, an RC deck of about 3 s a run).
 
