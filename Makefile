@@ -10,13 +10,22 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
-.PHONY: setup lane lane-reference blocks logic crossed channels plots unit signoff test corners reviews clean
+.PHONY: setup layout extract lane lane-reference blocks logic crossed channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	$(PYTHON) -m pip install --quiet -e .
 
 RUNS := $(PYTHON) tools/runs.py
+
+# tx_final is drawn by its script; the GDS and its extraction are built, never committed
+layout:
+	$(PYTHON) layout/tx_final.py build/layout/tx_final.gds
+
+# the capacitance-only extraction and the netlist made from it that signoff and the benches simulate
+extract: layout
+	signoff extract signoff/tx_final.toml tx_final -D merged= --to build/extracted/magic
+	$(PYTHON) tools/merge_fingers.py build/extracted/magic/tx_final.spice build/extracted/tx_final.merged.spice
 
 lane:
 	$(RUNS) --summary lane-status-$(CORNER) "lane-$(CORNER)=$(PYTHON) benches/lane.py --corner $(CORNER)"
@@ -50,7 +59,7 @@ plots:
 unit:
 	$(RUNS) --summary unit-status "unit=$(PYTHON) -m pytest -q tests"
 
-signoff:
+signoff: extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -4,8 +4,6 @@
 * input terminations
 xrt1 clk5_p vcc gnd rppd w=10u l=1.65u ; 50 ohm, 10 um carries the 8 mA of a low input
 xrt2 clk5_n vcc gnd rppd w=10u l=1.65u
-xcw1 clk5_p gnd cparasitic c=10f
-xcw2 clk5_n gnd cparasitic c=10f
 
 * cascode bias, one vbe and 50 mV below vcc
 * the 50 mV keeps the cascode internal vbc under 0.3 V while the pair inputs cross
@@ -23,8 +21,6 @@ xinput_r2 vcc buffer_n gnd rppd w=2u l=0.8u
 xinput_m1 input_tail nbl_clk gnd gnd sg13_lv_nmos w=8u l=0.5u m=10 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.12 mA
 xcs1 buffer_p gnd cap_cmim w=4.1u l=4.1u ; 25 fF slows the edge so the dac range covers 5 % duty
 xcs2 buffer_n gnd cap_cmim w=4.1u l=4.1u
-xcw3 buffer_p gnd cparasitic c=5f
-xcw4 buffer_n gnd cparasitic c=5f
 
 * dcc offset dac
 * Each bit steers its cell between the two loads. Fixed units, two on dac_p and
@@ -80,8 +76,6 @@ xck5o_q3 ck5o_top cascode ck5o_tail gnd npn13G2 nx=2 ; two emitters for vbc
 xck5o_r1 vcc ck5o_p gnd rppd w=2u l=0.9u ; 150 ohm, 2 um wide for electromigration margin
 xck5o_r2 vcc ck5o_n gnd rppd w=2u l=0.9u
 xck5o_m1 ck5o_tail nbl_clk gnd gnd sg13_lv_nmos w=8u l=0.5u m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.34 mA
-xcw5 ck5o_p gnd cparasitic c=10f
-xcw6 ck5o_n gnd cparasitic c=10f
 
 * internal clock driver
 xclock_q1 clock_n buffer_p clock_top gnd npn13G2 nx=3 ; three emitters for vbc
@@ -90,8 +84,6 @@ xclock_q3 clock_top cascode clock_tail gnd npn13G2 nx=2 ; two emitters for vbc
 xclock_r1 vcc clock_p gnd rppd w=2u l=0.9u ; 150 ohm, 2 um wide for electromigration margin
 xclock_r2 vcc clock_n gnd rppd w=2u l=0.9u
 xclock_m1 clock_tail nbl_clk gnd gnd sg13_lv_nmos w=8u l=0.5u m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.34 mA
-xcw7 clock_p gnd cparasitic c=20f
-xcw8 clock_n gnd cparasitic c=20f
 
 * mux select followers, one per segment
 * pre and post run from the tap line, so they stop with their segments in short mode and idle
@@ -118,12 +110,6 @@ xselect_post_m3 select_post_sink_p nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=4 
 xselect_post_m4 select_post_sink_n nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xselect_post_r1 select_post_sink_p gnd gnd rhigh w=0.5u l=8u ; about 26 kohm, keeps the follower conducting while the line is off so that the tap mux tail stays under 1.32 V
 xselect_post_r2 select_post_sink_n gnd gnd rhigh w=0.5u l=8u
-xcw9 select_pre_p gnd cparasitic c=5f
-xcw10 select_pre_n gnd cparasitic c=5f
-xcw11 select_main_p gnd cparasitic c=5f
-xcw12 select_main_n gnd cparasitic c=5f
-xcw13 select_post_p gnd cparasitic c=5f
-xcw14 select_post_n gnd cparasitic c=5f
 
 * latch clock followers, three latches each
 * even
@@ -141,18 +127,10 @@ xfollow_late_q1 vcc clock_p latch_clock_late_p gnd npn13G2 nx=1 ; base load on t
 xfollow_late_q2 vcc clock_n latch_clock_late_n gnd npn13G2 nx=1
 xfollow_late_m1 latch_clock_late_p nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.42 mA, slew into three latch clock bases
 xfollow_late_m2 latch_clock_late_n nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcw15 latch_clock_even_p gnd cparasitic c=10f
-xcw16 latch_clock_even_n gnd cparasitic c=10f
-xcw17 latch_clock_odd_p gnd cparasitic c=10f
-xcw18 latch_clock_odd_n gnd cparasitic c=10f
-xcw19 latch_clock_late_p gnd cparasitic c=10f
-xcw20 latch_clock_late_n gnd cparasitic c=10f
 
 * even chain
 * The first flip-flop closes on the falling clock edge, about 100 ps after the
 * rising ck5o edge that launches e and o, to centre the sample in the data.
-xcw21 e_p gnd cparasitic c=5f
-xcw22 e_n gnd cparasitic c=5f
 * even master
 xlatch_e1_q1 even_master_n e_p latch_e1_sample gnd npn13G2 nx=2 ; two emitters halve the collector drop that adds to vbc
 xlatch_e1_q2 even_master_p e_n latch_e1_sample gnd npn13G2 nx=2
@@ -197,16 +175,8 @@ xlatch_e4_r1 vcc even3_p gnd rppd w=1u l=0.85u ; 290 ohm, 195 mV of swing
 xlatch_e4_r2 vcc even3_n gnd rppd w=1u l=0.85u
 xlatch_e4_m1 latch_e4_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 0.67 mA
 xlatch_e4_r3 latch_e4_tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle latch's internal nodes defined
-xcw23 even1_p gnd cparasitic c=5f
-xcw24 even1_n gnd cparasitic c=5f
-xcw25 even2_p gnd cparasitic c=5f
-xcw26 even2_n gnd cparasitic c=5f
-xcw27 even3_p gnd cparasitic c=5f
-xcw28 even3_n gnd cparasitic c=5f
 
 * odd chain
-xcw29 o_p gnd cparasitic c=5f
-xcw30 o_n gnd cparasitic c=5f
 * odd master
 xlatch_o1_q1 odd_master_n o_p latch_o1_sample gnd npn13G2 nx=2 ; two emitters halve the collector drop that adds to vbc
 xlatch_o1_q2 odd_master_p o_n latch_o1_sample gnd npn13G2 nx=2
@@ -262,12 +232,6 @@ xlatch_o5_r1 vcc odd4_p gnd rppd w=1u l=0.85u ; 290 ohm, 195 mV of swing
 xlatch_o5_r2 vcc odd4_n gnd rppd w=1u l=0.85u
 xlatch_o5_m1 latch_o5_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 0.67 mA
 xlatch_o5_r3 latch_o5_tail gnd gnd rhigh w=0.5u l=40u ; about 100 kohm, keeps an idle latch's internal nodes defined
-xcw31 odd2_p gnd cparasitic c=5f
-xcw32 odd2_n gnd cparasitic c=5f
-xcw33 odd3_p gnd cparasitic c=5f
-xcw34 odd3_n gnd cparasitic c=5f
-xcw35 odd4_p gnd cparasitic c=5f
-xcw36 odd4_n gnd cparasitic c=5f
 
 * final muxes
 * Each mux input moves on the clock edge that deselects it. pre sends even1
@@ -305,10 +269,4 @@ xmux_post_r1 vcc post_p gnd rppd w=2u l=0.54u ; 105 ohm, 190 mV at the tail curr
 xmux_post_r2 vcc post_n gnd rppd w=2u l=0.54u
 xmux_post_m1 mux_post_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.79 mA for the 25 ps edge into the predriver pair
 xmux_post_r3 mux_post_tail gnd gnd rhigh w=0.5u l=8u ; about 26 kohm, the idle tail current that keeps the tail unit under 1.32 V
-xcw37 pre_p gnd cparasitic c=5f
-xcw38 pre_n gnd cparasitic c=5f
-xcw39 main_p gnd cparasitic c=5f
-xcw40 main_n gnd cparasitic c=5f
-xcw41 post_p gnd cparasitic c=5f
-xcw42 post_n gnd cparasitic c=5f
 .ends tx_final

@@ -83,8 +83,24 @@ def corner_header(name):
     return "\n".join(lines) + "\n", corner
 
 
+def drawn_cells():
+    """Cells that signoff/intrel.toml gives a layout, with the extracted netlist that signoff simulates."""
+    with open(ROOT / "signoff" / "intrel.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return {cell["name"]: ROOT / cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+            for cell in config.get("cell", []) if cell.get("layout")}
+
+
 def cell_netlist(names):
-    return "".join((CELLS / f"{name}.spice").read_text() + "\n" for name in names)
+    """The cells as signoff simulates them: drawn cells from their extraction, the rest as schematics."""
+    drawn = drawn_cells()
+    texts = []
+    for name in names:
+        path = drawn.get(name, CELLS / f"{name}.spice")
+        if not path.exists():
+            raise SimulationError(f"{path} is missing: make extract")
+        texts.append(path.read_text() + "\n")
+    return "".join(texts)
 
 
 class Context:

@@ -25,11 +25,15 @@ LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (
 GRID = 0.005
 STUB = 0.3          # metal2 stub width
 TRACK = 0.4         # metal3 track width
-PITCH = 1.0         # metal3 track pitch
+PITCH = 1.4         # metal3 track pitch; the wider gap cuts the coupling within pairs
 POWER = {"vcc": 1.2, "gnd": 1.2, "vdd": 0.8}
 STUB_SPACE = 0.8    # closest stubs of different nets, centre to centre
 STRIP = 0.6         # substrate-tap strip height
-LANE = 7.7          # resistors that lie above a row's devices
+LANE = 10.4         # resistors that lie above a row's devices
+RHIGH_LANE = 18.5   # latch bleeder and loads in the lane, clear of the stubs below
+LOAD_LANE = 10.9
+MUX_BLEED_LANE = 12.2
+MUX_LOAD_LANE = 53.1
 
 
 def snap(value):
@@ -379,16 +383,16 @@ def latch(name, inputs, outputs, clocks, line, gap=0.6):
     clock_sample, clock_hold = clocks
     sample, hold, tail = f"latch_{name}_sample", f"latch_{name}_hold", f"latch_{name}_tail"
     return [
-        lane(gap + 14.5, resistor, "rhigh", 0.5, 40, tail, "gnd"),
-        seq(resistor, "rppd", 1, 0.85, "vcc", out_p, gap=gap),
-        seq(npn, 2, out_n, in_p, sample),
-        seq(npn, 2, out_n, out_p, hold),
-        seq(npn, 1, sample, clock_sample, tail),
-        seq(mos, "nmos", 48, 0.5, 12, tail, line, "gnd", "gnd"),
+        lane(gap - 0.6 + RHIGH_LANE, resistor, "rhigh", 0.5, 40, tail, "gnd"),
+        lane(gap - 0.6 + LOAD_LANE, resistor, "rppd", 1, 0.85, "vcc", out_p),
+        lane(gap - 0.6 + LOAD_LANE + 3.2, resistor, "rppd", 1, 0.85, "vcc", out_n),
+        seq(npn, 1, sample, clock_sample, tail, gap=gap),
+        seq(mos, "nmos", 48, 0.5, 6, tail, line, "gnd", "gnd"),
         seq(npn, 1, hold, clock_hold, tail),
-        seq(npn, 2, out_p, out_n, hold),
+        seq(npn, 2, out_n, in_p, sample),
         seq(npn, 2, out_p, in_n, sample),
-        seq(resistor, "rppd", 1, 0.85, "vcc", out_n),
+        seq(npn, 2, out_n, out_p, hold),
+        seq(npn, 2, out_p, out_n, hold),
     ]
 
 
@@ -397,16 +401,16 @@ def mux(name, left, right, select, line, gap=0.6):
     out_p, out_n = f"{name}_p", f"{name}_n"
     left_e, right_e, tail = f"mux_{name}_left", f"mux_{name}_right", f"mux_{name}_tail"
     return [
-        seq(resistor, "rppd", 2, 0.54, "vcc", out_p, gap=gap),
+        lane(gap + MUX_BLEED_LANE, resistor, "rhigh", 0.5, 8, tail, "gnd"),
+        lane(gap + MUX_LOAD_LANE, resistor, "rppd", 2, 0.54, "vcc", out_p),
+        lane(gap + MUX_LOAD_LANE + 3.0, resistor, "rppd", 2, 0.54, "vcc", out_n),
+        seq(npn, 2, left_e, f"{select}_p", tail, gap=gap),
+        seq(mos, "nmos", 128, 0.5, 16, tail, line, "gnd", "gnd"),
+        seq(npn, 2, right_e, f"{select}_n", tail),
         seq(npn, 3, out_n, f"{left}_p", left_e),
         seq(npn, 3, out_p, f"{left}_n", left_e),
-        seq(npn, 2, left_e, f"{select}_p", tail),
-        seq(mos, "nmos", 128, 0.5, 32, tail, line, "gnd", "gnd"),
-        seq(npn, 2, right_e, f"{select}_n", tail),
         seq(npn, 3, out_n, f"{right}_p", right_e),
         seq(npn, 3, out_p, f"{right}_n", right_e),
-        seq(resistor, "rppd", 2, 0.54, "vcc", out_n),
-        seq(resistor, "rhigh", 0.5, 8, tail, "gnd"),
     ]
 
 
@@ -417,33 +421,37 @@ def amplifier(name, inputs, outputs, nx, load, tail_units, gap=0.6):
         seq(resistor, "rppd", 2, load, "vcc", outputs[0], gap=gap),
         seq(npn, nx, outputs[1], inputs[0], top),
         seq(npn, 2, top, "cascode", tail),
-        seq(mos, "nmos", 8 * tail_units, 0.5, 2 * tail_units, tail, "nbl_clk", "gnd", "gnd"),
+        seq(mos, "nmos", 8 * tail_units, 0.5, tail_units, tail, "nbl_clk", "gnd", "gnd"),
         seq(npn, nx, outputs[0], inputs[1], top),
         seq(resistor, "rppd", 2, load, "vcc", outputs[1]),
     ]
 
 
-def follower(name, base, out, sink, gap=0.6):
-    """Emitter followers off the clock bus, with HV sinks on nbh_clk."""
+def follower_pair(out, gap=0.6):
+    """Emitter followers off the clock bus, next to the clock driver to keep the bus short."""
     return [
-        seq(npn, 1, "vcc", f"{base}_p", f"{out}_p", gap=gap),
-        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_p", sink, "gnd", "gnd"),
-        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_n", sink, "gnd", "gnd"),
-        seq(npn, 1, "vcc", f"{base}_n", f"{out}_n"),
+        seq(npn, 1, "vcc", "clock_p", f"{out}_p", gap=gap),
+        seq(npn, 1, "vcc", "clock_n", f"{out}_n"),
     ]
 
 
-def tap_follower(name, gap=0.6):
-    """Select follower of a tap segment: HV cascode, LV sink on the tap line, bleeder."""
+def sinks(out, gap=0.6):
+    """HV sinks of a follower pair on nbh_clk."""
+    return [
+        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_p", "nbh_clk", "gnd", "gnd", gap=gap),
+        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_n", "nbh_clk", "gnd", "gnd"),
+    ]
+
+
+def tap_sinks(name, gap=0.6):
+    """Sinks of a tap segment's select followers: HV cascode, LV sink on the tap line, bleeder."""
     out, sink = f"select_{name}", f"select_{name}_sink"
     return [
         seq(resistor, "rhigh", 0.5, 8, f"{sink}_p", "gnd", gap=gap),
-        seq(mos, "nmos", 32, 0.5, 8, f"{sink}_p", "nbl_tap", "gnd", "gnd"),
-        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_p", "cascode", f"{sink}_p", "gnd"),
-        seq(npn, 1, "vcc", "clock_p", f"{out}_p"),
-        seq(npn, 1, "vcc", "clock_n", f"{out}_n"),
-        seq(mos, "nmosHV", 16, 0.5, 4, f"{out}_n", "cascode", f"{sink}_n", "gnd"),
-        seq(mos, "nmos", 32, 0.5, 8, f"{sink}_n", "nbl_tap", "gnd", "gnd"),
+        seq(mos, "nmos", 32, 0.5, 4, f"{sink}_p", "nbl_tap", "gnd", "gnd"),
+        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_p", "cascode", f"{sink}_p", "gnd"),
+        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_n", "cascode", f"{sink}_n", "gnd"),
+        seq(mos, "nmos", 32, 0.5, 4, f"{sink}_n", "nbl_tap", "gnd", "gnd"),
         seq(resistor, "rhigh", 0.5, 8, f"{sink}_n", "gnd"),
     ]
 
@@ -482,8 +490,8 @@ def rows():
         seq(resistor, "rppd", 1, 0.7, "cascode_top", "cascode"),
         seq(mos, "nmosHV", 8, 0.5, 2, "cascode", "nbh_clk", "gnd", "gnd"),
         *amplifier("input", ("clk5_p", "clk5_n"), ("buffer_p", "buffer_n"), 4, 0.8, 10, gap=1.0),
-        seq(mos, "nmosHV", 16, 0.5, 4, "buffer_n", "cascode", "dac_n", "gnd", gap=1.0),
-        seq(mos, "nmosHV", 16, 0.5, 4, "buffer_p", "cascode", "dac_p", "gnd"),
+        seq(mos, "nmosHV", 16, 0.5, 2, "buffer_n", "cascode", "dac_n", "gnd", gap=1.0),
+        seq(mos, "nmosHV", 16, 0.5, 2, "buffer_p", "cascode", "dac_p", "gnd"),
         *amplifier("ck5o", ("buffer_p", "buffer_n"), ("ck5o_p", "ck5o_n"), 3, 0.9, 12, gap=1.0),
     ], [
         "vcc", "clk5_p", "clk5_n", ("cascode_top", "input_top", "ck5o_top"), ("input_tail", "ck5o_tail"),
@@ -491,13 +499,19 @@ def rows():
     ])
 
     clock_row = Row("clock", [
-        *amplifier("clock", ("buffer_p", "buffer_n"), ("clock_p", "clock_n"), 3, 0.9, 12, gap=0.0),
-        *tap_follower("pre", gap=1.0),
-        *follower("even", "clock", "latch_clock_even", "nbh_clk", gap=1.0),
-        *follower("main", "clock", "select_main", "nbh_clk", gap=1.0),
-        *follower("odd", "clock", "latch_clock_odd", "nbh_clk", gap=1.0),
-        *follower("late", "clock", "latch_clock_late", "nbh_clk", gap=1.0),
-        *tap_follower("post", gap=1.0),
+        *tap_sinks("pre", gap=0.0),
+        *sinks("latch_clock_even", gap=1.0),
+        *sinks("latch_clock_odd", gap=1.0),
+        *follower_pair("select_pre", gap=1.0),
+        *follower_pair("latch_clock_even"),
+        *follower_pair("latch_clock_odd"),
+        *amplifier("clock", ("buffer_p", "buffer_n"), ("clock_p", "clock_n"), 3, 0.9, 12, gap=1.0),
+        *follower_pair("select_main", gap=1.0),
+        *follower_pair("latch_clock_late"),
+        *follower_pair("select_post"),
+        *sinks("select_main", gap=1.0),
+        *sinks("latch_clock_late", gap=1.0),
+        *tap_sinks("post", gap=1.0),
     ], [
         "vcc", ("clock_top", "select_pre_sink_p", "select_post_sink_p"),
         ("clock_tail", "select_pre_sink_n", "select_post_sink_n"),
@@ -523,7 +537,7 @@ def rows():
     ])
 
     mux_row = Row("mux", [
-        *mux("pre", "even1", "odd2", "select_pre", "nbl_tap", gap=0.0),
+        *mux("pre", "even1", "odd2", "select_pre", "nbl_tap", gap=60.0),
         *mux("main", "odd3", "even2", "select_main", "nbl_dp", gap=2.0),
         *mux("post", "even3", "odd4", "select_post", "nbl_tap", gap=2.0),
     ], [
@@ -559,22 +573,22 @@ PORTS = [
 
 # metal4 trunk x of each net that reaches more than one channel
 TRUNKS = {
-    "gnd": [-6.0, 362.0], "vcc": [-3.0, 365.0],
-    "nbh_clk": 36.0, "buffer_p": 42.0, "buffer_n": 56.0, "nbl_clk": 62.0, "select_pre_n": 70.0,
-    "even1_p": 75.0, "even1_n": 78.0, "odd2_p": 86.0, "select_pre_p": 90.0, "odd2_n": 97.0,
-    "cascode": 100.0, "dac_n": 106.0, "dac_p": 113.5, "odd3_p": 125.0, "odd3_n": 134.0,
-    "latch_clock_even_p": 138.0, "nbl_dp": 150.0, "latch_clock_even_n": 154.0,
-    "select_main_p": 166.0, "select_main_n": 183.0, "even2_p": 195.0, "latch_clock_odd_p": 199.5,
-    "even2_n": 206.0, "latch_clock_odd_n": 211.0, "latch_clock_late_p": 226.0, "even3_p": 236.0,
-    "latch_clock_late_n": 240.0, "even3_n": 245.0, "nbl_tap": 248.0, "select_post_p": 275.0,
-    "select_post_n": 292.0, "odd4_p": 307.0, "odd4_n": 318.0,
+    "gnd": [-6.0, 306.0], "vcc": [-3.0, 309.0],
+    "nbh_clk": 36.0, "cascode": 42.0, "latch_clock_even_p": 50.0, "latch_clock_even_n": 56.0,
+    "latch_clock_odd_p": 64.0, "select_pre_p": 67.0, "latch_clock_odd_n": 72.0, "select_pre_n": 86.0,
+    "dac_n": 95.7, "even1_p": 104.6, "nbl_clk": 110.0, "even1_n": 115.6, "buffer_p": 121.0,
+    "dac_p": 126.0, "odd2_p": 130.0, "odd2_n": 137.6, "nbl_dp": 143.0, "buffer_n": 150.0,
+    "select_main_p": 156.0, "select_main_n": 177.0, "latch_clock_late_n": 183.0, "odd3_p": 188.0,
+    "odd3_n": 196.8, "latch_clock_late_p": 200.7, "even2_p": 207.8, "nbl_tap": 213.0,
+    "even2_n": 218.8, "select_post_p": 229.3, "even3_p": 245.0, "even3_n": 250.0,
+    "select_post_n": 256.0, "odd4_p": 289.0, "odd4_n": 298.0,
 }
 
 # x, size, top plate, bottom plate, and the row over whose channel each sits
 CAPS = [
     (2.0, 4.1, "buffer_p", "gnd", "input"),
     (14.0, 4.1, "buffer_n", "gnd", "input"),
-    (252.2, 10.0, "cascode", "gnd", "input"),
+    (-30.0, 10.0, "cascode", "gnd", "input"),
 ]
 
 

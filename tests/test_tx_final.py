@@ -41,7 +41,8 @@ def test_cell_is_flat_with_the_bench_ports():
     assert ports == ["gnd" if p == "0" else p for p in PORTS.lower().split()]
     assert "{" not in text
     masters = {netlist.instance_words(line)[2] for line in body if line.lower().startswith("x")}
-    assert masters == KIT | {"cparasitic"}
+    # drawn, so its wire loads come from the extraction and the schematic holds only kit devices
+    assert masters == KIT
 
 
 def test_nodeset_takes_the_first_point_of_free_nodes():
