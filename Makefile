@@ -59,8 +59,15 @@ plots:
 unit:
 	$(RUNS) --summary unit-status "unit=$(PYTHON) -m pytest -q tests"
 
+# the smaller configurations run beside intrel's, whose lanes leave cores free, and print when done
 signoff: extract
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=(); logs=(); \
+	for config in $(filter-out signoff/intrel.toml,$(CONFIGS)); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 & pids+=($$!); logs+=($$log); \
+	done; \
+	signoff run signoff/intrel.toml || status=1; \
+	for i in "$${!pids[@]}"; do wait $${pids[$$i]} || status=1; cat $${logs[$$i]}; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff

@@ -54,8 +54,9 @@ def pick(sections, prefix):
 
 
 def loads(predrv=PREDRV_CIN, ck5o=CK5O_LOAD_CIN):
+    """Load capacitors a side; PREDRV None keeps the bench's real predrivers on the mux outputs."""
     lines = ["* loads a side, input capacitance and wire"]
-    for segment in SEGMENTS:
+    for segment in SEGMENTS if predrv is not None else ():
         for side in "pn":
             lines.append(f"cload_{segment}{side} {segment}_{side} 0 {predrv + WIRES[segment]:.4g}")
     for side in "pn":
@@ -63,12 +64,15 @@ def loads(predrv=PREDRV_CIN, ck5o=CK5O_LOAD_CIN):
     return "\n".join(lines)
 
 
-def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=()):
+def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), predrivers=False):
     sections, control = bench_sections(ctx, code, stop, even, odd, first_edge, save)
+    replaced = REPLACED[:1] if predrivers else REPLACED
     for prefix in REPLACED:
         pick(sections, prefix)
-    kept = [line for label, lines in sections if not label.startswith(REPLACED) for line in lines]
-    return "\n".join(["tx_final alone testbench", ctx.header, ctx.netlist, *kept, loads(), control])
+    kept = [line for label, lines in sections if not label.startswith(replaced) for line in lines]
+    load = loads(predrv=None) if predrivers else loads()
+    title = "tx_final into predrivers testbench" if predrivers else "tx_final alone testbench"
+    return "\n".join([title, ctx.header, ctx.netlist, *kept, load, control])
 
 
 # figures
@@ -134,18 +138,18 @@ SIGNALS = ["ck5o_p", "ck5o_n", "clk5_p", "clk5_n", "ck_srcp", "ck_srcn", "i(vcc)
 ]
 
 
-def duty_run(ctx, code):
-    data = simulate(ctx, f"duty{code}", deck(ctx, code, DUTY_STOP, save=SIGNALS))
+def duty_run(ctx, code, predrivers=False):
+    data = simulate(ctx, f"duty{code}", deck(ctx, code, DUTY_STOP, save=SIGNALS, predrivers=predrivers))
     time = data["time"]
     select = voltage(data, "x1.select_main_p") - voltage(data, "x1.select_main_n")
     ck5o = voltage(data, "ck5o_p") - voltage(data, "ck5o_n")
     return duty(time, select, SETTLE), duty(time, ck5o, SETTLE), ck5o_phase(time, ck5o, SETTLE)
 
 
-def data_run(ctx, delay, even, odd, phase):
+def data_run(ctx, delay, even, odd, phase, predrivers=False):
     first_edge = phase + delay * 1e-12
     stop = first_edge + (BITS + 1) * PERIOD
-    data = simulate(ctx, f"data{delay}", deck(ctx, 32, stop, even, odd, first_edge, SIGNALS))
+    data = simulate(ctx, f"data{delay}", deck(ctx, 32, stop, even, odd, first_edge, SIGNALS, predrivers))
     time = data["time"]
 
     waves = {s: voltage(data, f"{s}_p") - voltage(data, f"{s}_n") for s in SEGMENTS}
@@ -173,26 +177,30 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rundir", default=str(sim.ROOT / "build" / "run" / "final"))
+    parser.add_argument("--predrivers", action="store_true",
+                        help="the real predrivers on the mux outputs, and only the code-32 and data runs")
     args = parser.parse_args()
-    ctx = sim.Context(args.corner, args.rundir, cells=["tx_final"])
+    predrivers = args.predrivers
+    ctx = sim.Context(args.corner, args.rundir, cells=["tx_final", "predrv"] if predrivers else ["tx_final"])
 
     figures = {}
-    codes = (32, 0, 63)
-    runs = sim.side_by_side([lambda c=c: duty_run(sim.subcontext(ctx, f"duty{c}"), c) for c in codes])
+    codes = (32,) if predrivers else (32, 0, 63)
+    runs = sim.side_by_side([lambda c=c: duty_run(sim.subcontext(ctx, f"duty{c}"), c, predrivers) for c in codes])
     duties = {c: run[0] for c, run in zip(codes, runs)}
     _, ck5o_duty, phase = runs[0]
     figures["ck5o_duty_pct"] = ck5o_duty
     figures["ck5o_phase_ps"] = phase * 1e12
     figures["duty_pct"] = duties[32]
-    figures["duty_code0_pct"] = duties[0]
-    figures["duty_code63_pct"] = duties[63]
-    figures["duty_min_pct"] = min(duties[0], duties[63])
-    figures["duty_max_pct"] = max(duties[0], duties[63])
+    if not predrivers:
+        figures["duty_code0_pct"] = duties[0]
+        figures["duty_code63_pct"] = duties[63]
+        figures["duty_min_pct"] = min(duties[0], duties[63])
+        figures["duty_max_pct"] = max(duties[0], duties[63])
 
     rng = np.random.default_rng(SEED)
     patterns = [(rng.integers(0, 2, BITS), rng.integers(0, 2, BITS)) for _ in DELAYS_PS]
     runs = sim.side_by_side([
-        lambda d=d, p=p: data_run(sim.subcontext(ctx, f"data{d}"), d, p[0], p[1], phase)
+        lambda d=d, p=p: data_run(sim.subcontext(ctx, f"data{d}"), d, p[0], p[1], phase, predrivers)
         for d, p in zip(DELAYS_PS, patterns)
     ])
     edges = {s: np.concatenate([run[3][s] for run in runs]) for s in SEGMENTS}

@@ -243,9 +243,9 @@ xmux_pre_q3 pre_n odd2_p mux_pre_right gnd npn13G2 nx=3
 xmux_pre_q4 pre_p odd2_n mux_pre_right gnd npn13G2 nx=3
 xmux_pre_q5 mux_pre_left select_pre_p mux_pre_tail gnd npn13G2 nx=2
 xmux_pre_q6 mux_pre_right select_pre_n mux_pre_tail gnd npn13G2 nx=2
-xmux_pre_r1 vcc pre_p gnd rppd w=2u l=0.54u ; 105 ohm, 190 mV at the tail current, which the predriver pair still switches fully
-xmux_pre_r2 vcc pre_n gnd rppd w=2u l=0.54u
-xmux_pre_m1 mux_pre_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.79 mA for the 25 ps edge into the predriver pair
+xmux_pre_r1 vcc pre_p gnd rppd w=2.5u l=0.54u ; 84 ohm, 190 mV at the tail current, which the predriver pair still switches fully
+xmux_pre_r2 vcc pre_n gnd rppd w=2.5u l=0.54u
+xmux_pre_m1 mux_pre_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=20 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2.24 mA, so the 84 ohm load keeps the edge into the predriver's Miller capacitance inside 25 ps
 xmux_pre_r3 mux_pre_tail gnd gnd rhigh w=0.5u l=8u ; about 26 kohm, the idle tail current that keeps the tail unit under 1.32 V
 * main mux
 xmux_main_q1 main_n odd3_p mux_main_left gnd npn13G2 nx=3 ; three emitters keep the collector drop out of vbc
@@ -254,9 +254,9 @@ xmux_main_q3 main_n even2_p mux_main_right gnd npn13G2 nx=3
 xmux_main_q4 main_p even2_n mux_main_right gnd npn13G2 nx=3
 xmux_main_q5 mux_main_left select_main_p mux_main_tail gnd npn13G2 nx=2
 xmux_main_q6 mux_main_right select_main_n mux_main_tail gnd npn13G2 nx=2
-xmux_main_r1 vcc main_p gnd rppd w=2u l=0.54u ; 105 ohm, 190 mV at the tail current, which the predriver pair still switches fully
-xmux_main_r2 vcc main_n gnd rppd w=2u l=0.54u
-xmux_main_m1 mux_main_tail nbl_dp gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.79 mA for the 25 ps edge into the predriver pair
+xmux_main_r1 vcc main_p gnd rppd w=2.5u l=0.54u ; 84 ohm, 190 mV at the tail current, which the predriver pair still switches fully
+xmux_main_r2 vcc main_n gnd rppd w=2.5u l=0.54u
+xmux_main_m1 mux_main_tail nbl_dp gnd gnd sg13_lv_nmos w=8u l=0.5u m=20 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2.24 mA, so the 84 ohm load keeps the edge into the predriver's Miller capacitance inside 25 ps
 xmux_main_r3 mux_main_tail gnd gnd rhigh w=0.5u l=8u ; about 26 kohm, the idle tail current that keeps the tail unit under 1.32 V
 * post mux
 xmux_post_q1 post_n even3_p mux_post_left gnd npn13G2 nx=3 ; three emitters keep the collector drop out of vbc
@@ -265,8 +265,8 @@ xmux_post_q3 post_n odd4_p mux_post_right gnd npn13G2 nx=3
 xmux_post_q4 post_p odd4_n mux_post_right gnd npn13G2 nx=3
 xmux_post_q5 mux_post_left select_post_p mux_post_tail gnd npn13G2 nx=2
 xmux_post_q6 mux_post_right select_post_n mux_post_tail gnd npn13G2 nx=2
-xmux_post_r1 vcc post_p gnd rppd w=2u l=0.54u ; 105 ohm, 190 mV at the tail current, which the predriver pair still switches fully
-xmux_post_r2 vcc post_n gnd rppd w=2u l=0.54u
-xmux_post_m1 mux_post_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.79 mA for the 25 ps edge into the predriver pair
+xmux_post_r1 vcc post_p gnd rppd w=2.5u l=0.54u ; 84 ohm, 190 mV at the tail current, which the predriver pair still switches fully
+xmux_post_r2 vcc post_n gnd rppd w=2.5u l=0.54u
+xmux_post_m1 mux_post_tail nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=20 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2.24 mA, so the 84 ohm load keeps the edge into the predriver's Miller capacitance inside 25 ps
 xmux_post_r3 mux_post_tail gnd gnd rhigh w=0.5u l=8u ; about 26 kohm, the idle tail current that keeps the tail unit under 1.32 V
 .ends tx_final

@@ -33,7 +33,7 @@ LANE = 10.4         # resistors that lie above a row's devices
 RHIGH_LANE = 18.5   # latch bleeder and loads in the lane, clear of the stubs below
 LOAD_LANE = 10.9
 MUX_BLEED_LANE = 12.2
-MUX_LOAD_LANE = 53.1
+MUX_LOAD_LANE = 56.6
 
 
 def snap(value):
@@ -402,10 +402,10 @@ def mux(name, left, right, select, line, gap=0.6):
     left_e, right_e, tail = f"mux_{name}_left", f"mux_{name}_right", f"mux_{name}_tail"
     return [
         lane(gap + MUX_BLEED_LANE, resistor, "rhigh", 0.5, 8, tail, "gnd"),
-        lane(gap + MUX_LOAD_LANE, resistor, "rppd", 2, 0.54, "vcc", out_p),
-        lane(gap + MUX_LOAD_LANE + 3.0, resistor, "rppd", 2, 0.54, "vcc", out_n),
+        lane(gap + MUX_LOAD_LANE, resistor, "rppd", 2.5, 0.54, "vcc", out_p),
+        lane(gap + MUX_LOAD_LANE + 3.0, resistor, "rppd", 2.5, 0.54, "vcc", out_n),
         seq(npn, 2, left_e, f"{select}_p", tail, gap=gap),
-        seq(mos, "nmos", 128, 0.5, 16, tail, line, "gnd", "gnd"),
+        seq(mos, "nmos", 160, 0.5, 20, tail, line, "gnd", "gnd"),
         seq(npn, 2, right_e, f"{select}_n", tail),
         seq(npn, 3, out_n, f"{left}_p", left_e),
         seq(npn, 3, out_p, f"{left}_n", left_e),
@@ -573,15 +573,15 @@ PORTS = [
 
 # metal4 trunk x of each net that reaches more than one channel
 TRUNKS = {
-    "gnd": [-6.0, 306.0], "vcc": [-3.0, 309.0],
+    "gnd": [-6.0, 317.0], "vcc": [-3.0, 320.0],
     "nbh_clk": 36.0, "cascode": 42.0, "latch_clock_even_p": 50.0, "latch_clock_even_n": 56.0,
-    "latch_clock_odd_p": 64.0, "select_pre_p": 67.0, "latch_clock_odd_n": 72.0, "select_pre_n": 86.0,
+    "latch_clock_odd_p": 64.0, "select_pre_p": 67.0, "latch_clock_odd_n": 72.0, "select_pre_n": 90.6,
     "dac_n": 95.7, "even1_p": 104.6, "nbl_clk": 110.0, "even1_n": 115.6, "buffer_p": 121.0,
     "dac_p": 126.0, "odd2_p": 130.0, "odd2_n": 137.6, "nbl_dp": 143.0, "buffer_n": 150.0,
-    "select_main_p": 156.0, "select_main_n": 177.0, "latch_clock_late_n": 183.0, "odd3_p": 188.0,
-    "odd3_n": 196.8, "latch_clock_late_p": 200.7, "even2_p": 207.8, "nbl_tap": 213.0,
-    "even2_n": 218.8, "select_post_p": 229.3, "even3_p": 245.0, "even3_n": 250.0,
-    "select_post_n": 256.0, "odd4_p": 289.0, "odd4_n": 298.0,
+    "select_main_p": 162.0, "select_main_n": 180.5, "latch_clock_late_n": 185.8, "odd3_p": 192.8,
+    "odd3_n": 203.8, "latch_clock_late_p": 200.7, "even2_p": 207.8, "nbl_tap": 213.0,
+    "even2_n": 218.8, "select_post_p": 236.4, "even3_p": 245.0, "even3_n": 250.0,
+    "select_post_n": 266.5, "odd4_p": 295.7, "odd4_n": 303.9,
 }
 
 # x, size, top plate, bottom plate, and the row over whose channel each sits
