@@ -12,12 +12,18 @@ import sys
 
 import numpy as np
 
-from benches import comparators, driver, drvbias, pulse, tx_final
+from benches import comparators, driver, drvbias, final, pulse, tx_final
 from intrel import model, plant, sim, slicedeck
 
 CELLS = slicedeck.CELLS
 DUTY_CODES = (0, 32, 63)
 DUTY_STEP = 2e-12
+
+# data through the final muxes in the middle code's duty run: 20 bits a half-rate input, launched
+# 60 ps after the clock source's edge, about 30 ps after ck5o rises
+MUX_CODE = 32
+MUX_BITS = 20
+MUX_FIRST_EDGE = 60e-12
 
 
 def cpu_seconds():
@@ -27,12 +33,38 @@ def cpu_seconds():
 
 
 def duty(ctx, code):
-    """duty of the buffered clock that dcc_det watches, at one dcc code, from tx_final alone"""
+    """duty of the buffered clock that dcc_det watches, at one dcc code, from tx_final and its predrivers
+
+    The run at the middle code also carries data through the final muxes into the predrivers, and
+    returns their bits and edges with the duty.
+    """
     # a 2 ps step limit moved the duty by at most 0.022 % against 1 ps at tt, in 60 % of the time
-    text = tx_final.deck(ctx, code, 4e-9, save=["ck5o_p", "ck5o_n"], max_step=DUTY_STEP)
-    data = tx_final.simulate(ctx, f"duty{code}", text)
+    save = ["ck5o_p", "ck5o_n"]
+    even = odd = None
+    if code == MUX_CODE:
+        rng = np.random.default_rng(tx_final.SEED)
+        even, odd = rng.integers(0, 2, MUX_BITS), rng.integers(0, 2, MUX_BITS)
+        save += [f"{s}_{side}" for s in tx_final.SEGMENTS for side in "pn"]
+
+    def make(start, code=code):
+        return tx_final.deck(ctx, code, 4e-9, even, odd, MUX_FIRST_EDGE, save=save, max_step=DUTY_STEP,
+                             start=start)
+
+    data = tx_final.simulate_started(ctx, f"duty{code}", make, lambda: make(None, MUX_CODE))
     ck5o = tx_final.voltage(data, "ck5o_p") - tx_final.voltage(data, "ck5o_n")
-    return tx_final.duty(data["time"], ck5o, 1.5e-9)
+    value = tx_final.duty(data["time"], ck5o, 1.5e-9)
+    if code != MUX_CODE:
+        return value, {}
+    misses, _, compared, edges = final.mux_bits(data, even, odd, 1.5e-9)
+    if any(len(e) == 0 for e in edges.values()):
+        raise ValueError("no mux edges to measure in the duty run")
+    return value, {
+        "mux_edge_ps": float(np.mean(edges["main"])) * 1e12,
+        "mux_edge_max_ps": max(float(np.max(e)) for e in edges.values()) * 1e12,
+        "mux_edges": sum(len(e) for e in edges.values()),
+        "final_errors": misses,
+        "final_bits": compared,
+    }
 
 
 def duty_table(measured):
@@ -77,8 +109,10 @@ def training(ctx, checks=True):
         lambda: comparators.comparator_figures(sim.subcontext(ctx, "comparators"), settling=checks),
     ]
     jobs += [lambda code=code: duty(sim.subcontext(ctx, f"duty{code}"), code) for code in DUTY_CODES]
-    ((_,), ohms), figures, *duty_values = sim.side_by_side(jobs)
-    duties = dict(zip(DUTY_CODES, duty_values))
+    ((_,), ohms), figures, *duty_runs = sim.side_by_side(jobs)
+    duties = {code: run[0] for code, run in zip(DUTY_CODES, duty_runs)}
+    for _, mux in duty_runs:
+        figures.update(mux)
     for code, value in duties.items():
         figures[f"duty_code{code}_pct"] = value
 

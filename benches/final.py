@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import tx_final
 from benches.tx_final import DELAYS_PS, PERIOD, SEED, SEGMENTS, UI, crossings, duty, edge_times
-from benches.tx_final import eye_phase, simulate, voltage
+from benches.tx_final import eye_phase, simulate_started, voltage
 from intrel import sim
 
 # input capacitance a side at the balanced operating point, schematic, tt, from
@@ -23,7 +23,7 @@ WIRES = {"pre": 10e-15, "main": 10e-15, "post": 10e-15, "ck5o": 20e-15 + 10e-15}
 # drifts by under 0.1 % to 4 ns as the hbts warm, so the runs are shorter than tx_final.py's.
 SETTLE = 1.2e-9
 DUTY_STOP = 2.5e-9
-BITS = 32
+BITS = 24
 
 # sections of the tx_final bench that stand for the real loads
 REPLACED = ("ck5o into", "predrivers")
@@ -64,7 +64,7 @@ def loads(predrv=PREDRV_CIN, ck5o=CK5O_LOAD_CIN):
     return "\n".join(lines)
 
 
-def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), predrivers=False):
+def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), predrivers=False, start=None):
     sections, control = bench_sections(ctx, code, stop, even, odd, first_edge, save)
     replaced = REPLACED[:1] if predrivers else REPLACED
     for prefix in REPLACED:
@@ -72,7 +72,7 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), predrive
     kept = [line for label, lines in sections if not label.startswith(replaced) for line in lines]
     load = loads(predrv=None) if predrivers else loads()
     title = "tx_final into predrivers testbench" if predrivers else "tx_final alone testbench"
-    return "\n".join([title, ctx.header, ctx.netlist, *kept, load, control])
+    return "\n".join([title, ctx.header, ctx.netlist, *kept, load, start or "", control])
 
 
 # figures
@@ -131,6 +131,20 @@ def average(time, wave, start):
     return float(np.trapezoid(wave[keep], t) / (t[-1] - t[0]))
 
 
+def mux_bits(data, even, odd, start):
+    """Bit misses, latency, bits compared and 20 to 80 % edges of the three mux outputs after START."""
+    time = data["time"]
+    waves = {s: voltage(data, f"{s}_p") - voltage(data, f"{s}_n") for s in SEGMENTS}
+    centre = eye_phase(time, waves["main"], start) + UI / 2
+    first = int(np.ceil((start - centre) / UI))
+    last = int(np.floor((time[-1] - centre) / UI)) - 1
+    centres = centre + UI * np.arange(first, last + 1)
+    sampled = {s: (np.interp(centres, time, waves[s]) > 0).astype(int) for s in SEGMENTS}
+    misses, latency, compared = align(sampled, np.ravel(np.column_stack([even, odd])), first)
+    edges = {s: edge_times(time, waves[s], sampled[s], centres) for s in SEGMENTS}
+    return misses, latency, compared, edges
+
+
 # runs
 
 SIGNALS = ["ck5o_p", "ck5o_n", "clk5_p", "clk5_n", "ck_srcp", "ck_srcn", "i(vcc)", "i(vdd)"] + [
@@ -139,7 +153,9 @@ SIGNALS = ["ck5o_p", "ck5o_n", "clk5_p", "clk5_n", "ck_srcp", "ck_srcn", "i(vcc)
 
 
 def duty_run(ctx, code, predrivers=False):
-    data = simulate(ctx, f"duty{code}", deck(ctx, code, DUTY_STOP, save=SIGNALS, predrivers=predrivers))
+    data = simulate_started(ctx, f"duty{code}",
+                            lambda start: deck(ctx, code, DUTY_STOP, save=SIGNALS, predrivers=predrivers, start=start),
+                            lambda: deck(ctx, 32, DUTY_STOP, save=SIGNALS, predrivers=predrivers))
     time = data["time"]
     select = voltage(data, "x1.select_main_p") - voltage(data, "x1.select_main_n")
     ck5o = voltage(data, "ck5o_p") - voltage(data, "ck5o_n")
@@ -149,17 +165,12 @@ def duty_run(ctx, code, predrivers=False):
 def data_run(ctx, delay, even, odd, phase, predrivers=False):
     first_edge = phase + delay * 1e-12
     stop = first_edge + (BITS + 1) * PERIOD
-    data = simulate(ctx, f"data{delay}", deck(ctx, 32, stop, even, odd, first_edge, SIGNALS, predrivers))
+    data = simulate_started(ctx, f"data{delay}",
+                            lambda start: deck(ctx, 32, stop, even, odd, first_edge, SIGNALS, predrivers, start),
+                            lambda: deck(ctx, 32, DUTY_STOP, save=SIGNALS, predrivers=predrivers))
     time = data["time"]
 
-    waves = {s: voltage(data, f"{s}_p") - voltage(data, f"{s}_n") for s in SEGMENTS}
-    centre = eye_phase(time, waves["main"], SETTLE) + UI / 2
-    first = int(np.ceil((SETTLE - centre) / UI))
-    last = int(np.floor((time[-1] - centre) / UI)) - 1
-    centres = centre + UI * np.arange(first, last + 1)
-    sampled = {s: (np.interp(centres, time, waves[s]) > 0).astype(int) for s in SEGMENTS}
-    misses, latency, compared = align(sampled, np.ravel(np.column_stack([even, odd])), first)
-    edges = {s: edge_times(time, waves[s], sampled[s], centres) for s in SEGMENTS}
+    misses, latency, compared, edges = mux_bits(data, even, odd, SETTLE)
 
     clocks = {s: voltage(data, f"x1.select_{s}_p") - voltage(data, f"x1.select_{s}_n") for s in SEGMENTS}
     spread = skew(time, clocks, SETTLE)

@@ -16,8 +16,7 @@ CK1G25_PERIOD = 0.8e-9
 # clock start as in the lane: power-up, the clock held while the bias settles, then the 5 GHz clock
 HOLD_NS = slicedeck.CLOCK_HOLD_NS
 RUN_AFTER_CLOCK_NS = 10.0
-START_CELLS = ["bias", "tx_final", "div2", "cml_latch", "cml_mux2", "cmos2cml", "cml2cmos", "ring5",
-               "ser40to8", "term", "pad"]
+START_CELLS = slicedeck.CELLS
 
 # rank 1: a ck1g25 source at the div2 output level, cycles before and during the measurement
 RANK1_CELLS = ["bias", "div2", "cml2cmos", "ring5", "ser40to8", "cmos2cml", "cml_latch"]

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -277,6 +278,25 @@ def simulate(ctx, name, text):
     data = sim.read_raw(raw)
     (ctx.rundir / f"{name}.raw").write_bytes(raw.read_bytes())
     return data
+
+
+def simulate_started(ctx, name, make, make32, off=()):
+    """Run the deck that MAKE(start) writes, from the code-32 operating point if its own fails.
+
+    With the extracted block, code 0 at tt found no operating point even with 1 gohm shunts
+    (doc/notes/tx_final-layout.md), while code 32 does, and its node voltages start the run.
+    MAKE32() writes the same bench at code 32.
+    """
+    try:
+        return simulate(ctx, name, make(None))
+    except sim.SimulationError as failure:
+        if "operating point" not in str(failure):
+            raise
+        print(f"{name}: started from the code-32 operating point", file=sys.stderr)
+        head, control = make32().split("\n.control\n", 1)
+        control = re.sub(r"save [^\n]*\ntran [^\n]*\n", "op\n", control)
+        start = nodeset(simulate(ctx, f"{name}_op", head + "\n.control\n" + control), off)
+        return simulate(ctx, name, make(start))
 
 
 def voltage(data, node):

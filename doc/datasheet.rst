@@ -8,10 +8,12 @@ calibrated to 50 ohm, and a Serial ATA style electrical idle in which every
 tail current moves to a degenerated idle pair, so the line holds its common
 mode.
 
-Every transistor figure here is from schematic simulation in ngspice with the
-PDK's models, junction areas and estimated wire loads. No block is drawn yet,
-so no figure comes from an extracted layout. Model figures come from the
-Python model on pulse responses simulated at the same corner, and say so.
+Every transistor figure here is from simulation in ngspice with the PDK's
+models and junction areas. tx_final is drawn, and every figure from a bench
+that holds it comes from its extracted layout, beside the other blocks as
+schematics with estimated wire loads. The figures of the benches without it
+come from the schematics alone. Model figures come from the Python model on pulse
+responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
 commit b62a1bf (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
@@ -560,6 +562,38 @@ Blocks
      - ``benches/bias.py``
      - 1.86 mA from vcc, 4.79 mA from vdd, nbl_dp at 99 % 7.1 ns after
        dp_en with all 263 units (9.5 ns at ss_hot), by hand
+
+Layout of tx_final
+------------------
+
+tx_final, the clock buffer with its DCC DAC, the retiming latches and the
+three final muxes, is the one drawn block. ``layout/tx_final.py`` places the
+kit's PCells in six rows, DAC, input stage, clock fan-out, even latches, final
+muxes and odd latches, and routes them on Metal2 stubs, Metal3 channel tracks
+and Metal4 trunks whose places are written in the script. ``make layout``
+builds the GDS and ``make extract`` its capacitance-only extraction, in which
+parallel MOS fingers are merged (``tools/merge_fingers.py``). Both
+configurations simulate that netlist wherever a bench holds tx_final.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - size
+     - 312 by 248 um, 87,120 um2
+   * - DRC, the kit's deck and the maximal deck
+     - no violation
+   * - LVS
+     - 214 devices and 27 ports match
+   * - extracted wiring
+     - 2,155 fF in all; 31 to 38 fF a side on the clock pairs and 21 to 34 fF
+       on the latch outputs, where the schematic estimated 5 to 20 fF
+       (results/tx_final-net-caps.txt, doc/notes/tx_final-layout.md)
+   * - planted missing via (``tests/faults/missing_via.patch``)
+     - caught by LVS
+
+.. image:: plots/tx_final-layout.png
 
 Channels
 --------

@@ -383,7 +383,9 @@ each now:
      - ``tests/test_slice_instances.py``: no bench deck types a cell of the
        drive end outside that cell's own bench; the blocks bench at ss_hot
        and the idle bench at tt gave the same figures to the last printed
-       digit before and after the move (doc/notes/lane-cost.md).
+       digit before and after the move (doc/notes/lane-cost.md). By hand as
+       under signoff, every bench takes the drawn tx_final from its
+       extraction (``sim.cell_netlist``, ``tests/test_layout.py``).
    * - V7
      - The tap select followers of tx_final were reported to overstress LV
        units with nbl_tap off, and tx_final held six subcircuits.

@@ -6,7 +6,10 @@ and a three-tap CML driver with calibrated rppd terminations and a Serial ATA
 style electrical idle, and leaves on two pads. The HBT stages run from vcc
 (2.5 V) and the CMOS from vdd (1.2 V). Every block of the data path is
 hand-written SPICE on the PDK's devices, one leaf cell a file in `cells/`,
-with junction areas and estimated wire loads.
+with junction areas and estimated wire loads. tx_final (the clock buffer,
+retiming latches and final muxes) is also drawn, by `layout/tx_final.py`
+from the kit's PCells, and every bench that holds it simulates its
+extraction.
 
 ```
  d[39:0] 250 MHz --> ser40to8 <-- ph[4:0] -- ring5 <-- cml2cmos <---------------------+
@@ -177,6 +180,8 @@ make setup      # Python packages, and this project as an editable package
 make blocks     # block benches, model taps and the logic's codes at tt (CORNER=ss_hot for another)
 make lane       # the same, then the transistor lane with those codes
 make logic      # logic synthesis, self-checking bench, reset test and the planted calibration bug
+make layout     # tx_final's GDS in build/layout (never committed)
+make extract    # its extraction, with parallel MOS fingers merged, which signoff and the benches simulate
 make test       # unit tests, signoff run on every configuration, pending list
 ```
 
@@ -212,13 +217,14 @@ channel fit, NumPy for the statistical eye.
 | path | contents |
 |---|---|
 | `cells/` | leaf cells, one subcircuit a file |
+| `layout/` | the layout script of tx_final |
 | `top/` | slice top level, its drive end (`drive.spice`, which the pulse bench includes too) and the tree assembly |
 | `channel/` | generated RLGC channel subcircuits (`python3 -m intrel.channel`) |
 | `logic/` | SystemVerilog logic (`rtl/`), its Icarus benches (`tb/`) and synthesis script |
 | `benches/` | testbenches, each runnable with `--corner` |
 | `intrel/` | simulation helpers, measurement code, PRBS, channel model, statistical-eye model, slice model for the logic |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
-| `tools/` | plots, run recording, crossed corners, lane comparison |
+| `tools/` | plots, run recording, crossed corners, lane comparison, finger merging and net capacitance of the extraction |
 | `results/` | recorded results of the make targets |
-| `signoff/` | signoff configuration, locked limits, crossed corners and the pending list |
+| `signoff/` | signoff configurations (the slice, and tx_final as a drawn block), locked limits, crossed corners and the pending list |
 | `doc/` | block ports, design review, datasheet, design notes, plots |

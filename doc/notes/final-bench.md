@@ -12,7 +12,7 @@ ports and to its internal nets select_pre, select_main and select_post
 other device names and added capacitors runs unchanged.
 
 The bench makes three duty runs (DCC codes 32, 0 and 63, 2.5 ns) side by
-side, then two data runs (32 bit pairs each, launched 30 and 150 ps after the
+side, then two data runs (24 bit pairs each, launched 30 and 150 ps after the
 ck5o edge, with the seed of tx_final.py) side by side. The mux outputs and the
 select clock duty are settled by 1 ns, so the figures are taken from 1.2 ns.
 From 1.5 ns to 4 ns the duty drifts by less than 0.1 % as the HBTs warm.
@@ -111,7 +111,20 @@ covers a 2 % duty error with more than 3.5 % to spare on each side.
 At ss_hot the main mux edge is 25.09 ps on average and 26.3 ps at most in
 this bench, over the 25 ps edge budget. tx_final.py with the real predrivers
 gives 24.71 ps and 25.6 ps, so the slow edge is in the design and not in the
-bench's load. The fix belongs in tx_final or the predriver.
+bench's load. What was tried on the drawn block is in tx_final-layout.md.
+
+## Into the real predrivers
+
+With `--predrivers` the bench keeps the predriver section of tx_final.py,
+with its followers and bias, on the mux outputs, and makes only the code-32
+duty run, for the ck5o phase, and the two data runs. It was used by hand for
+the attempts on the mux edge (tx_final-layout.md). The row final_edge_predrv
+of signoff/intrel.toml reads the same edge from the blocks bench instead,
+whose duty run at code 32 carries 20 bits a half-rate input through the
+muxes into the real predrivers at no extra run.
+
+The results above were made with 32 bit pairs a data run; the bench now
+sends 24, to save CI time.
 
 ## Operating point at tt
 
