@@ -59,110 +59,73 @@ xfront37 pair37_p pair37_n ck2g5_n ck2g5_p front37_p front37_n vcc gnd nbl_dp nb
 xback37 front37_p front37_n ck2g5_p ck2g5_n back37_p back37_n vcc gnd nbl_dp nbh_clk cml_latch
 xmuxo half15_p half15_n back37_p back37_n ck2g5_p ck2g5_n o_p o_n vcc gnd nbl_dp nbh_clk cml_mux2
 
-* wire loads, scaled from the drawn tx_final's extraction (doc/notes/tx_final-layout.md):
-* 20 fF a side on a CML pair between neighbouring cells, 10 fF and 5 fF a cell on a clock
-xcw_ck1g25p ck1g25_p gnd cparasitic c=130f
-xcw_ck1g25n ck1g25_n gnd cparasitic c=130f
-xcw_ck1g25qp ck1g25q_p gnd cparasitic c=15f
-xcw_ck1g25qn ck1g25q_n gnd cparasitic c=15f
-xcw_ck2g5p ck2g5_p gnd cparasitic c=55f
-xcw_ck2g5n ck2g5_n gnd cparasitic c=55f
-xcw_ck5p ck5_p gnd cparasitic c=15f
-xcw_ck5n ck5_n gnd cparasitic c=15f
-xcw_ep e_p gnd cparasitic c=20f
-xcw_en e_n gnd cparasitic c=20f
-xcw_op o_p gnd cparasitic c=20f
-xcw_on o_n gnd cparasitic c=20f
-xcw_lane0p lane0_p gnd cparasitic c=20f
-xcw_lane0n lane0_n gnd cparasitic c=20f
-xcw_lane1p lane1_p gnd cparasitic c=20f
-xcw_lane1n lane1_n gnd cparasitic c=20f
-xcw_lane2p lane2_p gnd cparasitic c=20f
-xcw_lane2n lane2_n gnd cparasitic c=20f
-xcw_lane3p lane3_p gnd cparasitic c=20f
-xcw_lane3n lane3_n gnd cparasitic c=20f
-xcw_lane4p lane4_p gnd cparasitic c=20f
-xcw_lane4n lane4_n gnd cparasitic c=20f
-xcw_lane5p lane5_p gnd cparasitic c=20f
-xcw_lane5n lane5_n gnd cparasitic c=20f
-xcw_lane6p lane6_p gnd cparasitic c=20f
-xcw_lane6n lane6_n gnd cparasitic c=20f
-xcw_lane7p lane7_p gnd cparasitic c=20f
-xcw_lane7n lane7_n gnd cparasitic c=20f
-xcw_held0p held0_p gnd cparasitic c=20f
-xcw_held0n held0_n gnd cparasitic c=20f
-xcw_held1p held1_p gnd cparasitic c=20f
-xcw_held1n held1_n gnd cparasitic c=20f
-xcw_held2p held2_p gnd cparasitic c=20f
-xcw_held2n held2_n gnd cparasitic c=20f
-xcw_held3p held3_p gnd cparasitic c=20f
-xcw_held3n held3_n gnd cparasitic c=20f
-xcw_held4p held4_p gnd cparasitic c=20f
-xcw_held4n held4_n gnd cparasitic c=20f
-xcw_held5p held5_p gnd cparasitic c=20f
-xcw_held5n held5_n gnd cparasitic c=20f
-xcw_held6p held6_p gnd cparasitic c=20f
-xcw_held6n held6_n gnd cparasitic c=20f
-xcw_held7p held7_p gnd cparasitic c=20f
-xcw_held7n held7_n gnd cparasitic c=20f
-xcw_rank0p rank0_p gnd cparasitic c=20f
-xcw_rank0n rank0_n gnd cparasitic c=20f
-xcw_rank1p rank1_p gnd cparasitic c=20f
-xcw_rank1n rank1_n gnd cparasitic c=20f
-xcw_rank2p rank2_p gnd cparasitic c=20f
-xcw_rank2n rank2_n gnd cparasitic c=20f
-xcw_rank3p rank3_p gnd cparasitic c=20f
-xcw_rank3n rank3_n gnd cparasitic c=20f
-xcw_rank4p rank4_p gnd cparasitic c=20f
-xcw_rank4n rank4_n gnd cparasitic c=20f
-xcw_rank5p rank5_p gnd cparasitic c=20f
-xcw_rank5n rank5_n gnd cparasitic c=20f
-xcw_rank6p rank6_p gnd cparasitic c=20f
-xcw_rank6n rank6_n gnd cparasitic c=20f
-xcw_rank7p rank7_p gnd cparasitic c=20f
-xcw_rank7n rank7_n gnd cparasitic c=20f
-xcw_late4p late4_p gnd cparasitic c=20f
-xcw_late4n late4_n gnd cparasitic c=20f
-xcw_late5p late5_p gnd cparasitic c=20f
-xcw_late5n late5_n gnd cparasitic c=20f
-xcw_late6p late6_p gnd cparasitic c=20f
-xcw_late6n late6_n gnd cparasitic c=20f
-xcw_late7p late7_p gnd cparasitic c=20f
-xcw_late7n late7_n gnd cparasitic c=20f
-xcw_pair04p pair04_p gnd cparasitic c=20f
-xcw_pair04n pair04_n gnd cparasitic c=20f
-xcw_pair26p pair26_p gnd cparasitic c=20f
-xcw_pair26n pair26_n gnd cparasitic c=20f
-xcw_pair15p pair15_p gnd cparasitic c=20f
-xcw_pair15n pair15_n gnd cparasitic c=20f
-xcw_pair37p pair37_p gnd cparasitic c=20f
-xcw_pair37n pair37_n gnd cparasitic c=20f
-xcw_half04p half04_p gnd cparasitic c=20f
-xcw_half04n half04_n gnd cparasitic c=20f
-xcw_half15p half15_p gnd cparasitic c=20f
-xcw_half15n half15_n gnd cparasitic c=20f
-xcw_front26p front26_p gnd cparasitic c=20f
-xcw_front26n front26_n gnd cparasitic c=20f
-xcw_front37p front37_p gnd cparasitic c=20f
-xcw_front37n front37_n gnd cparasitic c=20f
-xcw_back26p back26_p gnd cparasitic c=20f
-xcw_back26n back26_n gnd cparasitic c=20f
-xcw_back37p back37_p gnd cparasitic c=20f
-xcw_back37n back37_n gnd cparasitic c=20f
-xcw_s0 s0 gnd cparasitic c=10f
-xcw_sb0 sb0 gnd cparasitic c=10f
-xcw_s1 s1 gnd cparasitic c=10f
-xcw_sb1 sb1 gnd cparasitic c=10f
-xcw_s2 s2 gnd cparasitic c=10f
-xcw_sb2 sb2 gnd cparasitic c=10f
-xcw_s3 s3 gnd cparasitic c=10f
-xcw_sb3 sb3 gnd cparasitic c=10f
-xcw_s4 s4 gnd cparasitic c=10f
-xcw_sb4 sb4 gnd cparasitic c=10f
-xcw_s5 s5 gnd cparasitic c=10f
-xcw_sb5 sb5 gnd cparasitic c=10f
-xcw_s6 s6 gnd cparasitic c=10f
-xcw_sb6 sb6 gnd cparasitic c=10f
-xcw_s7 s7 gnd cparasitic c=10f
-xcw_sb7 sb7 gnd cparasitic c=10f
+* wire loads
+xcw1 ck1g25_p gnd cparasitic c=40f
+xcw2 ck1g25_n gnd cparasitic c=40f
+xcwq1 ck1g25q_p gnd cparasitic c=15f
+xcwq2 ck1g25q_n gnd cparasitic c=15f
+xcw3 ck2g5_p gnd cparasitic c=20f
+xcw4 ck2g5_n gnd cparasitic c=20f
+xcw5 ck5_p gnd cparasitic c=10f
+xcw6 ck5_n gnd cparasitic c=10f
+xcw7 e_p gnd cparasitic c=20f
+xcw8 e_n gnd cparasitic c=20f
+xcw9 o_p gnd cparasitic c=20f
+xcw10 o_n gnd cparasitic c=20f
+xcw11 pair04_p gnd cparasitic c=10f
+xcw12 pair04_n gnd cparasitic c=10f
+xcw13 pair26_p gnd cparasitic c=10f
+xcw14 pair26_n gnd cparasitic c=10f
+xcw15 pair15_p gnd cparasitic c=10f
+xcw16 pair15_n gnd cparasitic c=10f
+xcw17 pair37_p gnd cparasitic c=10f
+xcw18 pair37_n gnd cparasitic c=10f
+xcw19 lane0_p gnd cparasitic c=5f
+xcw20 lane0_n gnd cparasitic c=5f
+xcw21 lane1_p gnd cparasitic c=5f
+xcw22 lane1_n gnd cparasitic c=5f
+xcw23 lane2_p gnd cparasitic c=5f
+xcw24 lane2_n gnd cparasitic c=5f
+xcw25 lane3_p gnd cparasitic c=5f
+xcw26 lane3_n gnd cparasitic c=5f
+xcw27 lane4_p gnd cparasitic c=5f
+xcw28 lane4_n gnd cparasitic c=5f
+xcw29 lane5_p gnd cparasitic c=5f
+xcw30 lane5_n gnd cparasitic c=5f
+xcw31 lane6_p gnd cparasitic c=5f
+xcw32 lane6_n gnd cparasitic c=5f
+xcw33 lane7_p gnd cparasitic c=5f
+xcw34 lane7_n gnd cparasitic c=5f
+xcw35 rank0_p gnd cparasitic c=5f
+xcw36 rank0_n gnd cparasitic c=5f
+xcw37 rank1_p gnd cparasitic c=5f
+xcw38 rank1_n gnd cparasitic c=5f
+xcw39 rank2_p gnd cparasitic c=5f
+xcw40 rank2_n gnd cparasitic c=5f
+xcw41 rank3_p gnd cparasitic c=5f
+xcw42 rank3_n gnd cparasitic c=5f
+xcw43 rank4_p gnd cparasitic c=5f
+xcw44 rank4_n gnd cparasitic c=5f
+xcw45 rank5_p gnd cparasitic c=5f
+xcw46 rank5_n gnd cparasitic c=5f
+xcw47 rank6_p gnd cparasitic c=5f
+xcw48 rank6_n gnd cparasitic c=5f
+xcw49 rank7_p gnd cparasitic c=5f
+xcw50 rank7_n gnd cparasitic c=5f
+xcw51 s0 gnd cparasitic c=10f
+xcw52 sb0 gnd cparasitic c=10f
+xcw53 s1 gnd cparasitic c=10f
+xcw54 sb1 gnd cparasitic c=10f
+xcw55 s2 gnd cparasitic c=10f
+xcw56 sb2 gnd cparasitic c=10f
+xcw57 s3 gnd cparasitic c=10f
+xcw58 sb3 gnd cparasitic c=10f
+xcw59 s4 gnd cparasitic c=10f
+xcw60 sb4 gnd cparasitic c=10f
+xcw61 s5 gnd cparasitic c=10f
+xcw62 sb5 gnd cparasitic c=10f
+xcw63 s6 gnd cparasitic c=10f
+xcw64 sb6 gnd cparasitic c=10f
+xcw65 s7 gnd cparasitic c=10f
+xcw66 sb7 gnd cparasitic c=10f
 .ends tree

@@ -77,11 +77,15 @@ to 55 % at every corner.
 
 ## Estimates of the blocks that stay schematic
 
-The tree's estimates were of the same kind and as low: 5 to 10 fF a side on its CML pairs between
+The tree's estimates are of the same kind and as low: 5 to 10 fF a side on its CML pairs between
 cells, none on the pairs inside its 4:2 and 8:4 ranks, and 20 and 40 fF on ck2g5 and ck1g25, which
-clock 9 and 24 cells. Scaled from the nets above, `top/tree.spice` now carries 20 fF a side on every
-CML pair between neighbouring cells and 10 fF plus 5 fF a cell on each clock (ck5 15, ck2g5 55 and
-ck1g25 130 fF).
+clock 9 and 24 cells. Scaled from the nets above, 20 fF a side on every CML pair between neighbouring
+cells and 10 fF plus 5 fF a cell on each clock (ck5 15, ck2g5 55 and ck1g25 130 fF) were tried in
+`top/tree.spice` (commit bdc02a8). By hand the tree bench kept 0 errors and 385 to 422 mV of opening at
+ss_cold and ff_cold, but in the clean-clone run of that commit the ss_cold lane's 40 ns settling run
+stopped at 8.2 ns with a time step too small on one of the driver's idle pairs, while the lanes at the
+other corners passed (results/attempts/tree_wire_loads-1.txt). The tree keeps its old estimates, and
+the scaled ones stand in `signoff/pending` as finding_tree_wire_loads.
 
 ## Operating point at code 0
 
