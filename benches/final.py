@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import tx_final
-from benches.tx_final import DELAYS_PS, PERIOD, SEED, SEGMENTS, UI, crossings, duty, edge_times
+from benches.tx_final import DELAYS_PS, PERIOD, SEED, SEGMENTS, UI, align, crossings, duty, edge_times
 from benches.tx_final import eye_phase, simulate_started, voltage
 from intrel import sim
 
@@ -76,30 +76,6 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), predrive
 
 
 # figures
-
-def align(sampled, stream, first):
-    """Fewest bit misses over the latencies tried, as (misses, latency in UI, bits compared).
-
-    SAMPLED holds each mux's bits at the UI centres numbered from FIRST. main carries the interleaved
-    STREAM at the latency, pre one UI ahead of it and post one behind.
-    """
-    count = len(sampled["main"])
-    best = None
-    for lag in range(-4, 24):
-        index = np.arange(first, first + count) - lag
-        ok = (index - 1 >= 0) & (index + 1 < len(stream))
-        if ok.sum() < count // 2:
-            continue
-        miss = sum(
-            int(np.sum(sampled[s][ok] != stream[index[ok] + shift]))
-            for s, shift in (("pre", 1), ("main", 0), ("post", -1))
-        )
-        if best is None or miss < best[0]:
-            best = (miss, lag, 3 * int(ok.sum()))
-    if best is None:
-        raise ValueError("too few bits to align")
-    return best
-
 
 def skew(time, clocks, start):
     """Largest spread of the mean edge times of the segment clocks against main, over both edges."""

@@ -177,6 +177,30 @@ def edge_times(time, wave, bits, centres):
     return np.array(result)
 
 
+def align(sampled, stream, first):
+    """Fewest bit misses over the latencies tried, as (misses, latency in UI, bits compared).
+
+    SAMPLED holds each mux's bits at the UI centres numbered from FIRST. main carries the interleaved
+    STREAM at the latency, pre one UI ahead of it and post one behind.
+    """
+    count = len(sampled["main"])
+    best = None
+    for lag in range(-4, 24):
+        index = np.arange(first, first + count) - lag
+        ok = (index - 1 >= 0) & (index + 1 < len(stream))
+        if ok.sum() < count // 2:
+            continue
+        miss = sum(
+            int(np.sum(sampled[s][ok] != stream[index[ok] + shift]))
+            for s, shift in (("pre", 1), ("main", 0), ("post", -1))
+        )
+        if best is None or miss < best[0]:
+            best = (miss, lag, 3 * int(ok.sum()))
+    if best is None:
+        raise ValueError("too few bits to align")
+    return best
+
+
 # deck
 
 SOURCE_NODES = ("vcc", "vccb", "vdd", "ck_srcp", "ck_srcn")
@@ -420,21 +444,7 @@ def main():
         sampled = {s: (np.interp(centres, time, waves[s]) > 0).astype(int) for s in SEGMENTS}
         stream = np.ravel(np.column_stack([even, odd]))
 
-        # main is the interleaved stream at some latency, pre one UI ahead, post one behind
-        best = None
-        for lag in range(-4, 24):
-            index = np.arange(first, last + 1) - lag
-            ok = (index - 1 >= 0) & (index + 1 < len(stream))
-            if ok.sum() < len(centres) // 2:
-                continue
-            miss = sum(
-                int(np.sum(sampled[s][ok] != stream[index[ok] + shift]))
-                for s, shift in (("pre", 1), ("main", 0), ("post", -1))
-            )
-            if best is None or miss < best[0]:
-                best = (miss, lag, 3 * int(ok.sum()))
-        if best is None:
-            raise SystemExit("no alignment found")
+        best = align(sampled, stream, first)
         errors += best[0]
         compared += best[2]
         figures[f"latency_ui_{delay}ps"] = best[1]

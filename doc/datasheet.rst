@@ -16,7 +16,7 @@ come from the schematics alone. Model figures come from the Python model on puls
 responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
-commit b62a1bf (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
+commit 34531ff (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
 and ngspice's devices are noiseless in transient, so a clean run shows the
 eye but proves no error rate.
 
@@ -135,7 +135,7 @@ first 127 aligned bits, which begin with the first PRBS word, right after the
 zero word that the pipeline still holds when idle falls. The model's eye is
 taken over the same stream with the bits before the window; the periodic
 PRBS7 figure of the same bits is given beside it. Figures from the
-clean-clone run (schematic).
+clean-clone run (tx_final extracted, the other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -153,43 +153,43 @@ clean-clone run (schematic).
      - 0
      - 0
    * - far-end eye height (mV)
-     - 142.9
-     - 131.3
-     - 136.3
-     - 183.1
+     - 156.2
+     - 133.6
+     - 138.0
+     - 185.1
      - at least 60
    * - far-end eye width (UI)
-     - 0.778
-     - 0.817
-     - 0.792
-     - 0.787
+     - 0.793
+     - 0.822
+     - 0.793
+     - 0.790
      - at least 0.5
    * - model eye for the same stream (mV)
-     - 150.1
-     - 130.5
-     - 142.5
-     - 194.1
+     - 162.7
+     - 131.4
+     - 143.2
+     - 195.4
      -
    * - model eye, periodic pattern of the same bits (mV)
-     - 181.6
+     - 185.6
      - 151.4
-     - 162.8
-     - 221.9
+     - 162.7
+     - 222.0
      -
    * - model against lane (%)
-     - 5.0
-     - 0.6
-     - 4.6
-     - 6.0
+     - 4.2
+     - 1.6
+     - 3.8
+     - 5.6
      - at most 20
    * - energy, long mode (pJ/bit)
-     - 26.25
-     - 22.41
-     - 21.11
-     - 31.11
+     - 26.59
+     - 22.70
+     - 21.38
+     - 31.51
      - at most 34 (tt)
    * - energy, short mode (pJ/bit)
-     - 20.66
+     - 20.77
      - not run
      - not run
      - not run
@@ -198,7 +198,7 @@ clean-clone run (schematic).
      - 0.342
      - 0.321
      - 0.510
-     - 0.384
+     - 0.385
      -
    * - idle falls after power-up (ns)
      - 21.95
@@ -249,13 +249,13 @@ both in the clean-clone run.
      - 32
      -
    * - pre_code
-     - 1
+     - 2
      - 2
      - 2
      - 2
      -
    * - main_code
-     - 34
+     - 33
      - 33
      - 33
      - 33
@@ -267,22 +267,22 @@ both in the clean-clone run.
      - 15
      -
    * - model eye height, 127-bit PRBS7 (mV)
-     - 181.6
+     - 185.6
      - 151.4
-     - 162.8
-     - 221.9
+     - 162.7
+     - 222.0
      - at least 60
    * - model eye height at 1e-12 (mV)
-     - 147.6
-     - 125.6
+     - 155.6
+     - 125.2
      - 136.0
-     - 184.4
+     - 184.8
      -
    * - model eye width at 1e-12 (UI)
      - 0.680
      - 0.675
-     - 0.680
-     - 0.680
+     - 0.677
+     - 0.677
      - at least 0.3 (stretch)
 
 The model figures assume RJ of 0.5 ps rms and DJ of 6 ps pp, and the
@@ -298,7 +298,7 @@ of the present driver at term code 22, by hand).
 Driver
 ------
 
-From the blocks bench (schematic): three predrivers, the driver, both
+From the blocks bench (schematic, tx_final extracted where it is held): three predrivers, the driver, both
 terminations and pads into 100 ohm, at the termination code that the logic
 found, de-emphasis from the driver's tap levels at each post code with main
 at 50 less post. The DAC margins and bias settling times come from
@@ -390,7 +390,7 @@ level at mid-UI, so the transition de-emphasis at post code 0 reads about
 Electrical idle
 ---------------
 
-From ``benches/idle.py`` (schematic, the clean-clone run): the bias cell, fed
+From ``benches/idle.py`` (the clean-clone run, tx_final extracted, the rest schematic): the bias cell, fed
 by the lane's ibias source, with the tree's 172 tail units as dummies,
 tx_final, predrivers, driver, terminations and pads, each pad into 10 pF and
 50 ohm. The deck powers up into idle, runs the clock a few cycles, and reads
@@ -409,40 +409,40 @@ current, idle against active, times the calibrated termination.
      - ff_cold
      - limit
    * - residual, dp_en low (mV)
-     - 0.003
-     - 0.008
+     - 0.005
+     - 0.011
+     - 0.005
      - 0.004
-     - 0.002
      -
    * - residual, dp_en high on held data (mV)
-     - 0.242
-     - 0.249
-     - 0.195
-     - 0.269
+     - 0.158
+     - 0.183
+     - 0.134
+     - 0.153
      -
    * - residual, the worse of the two (mV)
-     - 0.242
-     - 0.249
-     - 0.195
-     - 0.269
+     - 0.158
+     - 0.183
+     - 0.134
+     - 0.153
      - at most 25
    * - common-mode shift (mV)
-     - 0.339
-     - 0.014
-     - 1.460
-     - 1.232
+     - 0.336
+     - 0.020
+     - 1.459
+     - 1.236
      - at most 40
    * - bench CPU (s)
      - 65
-     - 58
-     - 70
-     - 80
+     - 61
+     - 91
+     - 100
      -
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-samples ran, with a residual of at most 10.95 mV (sample 18) against 25 mV
-and a common-mode shift of at most 0.98 mV (sample 18) against 40 mV, in 62
-to 84 CPU s a sample.
+samples ran, with a residual of at most 10.85 mV (sample 18) against 25 mV
+and a common-mode shift of at most 0.97 mV (sample 18) against 40 mV, in 68
+to 98 CPU s a sample.
 The main idle pair is split into eight instances a side, because the PDK
 draws each instance's area with its own spread (doc/notes/driver-idle-mismatch.md).
 
@@ -460,28 +460,28 @@ rising again, and exit, with the data held while idle is high.
      - ff_cold
      - limit
    * - wake, dp_en to valid data at the pads (ns)
-     - 4.78
+     - 4.79
      - 5.20
      - 4.99
      - 4.57
      - at most 20 (plan)
    * - differential at the pads before an exit (mV)
-     - 1.16
-     - 0.96
-     - 1.20
-     - 1.25
+     - 1.03
+     - 0.80
+     - 1.09
+     - 1.24
      - at most 25
    * - pad common-mode excursion after entry (mV)
      - 40.0
      - 29.5
      - 44.8
-     - 51.6
+     - 51.7
      -
    * - nbh_clk move at entry (mV)
-     - 1.19
-     - 1.04
-     - 0.94
-     - 1.33
+     - 1.22
+     - 1.07
+     - 0.96
+     - 1.32
      -
 
 Calibration and duty detection
@@ -529,7 +529,7 @@ Blocks
    :header-rows: 1
 
    * - block
-     - bench (schematic)
+     - bench (schematic unless marked)
      - figure at tt
    * - ser40to8
      - ``benches/ser40to8.py``
@@ -545,13 +545,17 @@ Blocks
      - no errors with a distinct bit per lane at every corner, opening
        413 mV differential, 32.5 mA from vcc
    * - tx_final
-     - ``benches/tx_final.py``
-     - no errors with the real predrivers as load, final mux edge 18.0 ps
-       (23.9 ps at ss_hot), worst internal Vbc 0.295 V (on a predriver pair),
-       largest voltage across an LV device with the data path off 1.20 V,
-       by hand on commits 0d67015 and 3ba572a (doc/notes/tx_final-idle-start.md).
-       Buffered clock duty 49.8 % at code 32 and 42.6 to 56.5 %
-       over the code range (clean-clone run, blocks bench)
+     - ``benches/final.py`` (extracted)
+     - no errors through the latches and muxes, largest final mux edge
+       20.8 ps (26.3 ps at ss_hot) into the predrivers' measured input
+       capacitance, 22.44 mA from vcc, duty at the mux select 41.2 to
+       58.1 % over the code range (clean-clone run, signoff/tx_final.toml);
+       into the real predrivers 19.7 ps (26.9 ps at ss_hot) and buffered
+       clock duty 49.9 % at code 32 and 41.6 to 57.5 % over the code
+       range (clean-clone run, blocks bench). On the schematic, worst
+       internal Vbc 0.295 V (on a predriver pair) and largest voltage across
+       an LV device with the data path off 1.20 V, by hand on commits
+       0d67015 and 3ba572a (doc/notes/tx_final-idle-start.md)
    * - predrivers
      - ``benches/driver.py``
      - 10.3 mA from vcc (clean-clone run)

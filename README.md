@@ -25,13 +25,16 @@ extraction.
 
 ## Results
 
-Every transistor figure is from schematic simulation in ngspice with junction
-areas and estimated wire loads. No block is drawn yet, so no figure comes from
-an extracted layout. Model figures come from the Python model on pulse
-responses simulated at the same corner. Unless a row says otherwise, the
-figures come from one `signoff run signoff/intrel.toml` in `bash .ci/run` on
-a clean clone of commit b62a1bf (called "the clean-clone run" below), whose
-printed table and figures are kept in `results/signoff-clean-clone.txt`.
+Every transistor figure is from simulation in ngspice with junction areas.
+tx_final is drawn, so every figure from a bench that holds it (the lane, the
+blocks bench with its duty and pulse runs, the idle and wake benches) comes
+from its extracted layout, beside the other blocks as schematics with
+estimated wire loads; the comparators' figures come from schematics alone.
+Model figures come from the Python model on pulse responses simulated at the
+same corner. Unless a row says otherwise, the figures come from one
+`signoff run signoff/intrel.toml` in `bash .ci/run` on a clean clone of
+commit 34531ff (called "the clean-clone run" below), whose printed table and
+figures are kept in `results/signoff-clean-clone.txt`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -43,20 +46,20 @@ printed table and figures are kept in `results/signoff-clean-clone.txt`.
 | smallest DAC margin at full code (mV) | 160 | 45 | 79 | 257 |  |
 | driver and predriver bias within 1 % after power-up (ns) | 13.7 | 17.3 | 15.7 | 11.6 |  |
 | the same after dp_en (ns) | 5.0 | 7.8 | 5.2 | 3.9 |  |
-| model eye height, 127-bit PRBS7, long channel (mV) | 181.6 | 151.4 | 162.8 | 221.9 | at least 60 |
-| model eye height at 1e-12 (mV) | 147.6 | 125.6 | 136.0 | 184.4 |  |
-| model eye width at 1e-12 (UI) | 0.680 | 0.675 | 0.680 | 0.680 | at least 0.3 (stretch) |
-| model eye height, short channel, main only (mV) | 326.1 | 269.4 | 282.6 | 390.7 |  |
-| idle residual, worse of the two idle states (mV) | 0.242 | 0.249 | 0.195 | 0.269 | at most 25 |
-| idle common-mode shift (mV) | 0.339 | 0.014 | 1.460 | 1.232 | at most 40 |
-| wake, dp_en to valid data at the pads (ns) | 4.78 | 5.20 | 4.99 | 4.57 | at most 20 (plan) |
-| differential at the pads before an exit (mV) | 1.16 | 0.96 | 1.20 | 1.25 | at most 25 |
-| pad common-mode excursion after idle entry (mV) | 40.0 | 29.5 | 44.8 | 51.6 |  |
+| model eye height, 127-bit PRBS7, long channel (mV) | 185.6 | 151.4 | 162.7 | 222.0 | at least 60 |
+| model eye height at 1e-12 (mV) | 155.6 | 125.2 | 136.0 | 184.8 |  |
+| model eye width at 1e-12 (UI) | 0.680 | 0.675 | 0.677 | 0.677 | at least 0.3 (stretch) |
+| model eye height, short channel, main only (mV) | 325.4 | 269.0 | 282.1 | 390.2 |  |
+| idle residual, worse of the two idle states (mV) | 0.158 | 0.183 | 0.134 | 0.153 | at most 25 |
+| idle common-mode shift (mV) | 0.336 | 0.020 | 1.459 | 1.236 | at most 40 |
+| wake, dp_en to valid data at the pads (ns) | 4.79 | 5.20 | 4.99 | 4.57 | at most 20 (plan) |
+| differential at the pads before an exit (mV) | 1.03 | 0.80 | 1.09 | 1.24 | at most 25 |
+| pad common-mode excursion after idle entry (mV) | 40.0 | 29.5 | 44.8 | 51.7 |  |
 | calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 |  |
 
 Over 20 fixed-seed mismatch samples at tt (clean-clone run), the idle
-residual is at most 10.95 mV (sample 18) and the
-common-mode shift at most 0.98 mV, in 62 to 84 CPU s a sample on
+residual is at most 10.85 mV (sample 18) and the
+common-mode shift at most 0.97 mV, in 68 to 98 CPU s a sample on
 the loaded CI machine; cal_cmp's offset lies between -0.63 and +0.83 %
 of the termination resistance, dcc_det's between -0.49 and +0.35 %
 of duty, and the termination after a SAR calibration with cal_cmp in the loop
@@ -64,11 +67,8 @@ between 49.97 and 51.15 ohm. The idle bench reads the residual in
 both idle states that the logic uses, dp_en low and dp_en high on held data,
 and the main idle pair is split into eight instances a side, which brought
 the worst sample from 26.06 to 14.60 mV (doc/notes/driver-idle-mismatch.md).
-The idle samples of this run differ from those of the clean-clone run at
-commit 6c6a3ec (worst 14.60 mV, sample 1), since the idle deck now takes the
-drive end from `top/drive.spice`, with its sense sources and the reference
-resistor on rref; the figures at the four corners without mismatch did not
-move.
+With the extracted tx_final the worst idle sample moved from 10.95 to
+10.85 mV against the schematic's run at commit b62a1bf.
 The DAC margins and bias settling times are those of `benches/drvbias.py`,
 which the blocks bench runs at every corner; at ss_hot the pre and post DACs
 keep the least margin (doc/notes/driver-bias-gates.md).
@@ -85,8 +85,8 @@ with exactly them (clean-clone run, lane bench):
 |---|---|---|---|---|---|
 | term_code | 13 | 22 | 18 | 6 |  |
 | dcc_code | 32 | 32 | 32 | 32 |  |
-| pre_code | 1 | 2 | 2 | 2 |  |
-| main_code | 34 | 33 | 33 | 33 |  |
+| pre_code | 2 | 2 | 2 | 2 |  |
+| main_code | 33 | 33 | 33 | 33 |  |
 | post_code | 15 | 15 | 15 | 15 |  |
 
 The logic's self-checking bench has no failures and the reset test no
@@ -97,30 +97,68 @@ checks that d never changes while idle is high. The training trace is in
 `doc/plots/stat_eye_ss_hot.png` (pulses of the present driver at term code
 22, by hand).
 
-The transistor lane at every corner (clean-clone run, schematic):
+The transistor lane at every corner (clean-clone run, tx_final extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | 127 | at least 127 |
-| far-end eye height (mV) | 142.9 | 131.3 | 136.3 | 183.1 | at least 60 |
-| far-end eye width (UI) | 0.778 | 0.817 | 0.792 | 0.787 | at least 0.5 |
-| model eye for the same bits, with the bits before them (mV) | 150.1 | 130.5 | 142.5 | 194.1 |  |
-| model eye for the same bits as a periodic pattern (mV) | 181.6 | 151.4 | 162.8 | 221.9 |  |
-| model against lane (%) | 5.0 | 0.6 | 4.6 | 6.0 | at most 20 |
-| energy, long mode (pJ/bit) | 26.25 | 22.41 | 21.11 | 31.11 | at most 34 (tt) |
-| energy, short mode (pJ/bit) | 20.66 |  |  |  | at most 23 (tt) |
-| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.510 | 0.384 |  |
-| first wclk edge after the clock starts (ns) | 2.89 | 3.11 | 3.94 | 2.74 |  |
+| far-end eye height (mV) | 156.2 | 133.6 | 138.0 | 185.1 | at least 60 |
+| far-end eye width (UI) | 0.793 | 0.822 | 0.793 | 0.790 | at least 0.5 |
+| model eye for the same bits, with the bits before them (mV) | 162.7 | 131.4 | 143.2 | 195.4 |  |
+| model eye for the same bits as a periodic pattern (mV) | 185.6 | 151.4 | 162.7 | 222.0 |  |
+| model against lane (%) | 4.2 | 1.6 | 3.8 | 5.6 | at most 20 |
+| energy, long mode (pJ/bit) | 26.59 | 22.70 | 21.38 | 31.51 | at most 34 (tt) |
+| energy, short mode (pJ/bit) | 20.77 |  |  |  | at most 23 (tt) |
+| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.510 | 0.385 |  |
+| first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 |  |
 | idle falls after power-up (ns) | 21.95 | 22.19 | 23.01 | 21.80 | at least 20 |
 | data-path nodes not settled when the window opens | 0 | 2 | 4 | 0 |  |
-| training CPU (s) | 245 | 236 | 229 | 222 |  |
-| settling run CPU (s) | 47 | 50 | 54 | 54 |  |
-| lane run CPU (s) | 1,377 | 1,434 | 1,627 | 1,672 |  |
+| training CPU (s) | 310 | 284 | 321 | 300 |  |
+| settling run CPU (s) | 48 | 43 | 60 | 53 |  |
+| lane run CPU (s) | 1,300 | 1,247 | 1,408 | 1,419 |  |
 | lane run (ns) | 41.9 | 42.1 | 42.9 | 41.8 |  |
-| mode runs CPU (s) | 196 | not run | not run | not run |  |
-| whole lane bench CPU (s) | 1,868 | 1,720 | 1,911 | 1,948 | 1,500 (target) |
-| CPU per simulated UI (s) | 2.03 | 2.09 | 2.30 | 2.38 | 2.5 (aim) |
+| mode runs CPU (s) | 231 | not run | not run | not run |  |
+| whole lane bench CPU (s) | 1,892 | 1,575 | 1,790 | 1,772 | 1,500 (target) |
+| CPU per simulated UI (s) | 2.05 | 1.92 | 2.16 | 2.17 | 2.5 (aim) |
+
+### The drawn tx_final
+
+`layout/tx_final.py` draws tx_final from the kit's PCells in six rows
+(doc/plots/tx_final-layout.png, doc/notes/tx_final-layout.md). In the
+clean-clone run, `signoff run signoff/tx_final.toml` (kind analog, the four
+locked corners) found no DRC violation in the kit's and the maximal decks,
+matched 214 devices and 27 ports in LVS, and caught the planted missing via
+(`tests/faults/missing_via.patch`) by LVS. The block is 312 by 248 um
+(87,120 um2). Magic's capacitance-only extraction writes every MOS finger as
+a device; `tools/merge_fingers.py` merges parallel fingers, which gave the
+same figures to 0.1 ps and ran three times faster, and both configurations
+simulate that netlist. Its bench holds tx_final alone, with capacitors for
+the predrivers' and the tree's measured input capacitance
+(`benches/final.py`, extracted):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| bit errors through latches and muxes | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 231 | 231 | 231 | 225 |  |
+| duty at the mux select, DAC low end (%) | 41.20 | 39.84 | 42.54 | 42.29 | at most 45 |
+| duty at the mux select, DAC high end (%) | 58.09 | 59.52 | 56.91 | 56.95 | at least 55 |
+| largest final mux edge, 20 to 80 % (ps) | 20.8 | 26.3 | 22.0 | 17.8 | 25 (plan) |
+| segment skew (ps) | 0.54 | 0.88 | 0.95 | 0.38 |  |
+| current from vcc (mA) | 22.44 | 21.72 | 20.31 | 23.39 |  |
+
+Into the real predrivers, the blocks bench's middle-code duty run gives the
+largest mux edge as 19.7, 26.9, 21.0 and 15.0 ps at tt, ss_hot, ss_cold and
+ff_cold. The ss_hot edge is over the plan's 25 ps in both benches, as it was
+on the schematic (25.6 ps), and stands in `signoff/pending` with three
+recorded attempts: the muxes now run at 2.24 mA into 84 ohm, and even faster
+clock and select edges and 70 ohm loads, 2.1 mA more, left it at 25.6 ps,
+since the predriver's Miller-multiplied input is most of the load. The
+extraction found 21 to 38 fF a side on the clock, select and latch-output
+pairs, where the schematic estimated 5 to 20 fF (results/tx_final-net-caps.txt).
+The same scaling applied to the tree's estimates stopped the ss_cold lane's
+settling run, so the tree keeps its estimates, and that finding is pending
+too.
 
 The lane powers up with the supplies, holds the clock 18 ns while the
 driver's and predrivers' bias settles (every bias node within 1 % by
