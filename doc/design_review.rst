@@ -359,9 +359,10 @@ each now:
        idle_pair fault, and core slots that let a bench's independent runs
        fill idle cores without crowding busy ones (doc/notes/lane-cost.md).
      - ``.ci/run`` prints its wall time and the CPU time of every process
-       that it started; the clean-clone run at commit b62a1bf took 43.2
-       minutes and 4.70 CPU hours (README), and ``tests/test_sim.py`` checks
-       the core sharing.
+       that it started; the clean-clone run at commit 34531ff, with the
+       extracted tx_final and its own configuration beside the slice's, took
+       41.7 minutes and 4.79 CPU hours (README), and ``tests/test_sim.py``
+       checks the core sharing.
    * - V5
      - Waking with power_down still set left the line in idle for ever, with
        no time-out and no fault.

@@ -189,19 +189,20 @@ before the window, because it powers up and waits for the wake lead. A 3.5 ps
 step limit met the reference at tt but stopped the slow corners' lanes
 (doc/notes/lane-step-sensitivity.md), so the lane keeps 3 ps.
 
-The clean-clone `bash .ci/run` at commit b62a1bf (../shared beside it, an
-empty HOME) ended SIGNOFF OPEN (exit 0) in 43.2 minutes of wall time on 8
-cores (2,591 s) and used 4.70 CPU hours (16,916 s, aim 3), as `.ci/run`
-prints at its end. The unit tests took 2.1 minutes, the specification rows
-33.4 and the three planted faults, which were all caught, 7.4. The lanes set
-the specification phase (28.8 to 33.4 wall minutes each), and the blocks
-benches of the post-cursor fault now fill the cores that the other faults
-leave free. Every failure in the run is a row of `signoff/pending`: the six
-flow rows.
-A second clean-clone run of the same commit, in a clone with nothing beside
-it (so the lock check had nothing to compare), also ended SIGNOFF OPEN
-(exit 0) with the same 31 of 37 rows and the three faults caught, in 43.1
-minutes (2,584 s) and 4.66 CPU hours (16,766 s).
+The clean-clone `bash .ci/run` at commit 34531ff (../shared beside it, an
+empty HOME) ended with both configurations SIGNOFF OPEN (exit 0) in 41.7
+minutes of wall time on 8 cores (2,502 s) and used 4.79 CPU hours
+(17,230 s, aim 3), as `.ci/run` prints at its end. The unit tests took 1.9
+minutes, intrel's specification rows 33.1 and its three planted faults 6.3,
+all caught (post_polarity moved the model eye to 19.2 to 27.3 mV,
+idle_pair the residual to 33.9 to 45.2 mV, and cal_sense gave 25 logic bench
+failures). tx_final's configuration ran beside it: DRC, LVS and extraction
+in under a minute, its bench at the four corners in 6.5 minutes, and LVS
+caught the missing via. The lanes set the specification phase. Every
+failure in the run is a row of `signoff/pending`: the six flow rows and the
+final mux edge at ss_hot in both configurations.
+At the previous landing, with tx_final as a schematic (commit b62a1bf), the
+same run took 43.2 minutes and 4.70 CPU hours.
 
 ## Use
 

@@ -75,6 +75,28 @@ The DCC range at the mux select widened with the extra wiring on the buffer node
 on the schematic at ss_hot to 39.8 to 59.5 % extracted (`benches/final.py`), and it still passes 45
 to 55 % at every corner.
 
+## Before and after, at the four corners
+
+Schematic with estimated wire loads against the extracted block as it now stands. The mux edge into
+the real predrivers is largest of the three muxes over transitions after two equal bits (schematic:
+`benches/tx_final.py` by hand, main mux only, doc/notes/final-bench.md; extracted: the blocks bench of
+the clean-clone run at commit 34531ff). The duty is that of ck5o at DCC codes 0, 32 and 63 in the blocks
+bench, and the lane's far-end eye that of the clean-clone runs at commits b62a1bf (schematic) and 34531ff.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mux edge into the predrivers, schematic (ps) | 19.1 | 25.6 | 21.0 | 14.4 |
+| the same, extracted (ps) | 19.7 | 26.9 | 21.0 | 15.0 |
+| ck5o duty at codes 0, 32, 63, schematic (%) | 42.6, 49.8, 56.5 | 41.5, 49.8, 57.6 | 43.4, 49.8, 55.7 | 43.5, 49.8, 55.6 |
+| the same, extracted (%) | 41.6, 49.9, 57.5 | 40.5, 49.9, 58.7 | 42.7, 49.9, 56.6 | 42.5, 49.8, 56.6 |
+| lane far-end eye, schematic (mV, UI) | 142.9, 0.778 | 131.3, 0.817 | 136.3, 0.792 | 183.1, 0.787 |
+| the same, extracted (mV, UI) | 156.2, 0.793 | 133.6, 0.822 | 138.0, 0.793 | 185.1, 0.790 |
+| lane energy, long mode, extracted (pJ/bit) | 26.59 | 22.70 | 21.38 | 31.51 |
+
+The lanes keep 0 errors in 127 bits at every corner. Their eyes grew a little: the muxes now run at
+2.24 mA, and at tt the logic chose pre_code 2 and main_code 33 where it chose 1 and 34 on the
+schematic. The long-mode energy rose by 0.3 to 0.4 pJ/bit, most of it the muxes' 1.35 mA.
+
 ## Estimates of the blocks that stay schematic
 
 The tree's estimates are of the same kind and as low: 5 to 10 fF a side on its CML pairs between
