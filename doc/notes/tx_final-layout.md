@@ -6,8 +6,7 @@
 ntap1) in six rows, from the bottom: the DCC DAC and its code inverters, the input stage with its
 terminations, bias, cascodes and the ck5o driver, the clock driver with the select and latch-clock
 followers, the even latches, the final muxes and the odd latches. The muxes sit between the two latch
-chains that feed them, and the clock row sits below the even chain, which with the odd chain takes
-the latch clocks. Each row stands on a substrate-tap strip that is tied to the ground track of the
+chains that feed them, and the clock row sits directly below the even latches. Each row stands on a substrate-tap strip that is tied to the ground track of the
 channel below it, and the inverters' pMOS stand in an nwell with its own well-tap strip on vdd.
 
 Every device terminal rises on its own Metal2 stub to a Metal3 track of its net in the channel above
@@ -54,7 +53,7 @@ pair once more, as a differential swing sees it twice.
 | latch outputs to the muxes | 5 | 21.4 to 33.8 | 26.4 to 37.9 |
 | mux outputs | 5 | 11.4 to 13.2 | 12.9 to 13.8 |
 
-Every estimate inside the block was low except those of the ports to the tree (clk5, ck5o, e and o).
+Every estimate inside the block was low except those of the nets at its edge (clk5, ck5o, e and o).
 The largest nets are those that leave their row: the clock bus to fourteen follower bases, the latch
 clocks to three latches each, and the latch outputs that reach a mux in the next row. The drawing was
 changed three times to shorten them. The follower bases moved beside the clock driver (the clock bus
