@@ -154,7 +154,7 @@ on the schematic (25.6 ps), and stands in `signoff/pending` with three
 recorded attempts: the muxes now run at 2.24 mA into 84 ohm, and even faster
 clock and select edges and 70 ohm loads, 2.1 mA more, left it at 25.6 ps,
 since the predriver's Miller-multiplied input is most of the load. The
-extraction found 21 to 38 fF a side on the clock, select and latch-output
+extraction found 19 to 38 fF a side on the clock, select and latch-output
 pairs, where the schematic estimated 5 to 20 fF (results/tx_final-net-caps.txt).
 The same scaling applied to the tree's estimates stopped the ss_cold lane's
 settling run, so the tree keeps its estimates, and that finding is pending
