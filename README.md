@@ -201,6 +201,12 @@ in under a minute, its bench at the four corners in 6.5 minutes, and LVS
 caught the missing via. The lanes set the specification phase. Every
 failure in the run is a row of `signoff/pending`: the six flow rows and the
 final mux edge at ss_hot in both configurations.
+A second clean-clone run, of commit 383c825 (the same code but for the bit
+alignment of the final muxes moved into `benches/tx_final.py`, and these
+documents), in a clone with nothing beside it (so the lock checks had nothing
+to compare), also ended with both configurations SIGNOFF OPEN (exit 0), the
+same 31 of 38 and 4 of 5 rows passed and all four faults caught, in 38.3
+minutes (2,299 s) and 4.28 CPU hours (15,405 s).
 At the previous landing, with tx_final as a schematic (commit b62a1bf), the
 same run took 43.2 minutes and 4.70 CPU hours.
 
