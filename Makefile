@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
-.PHONY: setup layout extract lane lane-reference blocks logic crossed channels plots unit signoff test corners reviews clean
+.PHONY: setup layout extract lane lane-reference blocks logic flow crossed channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -44,6 +44,13 @@ blocks:
 logic:
 	$(MAKE) -C logic synth
 	$(RUNS) --summary logic-status "logic=$(PYTHON) benches/logic.py" "logic-fault=$(MAKE) -C logic fault"
+
+# the logic through the kit's stock OpenROAD flow, and the picture of the routed logic
+FLOW_GDS := build/flow/results/ihp-sg13g2/intrel_logic/base/6_final.gds
+flow:
+	rm -rf build/flow
+	$(RUNS) --summary flow-status "flow=$(PYTHON) benches/flow.py"
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(FLOW_GDS) doc/plots/logic-routed.png --size 560x560
 
 # each block's short bench at the crossed corners, recorded under results/crossed
 CROSSED_BENCHES := bias clockpath tree ser40to8 tx_final driver_op driver drvbias comparators offstate idle

@@ -156,6 +156,7 @@ SLOT_DIR = Path(tempfile.gettempdir()) / f"intrel-core-slots-{os.getuid()}"
 SLOT_POLL_S = 0.2
 _slot_lock = threading.Lock()
 _own = {"member": None, "busy": False}
+_kept = []
 _thread = threading.local()
 
 
@@ -170,6 +171,17 @@ def join_members():
     fcntl.flock(handle, fcntl.LOCK_EX)
     os.replace(joining, SLOT_DIR / f"member-{os.getpid()}")
     _own["member"] = handle
+
+
+def keep_cores(count):
+    """Keep COUNT cores more than the own one until exit, for a tool that runs threads of its own."""
+    join_members()
+    for index in range(count):
+        joining = SLOT_DIR / f".joining-{os.getpid()}-{index}"
+        handle = open(joining, "a")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        os.replace(joining, SLOT_DIR / f"member-{os.getpid()}-{index}")
+        _kept.append(handle)
 
 
 def members():

@@ -1,4 +1,4 @@
-"""Picture of the drawn tx_final for the datasheet, from the GDS that the Makefile builds."""
+"""Picture of a layout for the datasheet: the drawn tx_final, or the routed logic of the flow."""
 
 import argparse
 import os
@@ -13,7 +13,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", default="build/layout/tx_final.gds")
     parser.add_argument("png", nargs="?", default="doc/plots/tx_final-layout.png")
+    parser.add_argument("--size", default="1400x740", help="width x height in pixels")
     args = parser.parse_args()
+    width, height = (int(part) for part in args.size.split("x"))
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -23,7 +25,7 @@ def main():
             layer.visible = False
     view.max_hier()
     view.zoom_fit()
-    view.save_image(args.png, 1400, 740)
+    view.save_image(args.png, width, height)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ moves only at 40-bit word boundaries.
 | wclk | in | word clock from the slice. It stops while the clock chain has no bias |
 | por_n | in | power-on reset, asserted asynchronously and released on wclk |
 | reg_address[3:0], reg_write_data[15:0], reg_write_enable | in | register port, sampled on the rising edge of wclk |
-| reg_read_data[15:0] | out | register read data, combinational from reg_address |
+| reg_read_data[15:0] | out | register read data, combinational from reg_address. A read holds reg_address for two wclk cycles and takes the data at the second rising edge |
 | word_in[79:0] | in | external word, sampled on the tick when the pattern is 3 |
 | d[39:0] | out | word to the slice |
 | rst_n, dp_en, idle, mode_long | out | slice controls |
@@ -169,6 +169,51 @@ generic-gate netlist with zero delays:
 The cal_cmp settling at ss_cold_high leaves 298 ns of the 508 ns wait, and twice that leaves 88 ns.
 Both cases land on the plant's codes. With the same plant, a cal_cmp delay of 500 ns still gave code 13
 and 520 ns gave code 7 with no fault, which is why a settling time past the wait is a miss by itself.
+
+## Flow
+
+`benches/flow.py` takes the logic through the kit's stock OpenROAD flow ($FLOW_HOME, platform
+ihp-sg13g2) with `logic/flow/config.mk`: synthesis on the typical library, floorplan, placement,
+clock tree, routing and fill, with timing repair at the slow (1.08 V, 125 degrees C) and fast
+(1.32 V, -40 degrees C) libraries. It then times the routed database with the flow's extracted
+parasitics and the logic's own SDC (`logic/flow/intrel_logic.sdc`) at both libraries, one RC for
+both, since the platform has one rule set. The SDC holds these constraints:
+
+| constraint | value |
+|---|---|
+| wclk | 4 ns, 0.1 ns uncertainty. The 125 MHz state logic is held to the same period |
+| derate | 0.95 early and 1.05 late, on cell and net delays |
+| d[39:0] and the other outputs to the slice | output delay 1.8 ns max and -0.2 ns min, so they change no earlier than 0.2 ns and settle by 2.2 ns after wclk rises at the port |
+| reg_address, reg_write_data, reg_write_enable, word_in | input delay 2.2 ns max and 0.2 ns min |
+| reg_read_data | output delay 0.5 ns max and 0 min, two cycles from reg_address |
+| cal_out, dcc_out | asynchronous into their synchronisers: 4 ns max delay with no clock latency, no hold check |
+| por_n | asynchronous assertion, released through the reset synchroniser: false path |
+
+The flow's platform tracks miss the cells' grid, so `logic/flow/make_tracks.tcl` puts Metal1 to
+Metal5 on a 0.48 by 0.42 um grid and `fastroute.tcl` sets a layer adjustment of 0.3. The clock tree
+uses clusters of 8 and a buffer distance of 100 um, to keep within the library's fanout of 8. The
+flow's `make lvs` compares nothing on this platform (it writes "LVS not supported on this platform"
+and exits 0), so the bench runs the kit's KLayout LVS deck on the flow's GDS against its CDL in its
+place, and fails when they differ.
+
+From `make flow` (results/flow.txt, routed layout):
+
+| figure | value |
+|---|---|
+| setup slack, slow (ns) | 0.324 |
+| hold slack, slow (ns) | 0.087 |
+| setup slack, fast (ns) | 1.160 |
+| hold slack, fast (ns) | 0.064 |
+| d[39:0] setup slack, slow and fast (ns) | 1.004, 1.625 |
+| d[39:0] hold slack, slow and fast (ns) | 0.650, 0.114 |
+| derate (%) | 5 |
+| routing violations | 0 |
+| LVS against the flow's netlist | match |
+| instances, without fill | 2,516 |
+| die (um2) | 109,445 |
+| flow wall time on 2 cores (min) | 3.6 |
+
+The picture of the routed logic is `doc/plots/logic-routed.png`.
 
 ## Make targets
 
