@@ -148,8 +148,9 @@ def side_by_side(jobs):
 # Cores shared by every bench process of this user on the machine, as lock files. Signoff runs one
 # bench a core, so each process that imports this module is a member that keeps a core of its own
 # until it exits, and makes its main runs there one after another. A further run at the same time
-# takes one of the cores that no member keeps, or waits for one. Runs side by side thus fill idle
-# cores and never crowd busy ones. Membership starts at import, before any run, so that benches
+# takes one of the cores that no member keeps, or waits for one, so side runs fill idle cores and
+# never take a kept one. Members are not held back, so two signoff runs side by side can start more
+# members than there are cores. Membership starts at import, before any run, so that benches
 # started together count each other before their first runs.
 SLOTS = len(os.sched_getaffinity(0))
 SLOT_DIR = Path(tempfile.gettempdir()) / f"intrel-core-slots-{os.getuid()}"

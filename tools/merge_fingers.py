@@ -7,6 +7,7 @@ averaged; every capacitor, resistor, bipolar and MIM device is kept as Magic wro
 """
 
 import argparse
+import math
 import re
 from collections import OrderedDict
 from pathlib import Path
@@ -52,7 +53,32 @@ def merge(text):
         fixed = tuple(sorted((k, v) for k, v in params.items() if k not in AVERAGED))
         key = (model, ends, gate, body, fixed)
         groups.setdefault(key, []).append((name, drain, source, params))
-    return "\n".join(out) + "\n"
+    # a netlist that ends without .ends keeps its last cell's devices too
+    out.extend(write_groups(groups))
+    merged = "\n".join(out) + "\n"
+    before, after = totals(text), totals(merged)
+    # the averages are written to six digits
+    if before.keys() != after.keys() or any(not math.isclose(before[key], after[key], rel_tol=1e-5) for key in before):
+        raise ValueError("the merge changed a net's junctions or a device group's total width")
+    return merged
+
+
+def totals(text):
+    """per net, the junction area and perimeter of every MOS on it, and per device kind and gate, the width times m"""
+    found = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or words[5] not in MOS:
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        params = dict(word.split("=", 1) for word in words[6:])
+        count = int(params.get("m", "1"))
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            for key in (area, perimeter):
+                found[(net, key[0])] = found.get((net, key[0]), 0.0) + count * number(params[key])
+        width = (model, gate, "w")
+        found[width] = found.get(width, 0.0) + count * number(params["w"])
+    return found
 
 
 def write_groups(groups):

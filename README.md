@@ -249,9 +249,13 @@ runs, and in the blocks bench the driver's runs, the four ladder runs and
 the bias bench. The machine's cores are shared as lock files in the
 temporary folder (`sim.core_slot`): each bench process keeps one core from
 its import of `intrel.sim` to its exit, and a further run at the same time
-takes a core that no process keeps or waits for one, so that runs side by
-side fill idle cores and never crowd busy ones, by hand and under signoff
-alike. The lane's two short-mode runs at tt run beside the lane's own run,
+takes a core that no process keeps or waits for one, so that side runs fill
+idle cores and never take a core that a bench process keeps, by hand and under
+signoff alike. The bench processes themselves are not held back: signoff
+starts one a core for each configuration, and with tx_final's configuration
+beside intrel's, 12 bench processes, each with its ngspice run, share the 8
+cores while both configurations' first benches run. The flow bench keeps two
+cores, its own and one for the flow's second thread. The lane's two short-mode runs at tt run beside the lane's own run,
 one at a time, on spare cores, and on the bench's own core once the lane
 has ended.
 
