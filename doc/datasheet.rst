@@ -599,6 +599,40 @@ configurations simulate that netlist wherever a bench holds tx_final.
 
 .. image:: plots/tx_final-layout.png
 
+Routed logic
+------------
+
+The logic runs through the kit's stock OpenROAD flow with its own SDC
+(``benches/flow.py``, logic/README.md). d[39:0] and the controls to the slice
+are held to change no earlier than 0.2 ns and settle by 2.2 ns after wclk
+rises, with a 5 % derate early and late on cells and nets. From ``make flow``
+(results/flow.txt, routed layout with the flow's extracted RC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow, 1.08 V, 125 C
+     - fast, 1.32 V, -40 C
+   * - worst setup slack (ns)
+     - 0.324
+     - 1.160
+   * - worst hold slack (ns)
+     - 0.087
+     - 0.064
+   * - setup slack on d[39:0] (ns)
+     - 1.004
+     - 1.625
+   * - hold slack on d[39:0] (ns)
+     - 0.650
+     - 0.114
+
+No routing violation is left, and the kit's KLayout LVS matches the routed
+GDS to the flow's netlist. The logic is 2,516 cells without fill on a die of
+109,445 um2.
+
+.. image:: plots/logic-routed.png
+
 Channels
 --------
 

@@ -70,8 +70,11 @@ test. A run marked as later comes with the part that it needs.
      - Idle rows from a short run, whole burst sequences as a make target.
      - The lane prints its cost per simulated UI (``cpu_s_per_ui``) and the
        idle bench its ``cpu_s``: 47 to 62 CPU s a run at the four corners and
-       48 to 60 s a mismatch sample (by hand on commit 28a08bc, schematic,
-       doc/notes/idle-short-bench.md). The burst-sequence make target is not
+       48 to 60 s a mismatch sample by hand on commit 28a08bc (schematic,
+       doc/notes/idle-short-bench.md), and 67.9 to 97.6 CPU s a mismatch
+       sample in the clean-clone run at commit 34531ff with the extracted
+       tx_final (results/signoff-clean-clone.txt), over the plan's 60 s and
+       pending as finding_idle_cost. The burst-sequence make target is not
        built yet.
    * - R7
      - A switched-off cell's nodes floated until an LV nMOS tail saw 1.45 to
@@ -349,7 +352,8 @@ each now:
        states. Entry, exit and wake moved to ``benches/wake.py``
        (doc/notes/idle-short-bench.md, doc/notes/logic-idle-data-hold.md).
      - The idle rows with 20 samples, ``cpu_s`` of every run (48 to 62 CPU
-       s), the wake rows wake_time and exit_glitch at every corner, and the
+       s by hand at commit 28a08bc, 67.9 to 97.6 CPU s a sample in the
+       clean-clone run at commit 34531ff), the wake rows wake_time and exit_glitch at every corner, and the
        logic bench's check that d never changes while idle is high.
    * - V4
      - CI took about 70 minutes on 8 cores at the last three landings.

@@ -10,7 +10,8 @@ any of its runs failed. Runs made by hand carry a note saying so.
 |---|---|
 | lane-CORNER.txt | `make lane CORNER=...` or `make corners` |
 | lane-reference-tt.txt, lane-tt.txt, lane-compare-tt.txt | `make lane-reference` |
-| r1-, r4-, r5-, r7-, r8-CORNER.txt | `make reviews` |
+| flow.txt | `make flow` |
+| r1-, r4-, v1-, r5-, r8-, r7-CORNER.txt | `make reviews`, of which none is recorded here yet |
 | unit.txt | `make unit` |
 | lane-ac-*.txt | runs of the lane with the AC-coupled clock input that was dropped (doc/notes/lane-clock-input.md) |
 | signoff-clean-clone.txt | the printed table of `bash .ci/run` on a clean clone and every figure line of its benches, copied by hand from that run |
