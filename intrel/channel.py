@@ -3,6 +3,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import nnls
+from skrf import Frequency
+from skrf.network import cascade_list
+from skrf.media import DefinedGammaZ0, DistributedCircuit
 
 from intrel import sim
 
@@ -130,70 +133,62 @@ def conductance(channel, f):
     return shunt_admittance(channel, f).real
 
 
-# two-port algebra
-def _cascade(*stages):
-    total = stages[0]
-    for stage in stages[1:]:
-        total = np.einsum("ij...,jk...->ik...", total, stage)
-    return total
-
-
-def _series(impedance):
-    one = np.ones_like(impedance)
-    return np.array([[one, impedance], [0 * one, one]])
-
-
-def _shunt(admittance):
-    one = np.ones_like(admittance)
-    return np.array([[one, 0 * one], [admittance, one]])
-
-
-def _line(impedance, admittance, length):
-    gamma = np.sqrt(impedance * admittance) * length
-    zc = np.sqrt(impedance / admittance)
-    return np.array([[np.cosh(gamma), zc * np.sinh(gamma)], [np.sinh(gamma) / zc, np.cosh(gamma)]])
-
-
-def _lossless(f, ohms, delay):
-    theta = 2 * np.pi * f * delay
-    return np.array([[np.cos(theta) + 0j, 1j * ohms * np.sin(theta)], [1j * np.sin(theta) / ohms, np.cos(theta) + 0j]])
-
-
-def _abcd_to_s(abcd, ohms=PORT_OHMS):
-    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
-    denominator = a + b / ohms + c * ohms + d
-    s11 = (a + b / ohms - c * ohms - d) / denominator
-    s21 = 2 / denominator
-    return s11, s21
-
-
-def abcd(channel, f):
-    """Exact two-port of one side: coupling capacitor, distributed lossy line, lossless flight lines and connector."""
+# two-ports of one side
+def _frequency(f):
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    omega = 2 * np.pi * f
+    if f.size == 0 or not np.all(np.isfinite(f) & (f > 0)):
+        raise ValueError("channel frequencies must be finite and above zero")
+    return Frequency.from_f(f, unit="hz")
+
+
+def _flight_line(frequency, ohms, delay):
+    # the line is given by its propagation constant, because a 50 ohm line built from L and C
+    # comes out a few 1e-15 ohm off and its renormalisation to the ports then nudges the
+    # singular points of a lossless line by up to 3e-8 in S21.
+    media = DefinedGammaZ0(frequency, z0_port=PORT_OHMS, z0=ohms, gamma=1j * frequency.w * delay)
+    return media.line(1.0, unit="m")
+
+
+def side(channel, f):
+    """Network of one side between 50 ohm ports: coupling capacitor, distributed lossy line, lossless flight lines and connector."""
+    frequency = _frequency(f)
+    omega = frequency.w
+    ports = DefinedGammaZ0(frequency, z0_port=PORT_OHMS, z0=PORT_OHMS)
+
+    # the skin term's internal reactance goes into L(f), the relaxing dielectric into C(f)
+    impedance = series_impedance(channel, frequency.f)
+    admittance = shunt_admittance(channel, frequency.f)
+    lossy = DistributedCircuit(frequency, z0_port=PORT_OHMS, R=impedance.real, L=impedance.imag / omega,
+                               G=admittance.real, C=admittance.imag / omega)
+
     stages = [
-        _series(1 / (1j * omega * channel.coupling)),
-        _line(series_impedance(channel, f), shunt_admittance(channel, f), channel.length),
-        _lossless(f, channel.flight_ohms, channel.flight[0]),
+        ports.capacitor(channel.coupling),
+        lossy.line(channel.length, unit="m"),
+        _flight_line(frequency, channel.flight_ohms, channel.flight[0]),
     ]
     for delay in channel.flight[1:]:
         inductance, capacitance = channel.connector
         stages += [
-            _shunt(1j * omega * capacitance),
-            _series(1j * omega * inductance),
-            _shunt(1j * omega * capacitance),
-            _lossless(f, channel.flight_ohms, delay),
+            ports.shunt_capacitor(capacitance),
+            ports.inductor(inductance),
+            ports.shunt_capacitor(capacitance),
+            _flight_line(frequency, channel.flight_ohms, delay),
         ]
-    return _cascade(*stages)
+    return cascade_list(stages)
+
+
+def abcd(channel, f):
+    """ABCD matrix of one side, indexed by row, column and frequency."""
+    return np.moveaxis(side(channel, f).a, 0, -1)
 
 
 def s21(channel, f):
     """Per-side S21 between 50 ohm ports. With uncoupled sides it is also the differential Sdd21."""
-    return _abcd_to_s(abcd(channel, f))[1]
+    return side(channel, f).s[:, 1, 0]
 
 
 def s11(channel, f):
-    return _abcd_to_s(abcd(channel, f))[0]
+    return side(channel, f).s[:, 0, 0]
 
 
 def loss_db(channel, f):

@@ -120,6 +120,65 @@ def test_line_parameters(name):
     assert 45 <= line.z0 <= 55
 
 
+def bare_channel(**change):
+    values = dict(name="bare", length=0.0, rdc=0.0, rs=0.0, inductance=330e-9, capacitance=132e-12,
+                  tan_delta=0.0, sections=1, flight=(100e-12,))
+    values.update(change)
+    return channel.Channel(**values)
+
+
+# a matched 100 ps line turns S21 by -36 degrees at 1 GHz and leaves its magnitude alone
+FLIGHT_DEGREES = -36.0
+
+
+def test_series_coupling_capacitor():
+    # 1 pF at 1 GHz is -j159.15 ohm, so S21 = 2 / (2 - j3.1831)
+    s21 = channel.s21(bare_channel(coupling=1e-12), [1e9])[0]
+    assert abs(s21) == pytest.approx(0.53202, abs=1e-4)
+    assert np.degrees(np.angle(s21)) - FLIGHT_DEGREES == pytest.approx(57.858, abs=0.01)
+
+
+def test_flight_line_delays():
+    s21 = channel.s21(bare_channel(), [1e9])[0]
+    assert abs(s21) == pytest.approx(1.0, abs=1e-4)
+    assert np.degrees(np.angle(s21)) == pytest.approx(FLIGHT_DEGREES, abs=0.01)
+
+
+def test_connector_elements():
+    # 8 nH in series is j50.27 ohm, S21 = 2 / (2 + j1.0053)
+    series = channel.s21(bare_channel(flight=(50e-12, 50e-12), connector=(8e-9, 0.0)), [1e9])[0]
+    assert abs(series) == pytest.approx(0.89348, abs=1e-4)
+    assert np.degrees(np.angle(series)) - FLIGHT_DEGREES == pytest.approx(-26.686, abs=0.01)
+    # two 1 pF shunts with nothing between them give Y Z0 = j0.6283, S21 = 2 / (2 + j0.6283)
+    shunt = channel.s21(bare_channel(flight=(50e-12, 50e-12), connector=(0.0, 1e-12)), [1e9])[0]
+    assert abs(shunt) == pytest.approx(0.95402, abs=1e-4)
+    assert np.degrees(np.angle(shunt)) - FLIGHT_DEGREES == pytest.approx(-17.440, abs=0.01)
+
+
+def test_lossy_line_attenuation():
+    # 50 ohm of series resistance on a 50 ohm line well above its RL corner costs R l / 2 Z0 = 0.5 Np
+    s21 = channel.s21(bare_channel(length=0.1, rdc=500.0), [10e9])[0]
+    assert abs(s21) == pytest.approx(np.exp(-0.5), rel=1e-3)
+
+
+def test_abcd_orientation():
+    # rows and columns of a 100 ps line at 1 GHz, the 100 nF coupling adding -j0.0016 ohm to B
+    matrix = channel.abcd(bare_channel(), [1e9])[:, :, 0]
+    expected = np.array([[0.80902, 29.389j], [0.011756j, 0.80902]])
+    assert np.allclose(matrix, expected, rtol=0, atol=[[1e-4, 0.01], [1e-5, 1e-4]])
+
+
+@pytest.mark.parametrize("frequencies", [[], [np.nan], [0.0], [-1e9]])
+def test_garbled_frequencies_fail(frequencies):
+    with pytest.raises(ValueError):
+        channel.s21(channel.LONG, frequencies)
+
+
+def test_missing_connector_fails():
+    with pytest.raises(ValueError):
+        channel.s21(bare_channel(flight=(100e-12, 100e-12)), [1e9])
+
+
 @pytest.mark.parametrize("name", list(channel.CHANNELS))
 def test_generated_netlist_is_current(name):
     committed = (channel.ROOT / "channel" / f"{name}.spice").read_text()
