@@ -260,7 +260,7 @@ one at a time, on spare cores, and on the bench's own core once the lane
 has ended.
 
 The package names of the specification are all served: scikit-rf for the
-channel fit, NumPy for the statistical eye.
+channel's two-ports and their cascade, NumPy for the statistical eye.
 
 ## Layout of the tree
 
