@@ -2,8 +2,8 @@
 
 Devices stand side by side in rows, each row on a substrate-tap strip. Every terminal rises on its
 own Metal2 stub to a Metal3 track of its net in the channel above the row, and nets that reach
-more than one channel run on a Metal4 trunk at a chosen x. The MIM capacitors sit over the
-channels. Run with the kit's KLayout Python: python3 layout/tx_final.py build/layout/tx_final.gds
+more than one channel run on a Metal4 trunk at a chosen x. The MIM capacitors sit over the input
+channel. Run with the kit's KLayout Python: python3 layout/tx_final.py build/layout/tx_final.gds
 """
 
 import os
@@ -32,8 +32,15 @@ STRIP = 0.6         # substrate-tap strip height
 LANE = 10.4         # resistors that lie above a row's devices
 RHIGH_LANE = 18.5   # latch bleeder and loads in the lane, clear of the stubs below
 LOAD_LANE = 10.9
-MUX_BLEED_LANE = 12.2
+MUX_BLEED_LANE = 21.3
 MUX_LOAD_LANE = 56.6
+MUX_BLEED_MIRRORED = 47.0
+MUX_LOAD_MIRRORED = 21.0
+
+# pairs whose pins lie unevenly along a channel; both tracks run over the same length
+MATCHED = ("clk5", "ck5o", "e", "o", "even_master", "odd_master", "odd1", "even1", "select_pre_sink",
+           "select_post_sink")
+EDGE = 7.0           # the supply trunks and ports stand this far outside the rows
 
 
 def snap(value):
@@ -224,7 +231,7 @@ def draw(sheet, rows, trunks, caps, ports):
     tracks = {}          # net -> list of (y, x0, x1, width)
     spans = {}
     width = 0.0
-    stubs_m4 = []
+    metal4 = []          # (net, x, half width, y0, y1) of every vertical metal4
 
     # bottom gnd rail
     rail = y + 0.6
@@ -247,7 +254,8 @@ def draw(sheet, rows, trunks, caps, ports):
             height = max(height, lift + tall)
             x_end = max(x_end, x + wide)
         width = max(width, x_end)
-        for x0, x1, net in row.wells or [(0.0, x_end, "gnd")]:
+        for x0, x1, net in row.wells or [(0.0, None, "gnd")]:
+            x1 = x_end if x1 is None else x1
             strip(sheet, x0, x1, y, net)
             if net != "gnd":
                 sheet.box("nwell", x0 - 1.0, y - 1.0, x1 + 1.0, base + height + 0.3)
@@ -255,10 +263,11 @@ def draw(sheet, rows, trunks, caps, ports):
                 pins.append(Pin(net, x0 + 0.5, y + STRIP / 2))
 
         # stubs must stand apart unless they share a net
+        # two close pins of one net share one stub, since two via2 cuts side by side would merge
         pins.sort(key=lambda p: p.x)
         for first, second in zip(pins, pins[1:]):
-            if os.environ.get("LAYOUT_PLAN") and first.net == second.net and 0 < second.x - first.x < STUB_SPACE:
-                print(f"row {row.name}: close stubs of {first.net} at {first.x:.3f} and {second.x:.3f}")
+            if first.net == second.net and second.x - first.x < STUB_SPACE:
+                second.x = first.x
             if first.net != second.net and second.x - first.x < STUB_SPACE:
                 raise SystemExit(f"row {row.name}: stubs of {first.net} and {second.net} at "
                                  f"{first.x:.3f} and {second.x:.3f}")
@@ -283,6 +292,8 @@ def draw(sheet, rows, trunks, caps, ports):
             span = spans.setdefault((row.name, pin.net), [pin.x, pin.x])
             span[0], span[1] = min(span[0], pin.x), max(span[1], pin.x)
         for net, centre in slots.items():
+            if net not in POWER and (row.name, net) not in spans:
+                raise SystemExit(f"row {row.name}: a track of {net} with no pin below it")
             record = [t for t in tracks[net] if t[0] == centre][-1]
             if (row.name, net) in spans:
                 record[1], record[2] = spans[(row.name, net)]
@@ -299,7 +310,7 @@ def draw(sheet, rows, trunks, caps, ports):
             centre = row.slots[net]
             sheet.box("m4", dx - 0.2, min(dy, centre), dx + 0.2, max(dy, centre))
             sheet.via(3, dx, centre)
-            stubs_m4.append((net, dx))
+            metal4.append((net, dx, 0.2, min(dy, centre) - 0.2, max(dy, centre) + 0.2))
             record = [t for t in tracks[net] if t[0] == centre][-1]
             record[1] = dx if record[1] is None else min(record[1], dx)
             record[2] = dx if record[2] is None else max(record[2], dx)
@@ -309,22 +320,62 @@ def draw(sheet, rows, trunks, caps, ports):
             print(f"{net:24s} {row_name:6s} {x0:8.1f} {x1:8.1f}")
         print("width", width)
 
-    # trunks join a net's tracks
+    # supply trunks on both edges, gnd outermost
+    left, right = -EDGE, width + EDGE
     trunks = {net: (x if isinstance(x, list) else [x]) for net, x in trunks.items()}
+    trunks["gnd"] = [left + 1.0, right - 1.0]
+    trunks["vcc"] = [left + 4.0, right - 4.0]
+
+    # trunks join a net's tracks
     for net, places in trunks.items():
         ys = [t[0] for t in tracks[net]]
         size = 2.0 if net in POWER else 0.4
         for x in places:
             sheet.box("m4", x - size / 2, min(ys) - 0.2, x + size / 2, max(ys) + 0.2)
+            metal4.append((net, x, size / 2, min(ys) - 0.2, max(ys) + 0.2))
             for record in tracks[net]:
                 for offset in ((-0.5, 0.0, 0.5) if net in POWER else (0.0,)):
                     sheet.via(3, x + offset, record[0])
                 record[1] = x if record[1] is None else min(record[1], x)
                 record[2] = x if record[2] is None else max(record[2], x)
-    xs = sorted([(x, n) for n, places in trunks.items() for x in places] + [(x, n) for n, x in stubs_m4])
-    for (xa, na), (xb, nb) in zip(xs, xs[1:]):
-        if na != nb and xb - xa < 2.6:
-            raise SystemExit(f"metal4 of {na} and {nb} at {xa} and {xb}")
+    # ports on the block's edge: metal3 out to the side, or metal4 up to the top from the top channel
+    labels = []
+    for net, (row_name, side, *place) in ports.items():
+        row = next(r for r in rows if r.name == row_name)
+        centre = row.slots[net]
+        record = [t for t in tracks[net] if t[0] == centre][-1]
+        edge = left if side == "left" else right
+        if side == "up":
+            x = place[0]
+            sheet.box("m4", x - 0.2, centre - 0.2, x + 0.2, rows[-1].top + 0.2)
+            sheet.via(3, x, centre)
+            metal4.append((net, x, 0.2, centre - 0.2, rows[-1].top + 0.2))
+            record[1], record[2] = min(record[1], x), max(record[2], x)
+            labels.append(("m4", net, x, rows[-1].top))
+            continue
+        if net not in POWER:
+            record[1 if side == "left" else 2] = edge + (0.3 if side == "left" else -0.3)
+        labels.append(("m3", net, edge + (0.2 if side == "left" else -0.2), centre))
+
+    # the two sides of a pair span the same length of each channel they share
+    for net, records in tracks.items():
+        other = net[:-2] + "_n"
+        if net[:-2] not in MATCHED or not net.endswith("_p") or other not in tracks:
+            continue
+        for record in records:
+            twin = [t for t in tracks[other] if abs(t[0] - record[0]) < 3 * PITCH and t[1] is not None]
+            if record[1] is None or not twin:
+                continue
+            twin = min(twin, key=lambda t: abs(t[0] - record[0]))
+            record[1] = twin[1] = min(record[1], twin[1])
+            record[2] = twin[2] = max(record[2], twin[2])
+
+    # metal4 of two nets that pass each other stand apart
+    for index, (na, xa, ha, a0, a1) in enumerate(metal4):
+        for nb, xb, hb, b0, b1 in metal4[index + 1:]:
+            gap = 0.9 if na in POWER or nb in POWER else 2.2
+            if na != nb and a0 < b1 + 0.5 and b0 < a1 + 0.5 and abs(xa - xb) < gap + ha + hb:
+                raise SystemExit(f"metal4 of {na} and {nb} at {xa} and {xb}")
 
     # tracks; nets that share a slot must stand apart along it
     taken = {}
@@ -340,7 +391,7 @@ def draw(sheet, rows, trunks, caps, ports):
             if x0 is None:
                 raise SystemExit(f"track of {net} joins nothing")
             if net in POWER:
-                x0, x1 = min(x0, -1.5), max(x1, width + 1.5)
+                x0, x1 = left + 0.3, right - 0.3
             sheet.box("m3", x0 - 0.3, centre - size / 2, x1 + 0.3, centre + size / 2)
 
     # ground strips to the gnd track below each
@@ -357,13 +408,9 @@ def draw(sheet, rows, trunks, caps, ports):
             sheet.via(2, x, below)
             sheet.via(1, x, strip_y + STRIP / 2)
 
-    for net in ports:
-        records = tracks[net]
-        centre, x0, x1, size = records[0]
-        if net in POWER:
-            x0, x1 = 0.0, width
-        sheet.label("m3", net, (x0 + x1) / 2, centre)
-    return width, y
+    for layer, net, x, y in labels:
+        sheet.label(layer, net, x, y)
+    return width, rows[-1].top + 0.2
 
 
 # tiles, in the order the schematic lists them
@@ -376,8 +423,12 @@ def lane(offset, func, *args):
     return ("lane", offset, func, args)
 
 
-def latch(name, inputs, outputs, clocks, line, gap=0.6):
-    """CML latch: sample pair, hold pair, clock pair, loads, tail and its bleeder."""
+def latch(name, inputs, outputs, clocks, line, gap=0.6, swapped=False):
+    """CML latch: sample pair, hold pair, clock pair, loads, tail and its bleeder.
+
+    SWAPPED draws the hold clock device where the sample one stands, so that a clock line that
+    reaches latches of both polarities spans the same length on either side.
+    """
     in_p, in_n = inputs
     out_p, out_n = outputs
     clock_sample, clock_hold = clocks
@@ -386,9 +437,9 @@ def latch(name, inputs, outputs, clocks, line, gap=0.6):
         lane(gap - 0.6 + RHIGH_LANE, resistor, "rhigh", 0.5, 40, tail, "gnd"),
         lane(gap - 0.6 + LOAD_LANE, resistor, "rppd", 1, 0.85, "vcc", out_p),
         lane(gap - 0.6 + LOAD_LANE + 3.2, resistor, "rppd", 1, 0.85, "vcc", out_n),
-        seq(npn, 1, sample, clock_sample, tail, gap=gap),
+        seq(npn, 1, *((hold, clock_hold) if swapped else (sample, clock_sample)), tail, gap=gap),
         seq(mos, "nmos", 48, 0.5, 6, tail, line, "gnd", "gnd"),
-        seq(npn, 1, hold, clock_hold, tail),
+        seq(npn, 1, *((sample, clock_sample) if swapped else (hold, clock_hold)), tail),
         seq(npn, 2, out_n, in_p, sample),
         seq(npn, 2, out_p, in_n, sample),
         seq(npn, 2, out_n, out_p, hold),
@@ -396,21 +447,32 @@ def latch(name, inputs, outputs, clocks, line, gap=0.6):
     ]
 
 
-def mux(name, left, right, select, line, gap=0.6):
-    """Final 2:1 mux: LEFT drives while select_p is high, RIGHT while select_n is."""
+def mux(name, left, right, select, line, gap=0.6, mirrored=False):
+    """Final 2:1 mux: LEFT drives while select_p is high, RIGHT while select_n is.
+
+    The select pair stands at the end next to its followers, on the right when MIRRORED.
+    """
     out_p, out_n = f"{name}_p", f"{name}_n"
     left_e, right_e, tail = f"mux_{name}_left", f"mux_{name}_right", f"mux_{name}_tail"
+    selects = [
+        (npn, 2, left_e, f"{select}_p", tail),
+        (npn, 2, right_e, f"{select}_n", tail),
+        (mos, "nmos", 160, 0.5, 20, tail, line, "gnd", "gnd"),
+    ]
+    data = [
+        (npn, 3, out_n, f"{left}_p", left_e),
+        (npn, 3, out_p, f"{left}_n", left_e),
+        (npn, 3, out_n, f"{right}_p", right_e),
+        (npn, 3, out_p, f"{right}_n", right_e),
+    ]
+    body = data[::-1] + selects[::-1] if mirrored else selects + data
+    bleed, load = (MUX_BLEED_MIRRORED, MUX_LOAD_MIRRORED) if mirrored else (MUX_BLEED_LANE, MUX_LOAD_LANE)
     return [
-        lane(gap + MUX_BLEED_LANE, resistor, "rhigh", 0.5, 8, tail, "gnd"),
-        lane(gap + MUX_LOAD_LANE, resistor, "rppd", 2.5, 0.54, "vcc", out_p),
-        lane(gap + MUX_LOAD_LANE + 3.0, resistor, "rppd", 2.5, 0.54, "vcc", out_n),
-        seq(npn, 2, left_e, f"{select}_p", tail, gap=gap),
-        seq(mos, "nmos", 160, 0.5, 20, tail, line, "gnd", "gnd"),
-        seq(npn, 2, right_e, f"{select}_n", tail),
-        seq(npn, 3, out_n, f"{left}_p", left_e),
-        seq(npn, 3, out_p, f"{left}_n", left_e),
-        seq(npn, 3, out_n, f"{right}_p", right_e),
-        seq(npn, 3, out_p, f"{right}_n", right_e),
+        lane(gap + bleed, resistor, "rhigh", 0.5, 8, tail, "gnd"),
+        lane(gap + load, resistor, "rppd", 2.5, 0.54, "vcc", out_p),
+        lane(gap + load + 3.0, resistor, "rppd", 2.5, 0.54, "vcc", out_n),
+        seq(*body[0], gap=gap),
+        *(seq(*item) for item in body[1:]),
     ]
 
 
@@ -443,16 +505,23 @@ def sinks(out, gap=0.6):
     ]
 
 
-def tap_sinks(name, gap=0.6):
-    """Sinks of a tap segment's select followers: HV cascode, LV sink on the tap line, bleeder."""
-    out, sink = f"select_{name}", f"select_{name}_sink"
+def tap_units(name, gap=0.6):
+    """Unit sinks of a tap segment's select followers on the tap line, with their bleeders."""
+    sink = f"select_{name}_sink"
     return [
         seq(resistor, "rhigh", 0.5, 8, f"{sink}_p", "gnd", gap=gap),
         seq(mos, "nmos", 32, 0.5, 4, f"{sink}_p", "nbl_tap", "gnd", "gnd"),
-        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_p", "cascode", f"{sink}_p", "gnd"),
-        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_n", "cascode", f"{sink}_n", "gnd"),
         seq(mos, "nmos", 32, 0.5, 4, f"{sink}_n", "nbl_tap", "gnd", "gnd"),
         seq(resistor, "rhigh", 0.5, 8, f"{sink}_n", "gnd"),
+    ]
+
+
+def tap_cascodes(name, gap=0.6):
+    """HV cascodes between a tap segment's select lines and its unit sinks."""
+    out, sink = f"select_{name}", f"select_{name}_sink"
+    return [
+        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_p", "cascode", f"{sink}_p", "gnd", gap=gap),
+        seq(mos, "nmosHV", 16, 0.5, 2, f"{out}_n", "cascode", f"{sink}_n", "gnd"),
     ]
 
 
@@ -484,41 +553,59 @@ def rows():
     ], wells=[(0.0, 221.5, "gnd"), (224.5, 251.0, "vdd")])
 
     input_row = Row("input", [
-        seq(upright, "rppd", 10, 1.65, "vcc", "clk5_p", gap=0.0),
+        *amplifier("ck5o", ("buffer_p", "buffer_n"), ("ck5o_p", "ck5o_n"), 3, 0.9, 12, gap=0.0),
+        seq(upright, "rppd", 10, 1.65, "vcc", "clk5_p", gap=1.0),
         seq(upright, "rppd", 10, 1.65, "vcc", "clk5_n"),
-        seq(npn, 1, "vcc", "vcc", "cascode_top", gap=1.0),
-        seq(resistor, "rppd", 1, 0.7, "cascode_top", "cascode"),
-        seq(mos, "nmosHV", 8, 0.5, 2, "cascode", "nbh_clk", "gnd", "gnd"),
         *amplifier("input", ("clk5_p", "clk5_n"), ("buffer_p", "buffer_n"), 4, 0.8, 10, gap=1.0),
         seq(mos, "nmosHV", 16, 0.5, 2, "buffer_n", "cascode", "dac_n", "gnd", gap=1.0),
         seq(mos, "nmosHV", 16, 0.5, 2, "buffer_p", "cascode", "dac_p", "gnd"),
-        *amplifier("ck5o", ("buffer_p", "buffer_n"), ("ck5o_p", "ck5o_n"), 3, 0.9, 12, gap=1.0),
+        seq(npn, 1, "vcc", "vcc", "cascode_top", gap=1.0),
+        seq(resistor, "rppd", 1, 0.7, "cascode_top", "cascode"),
+        seq(mos, "nmosHV", 8, 0.5, 2, "cascode", "nbh_clk", "gnd", "gnd"),
     ], [
-        "vcc", "clk5_p", "clk5_n", ("cascode_top", "input_top", "ck5o_top"), ("input_tail", "ck5o_tail"),
-        "cascode", "nbh_clk", "nbl_clk", "buffer_p", "buffer_n", "dac_n", "dac_p", "ck5o_p", "ck5o_n", "gnd",
+        "buffer_p", "buffer_n", "nbh_clk", "ck5o_n", "ck5o_p", "cascode", "clk5_p", "clk5_n", "nbl_clk",
+        ("ck5o_top", "input_top", "cascode_top"), ("ck5o_tail", "input_tail"), "dac_n", "dac_p", "vcc", "gnd",
     ])
 
+    # the select followers stand under the select pairs of their muxes, around the clock driver
     clock_row = Row("clock", [
-        *tap_sinks("pre", gap=0.0),
-        *sinks("latch_clock_even", gap=1.0),
+        *sinks("latch_clock_even", gap=2.0),
         *sinks("latch_clock_odd", gap=1.0),
-        *follower_pair("select_pre", gap=1.0),
-        *follower_pair("latch_clock_even"),
+        *follower_pair("latch_clock_even", gap=1.0),
         *follower_pair("latch_clock_odd"),
-        *amplifier("clock", ("buffer_p", "buffer_n"), ("clock_p", "clock_n"), 3, 0.9, 12, gap=1.0),
-        *follower_pair("select_main", gap=1.0),
-        *follower_pair("latch_clock_late"),
+        *tap_cascodes("pre", gap=1.0),
+        *follower_pair("select_pre"),
         *follower_pair("select_post"),
+        *tap_cascodes("post"),
+        *amplifier("clock", ("buffer_p", "buffer_n"), ("clock_p", "clock_n"), 3, 0.9, 12, gap=1.0),
+        *follower_pair("select_main", gap=8.0),  # under the select pair of the main mux
+        *follower_pair("latch_clock_late"),
         *sinks("select_main", gap=1.0),
         *sinks("latch_clock_late", gap=1.0),
-        *tap_sinks("post", gap=1.0),
+        *tap_units("pre", gap=1.0),
+        *tap_units("post", gap=1.0),
     ], [
-        "vcc", ("clock_top", "select_pre_sink_p", "select_post_sink_p"),
-        ("clock_tail", "select_pre_sink_n", "select_post_sink_n"),
-        "buffer_p", "buffer_n", "nbl_clk", "nbh_clk", "nbl_tap", "cascode", "clock_p", "clock_n",
-        "select_pre_p", "select_pre_n", "latch_clock_even_p", "latch_clock_even_n",
-        "select_main_p", "select_main_n", "latch_clock_odd_p", "latch_clock_odd_n",
-        "latch_clock_late_p", "latch_clock_late_n", "select_post_p", "select_post_n", "gnd",
+        "clock_p", "clock_n", "select_pre_n", "select_pre_p", "cascode",
+        "select_post_p", "select_post_n", "nbl_tap", "select_main_n", "select_main_p", "nbh_clk",
+        "buffer_n", "buffer_p", "nbl_clk", "latch_clock_even_p", "latch_clock_even_n",
+        "select_pre_sink_p", "select_pre_sink_n", "latch_clock_odd_n", "latch_clock_odd_p",
+        "select_post_sink_n", "select_post_sink_p",
+        "latch_clock_late_p", "latch_clock_late_n", "clock_top", "clock_tail", "vcc", "gnd",
+    ])
+
+    mux_row = Row("mux", [
+        *mux("pre", "even1", "odd2", "select_pre", "nbl_tap", gap=0.0, mirrored=True),
+        *mux("post", "even3", "odd4", "select_post", "nbl_tap", gap=1.0),
+        *mux("main", "odd3", "even2", "select_main", "nbl_dp", gap=1.0),
+    ], [
+        ("pre_n", "post_n", "main_n"), ("pre_p", "post_p", "main_p"), "nbl_tap",
+        tuple(f"mux_{s}_left" for s in ("pre", "post", "main")),
+        tuple(f"mux_{s}_right" for s in ("pre", "post", "main")),
+        tuple(f"mux_{s}_tail" for s in ("pre", "post", "main")),
+        "select_pre_p", "select_pre_n", "nbl_dp", "select_post_n", "select_post_p", "vcc",
+        "select_main_n", "select_main_p",
+        ("even1_n", "even3_n", "even2_n"), ("even1_p", "even3_p", "even2_p"),
+        ("odd2_p", "odd4_p", "odd3_p"), ("odd2_n", "odd4_n", "odd3_n"), "gnd",
     ])
 
     even_clock = ("latch_clock_even_p", "latch_clock_even_n")
@@ -531,23 +618,9 @@ def rows():
         *latch("e4", ("even2_p", "even2_n"), ("even3_p", "even3_n"), late_clock[::-1], "nbl_tap"),
     ], [
         "vcc", tuple(f"latch_e{k}_sample" for k in range(1, 5)), tuple(f"latch_e{k}_hold" for k in range(1, 5)),
-        tuple(f"latch_e{k}_tail" for k in range(1, 5)), "nbl_dp", "nbl_tap", *even_clock, *late_clock,
-        ("e_p", "even1_p", "even3_p"), ("e_n", "even1_n", "even3_n"),
-        ("even_master_p", "even2_p"), ("even_master_n", "even2_n"), "gnd",
-    ])
-
-    mux_row = Row("mux", [
-        *mux("pre", "even1", "odd2", "select_pre", "nbl_tap", gap=60.0),
-        *mux("main", "odd3", "even2", "select_main", "nbl_dp", gap=2.0),
-        *mux("post", "even3", "odd4", "select_post", "nbl_tap", gap=2.0),
-    ], [
-        "vcc", tuple(f"mux_{s}_left" for s in ("pre", "main", "post")),
-        tuple(f"mux_{s}_right" for s in ("pre", "main", "post")),
-        tuple(f"mux_{s}_tail" for s in ("pre", "main", "post")), "nbl_tap", "nbl_dp",
-        "select_pre_p", "select_pre_n", "select_main_p", "select_main_n", "select_post_p", "select_post_n",
-        ("even1_p", "odd3_p", "even3_p"), ("even1_n", "odd3_n", "even3_n"),
-        ("odd2_p", "even2_p", "odd4_p"), ("odd2_n", "even2_n", "odd4_n"),
-        ("pre_p", "main_p", "post_p"), ("pre_n", "main_n", "post_n"), "gnd",
+        tuple(f"latch_e{k}_tail" for k in range(1, 5)), "nbl_tap", "nbl_dp",
+        ("e_p", "even1_p"), ("e_n", "even1_n"), ("even_master_n", "even3_n"), ("even_master_p", "even3_p"),
+        "vcc", "even2_p", "even2_n", *even_clock, *late_clock, "gnd",
     ])
 
     odd_row = Row("odd", [
@@ -555,40 +628,49 @@ def rows():
         *latch("o2", ("odd_master_p", "odd_master_n"), ("odd1_p", "odd1_n"), odd_clock[::-1], "nbl_dp"),
         *latch("o3", ("odd1_p", "odd1_n"), ("odd2_p", "odd2_n"), odd_clock, "nbl_dp"),
         *latch("o4", ("odd2_p", "odd2_n"), ("odd3_p", "odd3_n"), late_clock[::-1], "nbl_dp"),
-        *latch("o5", ("odd3_p", "odd3_n"), ("odd4_p", "odd4_n"), late_clock, "nbl_tap"),
+        *latch("o5", ("odd3_p", "odd3_n"), ("odd4_p", "odd4_n"), late_clock, "nbl_tap", swapped=True),
     ], [
         "vcc", tuple(f"latch_o{k}_sample" for k in range(1, 6)), tuple(f"latch_o{k}_hold" for k in range(1, 6)),
-        tuple(f"latch_o{k}_tail" for k in range(1, 6)), "nbl_dp", "nbl_tap", *odd_clock, *late_clock,
-        "odd_master_p", "odd_master_n", ("o_p", "odd1_p"), ("o_n", "odd1_n"),
-        ("odd2_p", "odd4_p"), ("odd2_n", "odd4_n"), "odd3_p", "odd3_n", "gnd",
+        tuple(f"latch_o{k}_tail" for k in range(1, 6)), "nbl_tap",
+        *odd_clock[::-1], *late_clock[::-1], "nbl_dp",
+        ("o_n", "odd1_n"), ("o_p", "odd1_p"), ("odd_master_n", "odd4_n"), ("odd_master_p", "odd4_p"),
+        "odd2_p", "odd2_n", "odd3_n", "odd3_p", "gnd",
     ])
-    return [dac_row, input_row, clock_row, even_row, mux_row, odd_row]
+    return [dac_row, even_row, odd_row, input_row, clock_row, mux_row]
 
 
-PORTS = [
-    "clk5_p", "clk5_n", "ck5o_p", "ck5o_n", "e_p", "e_n", "o_p", "o_n", "pre_p", "pre_n", "main_p", "main_n",
-    "post_p", "post_n", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc5", "vcc", "vdd", "gnd",
-    "nbl_clk", "nbh_clk", "nbl_dp", "nbl_tap",
-]
+# the channel where each port leaves the block, and the side, or the x where it rises to the top edge
+PORTS = {
+    "vcc": ("input", "left"), "vdd": ("dac", "left"), "gnd": ("dac", "left"),
+    "dcc0": ("dac", "left"), "dcc1": ("dac", "left"), "dcc2": ("dac", "left"),
+    "dcc3": ("dac", "left"), "dcc4": ("dac", "left"), "dcc5": ("dac", "left"),
+    "nbl_clk": ("dac", "left"), "nbh_clk": ("input", "left"),
+    "clk5_p": ("input", "left"), "clk5_n": ("input", "left"),
+    "ck5o_p": ("input", "left"), "ck5o_n": ("input", "left"),
+    "pre_p": ("mux", "up", 6.0), "pre_n": ("mux", "up", 27.0), "post_p": ("mux", "up", 140.0),
+    "post_n": ("mux", "up", 130.0), "main_p": ("mux", "up", 229.0), "main_n": ("mux", "up", 225.0),
+    "nbl_tap": ("mux", "left"),
+    "e_p": ("even", "left"), "e_n": ("even", "left"), "nbl_dp": ("even", "left"),
+    "o_p": ("odd", "left"), "o_n": ("odd", "left"),
+}
 
 # metal4 trunk x of each net that reaches more than one channel
 TRUNKS = {
-    "gnd": [-6.0, 317.0], "vcc": [-3.0, 320.0],
-    "nbh_clk": 36.0, "cascode": 42.0, "latch_clock_even_p": 50.0, "latch_clock_even_n": 56.0,
-    "latch_clock_odd_p": 64.0, "select_pre_p": 67.0, "latch_clock_odd_n": 72.0, "select_pre_n": 90.6,
-    "dac_n": 95.7, "even1_p": 104.6, "nbl_clk": 110.0, "even1_n": 115.6, "buffer_p": 121.0,
-    "dac_p": 126.0, "odd2_p": 130.0, "odd2_n": 137.6, "nbl_dp": 143.0, "buffer_n": 150.0,
-    "select_main_p": 162.0, "select_main_n": 180.5, "latch_clock_late_n": 185.8, "odd3_p": 192.8,
-    "odd3_n": 203.8, "latch_clock_late_p": 200.7, "even2_p": 207.8, "nbl_tap": 213.0,
-    "even2_n": 218.8, "select_post_p": 236.4, "even3_p": 245.0, "even3_n": 250.0,
-    "select_post_n": 266.5, "odd4_p": 295.7, "odd4_n": 303.9,
+    "odd2_n": 12.0, "odd2_p": 16.0, "latch_clock_even_p": 20.0, "latch_clock_even_n": 24.0,
+    "latch_clock_odd_p": 30.0, "latch_clock_odd_n": 33.0, "even1_n": 41.8, "even1_p": 44.5,
+    "select_pre_n": 73.8, "select_pre_p": 76.5, "select_post_p": 93.4, "select_post_n": 96.1,
+    "nbl_clk": 86.0, "cascode": 110.0, "buffer_p": 125.0, "buffer_n": 127.7, "dac_n": 131.7,
+    "dac_p": 140.5, "nbh_clk": 149.1, "odd4_p": 156.5, "odd4_n": 159.2,
+    "select_main_p": 176.0, "select_main_n": 180.0, "nbl_dp": 184.0, "even3_p": 188.0, "even3_n": 191.0,
+    "latch_clock_late_n": 197.0, "latch_clock_late_p": 200.7, "even2_p": 212.0, "even2_n": 215.0,
+    "odd3_p": 218.0, "odd3_n": 221.0, "nbl_tap": 235.0,
 }
 
 # x, size, top plate, bottom plate, and the row over whose channel each sits
 CAPS = [
-    (2.0, 4.1, "buffer_p", "gnd", "input"),
-    (14.0, 4.1, "buffer_n", "gnd", "input"),
-    (-30.0, 10.0, "cascode", "gnd", "input"),
+    (100.0, 10.0, "cascode", "gnd", "input"),
+    (55.0, 4.1, "buffer_p", "gnd", "input"),
+    (66.0, 4.1, "buffer_n", "gnd", "input"),
 ]
 
 

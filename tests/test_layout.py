@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from intrel import sim
-from tools import merge_fingers
+from tools import merge_fingers, net_caps
 
 
 def load(name):
@@ -48,3 +48,58 @@ def test_fingers_merge_into_one_device():
 def test_a_device_with_m_is_refused():
     with pytest.raises(ValueError):
         merge_fingers.merge(".subckt c a b\nX0 a b a a sg13_lv_nmos w=1u l=1u m=2\n.ends c\n")
+
+
+# two pairs by hand: a is 11 and 13 fF with its coupling on both sides, b is 5 and 4.5 fF
+PAIRS = """* two pairs and a net without a partner
+.subckt cell a_p a_n b_p b_n lone_p gnd
+C0 a_p gnd 10f
+C1 a_n gnd 12f
+C2 a_p a_n 1f
+C3 b_p gnd 5f
+C4 b_n gnd 4.5f
+C5 lone_p gnd 3f
+.ends cell
+"""
+
+
+def test_pair_sides_and_imbalance():
+    total, _ = net_caps.capacitances(PAIRS)
+    found = {base: (p, n) for base, p, n in net_caps.pairs(total)}
+    assert set(found) == {"a", "b"}
+    assert found["a"] == (pytest.approx(11e-15), pytest.approx(13e-15))
+    difference, percent = net_caps.imbalance(*found["a"])
+    assert difference == pytest.approx(-2e-15)
+    assert percent == pytest.approx(2 / 11 * 100)
+    difference, percent = net_caps.imbalance(*found["b"])
+    assert difference == pytest.approx(0.5e-15)
+    assert percent == pytest.approx(0.5 / 4.5 * 100)
+
+
+@pytest.mark.parametrize("text, worst", [
+    (PAIRS, "largest imbalance: a, 2.00 fF, 18.2 %"),
+    (PAIRS.replace("a_", "z_"), "largest imbalance: z, 2.00 fF, 18.2 %"),
+    (PAIRS.replace("4.5f", "2f"), "largest imbalance: b, 3.00 fF, 150.0 %"),
+])
+def test_the_largest_imbalance_is_named(text, worst):
+    total, _ = net_caps.capacitances(text)
+    assert worst in net_caps.pair_table(total)
+
+
+@pytest.mark.parametrize("text", [
+    PAIRS.replace("12f", "twelve"),
+    PAIRS.replace("C1 a_n gnd 12f", "C1 a_n gnd"),
+    ".subckt cell a gnd\nC0 a gnd 1f\n.ends cell\n",
+    PAIRS.replace("C4 b_n gnd 4.5f", "C4 b_n gnd 0f"),
+])
+def test_a_garbled_netlist_is_refused(text):
+    with pytest.raises(ValueError):
+        total, _ = net_caps.capacitances(text)
+        net_caps.pair_table(total)
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["net_caps.py", str(tmp_path / "none.spice")])
+    with pytest.raises(SystemExit) as stop:
+        net_caps.main()
+    assert stop.value.code not in (0, None)
