@@ -9,11 +9,11 @@ from benches.tx_final import DELAYS_PS, PERIOD, SEED, SEGMENTS, UI, align, cross
 from benches.tx_final import eye_phase, simulate_started, voltage
 from intrel import sim
 
-# input capacitance a side at the balanced operating point, schematic, tt, from
-# python3 benches/input_cap.py --corner tt (results/input-cap-tt.txt). The small-signal peak
-# overstates the load of a full swing, so the tt figure is kept at every corner
+# input capacitance a side of the main and tap predrivers at the balanced operating point,
+# schematic, tt, from python3 benches/input_cap.py --corner tt (results/input-cap-tt.txt). The
+# small-signal peak overstates the load of a full swing, so the tt figure is kept at every corner
 # ("tx_final alone: bench and loads", section Input capacitance).
-PREDRV_CIN = 127.2e-15
+PREDRV_CIN = {"pre": 30.59e-15, "main": 76.75e-15, "post": 30.59e-15}
 CK5O_LOAD_CIN = 3.15e-15
 
 # wire estimates between blocks (top/drive.spice), and the tree's own on ck5_p (top/tree.spice)
@@ -58,7 +58,7 @@ def loads(predrv=PREDRV_CIN, ck5o=CK5O_LOAD_CIN):
     lines = ["* loads a side, input capacitance and wire"]
     for segment in SEGMENTS if predrv is not None else ():
         for side in "pn":
-            lines.append(f"cload_{segment}{side} {segment}_{side} 0 {predrv + WIRES[segment]:.4g}")
+            lines.append(f"cload_{segment}{side} {segment}_{side} 0 {predrv[segment] + WIRES[segment]:.4g}")
     for side in "pn":
         lines.append(f"cload_ck5o{side} ck5o_{side} 0 {ck5o + WIRES['ck5o']:.4g}")
     return "\n".join(lines)

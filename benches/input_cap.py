@@ -15,14 +15,17 @@ charge fall as the pair switches, the balanced figure is the largest.
 
 Hand estimate at tt, from the kit's npn13G2 model (VBIC, parameters scaled by Nx/4):
 
-predriver, npn13G2 Nx=10, 1.65 mA a side at balance, 74 ohm collector load
+main predriver, npn13G2 Nx=10, 1.65 mA a side at balance, 74 ohm collector load
   cje0 = 8.42 fF * 2.5**0.975 = 20.6 fF, about 1.3 times that near vbe 0.87 V: 27 fF
   cbeo = 0.80 fF * 2.5**0.975 = 2.0 fF
   diffusion tf * gm = 0.208 ps * 1.65 mA / (1.018 * 25.9 mV) = 13 fF
   base-emitter to the virtual ground of the tail: 42 fF
   base-collector cjc + cjep + cbco = (1.53 + 3.56 + 2.36) fF * 2.5 = 18.6 fF at vbc near 0
-  gain to the collector gm * 74 ohm = 4.6, so the Miller share is 18.6 fF * 5.6 = 104 fF
-  a side about 146 fF, differential about 73 fF
+  gain to the collector gm * 74 ohm = 4.6, so the pair's own share is 18.6 fF * 5.6 = 104 fF
+  the Nx=10 neutralizing replica swings the other way, 18.6 fF * (1 - 4.6) = -67 fF
+  a side about 79 fF, differential about 40 fF
+
+tap predriver, Nx=4 at 1.2 mA into 205 ohm, the same density and gain: 79 fF * 0.4 = 32 fF
 
 ck5o load, in the slice the tree's first div2 and the dcc_det input
   div2 clock follower npn13G2 Nx=1 at about 100 uA, collector at vcc
@@ -38,15 +41,16 @@ import sys
 
 import numpy as np
 
-from benches import final
+from benches import final, tx_final
 from benches.tx_final import SEGMENTS
-from intrel import sim
+from intrel import netlist, sim
 
 FREQUENCY = 5e9
-# mux output swing, 105 ohm at 1.79 mA, and ck5o swing, 150 ohm at 1.34 mA (cells/tx_final.spice)
+# mux output swing, 84 ohm at 2.24 mA, and ck5o swing, 150 ohm at 1.34 mA (cells/tx_final.spice)
 MUX_SWING = 0.19
 CK5O_SWING = 0.20
-HAND_PREDRV_FF = 146.0
+HAND_PREDRV_FF = 79.0
+HAND_TAP_PREDRV_FF = 32.0
 HAND_CK5O_FF = 3.0
 # a figure outside this ratio of its hand estimate means a broken run or estimate
 PLAUSIBLE = (0.6, 1.6)
@@ -57,40 +61,65 @@ PAIRS = {segment: (f"{segment}_p", f"{segment}_n", MUX_SWING) for segment in SEG
 PAIRS["ck5o"] = ("ck5o_p", "ck5o_n", CK5O_SWING)
 
 
-def predriver_lines(ctx):
+slice_parameters = tx_final.slice_parameters
+
+
+def predriver_lines(ctx, drive=None):
     """Supplies, bias units and the three predrivers with their driver followers, as tx_final.py has
-    them, less its wire capacitors on the predriver inputs."""
+    them, less its wire capacitors on the predriver inputs, each predriver sized as the slice has it."""
     sections, _ = final.bench_sections(ctx, 32, 1e-9)
+    parameters = tx_final.slice_parameters(drive if drive is not None else (sim.TOP / "drive.spice").read_text())
     inputs = {node for segment in SEGMENTS for node in PAIRS[segment][:2]}
     lines = final.pick(sections, "supplies") + final.pick(sections, "bias lines")
-    kept = []
+    kept, sized = [], 0
     for line in final.pick(sections, "predrivers"):
         words = line.split()
         if len(words) > 2 and words[1] in inputs and "cparasitic" in words:
             continue
+        segment = words[0][len("xprd"):] if words and words[0].startswith("xprd") else None
+        if segment in parameters:
+            line = " ".join([word for word in words if "=" not in word] + [parameters[segment]]).rstrip()
+            sized += 1
         kept.append(line)
     if len(kept) != len(final.pick(sections, "predrivers")) - len(inputs):
         raise ValueError("predriver input capacitors not found in the tx_final bench")
+    if sized != len(SEGMENTS):
+        raise ValueError(f"the tx_final bench holds {sized} predrivers, not {len(SEGMENTS)}")
     return lines + kept
 
 
-def deck(ctx, fraction):
-    lines = ["input capacitance", ctx.header, ctx.netlist, *predriver_lines(ctx)]
+def ck5o_lines(ctx):
+    """Supplies and bias units of the tx_final bench, and the tree's first div2, its ck2g5 wire, and dcc_det."""
+    sections, _ = final.bench_sections(ctx, 32, 1e-9)
+    return final.pick(sections, "supplies") + final.pick(sections, "bias lines") + [
+        "* ck5o load",
+        "xdiv ck5o_p ck5o_n ck2g5_p ck2g5_n ck2g5q_p ck2g5q_n vcc 0 nbl_clk nbh_clk div2",
+        "cwire_ck2g5p ck2g5_p 0 20f\ncwire_ck2g5n ck2g5_n 0 20f",
+        "xdcc ck5o_p ck5o_n dcc_out vcc vdd 0 nbh_clk dcc_det",
+    ]
 
-    lines.append("* ck5o load: the tree's first div2, its ck2g5 wire, and dcc_det")
-    lines.append("xdiv ck5o_p ck5o_n ck2g5_p ck2g5_n ck2g5q_p ck2g5q_n vcc 0 nbl_clk nbh_clk div2")
-    lines.append("cwire_ck2g5p ck2g5_p 0 20f\ncwire_ck2g5n ck2g5_n 0 20f")
-    lines.append("xdcc ck5o_p ck5o_n dcc_out vcc vdd 0 nbh_clk dcc_det")
+
+# The predrivers and the ck5o load share no node but the supplies and bias lines, so each is run
+# in a deck of its own: with both in one deck the operating point failed at some offsets at tt and
+# ss_hot, with a NaN in an hbt's self-heating node, while each converged alone.
+GROUPS = {"predrv": SEGMENTS, "ck5o": ("ck5o",)}
+
+
+def deck(ctx, fraction, group):
+    names = GROUPS[group]
+    body = predriver_lines(ctx) if group == "predrv" else ck5o_lines(ctx)
+    lines = ["input capacitance", ctx.header, ctx.netlist, *body]
 
     lines.append("* differential ac drive")
-    for name, (node_p, node_n, swing) in PAIRS.items():
+    for name in names:
+        node_p, node_n, swing = PAIRS[name]
         middle = ctx.vcc - swing / 2
         high, low = middle + fraction * swing, middle - fraction * swing
         lines.append(f"vin_{name}p {node_p} 0 dc {high:.4f} ac 0.5")
         lines.append(f"vin_{name}n {node_n} 0 dc {low:.4f} ac 0.5 180")
 
     lines.append(".control\nset num_threads=1")
-    lines.append("save " + " ".join(f"i(vin_{name}{side})" for name in PAIRS for side in "pn"))
+    lines.append("save " + " ".join(f"i(vin_{name}{side})" for name in names for side in "pn"))
     lines.append("ac lin 10 1g 10g\nwrite input_cap.raw\n.endc\n.end")
     return "\n".join(lines) + "\n"
 
@@ -123,6 +152,14 @@ def simpson(values, step):
     return float(np.sum(weights * values) * step / 3)
 
 
+def largest(table, names, key):
+    """The name among NAMES whose KEY figure in TABLE is the largest."""
+    values = {name: table[name][key] for name in names}
+    if not values or not all(np.isfinite(list(values.values()))):
+        raise ValueError(f"no {key} figure to compare")
+    return max(values, key=values.get)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -133,8 +170,13 @@ def main():
     # each input a fraction of its swing off the middle, up to the 20-80 % points and the switched state
     runs = {}
     for fraction in EDGE_FRACTIONS + (0.5,):
-        sim.run(deck(ctx, fraction), ctx.rundir, name=f"offset{round(fraction * 100)}")
-        runs[fraction] = sim.read_raw(ctx.rundir / "input_cap.raw")
+        runs[fraction] = {}
+        for group in GROUPS:
+            sim.run(deck(ctx, fraction, group), ctx.rundir, name=f"{group}_offset{round(fraction * 100)}")
+            data = sim.read_raw(ctx.rundir / "input_cap.raw")
+            if "frequency" in runs[fraction] and not np.allclose(runs[fraction]["frequency"], data["frequency"]):
+                raise SystemExit("the ac runs of one offset have different frequencies")
+            runs[fraction].update(data)
 
     table = {}
     for name in PAIRS:
@@ -150,10 +192,11 @@ def main():
         if not all(np.isfinite(list(table[name].values()))):
             raise SystemExit(f"{name}: capacitance is not a number")
 
-    predrv = max(SEGMENTS, key=lambda s: table[s]["balanced"])
+    predrv = largest(table, SEGMENTS, "balanced")
     figures = {
         "predrv_cin_ff": table[predrv]["balanced"],
         "predrv_cdiff_ff": table[predrv]["differential"],
+        "predrv_tap_cin_ff": table[largest(table, ("pre", "post"), "balanced")]["balanced"],
         "predrv_cin_edge_ff": max(table[s]["edge"] for s in SEGMENTS),
         "predrv_cin_switched_ff": max(table[s]["switched"] for s in SEGMENTS),
         "ck5o_load_cin_ff": table["ck5o"]["balanced"],
@@ -173,7 +216,8 @@ def main():
         row = ", ".join(f"{name} {capacitances(runs[0.0], name, frequency)[1] * 1e15:.2f}" for name in PAIRS)
         print(f"# balanced at {frequency / 1e9:g} GHz: {row}")
 
-    for figure, hand in (("predrv_cin_ff", HAND_PREDRV_FF), ("ck5o_load_cin_ff", HAND_CK5O_FF)):
+    for figure, hand in (("predrv_cin_ff", HAND_PREDRV_FF), ("predrv_tap_cin_ff", HAND_TAP_PREDRV_FF),
+                         ("ck5o_load_cin_ff", HAND_CK5O_FF)):
         ratio = figures[figure] * 1e15 / hand
         print(f"# {figure} is {ratio:.2f} times the hand estimate of {hand:g} fF")
         if not PLAUSIBLE[0] <= ratio <= PLAUSIBLE[1]:

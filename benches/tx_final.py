@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from intrel import sim
+from intrel import netlist, sim
 from intrel.drivedeck import data_source
 
 PERIOD = 200e-12
@@ -27,6 +27,23 @@ FOLLOWERS = {"pre": (1, 4), "main": (3, 12), "post": (1, 4)}
 
 def predrv_nodes(segment):
     return [f"{segment}_p", f"{segment}_n", f"d{segment}_p", f"d{segment}_n", "vccb", "0", LINES[segment], "nbh_clk"]
+
+
+def slice_parameters(text):
+    """Instance parameters of each segment's predriver in the slice's drive end, as one string."""
+    found = {}
+    for line in netlist.logical_lines(text):
+        words = line.split()
+        name, _, master = netlist.instance_words(line)
+        segment = name[len("xprd"):]
+        if name.startswith("xprd") and segment in SEGMENTS:
+            if master != "predrv":
+                raise ValueError(f"{name} in the drive end is a {master}, not a predrv")
+            found[segment] = " ".join(word for word in words if "=" in word)
+    missing = [segment for segment in SEGMENTS if segment not in found]
+    if missing:
+        raise ValueError(f"no predriver for {', '.join(missing)} in the drive end")
+    return found
 
 
 # netlist walk for device voltages
@@ -266,9 +283,10 @@ def deck(ctx, code, stop, even=None, odd=None, first_edge=0.0, save=(), off=(), 
             lines.append(f"xlm_ck5o{side}{k} lf_ck5o{side}{k} nbh_clk 0 0 {hv_tail}")
         lines.append(f"xcl_ck5o{side} ck5o_{side} 0 cparasitic c=20f")
 
-    lines.append("* predrivers, each into the driver's followers of its segment")
+    lines.append("* predrivers, each into the driver's followers of its segment, sized as the slice has them")
+    sizes = slice_parameters((sim.TOP / "drive.spice").read_text())
     for segment in SEGMENTS:
-        lines.append(f"xprd{segment} {' '.join(predrv_nodes(segment))} predrv")
+        lines.append(f"xprd{segment} {' '.join(predrv_nodes(segment))} predrv {sizes[segment]}".rstrip())
         nx, units = FOLLOWERS[segment]
         for side in "pn":
             lines.append(f"xcl_{segment}{side} {segment}_{side} 0 cparasitic c=10f")

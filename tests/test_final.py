@@ -112,7 +112,7 @@ def test_bench_deck_swaps_the_stand_ins_for_capacitors():
     assert len(loads) == 8
     for name, node, ground, value in loads:
         wire = final.WIRES["ck5o" if node.startswith("ck5o") else node[:-2]]
-        expected = (final.CK5O_LOAD_CIN if node.startswith("ck5o") else final.PREDRV_CIN) + wire
+        expected = (final.CK5O_LOAD_CIN if node.startswith("ck5o") else final.PREDRV_CIN[node[:-2]]) + wire
         assert ground == "0" and float(value) == pytest.approx(expected, rel=1e-3)
     assert text.count(".control") == 1 and "tran 0.5p 4.0000n" in text
 

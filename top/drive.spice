@@ -8,9 +8,11 @@ xfinal clk5_p clk5_n ck5o_p ck5o_n e_p e_n o_p o_n pre_p pre_n main_p main_n pos
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vcc vdd gnd nbl_clk nbh_clk nbl_dp nbl_tap tx_final
 
 * predrivers, tap segments on the switched tap line
-xprdpre pre_p pre_n dpre_p dpre_n vcc gnd nbl_tap nbh_clk predrv
+* the tap predrivers drive only the driver's nx=1 tap followers, so they run at 1.2 mA into
+* 205 ohm for the main predriver's 245 mV swing
+xprdpre pre_p pre_n dpre_p dpre_n vcc gnd nbl_tap nbh_clk predrv nx=4 units=12 fingers=4 wload=3u lload=2.1u
 xprdmain main_p main_n dmain_p dmain_n vcc gnd nbl_dp nbh_clk predrv
-xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv
+xprdpost post_p post_n dpost_p dpost_n vcc gnd nbl_tap nbh_clk predrv nx=4 units=12 fingers=4 wload=3u lload=2.1u
 
 * driver, terminations and pads
 xdrv dpre_p dpre_n dmain_p dmain_n dpost_p dpost_n dtxp dtxn idle mode_long pre0 pre1 pre2
