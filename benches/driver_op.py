@@ -64,8 +64,9 @@ def operating_point(ctx, codes, term_code, main_high, devices):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rundir")
     args = parser.parse_args()
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "driver" / f"op_{args.corner}", CELLS)
+    ctx = sim.Context(args.corner, args.rundir or sim.ROOT / "build" / "run" / "driver" / f"op_{args.corner}", CELLS)
 
     (code_45, code_55), ohms = term_codes(ctx, [45.0, 55.0])
     print(f"term_code_45 = {code_45}")

@@ -30,7 +30,7 @@ FINAL_WINDOW = 2e-9
 TOLERANCE = 0.01
 
 NODES = {
-    "gm": "xdrv.gm", "gp": "xdrv.gp", "gq": "xdrv.gq",
+    "gm": "xdrv.gm", "gp": "xdrv.gp", "gq": "xdrv.gq", "vcb": "xdrv.vcb",
     "cas_pre": "xprdpre.cas", "cas_main": "xprdmain.cas", "cas_post": "xprdpost.cas",
     "dm": "xdrv.dm", "dp": "xdrv.dp", "dq": "xdrv.dq",
     "nbl_drv": "nbl_drv", "nbl_dp": "nbl_dp", "nbl_tap": "nbl_tap", "nbh_clk": "nbh_clk", "nbh_tap": "nbh_tap",
@@ -80,18 +80,18 @@ def headroom(drain, unit_drain, unit_vdsat):
     return drain - switch_drop - unit_vdsat
 
 
-def instance_lines():
+def instance_lines(names=INSTANCES):
     """The cells' instance lines, as the slice's top level writes them."""
     text = (sim.TOP / "tx_slice.spice").read_text()
     wanted = {}
     for line in netlist.logical_lines(text):
         name = line.split()[0].lower()
-        if name in INSTANCES:
+        if name in names:
             wanted[name] = line.replace(" gnd ", " 0 ")
-    missing = [name for name in INSTANCES if name not in wanted]
+    missing = [name for name in names if name not in wanted]
     if missing:
         raise sim.SimulationError(f"the slice's top level has no {', '.join(missing)}")
-    return [wanted[name] for name in INSTANCES]
+    return [wanted[name] for name in names]
 
 
 def ramp(level, start=0.0):

@@ -195,7 +195,8 @@ xreiq4 eiq4 tpost gnd rppd w=4u l=1.0u
 * and gm less a threshold, under 1.32 V
 xmtm tm gm dm gnd sg13_hv_nmos w=800u l=0.45u ng=80 ad=272p as=272p pd=1650u ps=1650u
 xmtp tpre gp dp gnd sg13_hv_nmos w=72u l=0.45u ng=8 ad=24p as=24p pd=150u ps=150u
-xmtq tpost gq dq gnd sg13_hv_nmos w=150u l=0.45u ng=16 ad=51p as=51p pd=310u ps=310u
+* post at main's 16 um a unit, because 150 um left its dac 45 mV of margin at ss_hot
+xmtq tpost gq dq gnd sg13_hv_nmos w=240u l=0.45u ng=24 ad=81.6p as=81.6p pd=504u ps=504u
 
 * switch gate buffer, a flipped follower that holds gm about one pmos vgs above gref
 * pmos pass, because an npn follower tops out one vbe under vcc, below the 1.8 V and more
@@ -211,8 +212,9 @@ xrgr1 vcc gref gnd rppd w=0.5u l=150u
 xrgr2 gref gnd gnd rppd w=0.5u l=68u
 xcgr1 vcc gref cap_cmim w=7.8u l=7.8u
 xcgr2 gref gnd cap_cmim w=11.5u l=11.5u
-* 0.34 pF on gm: 1.35 pF held its power-up to the pass current and took 24 ns at ss_hot
-xcgm gm gnd cap_cmim w=15u l=15u
+* 0.15 pF on gm, less by the gate that the wider post switch adds, so gm charges as fast as before
+* the pass current sets its power-up: 1.35 pF took 24 ns at ss_hot
+xcgm gm gnd cap_cmim w=10u l=10u
 
 * pre and post gates through pmos passes, held low by the pull-downs in short mode
 * 10 um passes tie the switch gates to the gm mim against the kick of their tails turning on
