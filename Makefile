@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
-.PHONY: setup layout extract lane lane-reference blocks logic flow crossed channels plots unit signoff test corners reviews clean
+.PHONY: setup layout extract lane lane-reference blocks power power-corners logic flow crossed channels plots unit signoff test corners reviews clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -39,6 +39,13 @@ lane-reference:
 
 blocks:
 	$(RUNS) --summary blocks-status-$(CORNER) "blocks-$(CORNER)=$(PYTHON) benches/blocks.py --corner $(CORNER)"
+
+# each block's power and the energy per bit by group, from the slice with every block's supply metered
+power:
+	$(RUNS) --summary power-status-$(CORNER) "power-$(CORNER)=$(PYTHON) benches/power.py --corner $(CORNER)"
+
+power-corners:
+	$(RUNS) --summary power-status "power-tt=$(PYTHON) benches/power.py --corner tt" "power-ff_cold=$(PYTHON) benches/power.py --corner ff_cold"
 
 # the logic's self-checking bench and reset test, its synthesis, and the planted calibration-sense bug
 logic:
