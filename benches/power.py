@@ -44,13 +44,13 @@ BALANCE_FRACTION = 1e-4
 
 # a netlist need not hold every block named here, but each group must keep one
 ENERGY_GROUPS = {
-    "clocking": ("div2", "clock_follower", "cml2cmos", "ring5", "tx_final"),
+    "clocking": ("div2", "cml2cmos", "ring5", "tx_final"),
     "serialisation": ("ser40to8", "cmos2cml", "cml_latch", "cml_mux2"),
     "predrivers": ("predrv_pre", "predrv_main", "predrv_post"),
     "driver": ("driver", "term", "pad"),
     "rest": ("bias", "cal_cmp", "dcc_det"),
 }
-TREE_BLOCKS = ("div2", "clock_follower", "cmos2cml", "cml_latch", "cml_mux2")
+TREE_BLOCKS = ("div2", "cmos2cml", "cml_latch", "cml_mux2")
 
 
 @dataclass(frozen=True)

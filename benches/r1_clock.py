@@ -19,13 +19,14 @@ RUN_AFTER_CLOCK_NS = 10.0
 START_CELLS = slicedeck.CELLS
 
 # rank 1: a ck1g25 source at the div2 output level, cycles before and during the measurement
-RANK1_CELLS = ["bias", "div2", "cml2cmos", "ring5", "ser40to8", "cmos2cml", "cml_latch"]
+RANK1_CELLS = ["bias", "div2", "cml2cmos", "ring5", "ser40to8", "cmos2cml", "cml_latch_slow", "cml_mux2"]
 RANK1_SWING = 0.24
 RANK1_EDGE = 30e-12
 RANK1_HOLD = 14e-9
 RANK1_CYCLES = 20
 RANK1_SETTLED = 10
-CLOCK_LOADS = 16
+SLAVE_LOADS = 12
+SELECT_LOADS = 4
 
 
 def cpu_seconds():
@@ -118,10 +119,10 @@ def driver_load():
     Their data paths play no part in the clock start, and with the real predrivers the run
     stalled on a post predriver pair 50 ps after the clock started at tt and ss_hot.
     """
-    return """.subckt predrv a_p a_n y_p y_n vcc gnd nbl nbh
-ca_p a_p gnd 40f
-ca_n a_n gnd 40f
-xtail tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m=33 ad=2.7p as=2.7p pd=16.7u ps=16.7u
+    return """.subckt predrv a_p a_n y_p y_n vcc gnd nbl nbh nx=10 units=33 fingers=10 wload=8u lload=2.01u
+ca_p a_p gnd {4f*nx}
+ca_n a_n gnd {4f*nx}
+xtail tail nbl gnd gnd sg13_lv_nmos w=8u l=0.5u m={units} ad=2.7p as=2.7p pd=16.7u ps=16.7u
 xcascode top cas tail gnd sg13_hv_nmos w=100u l=0.45u ng=10 ad=34p as=34p pd=220u ps=220u
 rcas1 vcc cas 40k
 rcas2 cas gnd 60k
@@ -272,8 +273,12 @@ def rank1_deck(ctx, start, stop, method="trap"):
     text.append("xcwck_p ck1g25_p 0 cparasitic c=40f\nxcwck_n ck1g25_n 0 cparasitic c=40f\n")
     text.append("xcwq_p ck1g25q_p 0 cparasitic c=40f\nxcwq_n ck1g25q_n 0 cparasitic c=40f\n")
     # slaves, half-period latches and 8:4 selects of the tree, as clock loads
-    for k in range(CLOCK_LOADS):
-        text.append(f"xckload{k} vcc ck_tie ck1g25_p ck1g25_n ckload{k}_p ckload{k}_n vcc 0 nbl_dp nbh_clk cml_latch\n")
+    for k in range(SLAVE_LOADS):
+        text.append(f"xckload{k} vcc ck_tie ck1g25_p ck1g25_n ckload{k}_p ckload{k}_n vcc 0 nbl_dp nbh_clk "
+                    "cml_latch_slow\n")
+    for k in range(SELECT_LOADS):
+        text.append(f"xselload{k} vcc ck_tie vcc ck_tie ck1g25_n ck1g25_p selload{k}_p selload{k}_n vcc 0 "
+                    "nbl_dp nbh_clk cml_mux2\n")
     text.append(f"vck_tie ck_tie 0 {vcc - RANK1_SWING:g}\n")
     text.append("xconvert ck1g25q_p ck1g25q_n ckr ckrb vcc vdd 0 nbl_clk nbh_clk cml2cmos\n")
     text.append("xcwckr ckr 0 cparasitic c=10f\nxcwckrb ckrb 0 cparasitic c=10f\n")
@@ -297,7 +302,7 @@ def rank1_deck(ctx, start, stop, method="trap"):
         text.append(f"xin{k} s{k} sb{k} lane{k}_p lane{k}_n vcc vdd 0 nbl_dp nbh_clk cmos2cml\n")
         text.append(f"xcwl{k}p lane{k}_p 0 cparasitic c=5f\nxcwl{k}n lane{k}_n 0 cparasitic c=5f\n")
         text.append(f"xmaster{k} lane{k}_p lane{k}_n ck1g25_n ck1g25_p held{k}_p held{k}_n vcc 0 "
-                    "nbl_dp nbh_clk cml_latch\n")
+                    "nbl_dp nbh_clk cml_latch_slow\n")
 
     saved = ["v(ck1g25_p)", "v(ck1g25_n)", "v(ck1g25q_p)", "v(ck1g25q_n)", "v(ckr)", "v(wclk)", "i(vvdd)", "i(vvcc)"]
     saved += [f"v(ph{p})" for p in range(PHASES)]

@@ -5,7 +5,7 @@ import numpy as np
 
 from intrel import sim
 
-CELLS = ("div2", "cmos2cml", "cml_latch", "cml_mux2")
+CELLS = ("div2", "cmos2cml", "cml_latch", "cml_latch_slow", "cml_mux2")
 LANES = 8
 GROUPS = 6
 PHASE = 800e-12
@@ -15,6 +15,16 @@ FIRST_PASS = 2.1e-9
 POWER_UP = 12e-9
 EDGE = 30e-12
 WINDOW = 20e-12
+GRID = 1e-12
+
+# single-ended cell outputs whose swing is read, as nodes of the bench
+SWING_NODES = (
+    [f"xtree.lane{k}" for k in range(LANES)] + [f"xtree.held{k}" for k in range(LANES)]
+    + [f"xtree.rank{k}" for k in range(LANES)] + [f"xtree.late{k}" for k in range(4, LANES)]
+    + [f"xtree.pair{n}" for n in ("04", "26", "15", "37")]
+    + ["xtree.half04", "xtree.half15", "xtree.front26", "xtree.front37", "xtree.back26", "xtree.back37", "e", "o"]
+)
+CLOCK_NODES = ("ck1g25", "ck1g25q", "xtree.ck2g5")
 
 
 def prbs7(count, seed=0x7F):
@@ -156,6 +166,8 @@ xtree {ports} ck5_p ck5_n e_p e_n o_p o_n ck1g25_p ck1g25_n ck1g25q_p ck1g25q_n 
 
 * next stages, cml2cmos input and the retiming latches
 xload_ck vcc vcc ck1g25q_p ck1g25q_n ckload_p ckload_n vcc 0 nbl_clk nbh_clk cml_latch
+xcwq_p ck1g25q_p 0 cparasitic c=25f
+xcwq_n ck1g25q_n 0 cparasitic c=25f
 xload_e1 e_p e_n ck5_p ck5_n eload1_p eload1_n vcc 0 nbl_dp nbh_clk cml_latch
 xload_e2 e_p e_n ck5_n ck5_p eload2_p eload2_n vcc 0 nbl_dp nbh_clk cml_latch
 xload_o1 o_p o_n ck5_p ck5_n oload1_p oload1_n vcc 0 nbl_dp nbh_clk cml_latch
@@ -189,6 +201,32 @@ def window_extremes(time, signal, centre):
     mask = (time >= centre - WINDOW) & (time <= centre + WINDOW)
     values = np.concatenate([signal[mask], sample(time, signal, [centre - WINDOW, centre + WINDOW])])
     return values.min(), values.max()
+
+
+def swing(time, signal, start, stop):
+    """High less low level of one single-ended node: the medians of the samples above and below
+    the middle of its range, on an even grid, so that edges and clock glitches count little."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size or np.any(np.diff(time) < 0):
+        raise ValueError("a wave needs increasing times and a level for each")
+    if start < time[0] or stop > time[-1] or stop - start < 10 * GRID:
+        raise ValueError("the window is not inside the wave")
+    levels = np.interp(np.arange(start, stop, GRID), time, signal)
+    middle = np.mean(np.percentile(levels, [5, 95]))
+    above, below = levels[levels > middle], levels[levels <= middle]
+    if above.size == 0:
+        return 0.0
+    return float(np.median(above) - np.median(below))
+
+
+def extremes(values):
+    """Names and values of the smallest and the largest entry of a dict."""
+    if not values:
+        raise ValueError("nothing to compare")
+    smallest = min(values, key=values.get)
+    largest = max(values, key=values.get)
+    return (smallest, values[smallest]), (largest, values[largest])
 
 
 def first_edge(ctx, groups):
@@ -293,6 +331,11 @@ def simulate(ctx, groups, launch, first, saved, hbts, lv_devices):
         openings[name] = (high_low - low_high) * 1e3
 
     data = t > first
+    data_swings, clock_swings = {}, {}
+    for names, found in ((SWING_NODES, data_swings), (CLOCK_NODES, clock_swings)):
+        for node in names:
+            for side in ("_p", "_n"):
+                found[node + side] = swing(t, raw[f"v({node}{side})"], first, t[-1])
     vcc_ma = abs(float(np.mean(raw["i(vtree)"][data]))) * 1e3
     def volt(node):
         return np.zeros_like(t) if node == "0" else raw[f"v({node})"]
@@ -323,6 +366,8 @@ def simulate(ctx, groups, launch, first, saved, hbts, lv_devices):
         "max_vbc_device": hbts[worst_vbc][0],
         "max_lv": lv,
         "latency": (centres[start] - UI5 / 2 - first) * 1e12,
+        "data_swing": extremes(data_swings),
+        "clock_swing": extremes(clock_swings),
     }
 
 
@@ -333,9 +378,11 @@ def main():
                         help="ramp the supplies and bias from zero and report when ck1g25 runs")
     parser.add_argument("--launch-ps", type=float, action="append",
                         help="lane delay after the ck1g25 edge that advances ring5 (default 200 and 600)")
+    parser.add_argument("--rundir", help="run folder (default build/run/tree/CORNER)")
     args = parser.parse_args()
 
-    ctx = sim.Context(args.corner, sim.ROOT / "build" / "run" / "tree" / args.corner, CELLS)
+    rundir = args.rundir or sim.ROOT / "build" / "run" / "tree" / args.corner
+    ctx = sim.Context(args.corner, rundir, CELLS)
     groups, _ = word_pattern()
     netlist = ctx.netlist + (sim.TOP / "tree.spice").read_text()
     subckts = parse_subckts(netlist)
@@ -347,6 +394,7 @@ def main():
     nodes = {n for _, *terminals in hbts + lv_devices for n in terminals}
     nodes |= {"ck5_p", "ck5_n", "e_p", "e_n", "o_p", "o_n", "ck1g25_p", "ck1g25_n",
               "xtree.ck2g5_p", "xtree.ck2g5_n"}
+    nodes |= {node + side for node in SWING_NODES + list(CLOCK_NODES) for side in ("_p", "_n")}
     saved = [f"v({n})" for n in sorted(nodes) if n not in ("0", "vcc")] + ["v(vcc)", "i(vtree)"]
     saved += [internal_vbc(name) for name, *_ in hbts]
 
@@ -375,6 +423,12 @@ def main():
     print(f"max_vce_v = {max(r['max_vce'] for r in results):.3f}")
     print(f"max_vbc_v = {max(r['max_vbc'] for r in results):.3f}")
     print(f"max_lv_mos_v = {max(r['max_lv'] for r in results):.3f}")
+    for kind in ("data", "clock"):
+        narrow = min((r[f"{kind}_swing"][0] for r in results), key=lambda item: item[1])
+        wide = max((r[f"{kind}_swing"][1] for r in results), key=lambda item: item[1])
+        print(f"{kind}_swing_min_mv = {narrow[1] * 1e3:.1f}")
+        print(f"{kind}_swing_max_mv = {wide[1] * 1e3:.1f}")
+        print(f"{kind} swing: narrowest {narrow[0]}, widest {wide[0]}", file=sys.stderr)
 
     vce_worst = max(results, key=lambda r: r["max_vce"])
     vbc_worst = max(results, key=lambda r: r["max_vbc"])

@@ -83,7 +83,7 @@ xpdrv nbl_drv lv_drive vdd vdd sg13_lv_pmos w=16u l=0.5u m=8 ad=5.44p as=5.44p p
 xndrv nbl_drv nbl_drv gnd gnd sg13_lv_nmos w=8u l=0.5u m=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcdrv nbl_drv gnd cap_cmim w=18u l=18u
 
-* nbl_dp, sixteen units for 267 tail units
+* nbl_dp, sixteen units for 227 tail units
 * the feed is steered into a dummy diode while the line is off, so its drain never
 * jumps and kicks lv_mirror
 xpdp dp_feed lv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u m=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -93,7 +93,7 @@ xndummydp dp_dummy dp_dummy gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.
 xndp nbl_dp nbl_dp gnd gnd sg13_lv_nmos w=8u l=0.5u m=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xoffdp nbl_dp dp_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* nbl_tap, eight units for 134 tail units
+* nbl_tap, eight units for 92 tail units
 xpltap tap_feed lv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u m=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xswtap tap_feed tap_gate nbl_tap gnd sg13_hv_nmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xdumptap tap_feed tap_dump_gate tap_dummy gnd sg13_hv_nmos w=16u l=0.5u m=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -101,7 +101,7 @@ xndummytap tap_dummy tap_dummy gnd gnd sg13_lv_nmos w=8u l=0.5u m=8 ad=2.72p as=
 xnltap nbl_tap nbl_tap gnd gnd sg13_lv_nmos w=8u l=0.5u m=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xofftap nbl_tap tap_b gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* nbh_clk, eight units for 161 hv units, 32 tail sinks and 13 small sinks
+* nbh_clk, eight units for 147 hv units, 32 tail sinks and 13 small sinks
 xphclk nbh_clk hv_clock vcc vcc sg13_hv_pmos w=16u l=0.5u m=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xnhdiode nbh_clk nbh_clk gnd gnd sg13_hv_nmos w=4u l=0.5u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xchclk nbh_clk gnd cap_cmim w=26u l=26u

@@ -28,7 +28,7 @@ BIAS_SOURCE = 2.5
 BIAS_RESISTOR = 20.4e3
 REFERENCE_OHM = 4.99e3
 CELLS = [
-    "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_mux2", "div2",
+    "ser40to8", "ring5", "cml2cmos", "cmos2cml", "cml_latch", "cml_latch_slow", "cml_mux2", "div2",
     "tx_final", "predrv", "driver", "term", "pad", "bias", "cal_cmp", "dcc_det",
 ]
 
@@ -111,11 +111,15 @@ def slice_text(cell_text):
 
 
 def hbt_nets(cell_text):
-    """Collector and emitter nets of every npn13G2 in the slice, as ngspice names them."""
+    """Collector and emitter nets of every npn13G2 in the slice that can conduct, as ngspice names them.
+
+    A device with its base on its emitter (the predrivers' neutralizing replicas) carries no current,
+    and its collector may sit below its emitter by a small forward base-collector voltage.
+    """
     text = slice_text(cell_text)
     ports, _ = netlist.subcircuits(text)["tx_slice"]
     devices = netlist.flatten(text, "tx_slice", ports, "xslice", leaves=())
-    pairs = [(d.path, d.nets[0], d.nets[2]) for d in devices if d.master == "npn13g2"]
+    pairs = [(d.path, d.nets[0], d.nets[2]) for d in devices if d.master == "npn13g2" and d.nets[1] != d.nets[2]]
     if not pairs:
         raise RuntimeError("no npn13G2 found in the slice")
     return pairs

@@ -27,7 +27,7 @@ BENCHES = {
     "bias": ["bias"],
     "clockpath": ["bias", "cml2cmos", "ring5"],
     "r1_clock": None,
-    "tree": ["div2", "cmos2cml", "cml_latch", "cml_mux2"],
+    "tree": ["div2", "cmos2cml", "cml_latch", "cml_latch_slow", "cml_mux2"],
     "ser40to8": ["ser40to8"],
     "tx_final": ["tx_final", "predrv"],
     "driver_op": ["predrv", "driver", "term", "pad"],

@@ -19,32 +19,32 @@ xin6 s6 sb6 lane6_p lane6_n vcc vdd gnd nbl_dp nbh_clk cmos2cml
 xin7 s7 sb7 lane7_p lane7_n vcc vdd gnd nbl_dp nbh_clk cmos2cml
 
 * rank 1, flip-flops closing on the rise of ck1g25
-xmaster0 lane0_p lane0_n ck1g25_n ck1g25_p held0_p held0_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave0 held0_p held0_n ck1g25_p ck1g25_n rank0_p rank0_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster1 lane1_p lane1_n ck1g25_n ck1g25_p held1_p held1_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave1 held1_p held1_n ck1g25_p ck1g25_n rank1_p rank1_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster2 lane2_p lane2_n ck1g25_n ck1g25_p held2_p held2_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave2 held2_p held2_n ck1g25_p ck1g25_n rank2_p rank2_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster3 lane3_p lane3_n ck1g25_n ck1g25_p held3_p held3_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave3 held3_p held3_n ck1g25_p ck1g25_n rank3_p rank3_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster4 lane4_p lane4_n ck1g25_n ck1g25_p held4_p held4_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave4 held4_p held4_n ck1g25_p ck1g25_n rank4_p rank4_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster5 lane5_p lane5_n ck1g25_n ck1g25_p held5_p held5_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave5 held5_p held5_n ck1g25_p ck1g25_n rank5_p rank5_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster6 lane6_p lane6_n ck1g25_n ck1g25_p held6_p held6_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave6 held6_p held6_n ck1g25_p ck1g25_n rank6_p rank6_n vcc gnd nbl_dp nbh_clk cml_latch
-xmaster7 lane7_p lane7_n ck1g25_n ck1g25_p held7_p held7_n vcc gnd nbl_dp nbh_clk cml_latch
-xslave7 held7_p held7_n ck1g25_p ck1g25_n rank7_p rank7_n vcc gnd nbl_dp nbh_clk cml_latch
+xmaster0 lane0_p lane0_n ck1g25_n ck1g25_p held0_p held0_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave0 held0_p held0_n ck1g25_p ck1g25_n rank0_p rank0_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster1 lane1_p lane1_n ck1g25_n ck1g25_p held1_p held1_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave1 held1_p held1_n ck1g25_p ck1g25_n rank1_p rank1_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster2 lane2_p lane2_n ck1g25_n ck1g25_p held2_p held2_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave2 held2_p held2_n ck1g25_p ck1g25_n rank2_p rank2_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster3 lane3_p lane3_n ck1g25_n ck1g25_p held3_p held3_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave3 held3_p held3_n ck1g25_p ck1g25_n rank3_p rank3_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster4 lane4_p lane4_n ck1g25_n ck1g25_p held4_p held4_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave4 held4_p held4_n ck1g25_p ck1g25_n rank4_p rank4_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster5 lane5_p lane5_n ck1g25_n ck1g25_p held5_p held5_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave5 held5_p held5_n ck1g25_p ck1g25_n rank5_p rank5_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster6 lane6_p lane6_n ck1g25_n ck1g25_p held6_p held6_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave6 held6_p held6_n ck1g25_p ck1g25_n rank6_p rank6_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xmaster7 lane7_p lane7_n ck1g25_n ck1g25_p held7_p held7_n vcc gnd nbl_dp nbh_clk cml_latch_slow
+xslave7 held7_p held7_n ck1g25_p ck1g25_n rank7_p rank7_n vcc gnd nbl_dp nbh_clk cml_latch_slow
 
 * 8:4 rank
 * each mux passes its direct input while ck1g25 is low and the latched one while it is high
-xlate4 rank4_p rank4_n ck1g25_n ck1g25_p late4_p late4_n vcc gnd nbl_dp nbh_clk cml_latch
+xlate4 rank4_p rank4_n ck1g25_n ck1g25_p late4_p late4_n vcc gnd nbl_dp nbh_clk cml_latch_slow
 xmux04 rank0_p rank0_n late4_p late4_n ck1g25_n ck1g25_p pair04_p pair04_n vcc gnd nbl_dp nbh_clk cml_mux2
-xlate6 rank6_p rank6_n ck1g25_n ck1g25_p late6_p late6_n vcc gnd nbl_dp nbh_clk cml_latch
+xlate6 rank6_p rank6_n ck1g25_n ck1g25_p late6_p late6_n vcc gnd nbl_dp nbh_clk cml_latch_slow
 xmux26 rank2_p rank2_n late6_p late6_n ck1g25_n ck1g25_p pair26_p pair26_n vcc gnd nbl_dp nbh_clk cml_mux2
-xlate5 rank5_p rank5_n ck1g25_n ck1g25_p late5_p late5_n vcc gnd nbl_dp nbh_clk cml_latch
+xlate5 rank5_p rank5_n ck1g25_n ck1g25_p late5_p late5_n vcc gnd nbl_dp nbh_clk cml_latch_slow
 xmux15 rank1_p rank1_n late5_p late5_n ck1g25_n ck1g25_p pair15_p pair15_n vcc gnd nbl_dp nbh_clk cml_mux2
-xlate7 rank7_p rank7_n ck1g25_n ck1g25_p late7_p late7_n vcc gnd nbl_dp nbh_clk cml_latch
+xlate7 rank7_p rank7_n ck1g25_n ck1g25_p late7_p late7_n vcc gnd nbl_dp nbh_clk cml_latch_slow
 xmux37 rank3_p rank3_n late7_p late7_n ck1g25_n ck1g25_p pair37_p pair37_n vcc gnd nbl_dp nbh_clk cml_mux2
 
 * 4:2 rank

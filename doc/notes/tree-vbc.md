@@ -11,3 +11,9 @@ The data and hold pairs of cml_latch and div2 use two emitters, the cml_mux2 inp
 ## Open point
 
 The swing follows the rppd sheet resistance (234 to 286 ohm per square) because the tails carry a fixed current. A 240 mV swing at tt becomes about 267 mV at ss_hot and 214 mV at ff_cold, so the 250 to 300 mV range cannot be held at every corner while internal Vbc stays under 0.3 V. A tail current that tracks the rppd value would close this.
+
+## ss_hot
+
+At ss_hot the 2.5 GHz latches of the 4:2 rank sit at the limit. benches/tree.py (schematic) gave 0.308 V on xback37.xqd2 at commit 1484c32, and 0.300 and 0.303 V on the back latches with the div2 master buffers removed and then the 1.25 GHz latches on cml_latch_slow (0.306 V with the shared clock lines of tree-clock-lines.md). The 1.25 GHz latches stay at or under 0.298 V in every one of those runs. Part of the spread between runs is the bias line drift of the tree bench (tree-bias-settling.md).
+
+Three emitters on the data and hold pairs of cml_latch take about 8 mV out of the collector drop at 490 uA, by the model's rcx and rci. With that change, tried on the version with shared clock lines, the first operating point of the tree bench failed at ss_hot (timestep too small at the first divider's clock follower), so the cell keeps two emitters and this point is open.
