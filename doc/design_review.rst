@@ -276,8 +276,10 @@ the tree beyond its ports, the solver options or tx_final's resized stages.
      - minor
      - The lane prints ``ibias_ua``. Since commit 2832485 the pulse and
        idle decks, which feed the model and the idle rows, take the lane's
-       own source (``slicedeck.bias_input``); the other block benches keep
-       their ideal 100 uA.
+       own source (``slicedeck.bias_input``), and since W1 the driver bench,
+       which gives the swing, rout and de-emphasis rows, takes the bias cell
+       fed from that source. The tree, tx_final, clock-path and ser40to8
+       benches keep an ideal 100 uA into unit diodes for their own lines.
      - The lane's ``ibias_ua`` at every corner, and the model's eye at
        ss_hot, 145.24 mV against 146.80 mV with the ideal source (blocks
        bench by hand at commit 2832485, schematic).
@@ -411,3 +413,116 @@ each now:
        holds without them.
      - ``tests/test_model.py``: a tenfold BER error, a search that keeps the
        worst candidate and a post tap of the wrong sign each fail a test.
+
+Review of the drawn tx_final landing
+------------------------------------
+
+The landing with the drawn tx_final was run again from a clean clone, its
+pending rows and figures traced to their records, and the slice's current
+added up by block from the netlists. The findings and what holds each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The driver bench fed every bias line from an ideal 100 uA source
+       into a diode, and the swing, rout and de-emphasis rows were read
+       there.
+     - serious
+     - ``benches/driver.py`` takes the bias cell from the drive end, fed by
+       the lane's ibias source and switched by dp_en and mode_long, with
+       the rest of the slice's gate load on the lines, and fails when a
+       line drifts more than 1 % in the window
+       (doc/notes/driver-bench-bias.md).
+     - The swing, rout and de-emphasis rows at every corner from that deck
+       (results/driver-bench-*.txt: swing 906.3, 778.2, 797.7 and 1040.4
+       mVppd at tt, ss_hot, ss_cold and ff_cold, schematic). With the bias
+       cell, ``benches/driver_op.py`` finds Vce 1.209 V at ff_cold and
+       internal Vbc 0.301 V at ss_cold, over the plan's bounds, pending as
+       finding_cascode_bias.
+   * - W2
+     - The final mux edge into the real predrivers was 26.9 ps at ss_hot
+       against 25 ps. The predriver's input pair Miller-multiplied its
+       base-collector capacitance, the three predrivers were sized for the
+       main tap, and the drawing had long select and clock trunks and p and
+       n sides up to 16 % apart.
+     - serious
+     - A neutralizing replica on each predriver pair device, the tap
+       predrivers at Nx 4 and 12 units (doc/notes/predrv-miller.md), and
+       tx_final redrawn with each select follower under its mux, p and n
+       trunks side by side and alternated, and every port on the edge
+       (doc/notes/tx_final-layout.md).
+     - final_edge_predrv (blocks bench) and final_mux_edge (tx_final's
+       configuration) at every corner: 23.1 ps at ss_hot into the real
+       predrivers (results/blocks-predrv-ss_hot.txt, drawn before the
+       redraw) and 21.6 ps into the measured loads with the redraw
+       (results/final-ss_hot.txt, extracted); the extraction's p and n
+       capacitance of every pair in results/tx_final-net-caps.txt, the
+       worst 8.9 % apart.
+   * - W3
+     - 26.59 pJ/bit long and 20.77 short at tt, with current spent for
+       nothing in the tree, the tap predrivers, the bias lines, level
+       shifters, the replica leg and the tail.
+     - serious
+     - The div2 q buffers removed, the 1.25 GHz latches on 235 uA
+       (``cml_latch_slow``), the tap predrivers at 1.3 mA. Shared tree
+       followers were tried and left out (doc/notes/tree-clock-lines.md);
+       the bias mirror ratio, level shifters, replica leg and tail trim are
+       not changed.
+     - The lane's energy rows at tt before and after, and each block's
+       power from ``benches/power.py`` (``make power``).
+   * - W4
+     - The post tail switch dropped 0.18 V at tt and left the post DAC 45 mV
+       of margin at ss_hot.
+     - moderate
+     - The post switch is 240 um, as main's width a unit
+       (doc/notes/driver-post-switch.md).
+     - ``benches/drvbias.py`` at every corner: post DAC margin 195, 90, 101
+       and 285 mV at tt, ss_hot, ss_cold and ff_cold
+       (results/drvbias-post-*.txt).
+   * - W5
+     - The wake bench dropped dp_en on the word at which idle rose, where
+       the logic drops it a word later, and the pad common mode stepped
+       51.7 mV for under a nanosecond at idle entry at ff_cold.
+     - moderate
+     - ``benches/wake.py`` runs the logic's sequence word by word (idle up,
+       dp_en down a word later, dp_en up 28 ns before idle falls) and
+       prints the peak and duration of the common-mode step at entry and
+       exit (doc/notes/wake-logic-sequence.md). The step comes from the
+       idle-pair base following the data-pair bases late, not from a tail
+       left without a path; a make-before-break order was tried on a copy
+       of the driver and is not in the cell (doc/notes/idle-steering-overlap.md).
+     - The wake bench at four corners (results/wake-*.txt): entry step 54.9
+       mV for 1.0 ns at ff_cold, pending as finding_idle_cm_step; the
+       wake_time row reads the data path's own wake time, 5.6 to 9.2 ns.
+   * - W6
+     - Several figures cited runs with no record, two benches printed one
+       name for two model eyes, the idle sample cost row was gone, and the
+       finger merge wrote its MOS groups only at .ends.
+     - moderate
+     - Every make target records its runs under results/, and the README
+       and datasheet cite them; the lane prints model_stream_eye_height_mv
+       and the agreement against the periodic eye too; finding_idle_cost is
+       back in signoff/pending; the merge flushes at the end of input and
+       checks every net's junctions and every group's width.
+     - ``tests/test_merge_fingers.py`` (a netlist without .ends, totals by
+       hand). The crossed corners were not run again.
+   * - W7
+     - The README said that side runs never crowd busy cores, while 12 bench
+       processes ran on 8 cores.
+     - minor
+     - The README and ``intrel/sim.py`` say that bench processes are not held
+       back and that side runs take only cores that no process keeps.
+     - The CI run's process count is not recorded.
+   * - W8
+     - tx_final's ports were labels inside its channels.
+     - minor
+     - Every port is on the block's edge in the redraw.
+     - LVS through ``signoff run signoff/tx_final.toml``, 214 devices and 27
+       ports matched.
