@@ -572,11 +572,13 @@ Layout of tx_final
 
 tx_final, the clock buffer with its DCC DAC, the retiming latches and the
 three final muxes, is the one drawn block. ``layout/tx_final.py`` places the
-kit's PCells in six rows, DAC, input stage, clock fan-out, even latches, final
-muxes and odd latches, and routes them on Metal2 stubs, Metal3 channel tracks
-and Metal4 trunks whose places are written in the script. ``make layout``
-builds the GDS and ``make extract`` its capacitance-only extraction, in which
-parallel MOS fingers are merged (``tools/merge_fingers.py``). Both
+kit's PCells in six rows, DAC, even latches, odd latches, input stage, clock
+driver among its followers, and final muxes with each select follower under
+its mux. It routes them on Metal2 stubs, Metal3 channel tracks and Metal4
+trunks whose places are written in the script, with the p and n trunks of
+every pair side by side, and brings every port to the block's edge. ``make
+layout`` builds the GDS and ``make extract`` its capacitance-only extraction,
+in which parallel MOS fingers are merged (``tools/merge_fingers.py``). Both
 configurations simulate that netlist wherever a bench holds tx_final.
 
 .. list-table::
@@ -585,14 +587,15 @@ configurations simulate that netlist wherever a bench holds tx_final.
    * - check
      - result
    * - size
-     - 312 by 248 um, 87,120 um2
+     - 313 by 259 um, 80,952 um2, MIM capacitors inside
    * - DRC, the kit's deck and the maximal deck
      - no violation
    * - LVS
      - 214 devices and 27 ports match
    * - extracted wiring
-     - 2,155 fF in all; 31 to 38 fF a side on the clock pairs and 21 to 34 fF
-       on the latch outputs, where the schematic estimated 5 to 20 fF
+     - 2,456 fF in all; 25 to 26 fF a side on the clock bus, 13 to 17 fF on
+       the select lines and 36 to 48 fF on the latch outputs, where the
+       schematic estimated 5 to 20 fF; p and n within 8.9 % on every pair
        (results/tx_final-net-caps.txt, doc/notes/tx_final-layout.md)
    * - planted missing via (``tests/faults/missing_via.patch``)
      - caught by LVS

@@ -124,41 +124,50 @@ The transistor lane at every corner (clean-clone run, tx_final extracted):
 
 ### The drawn tx_final
 
-`layout/tx_final.py` draws tx_final from the kit's PCells in six rows
-(doc/plots/tx_final-layout.png, doc/notes/tx_final-layout.md). In the
-clean-clone run, `signoff run signoff/tx_final.toml` (kind analog, the four
-locked corners) found no DRC violation in the kit's and the maximal decks,
-matched 214 devices and 27 ports in LVS, and caught the planted missing via
-(`tests/faults/missing_via.patch`) by LVS. The block is 312 by 248 um
-(87,120 um2). Magic's capacitance-only extraction writes every MOS finger as
-a device; `tools/merge_fingers.py` merges parallel fingers, which gave the
-same figures to 0.1 ps and ran three times faster, and both configurations
-simulate that netlist. Its bench holds tx_final alone, with capacitors for
-the predrivers' and the tree's measured input capacitance
-(`benches/final.py`, extracted):
+`layout/tx_final.py` draws tx_final from the kit's PCells in six rows: the
+DCC DAC, the even and odd latches, the input stage, the clock driver among
+its followers, and the final muxes with each select follower under its mux
+(doc/plots/tx_final-layout.png, doc/notes/tx_final-layout.md). The p and n
+trunks of every pair stand side by side, their track order alternates
+between channels, and every port lies on the block's edge. The block is 313
+by 259 um (80,952 um2) with its three MIM capacitors inside.
+`signoff run -j 2 signoff/tx_final.toml --only drc,lvs,pex` found no DRC
+violation in the kit's and the maximal decks and matched 214 devices and 27
+ports, and LVS fails with the planted missing via
+(`tests/faults/missing_via.patch`) applied to a copy. Magic's
+capacitance-only extraction writes every MOS finger as a device;
+`tools/merge_fingers.py` merges parallel fingers and checks that every net's
+junctions and every group's width are unchanged, and both configurations
+simulate that netlist. The extraction's wiring is 2,456 fF in all, and the p
+and n sides of every pair lie within 8.9 % of each other (post, 0.77 fF),
+where the earlier drawing had nine pairs more than 10 % apart
+(results/tx_final-net-caps.txt). Its bench holds tx_final alone, with
+capacitors for the main and tap predrivers' measured input capacitance
+(`benches/final.py`, extracted, by hand at commit 4c5519b with the uncommitted
+changes of that time, none in a cell that this bench holds,
+results/final-CORNER.txt):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors through latches and muxes | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 231 | 231 | 231 | 225 |  |
-| duty at the mux select, DAC low end (%) | 41.20 | 39.84 | 42.54 | 42.29 | at most 45 |
-| duty at the mux select, DAC high end (%) | 58.09 | 59.52 | 56.91 | 56.95 | at least 55 |
-| largest final mux edge, 20 to 80 % (ps) | 20.8 | 26.3 | 22.0 | 17.8 | 25 (plan) |
-| segment skew (ps) | 0.54 | 0.88 | 0.95 | 0.38 |  |
-| current from vcc (mA) | 22.44 | 21.72 | 20.31 | 23.39 |  |
+| bits compared | 225 | 231 | 225 | 225 |  |
+| duty at the mux select, DAC low end (%) | 41.45 | 40.12 | 42.76 | 42.49 | at most 45 |
+| duty at the mux select, DAC high end (%) | 57.55 | 58.95 | 56.38 | 56.47 | at least 55 |
+| largest final mux edge, 20 to 80 % (ps) | 16.0 | 21.6 | 16.5 | 12.7 | 25 (plan) |
+| segment skew (ps) | 0.45 | 0.34 | 0.14 | 0.48 |  |
+| current from vcc (mA) | 22.43 | 21.72 | 20.31 | 23.38 |  |
 
-Into the real predrivers, the blocks bench's middle-code duty run gives the
-largest mux edge as 19.7, 26.9, 21.0 and 15.0 ps at tt, ss_hot, ss_cold and
-ff_cold. The ss_hot edge is over the plan's 25 ps in both benches, as it was
-on the schematic (25.6 ps), and stands in `signoff/pending` with three
-recorded attempts: the muxes now run at 2.24 mA into 84 ohm, and even faster
-clock and select edges and 70 ohm loads, 2.1 mA more, left it at 25.6 ps,
-since the predriver's Miller-multiplied input is most of the load. The
-extraction found 19 to 38 fF a side on the clock, select and latch-output
-pairs, where the schematic estimated 5 to 20 fF (results/tx_final-net-caps.txt).
-The same scaling applied to the tree's estimates stopped the ss_cold lane's
-settling run, so the tree keeps its estimates, and that finding is pending
-too.
+The predrivers' input pairs carry a neutralizing replica of each device, base
+and emitter on the input and collector on the other side's output, which
+cancels the Miller charge of the pair's base-collector junction
+(doc/notes/predrv-miller.md). The main predriver's input is 76.8 fF a side at
+tt where it was 127.2 fF, and the pre and post predrivers run at Nx 4 and
+1.30 mA into 205 ohm, 30.6 fF a side. Into the real predrivers, the blocks
+bench's middle-code duty run gave the largest mux edge as 16.6, 23.1, 17.4
+and 12.5 ps at tt, ss_hot, ss_cold and ff_cold with the earlier drawing
+(results/blocks-predrv-CORNER.txt), against 19.7, 26.9, 21.0 and 15.0 ps
+before. The tree keeps its estimated wire loads, which are low against the
+extraction, and that finding is pending.
 
 The lane powers up with the supplies, holds the clock 18 ns while the
 driver's and predrivers' bias settles (every bias node within 1 % by
