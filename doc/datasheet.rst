@@ -16,7 +16,7 @@ come from the schematics alone. Model figures come from the Python model on puls
 responses simulated at the same corner, and say so.
 Unless a section says otherwise, the figures come from one
 ``signoff run signoff/intrel.toml`` in ``bash .ci/run`` on a clean clone of
-commit 34531ff (the clean-clone run, results/signoff-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
+commit 3abf9dc (the clean-clone run, results/ci-clean-clone.txt). The lane compares 127 PRBS7 bits a run,
 and ngspice's devices are noiseless in transient, so a clean run shows the
 eye but proves no error rate.
 
@@ -153,58 +153,58 @@ clean-clone run (tx_final extracted, the other blocks schematic).
      - 0
      - 0
    * - far-end eye height (mV)
-     - 156.2
-     - 133.6
-     - 138.0
-     - 185.1
+     - 147.1
+     - 135.6
+     - 129.5
+     - 188.1
      - at least 60
    * - far-end eye width (UI)
-     - 0.793
-     - 0.822
-     - 0.793
-     - 0.790
+     - 0.785
+     - 0.820
+     - 0.783
+     - 0.791
      - at least 0.5
    * - model eye for the same stream (mV)
-     - 162.7
-     - 131.4
-     - 143.2
-     - 195.4
+     - 153.5
+     - 134.4
+     - 134.1
+     - 198.1
      -
    * - model eye, periodic pattern of the same bits (mV)
-     - 185.6
-     - 151.4
-     - 162.7
-     - 222.0
+     - 182.8
+     - 152.9
+     - 160.0
+     - 224.1
      -
    * - model against lane (%)
-     - 4.2
-     - 1.6
-     - 3.8
-     - 5.6
+     - 4.3
+     - 0.9
+     - 3.6
+     - 5.3
      - at most 20
    * - energy, long mode (pJ/bit)
-     - 26.59
-     - 22.70
-     - 21.38
-     - 31.51
+     - 23.93
+     - 20.45
+     - 19.31
+     - 28.34
      - at most 34 (tt)
    * - energy, short mode (pJ/bit)
-     - 20.77
+     - 19.21
      - not run
      - not run
      - not run
      - at most 23 (tt)
-   * - smallest HBT Vce while data ran (V)
-     - 0.342
-     - 0.321
-     - 0.510
-     - 0.385
+   * - smallest Vce of a conducting HBT while data ran (V)
+     - 0.338
+     - 0.307
+     - 0.509
+     - 0.382
      -
    * - idle falls after power-up (ns)
-     - 21.95
-     - 22.19
-     - 23.01
-     - 21.80
+     - 21.96
+     - 22.98
+     - 23.35
+     - 21.81
      - at least 20
 
 Short mode is the long-mode figure less the saving that the final-mux and
@@ -249,15 +249,15 @@ both in the clean-clone run.
      - 32
      -
    * - pre_code
+     - 1
      - 2
-     - 2
-     - 2
+     - 1
      - 2
      -
    * - main_code
+     - 34
      - 33
-     - 33
-     - 33
+     - 34
      - 33
      -
    * - post_code
@@ -267,29 +267,29 @@ both in the clean-clone run.
      - 15
      -
    * - model eye height, 127-bit PRBS7 (mV)
-     - 185.6
-     - 151.4
-     - 162.7
-     - 222.0
+     - 182.8
+     - 152.9
+     - 160.0
+     - 224.1
      - at least 60
    * - model eye height at 1e-12 (mV)
-     - 155.6
-     - 125.2
-     - 136.0
-     - 184.8
+     - 150.8
+     - 127.6
+     - 131.6
+     - 185.6
      -
    * - model eye width at 1e-12 (UI)
      - 0.680
      - 0.675
-     - 0.677
-     - 0.677
+     - 0.680
+     - 0.683
      - at least 0.3 (stretch)
 
 The model figures assume RJ of 0.5 ps rms and DJ of 6 ps pp, and the
 figures at 1e-12 are estimates. The post code sits at its top code of 15 at
 every corner. The training trace at tt, from the logic's RTL around the slice
 model, is below, and the model's eye against BER at ss_hot follows it (pulses
-of the present driver at term code 22, by hand).
+of an earlier driver at term code 22, by hand).
 
 .. image:: plots/training_tt.png
 
@@ -298,8 +298,9 @@ of the present driver at term code 22, by hand).
 Driver
 ------
 
-From the blocks bench (schematic, tx_final extracted where it is held): three predrivers, the driver, both
-terminations and pads into 100 ohm, at the termination code that the logic
+From the blocks bench (schematic, tx_final extracted where it is held): the bias cell fed by the
+lane's ibias source and switched by dp_en and mode_long, three predrivers sized as the slice
+has them, the driver, both terminations and pads into 100 ohm, at the termination code that the logic
 found, de-emphasis from the driver's tap levels at each post code with main
 at 50 less post. The DAC margins and bias settling times come from
 ``benches/drvbias.py``, which the blocks bench runs: the tail-switch gates are
@@ -317,16 +318,16 @@ dp_en.
      - ff_cold
      - limit
    * - swing, de-emphasis off (mVppd)
-     - 869.8
-     - 795.5
-     - 836.1
-     - 943.9
+     - 906.3
+     - 778.2
+     - 797.7
+     - 1051.9
      - at least 700
    * - output impedance per side (ohm)
-     - 51.51
-     - 52.23
-     - 52.04
-     - 51.53
+     - 51.63
+     - 52.14
+     - 51.85
+     - 51.69
      - 45 to 55
    * - de-emphasis at post code 0 (dB)
      - 0.000
@@ -335,52 +336,64 @@ dp_en.
      - 0.000
      - at most 0.1
    * - de-emphasis at post code 15 (dB)
-     - 7.75
-     - 7.63
-     - 7.70
-     - 7.79
+     - 7.86
+     - 7.84
+     - 7.82
+     - 7.87
      - at least 6
    * - largest step between codes (dB)
-     - 0.772
-     - 0.732
-     - 0.760
+     - 0.796
+     - 0.778
      - 0.785
+     - 0.801
      - at most 1
    * - edge, 20 to 80 % (ps)
-     - 20.4
-     - 24.6
-     - 20.3
-     - 17.7
+     - 19.8
+     - 24.5
+     - 20.2
+     - 16.9
      - 35 (plan)
    * - smallest DAC margin at full code (mV)
-     - 160
-     - 45
-     - 79
-     - 257
+     - 165
+     - 52
+     - 84
+     - 261
      -
    * - bias nodes within 1 % after power-up (ns)
-     - 13.7
-     - 17.3
-     - 15.7
-     - 11.6
+     - 13.6
+     - 17.4
+     - 15.9
+     - 11.5
      -
    * - bias nodes within 1 % after dp_en (ns)
-     - 5.0
-     - 7.8
-     - 5.2
-     - 3.9
+     - 4.9
+     - 8.0
+     - 4.8
+     - 3.6
      -
    * - driver current from vcc (mA)
-     - 23.85
-     - 22.22
-     - 22.71
-     - 25.59
+     - 24.70
+     - 21.67
+     - 21.43
+     - 28.43
      -
    * - predriver current from vcc (mA)
-     - 10.34
-     - 9.72
-     - 9.23
-     - 11.07
+     - 6.27
+     - 5.53
+     - 5.10
+     - 7.22
+     -
+   * - pad capacitance at 5 GHz, driver active (fF)
+     - 582.8
+     - 652.9
+     - 583.3
+     - 533.6
+     -
+   * - differential return loss at 5 GHz against 100 ohm (dB)
+     - 8.03
+     - 7.36
+     - 7.88
+     - 8.59
      -
 
 In transient the first bit after a run reaches about 94 % of the settled
@@ -409,46 +422,51 @@ current, idle against active, times the calibrated termination.
      - ff_cold
      - limit
    * - residual, dp_en low (mV)
-     - 0.005
-     - 0.011
-     - 0.005
      - 0.004
+     - 0.009
+     - 0.004
+     - 0.002
      -
    * - residual, dp_en high on held data (mV)
-     - 0.158
-     - 0.183
-     - 0.134
-     - 0.153
+     - 0.311
+     - 0.237
+     - 0.289
+     - 0.402
      -
    * - residual, the worse of the two (mV)
-     - 0.158
-     - 0.183
-     - 0.134
-     - 0.153
+     - 0.311
+     - 0.237
+     - 0.289
+     - 0.402
      - at most 25
    * - common-mode shift (mV)
-     - 0.336
-     - 0.020
-     - 1.459
-     - 1.236
+     - 0.376
+     - 0.039
+     - 1.492
+     - 1.261
      - at most 40
    * - bench CPU (s)
-     - 65
-     - 61
-     - 91
-     - 100
+     - 25
+     - 21
+     - 28
+     - 30
      -
 
 With the PDK's mismatch sections at tt, all 20 of signoff's fixed-seed
-samples ran, with a residual of at most 10.85 mV (sample 18) against 25 mV
-and a common-mode shift of at most 0.97 mV (sample 18) against 40 mV, in 68
-to 98 CPU s a sample.
+samples ran, with a residual of at most 13.81 mV against 25 mV and a
+common-mode shift of at most 0.93 mV against 40 mV, in 20.8 to 29.9 CPU s a
+run.
 The main idle pair is split into eight instances a side, because the PDK
 draws each instance's area with its own spread (doc/notes/driver-idle-mismatch.md).
 
 Entry, exit and wake come from ``benches/wake.py``: the same deck with the
-long channel, active PRBS, idle entry at a word boundary, dp_en falling and
-rising again, and exit, with the data held while idle is high.
+long channel, running the logic's own sequence word by word. Active PRBS,
+idle rising at a word boundary, dp_en falling a word later, dp_en rising
+again 28 ns before idle falls, and exit, with the zero word held while idle
+is high. The data path's wake is the time from dp_en rising until every
+predriver output is within 1 % of its level; the common-mode step is the
+UI-averaged common mode of the two pads against its settled value, its peak
+and the time it stays above 10 mV.
 
 .. list-table::
    :header-rows: 1
@@ -459,30 +477,67 @@ rising again, and exit, with the data held while idle is high.
      - ss_cold
      - ff_cold
      - limit
-   * - wake, dp_en to valid data at the pads (ns)
-     - 4.79
-     - 5.20
-     - 4.99
-     - 4.57
-     - at most 20 (plan)
-   * - differential at the pads before an exit (mV)
-     - 1.03
+   * - data path wake, dp_en to predriver outputs within 1 % (ns)
+     - 6.38
+     - 8.47
+     - 6.37
+     - 5.07
+     - at most 20
+   * - idle falling to valid data at the pads (ns)
+     - 0.89
+     - 1.00
+     - 0.99
+     - 0.67
+     -
+   * - common-mode step at entry, peak (mV)
+     - 43.8
+     - 33.6
+     - 47.6
+     - 55.5
+     -
+   * - common-mode step at entry, time over 10 mV (ns)
+     - 1.06
+     - 1.08
+     - 1.42
+     - 1.01
+     -
+   * - common-mode step at exit, peak (mV)
+     - 28.2
+     - 19.3
+     - 29.4
+     - 38.8
+     -
+   * - common-mode step at exit, time over 10 mV (ns)
      - 0.80
-     - 1.09
-     - 1.24
+     - 0.75
+     - 1.08
+     - 0.67
+     -
+   * - differential at the pads before an exit (mV)
+     - 1.07
+     - 0.90
+     - 1.21
+     - 1.26
      - at most 25
    * - pad common-mode excursion after entry (mV)
-     - 40.0
-     - 29.5
-     - 44.8
-     - 51.7
+     - 41.5
+     - 31.5
+     - 45.2
+     - 53.5
      -
    * - nbh_clk move at entry (mV)
-     - 1.22
-     - 1.07
-     - 0.96
-     - 1.32
+     - 1.10
+     - 0.95
+     - 0.86
+     - 1.19
      -
+
+The step beside the settled shift comes from the steering order: the
+data-pair bases are pulled down at once at entry while the idle-pair base
+rises 140 to 160 ps later through its rc, so both bases briefly sit low and
+the tails lose about 3.7 mA (doc/notes/idle-steering-overlap.md). It is
+pending as finding_idle_cm_step. The whole OOB burst sequences on the
+transistor drive end are not built yet as a make target.
 
 Calibration and duty detection
 ------------------------------
@@ -543,29 +598,30 @@ Blocks
    * - tree (cmos2cml, rank 1, 8:4, 4:2, both div2)
      - ``benches/tree.py``
      - no errors with a distinct bit per lane at every corner, opening
-       413 mV differential, 32.5 mA from vcc
+       409 mV differential, 26.31 mA from vcc (32.52 mA before the div2 q
+       buffers were removed and the 1.25 GHz latches moved to 235 uA), by
+       hand (results/tree-tt.txt)
    * - tx_final
      - ``benches/final.py`` (extracted)
      - no errors through the latches and muxes, largest final mux edge
-       20.8 ps (26.3 ps at ss_hot) into the predrivers' measured input
-       capacitance, 22.44 mA from vcc, duty at the mux select 41.2 to
-       58.1 % over the code range (clean-clone run, signoff/tx_final.toml);
-       into the real predrivers 19.7 ps (26.9 ps at ss_hot) and buffered
-       clock duty 49.9 % at code 32 and 41.6 to 57.5 % over the code
-       range (clean-clone run, blocks bench). On the schematic, worst
-       internal Vbc 0.295 V (on a predriver pair) and largest voltage across
-       an LV device with the data path off 1.20 V, by hand on commits
-       0d67015 and 3ba572a (doc/notes/tx_final-idle-start.md)
+       16.0 ps (21.6 ps at ss_hot) into the predrivers' measured input
+       capacitance, 22.43 mA from vcc, duty at the mux select 41.5 to
+       57.6 % over the code range (clean-clone run, signoff/tx_final.toml);
+       into the real predrivers 15.9 ps (22.3 ps at ss_hot) (clean-clone
+       run, blocks bench)
    * - predrivers
      - ``benches/driver.py``
-     - 10.3 mA from vcc (clean-clone run)
+     - 6.27 mA from vcc for the three, the pre and post ones at 1.30 mA
+       each, input 76.8 fF a side on main and 30.6 fF on the taps
+       (clean-clone run, results/input-cap-tt.txt)
    * - driver and terminations
      - ``benches/driver.py``
-     - 23.9 mA from vcc, edge 20.4 ps into 100 ohm (clean-clone run)
+     - 24.70 mA from vcc, edge 19.8 ps into 100 ohm, pad 582.8 fF
+       (clean-clone run)
    * - bias
      - ``benches/bias.py``
-     - 1.86 mA from vcc, 4.79 mA from vdd, nbl_dp at 99 % 7.1 ns after
-       dp_en with all 263 units (9.5 ns at ss_hot), by hand
+     - 1.86 mA from vcc, 4.80 mA from vdd (power bench before this change
+       set, results/power-24f1675-tt.txt)
 
 Layout of tx_final
 ------------------

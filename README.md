@@ -33,50 +33,64 @@ estimated wire loads; the comparators' figures come from schematics alone.
 Model figures come from the Python model on pulse responses simulated at the
 same corner. Unless a row says otherwise, the figures come from one
 `signoff run signoff/intrel.toml` in `bash .ci/run` on a clean clone of
-commit 34531ff (called "the clean-clone run" below), whose printed table and
-figures are kept in `results/signoff-clean-clone.txt`.
+commit 3abf9dc with ../shared beside it (called "the clean-clone run"
+below), whose output and every figure line of its benches are kept in
+`results/ci-clean-clone.txt`. Both configurations ended SIGNOFF PASS there:
+intrel with 38 of 38 rows and its three faults caught, tx_final with DRC,
+LVS, extraction, 5 of 5 rows and its fault caught.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| swing, de-emphasis off (mVppd) | 869.8 | 795.5 | 836.1 | 943.9 | at least 700 |
-| output impedance per side after calibration (ohm) | 51.51 | 52.23 | 52.04 | 51.53 | 45 to 55 |
-| de-emphasis at post code 15 (dB) | 7.75 | 7.63 | 7.70 | 7.79 | at least 6 |
-| largest de-emphasis step (dB) | 0.772 | 0.732 | 0.760 | 0.785 | at most 1 |
-| driver edge, 20 to 80 % into 100 ohm (ps) | 20.4 | 24.6 | 20.3 | 17.7 | 35 (plan) |
-| smallest DAC margin at full code (mV) | 160 | 45 | 79 | 257 |  |
-| driver and predriver bias within 1 % after power-up (ns) | 13.7 | 17.3 | 15.7 | 11.6 |  |
-| the same after dp_en (ns) | 5.0 | 7.8 | 5.2 | 3.9 |  |
-| model eye height, 127-bit PRBS7, long channel (mV) | 185.6 | 151.4 | 162.7 | 222.0 | at least 60 |
-| model eye height at 1e-12 (mV) | 155.6 | 125.2 | 136.0 | 184.8 |  |
-| model eye width at 1e-12 (UI) | 0.680 | 0.675 | 0.677 | 0.677 | at least 0.3 (stretch) |
-| model eye height, short channel, main only (mV) | 325.4 | 269.0 | 282.1 | 390.2 |  |
-| idle residual, worse of the two idle states (mV) | 0.158 | 0.183 | 0.134 | 0.153 | at most 25 |
-| idle common-mode shift (mV) | 0.336 | 0.020 | 1.459 | 1.236 | at most 40 |
-| wake, dp_en to valid data at the pads (ns) | 4.79 | 5.20 | 4.99 | 4.57 | at most 20 (plan) |
-| differential at the pads before an exit (mV) | 1.03 | 0.80 | 1.09 | 1.24 | at most 25 |
-| pad common-mode excursion after idle entry (mV) | 40.0 | 29.5 | 44.8 | 51.7 |  |
+| swing, de-emphasis off (mVppd) | 906.3 | 778.2 | 797.7 | 1051.9 | at least 700 |
+| output impedance per side after calibration (ohm) | 51.63 | 52.14 | 51.85 | 51.69 | 45 to 55 |
+| de-emphasis at post code 15 (dB) | 7.86 | 7.84 | 7.82 | 7.87 | at least 6 |
+| largest de-emphasis step (dB) | 0.796 | 0.778 | 0.785 | 0.801 | at most 1 |
+| driver edge, 20 to 80 % into 100 ohm (ps) | 19.8 | 24.5 | 20.2 | 16.9 | 35 (plan) |
+| pad capacitance at 5 GHz, driver active (fF) | 582.8 | 652.9 | 583.3 | 533.6 |  |
+| differential return loss at 5 GHz (dB) | 8.03 | 7.36 | 7.88 | 8.59 |  |
+| smallest DAC margin at full code (mV) | 165 | 52 | 84 | 261 |  |
+| driver and predriver bias within 1 % after power-up (ns) | 13.6 | 17.4 | 15.9 | 11.5 |  |
+| the same after dp_en (ns) | 4.9 | 8.0 | 4.8 | 3.6 |  |
+| largest final mux edge into the real predrivers (ps) | 15.9 | 22.3 | 16.7 | 11.8 | 25 (plan) |
+| model eye height, 127-bit PRBS7, long channel (mV) | 182.8 | 152.9 | 160.0 | 224.1 | at least 60 |
+| model eye height at 1e-12 (mV) | 150.8 | 127.6 | 131.6 | 185.6 |  |
+| model eye width at 1e-12 (UI) | 0.680 | 0.675 | 0.680 | 0.683 | at least 0.3 (stretch) |
+| model eye height, short channel, main only (mV) | 324.4 | 268.2 | 281.0 | 389.0 |  |
+| idle residual, worse of the two idle states (mV) | 0.311 | 0.237 | 0.289 | 0.402 | at most 25 |
+| idle common-mode shift, settled (mV) | 0.376 | 0.039 | 1.492 | 1.261 | at most 40 |
+| data path wake, dp_en to predriver outputs within 1 % (ns) | 6.38 | 8.47 | 6.37 | 5.07 | at most 20 |
+| idle falling to valid data at the pads (ns) | 0.89 | 1.00 | 0.99 | 0.67 |  |
+| differential at the pads before an exit (mV) | 1.07 | 0.90 | 1.21 | 1.26 | at most 25 |
+| common-mode step at idle entry, peak (mV) and time over 10 mV (ns) | 43.8, 1.06 | 33.6, 1.08 | 47.6, 1.42 | 55.5, 1.01 |  |
+| common-mode step at idle exit, peak (mV) and time over 10 mV (ns) | 28.2, 0.80 | 19.3, 0.75 | 29.4, 1.08 | 38.8, 0.67 |  |
 | calibrated termination, SAR with cal_cmp (ohm) | 50.03 | 49.96 | 50.12 | 50.82 |  |
 
+The driver bench takes its bias lines from the bias cell, fed from the lane's
+2.5 V source through 20.4 kohm and switched by dp_en and mode_long as the
+logic switches them (doc/notes/driver-bench-bias.md). The wake bench runs the
+logic's own entry and exit word by word: idle rises, dp_en falls a word
+later, and at exit dp_en rises 28 ns before idle falls. The common-mode step
+at entry and exit lasts about a nanosecond and comes from the idle-pair base
+following the data-pair bases late (doc/notes/idle-steering-overlap.md); it is
+pending as finding_idle_cm_step beside the settled shift, which is the
+idle_cm_shift row.
+
 Over 20 fixed-seed mismatch samples at tt (clean-clone run), the idle
-residual is at most 10.85 mV (sample 18) and the
-common-mode shift at most 0.97 mV, in 68 to 98 CPU s a sample on
-the loaded CI machine; cal_cmp's offset lies between -0.63 and +0.83 %
-of the termination resistance, dcc_det's between -0.49 and +0.35 %
-of duty, and the termination after a SAR calibration with cal_cmp in the loop
-between 49.97 and 51.15 ohm. The idle bench reads the residual in
-both idle states that the logic uses, dp_en low and dp_en high on held data,
-and the main idle pair is split into eight instances a side, which brought
-the worst sample from 26.06 to 14.60 mV (doc/notes/driver-idle-mismatch.md).
-With the extracted tx_final the worst idle sample moved from 10.95 to
-10.85 mV against the schematic's run at commit b62a1bf.
+residual is at most 13.81 mV and the common-mode shift at most 0.93 mV, in
+20.8 to 29.9 CPU s a run; cal_cmp's offset lies between -0.63 and +0.83 %
+of the termination resistance, dcc_det's between -0.49 and +0.35 % of duty,
+and the termination after a SAR calibration with cal_cmp in the loop between
+49.97 and 51.15 ohm. The idle bench reads the residual in both idle states
+that the logic uses, dp_en low and dp_en high on held data, and the main idle
+pair is split into eight instances a side (doc/notes/driver-idle-mismatch.md).
 The DAC margins and bias settling times are those of `benches/drvbias.py`,
-which the blocks bench runs at every corner; at ss_hot the pre and post DACs
-keep the least margin (doc/notes/driver-bias-gates.md).
+which the blocks bench runs at every corner; at ss_hot the pre DAC keeps the
+least margin, since the post switch is now 240 um (doc/notes/driver-post-switch.md).
 
 The lane's ibias comes from a 2.5 V source through 20.4 kohm (97.5 uA at
-ss_cold and about 103 uA hot). The pulse and idle decks behind the model and
-the idle rows take the same source, so the model and the lane see the same
-bias at each corner. The lane prints `ibias_ua`.
+ss_cold and 101.9 uA at ff_cold). The pulse, idle and driver decks take the
+same source, so the model and the lane see the same bias at each corner. The
+lane prints `ibias_ua`.
 
 The logic found these codes on the model at each corner, and the lane runs
 with exactly them (clean-clone run, lane bench):
@@ -85,16 +99,18 @@ with exactly them (clean-clone run, lane bench):
 |---|---|---|---|---|---|
 | term_code | 13 | 22 | 18 | 6 |  |
 | dcc_code | 32 | 32 | 32 | 32 |  |
-| pre_code | 2 | 2 | 2 | 2 |  |
-| main_code | 33 | 33 | 33 | 33 |  |
+| pre_code | 1 | 2 | 1 | 2 |  |
+| main_code | 34 | 33 | 34 | 33 |  |
 | post_code | 15 | 15 | 15 | 15 |  |
 
 The logic's self-checking bench has no failures and the reset test no
 unknown output (`benches/logic.py`, RTL and the synthesised gate netlist in
 Icarus). It wakes with power_down still set, times out a stalled wake, and
-checks that d never changes while idle is high. The training trace is in
+checks that d never changes while idle is high. The routed logic meets
+setup and hold at the slow and fast libraries with a 5 % derate and has no
+routing violation (logic/README.md, Flow). The training trace is in
 `doc/plots/training_tt.png`, and the model's eye against BER at ss_hot in
-`doc/plots/stat_eye_ss_hot.png` (pulses of the present driver at term code
+`doc/plots/stat_eye_ss_hot.png` (pulses of an earlier driver at term code
 22, by hand).
 
 The transistor lane at every corner (clean-clone run, tx_final extracted):
@@ -103,24 +119,34 @@ The transistor lane at every corner (clean-clone run, tx_final extracted):
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | 127 | at least 127 |
-| far-end eye height (mV) | 156.2 | 133.6 | 138.0 | 185.1 | at least 60 |
-| far-end eye width (UI) | 0.793 | 0.822 | 0.793 | 0.790 | at least 0.5 |
-| model eye for the same bits, with the bits before them (mV) | 162.7 | 131.4 | 143.2 | 195.4 |  |
-| model eye for the same bits as a periodic pattern (mV) | 185.6 | 151.4 | 162.7 | 222.0 |  |
-| model against lane (%) | 4.2 | 1.6 | 3.8 | 5.6 | at most 20 |
-| energy, long mode (pJ/bit) | 26.59 | 22.70 | 21.38 | 31.51 | at most 34 (tt) |
-| energy, short mode (pJ/bit) | 20.77 |  |  |  | at most 23 (tt) |
-| smallest HBT Vce while data ran (V) | 0.342 | 0.321 | 0.510 | 0.385 |  |
-| first wclk edge after the clock starts (ns) | 2.89 | 3.12 | 3.94 | 2.74 |  |
-| idle falls after power-up (ns) | 21.95 | 22.19 | 23.01 | 21.80 | at least 20 |
+| far-end eye height (mV) | 147.1 | 135.6 | 129.5 | 188.1 | at least 60 |
+| far-end eye width (UI) | 0.785 | 0.820 | 0.783 | 0.791 | at least 0.5 |
+| model eye for the same bits, with the bits before them (mV) | 153.5 | 134.4 | 134.1 | 198.1 |  |
+| model eye for the same bits as a periodic pattern (mV) | 182.8 | 152.9 | 160.0 | 224.1 |  |
+| model against lane, stream eye (%) | 4.3 | 0.9 | 3.6 | 5.3 | at most 20 |
+| model against lane, periodic eye (%) | 24.3 | 12.8 | 23.6 | 19.1 |  |
+| energy, long mode (pJ/bit) | 23.93 | 20.45 | 19.31 | 28.34 | at most 34 (tt) |
+| energy, short mode (pJ/bit) | 19.21 |  |  |  | at most 23 (tt) |
+| smallest Vce of a conducting HBT while data ran (V) | 0.338 | 0.307 | 0.509 | 0.382 |  |
+| first wclk edge after the clock starts (ns) | 2.90 | 3.91 | 4.29 | 2.75 |  |
+| idle falls after power-up (ns) | 21.96 | 22.98 | 23.35 | 21.81 | at least 20 |
 | data-path nodes not settled when the window opens | 0 | 2 | 4 | 0 |  |
-| training CPU (s) | 310 | 284 | 321 | 300 |  |
-| settling run CPU (s) | 48 | 43 | 60 | 53 |  |
-| lane run CPU (s) | 1,300 | 1,247 | 1,408 | 1,419 |  |
-| lane run (ns) | 41.9 | 42.1 | 42.9 | 41.8 |  |
-| mode runs CPU (s) | 231 | not run | not run | not run |  |
-| whole lane bench CPU (s) | 1,892 | 1,575 | 1,790 | 1,772 | 1,500 (target) |
-| CPU per simulated UI (s) | 2.05 | 1.92 | 2.16 | 2.17 | 2.5 (aim) |
+| training CPU (s) | 148 | 107 | 119 | 122 |  |
+| settling run CPU (s) | 19 | 19 | 18 | 20 |  |
+| lane run CPU (s) | 496 | 497 | 592 | 583 |  |
+| lane run (ns) | 41.9 | 42.9 | 43.4 | 41.8 |  |
+| mode runs CPU (s) | 59 | not run | not run | not run |  |
+| whole lane bench CPU (s) | 722 | 622 | 729 | 726 | 1,500 (target) |
+| CPU per simulated UI (s) | 0.78 | 0.75 | 0.88 | 0.89 | 2.5 (aim) |
+
+The energy per bit at tt was 26.59 pJ/bit in long mode and 20.77 in short
+mode at the previous landing (clean-clone run at commit 34531ff,
+results/signoff-clean-clone.txt), and is 23.93 and 19.21 now. The short-mode
+stretch row asks for 10 pJ/bit and stays missed at 19.21. The cuts are the
+div2 q buffers, the 20 latches at 1.25 GHz on 235 uA in place of 470 uA
+(tree 32.52 to 26.31 mA at tt, results/tree-tt.txt) and the pre and post
+predrivers at 1.30 mA in place of 3.45 mA each. The block powers, from
+`benches/power.py`, are in the datasheet.
 
 ### The drawn tx_final
 
@@ -172,7 +198,8 @@ extraction, and that finding is pending.
 The lane powers up with the supplies, holds the clock 18 ns while the
 driver's and predrivers' bias settles (every bias node within 1 % by
 17.3 ns, `benches/drvbias.py`), and lets idle fall at the first word 20 ns
-after dp_en, as the logic's wake lead allows. The thermal nodes, the pads
+after dp_en, less than the 28 ns that the logic gives at an exit, so the
+data path has less time to settle in the lane than in use. The thermal nodes, the pads
 and the channel start from a 40 ns settling run made in the same bench run.
 The window is the first 127 aligned bits, which start with the first PRBS
 word. Because the logic holds d at the zero word while idle is high, the
@@ -190,34 +217,27 @@ lane-reference`, results/lane-compare-tt.txt), the lane's far end is within
 are noiseless in transient, so it proves no error rate. The far-end eye at
 tt is in `doc/plots/eye_long_tt.png` (`make lane` at commit 28a08bc).
 
-The lane bench misses its 25 CPU-minute target at every corner in the clean-
-clone run, where the machine was fully loaded (by hand, four lanes at once, it
-took 1,436 to 1,822 CPU s, results/lane-*.txt), and `signoff/pending` lists it
-with six recorded attempts: about half of the 42 ns that it simulates comes
-before the window, because it powers up and waits for the wake lead. A 3.5 ps
-step limit met the reference at tt but stopped the slow corners' lanes
+The lane bench keeps its 25 CPU-minute target at every corner in the
+clean-clone run, at 622 to 729 CPU s a corner, its training, settling and
+mode runs included; at the previous landing it took 1,575 to 1,892 CPU s
+(results/signoff-clean-clone.txt). About half of the 42 ns that it simulates
+comes before the window, because it powers up and waits for the wake lead. A
+3.5 ps step limit met the reference at tt but stopped the slow corners' lanes
 (doc/notes/lane-step-sensitivity.md), so the lane keeps 3 ps.
 
-The clean-clone `bash .ci/run` at commit 34531ff (../shared beside it, an
-empty HOME) ended with both configurations SIGNOFF OPEN (exit 0) in 41.7
-minutes of wall time on 8 cores (2,502 s) and used 4.79 CPU hours
-(17,230 s, aim 3), as `.ci/run` prints at its end. The unit tests took 1.9
-minutes, intrel's specification rows 33.1 and its three planted faults 6.3,
-all caught (post_polarity moved the model eye to 19.2 to 27.3 mV,
-idle_pair the residual to 33.9 to 45.2 mV, and cal_sense gave 25 logic bench
-failures). tx_final's configuration ran beside it: DRC, LVS and extraction
-in under a minute, its bench at the four corners in 6.5 minutes, and LVS
-caught the missing via. The lanes set the specification phase. Every
-failure in the run is a row of `signoff/pending`: the six flow rows and the
-final mux edge at ss_hot in both configurations.
-A second clean-clone run, of commit 383c825 (the same code but for the bit
-alignment of the final muxes moved into `benches/tx_final.py`, and these
-documents), in a clone with nothing beside it (so the lock checks had nothing
-to compare), also ended with both configurations SIGNOFF OPEN (exit 0), the
-same 31 of 38 and 4 of 5 rows passed and all four faults caught, in 38.3
-minutes (2,299 s) and 4.28 CPU hours (15,405 s).
-At the previous landing, with tx_final as a schematic (commit b62a1bf), the
-same run took 43.2 minutes and 4.70 CPU hours.
+The clean-clone `bash .ci/run` at commit 3abf9dc (../shared beside it, an
+empty HOME) ended with both configurations SIGNOFF PASS (exit 0) in 21.5
+minutes of wall time on 8 cores (1,287 s) and used 2.26 CPU hours (8,130 s,
+aim 3), as `.ci/run` prints at its end (results/ci-clean-clone.txt). The
+unit tests took 40 s, intrel's specification rows 17.7 minutes and its three
+planted faults 2.9 minutes, all caught: post_polarity moved the model eye to
+18.0 to 28.5 mV, idle_pair the residual to 33.9 to 45.5 mV, and cal_sense
+gave 25 logic bench failures. tx_final's configuration ran beside it: DRC,
+LVS and extraction in under a minute, its bench at the four corners in 2.6
+minutes, and LVS caught the missing via. The flow bench took 4.1 minutes on
+its two cores. The lanes set the specification phase.
+At the previous landing (commit 34531ff) the same run took 41.7 minutes and
+4.79 CPU hours and ended SIGNOFF OPEN.
 
 ## Use
 
