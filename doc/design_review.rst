@@ -71,11 +71,12 @@ test. A run marked as later comes with the part that it needs.
      - The lane prints its cost per simulated UI (``cpu_s_per_ui``) and the
        idle bench its ``cpu_s``: 47 to 62 CPU s a run at the four corners and
        48 to 60 s a mismatch sample by hand on commit 28a08bc (schematic,
-       doc/notes/idle-short-bench.md), and 67.9 to 97.6 CPU s a mismatch
-       sample in the clean-clone run at commit 34531ff with the extracted
-       tx_final (results/signoff-clean-clone.txt), over the plan's 60 s and
-       pending as finding_idle_cost. The burst-sequence make target is not
-       built yet.
+       doc/notes/idle-short-bench.md), 67.9 to 97.6 CPU s a mismatch
+       sample in the clean-clone run at commit 34531ff
+       (results/signoff-clean-clone.txt), over the plan's 60 s, and 20.8 to
+       29.9 CPU s a run in the clean-clone run at commit 3abf9dc with the
+       redrawn tx_final (results/ci-clean-clone.txt). The burst-sequence make
+       target is not built yet.
    * - R7
      - A switched-off cell's nodes floated until an LV nMOS tail saw 1.45 to
        1.63 V.
@@ -355,7 +356,8 @@ each now:
        (doc/notes/idle-short-bench.md, doc/notes/logic-idle-data-hold.md).
      - The idle rows with 20 samples, ``cpu_s`` of every run (48 to 62 CPU
        s by hand at commit 28a08bc, 67.9 to 97.6 CPU s a sample in the
-       clean-clone run at commit 34531ff), the wake rows wake_time and exit_glitch at every corner, and the
+       clean-clone run at commit 34531ff and 20.8 to 29.9 CPU s at commit
+       3abf9dc), the wake rows wake_time and exit_glitch at every corner, and the
        logic bench's check that d never changes while idle is high.
    * - V4
      - CI took about 70 minutes on 8 cores at the last three landings.
@@ -512,7 +514,9 @@ added up by block from the netlists. The findings and what holds each now:
        back in signoff/pending; the merge flushes at the end of input and
        checks every net's junctions and every group's width.
      - ``tests/test_merge_fingers.py`` (a netlist without .ends, totals by
-       hand). The crossed corners were not run again.
+       hand), and results/ci-clean-clone.txt for the clean-clone run that the
+       README and datasheet cite. The crossed corners and the review runs of
+       ``make reviews`` were not run again.
    * - W7
      - The README said that side runs never crowd busy cores, while 12 bench
        processes ran on 8 cores.
