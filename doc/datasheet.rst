@@ -629,6 +629,127 @@ Blocks
      - 1.86 mA from vcc, 4.80 mA from vdd (power bench before this change
        set, results/power-24f1675-tt.txt)
 
+Power
+-----
+
+From ``benches/power.py`` (``make power``, ``make power-corners``): the slice
+as the lane runs it, without the channel, in long mode with the logic's codes,
+data and clock running, and a 0 V meter in the vcc and vdd pins of every block
+instance. Power is the mean current at a block's supply pins over three whole
+words, from 2.5 ns after idle falls, times the corner's supply voltage. The
+clock input's 50 ohm terminations sit inside tx_final and count with it (20.0
+mW at tt); the bench's own sources and resistors are not counted. tx_final is
+one extracted block with one vcc pin, so its clock buffer, latches and muxes
+are not separated, and all of it counts as clocking. ff_cold is the corner of
+most power. The earlier column is the same bench on the netlists before this
+landing's changes (results/power-24f1675-CORNER.txt); the others are
+results/power-tt.txt and results/power-ff_cold.txt (schematic, tx_final
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (mW)
+     - tt, earlier
+     - tt
+     - ff_cold
+   * - tx_final, clock input terminations included
+     - 78.40
+     - 78.39
+     - 91.00
+   * - terminations
+     - 46.24
+     - 46.41
+     - 55.92
+   * - driver
+     - 16.36
+     - 16.35
+     - 19.83
+   * - predrivers, pre, main and post
+     - 8.93, 8.94, 8.93
+     - 3.37, 8.94, 3.37
+     - 4.08, 10.80, 4.08
+   * - latches at 2.5 GHz (cml_latch)
+     - 46.12 (all 36)
+     - 10.65
+     - 12.57
+   * - latches at 1.25 GHz (cml_latch_slow)
+     -
+     - 23.74
+     - 28.15
+   * - tree muxes (cml_mux2)
+     - 14.13
+     - 14.13
+     - 16.67
+   * - div2, both
+     - 13.58
+     - 9.72
+     - 11.55
+   * - cmos2cml
+     - 9.23
+     - 9.23
+     - 11.18
+   * - cml2cmos
+     - 2.94
+     - 2.94
+     - 3.50
+   * - ser40to8
+     - 0.56
+     - 0.56
+     - 0.61
+   * - ring5
+     - 0.29
+     - 0.29
+     - 0.32
+   * - bias
+     - 10.42
+     - 10.42
+     - 12.07
+   * - cal_cmp and dcc_det
+     - 0.75
+     - 0.75
+     - 1.00
+   * - total
+     - 265.8
+     - 239.3
+     - 283.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - energy per bit at 10 Gb/s (pJ/bit)
+     - tt, earlier
+     - tt
+     - ff_cold
+   * - clocking: div2, cml2cmos, ring5 and tx_final
+     - 9.52
+     - 9.13
+     - 10.64
+   * - serialisation: ser40to8, cmos2cml, tree latches and muxes
+     - 7.01
+     - 5.83
+     - 6.92
+   * - predrivers
+     - 2.68
+     - 1.57
+     - 1.90
+   * - driver and terminations
+     - 6.26
+     - 6.28
+     - 7.57
+   * - bias and comparators
+     - 1.12
+     - 1.12
+     - 1.31
+   * - total
+     - 26.58
+     - 23.93
+     - 28.33
+
+The lane's own energy figures agree within 0.01 pJ/bit: 23.93 pJ/bit at tt
+and 28.34 at ff_cold in the clean-clone run. In short mode the lane gives
+19.21 pJ/bit at tt (20.77 before).
+
 Layout of tx_final
 ------------------
 
