@@ -670,7 +670,7 @@ extracted).
      - 3.37, 8.94, 3.37
      - 4.08, 10.80, 4.08
    * - latches at 2.5 GHz (cml_latch)
-     - 46.12 (all 36)
+     - 46.12 (all 26)
      - 10.65
      - 12.57
    * - latches at 1.25 GHz (cml_latch_slow)
