@@ -57,7 +57,9 @@ together. The specification's ranges also allow the crossings of
 ``signoff/crossed.corners.toml`` (slow and cold with high supplies, fast and
 hot with low supplies, and passives against transistors), at which each
 block's short bench ran once outside CI (``make crossed``,
-results/crossed/, schematic). Every block works there: tx_final sends 369
+results/crossed/, schematic), before the predrivers, the tree, the driver's
+post switch and tx_final's drawing changed at this landing; those runs were
+not repeated on the present circuits. Every block works there: tx_final sends 369
 bits with no error, the driver keeps its swing (838 to 898 mVppd), output
 impedance (51.2 to 51.9 ohm) and de-emphasis range, and idle holds 0.31 mV of
 residual at most. Some HBTs leave the plan's device window by a few tens of
@@ -300,6 +302,66 @@ of an earlier driver at term code 22, by hand).
 .. image:: plots/training_tt.png
 
 .. image:: plots/stat_eye_ss_hot.png
+
+Channel modes
+-------------
+
+Long mode runs all three taps into the long channel, with the codes that the
+logic found (Codes). Short mode runs the main tap alone at main_code 31 from
+SHORT_TAPS, pre and post at 0 with their tails off, into the short channel.
+Model figures from the blocks bench and lane figures from the lane bench, both
+in the clean-clone run. In short mode the lane's energy is measured at tt only,
+and the swing is not measured as a transistor figure; the main tail current
+is given instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - long: pre, main, post codes
+     - 1, 34, 15
+     - 2, 33, 15
+     - 1, 34, 15
+     - 2, 33, 15
+   * - long: swing, de-emphasis off (mVppd)
+     - 906.3
+     - 778.2
+     - 797.7
+     - 1051.9
+   * - long: far-end eye, lane (mV)
+     - 147.1
+     - 135.6
+     - 129.5
+     - 188.1
+   * - long: energy (pJ/bit)
+     - 23.93
+     - 20.45
+     - 19.31
+     - 28.34
+   * - short: main tail current, 31 units (mA)
+     - 11.31
+     - 9.92
+     - 9.98
+     - 12.99
+   * - short: model eye, short channel (mV)
+     - 324.4
+     - 268.2
+     - 281.0
+     - 389.0
+   * - short: model eye width at 1e-12 (UI)
+     - 0.768
+     - 0.765
+     - 0.768
+     - 0.770
+   * - short: energy (pJ/bit)
+     - 19.21
+     - not run
+     - not run
+     - not run
 
 Driver
 ------
