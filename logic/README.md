@@ -71,7 +71,8 @@ Once bring-up has loaded the codes, the line leaves idle unless idle_request is 
 been high for 6 words (24 ns) before idle may fall, which keeps the 20 ns wake bound with one word of
 margin. With power_down set, dp_en falls one word after idle rises. dp_en follows the request and not
 the line state: it rises as soon as idle_request is cleared or a burst sequence is started, whatever
-power_down says, and idle falls 6 words later. A wake that has not left idle 32 words (128 ns) after it
+power_down says, and idle falls 7 words (28 ns) later at the pins, as the bench's dp_en lead shows.
+A wake that has not left idle 32 words (128 ns) after it
 was asked for sends the sequencer to the fault state with timed_out set and step 7 (or 6 during the
 wake step) in STATUS.
 
