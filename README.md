@@ -236,6 +236,13 @@ gave 25 logic bench failures. tx_final's configuration ran beside it: DRC,
 LVS and extraction in under a minute, its bench at the four corners in 2.6
 minutes, and LVS caught the missing via. The flow bench took 4.1 minutes on
 its two cores. The lanes set the specification phase.
+A second clean-clone run, of commit 8e4454a (the same circuits and benches,
+with these documents, the records, the pending list and the lane's time limit
+at 30 minutes), in a clone with nothing beside it (so the lock checks had
+nothing to compare), also ended with both configurations SIGNOFF PASS (exit
+0), the same 38 of 38 and 5 of 5 rows passed and all four faults caught, in
+21.7 minutes (1,304 s) and 2.25 CPU hours (8,092 s)
+(results/ci-nothing-beside.txt).
 At the previous landing (commit 34531ff) the same run took 41.7 minutes and
 4.79 CPU hours and ended SIGNOFF OPEN.
 
