@@ -213,12 +213,10 @@ Short mode is the long-mode figure less the saving that the final-mux and
 driver deck of ``benches/wake.py`` shows between modes; those runs are made
 only at tt, where the energy rows read the figure. Against a 2 ps-step
 reference of the same window at tt, the lane's far end is within 1.12 mV, with
-the same bits and latency (results/lane-compare-tt.txt). The plot is the tt
-eye of ``make lane`` at commit 28a08bc (results/lane-tt.txt), before this
-landing's changes. The second plot is the far-end eye at ss_cold, the corner
-with the smallest eye, from the clean-clone run's lane waveform
-(``tools/plot_eye.py`` on its slice.raw, eye start 29.72 ns, extracted
-tx_final).
+the same bits and latency (results/lane-compare-tt.txt). The plots are the
+far-end eyes at tt and at ss_cold, the corner with the smallest eye, from the
+clean-clone run's lane waveforms (``tools/plot_eye.py`` on each slice.raw,
+eye start 28.5156 and 29.72 ns, extracted tx_final).
 
 .. image:: plots/eye_long_tt.png
 

@@ -214,8 +214,10 @@ Against a 2 ps-step reference of the same window at tt (`make
 lane-reference`, results/lane-compare-tt.txt), the lane's far end is within
 1.12 mV, its bits and latency are identical, and its eye is 0.92 mV and
 0.0009 UI apart. A clean lane run compares 127 bits, and ngspice's devices
-are noiseless in transient, so it proves no error rate. The far-end eye at
-tt is in `doc/plots/eye_long_tt.png` (`make lane` at commit 28a08bc).
+are noiseless in transient, so it proves no error rate. The far-end eyes at
+tt and ss_cold are in `doc/plots/eye_long_tt.png` and
+`doc/plots/eye_long_ss_cold.png`, drawn from the clean-clone run's lane
+waveforms.
 
 The lane bench keeps its 25 CPU-minute target at every corner in the
 clean-clone run, at 622 to 729 CPU s a corner, its training, settling and
