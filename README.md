@@ -264,6 +264,7 @@ make blocks     # block benches, model taps and the logic's codes at tt (CORNER=
 make lane       # the same, then the transistor lane with those codes
 make logic      # logic synthesis, self-checking bench, reset test and the planted calibration bug
 make flow       # the logic through the kit's stock OpenROAD flow, slack at slow and fast, routing, LVS
+make power      # each block's power and the energy per bit by group at CORNER (power-corners: tt and ff_cold)
 make layout     # tx_final's GDS in build/layout (never committed)
 make extract    # its extraction, with parallel MOS fingers merged, which signoff and the benches simulate
 make test       # unit tests, signoff run on every configuration, pending list
