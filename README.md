@@ -248,6 +248,13 @@ nothing to compare), also ended with both configurations SIGNOFF PASS (exit
 At the previous landing (commit 34531ff) the same run took 41.7 minutes and
 4.79 CPU hours and ended SIGNOFF OPEN.
 
+`signoff run --release` on both configurations, in a clean clone of commit
+9808b01 with ../shared beside it, ended SIGNOFF PASS for intrel (38 of 38
+rows, lock, three faults) and for tx_final (DRC, LVS, extraction, 5 of 5
+rows, its fault) (results/release-intrel.txt, results/release-tx_final.txt).
+The project's own findings in `signoff/pending`, whose keys name no
+configuration, are not judged by signoff and stay open there.
+
 ## Use
 
 `signoff` is a tool that the project needs. It is installed on the machine
