@@ -56,23 +56,20 @@ The locked corners move supplies, temperature and every model section
 together. The specification's ranges also allow the crossings of
 ``signoff/crossed.corners.toml`` (slow and cold with high supplies, fast and
 hot with low supplies, and passives against transistors), at which each
-block's short bench ran once outside CI (``make crossed``,
-results/crossed/, schematic), before the predrivers, the tree, the driver's
-post switch and tx_final's drawing changed at this landing; those runs were
-not repeated on the present circuits. Every block works there: tx_final sends 369
-bits with no error, the driver keeps its swing (838 to 898 mVppd), output
-impedance (51.2 to 51.9 ohm) and de-emphasis range, and idle holds 0.31 mV of
-residual at most. Some HBTs leave the plan's device window by a few tens of
+block's short bench ran outside CI (``make crossed``, results/crossed/,
+schematic). The tree, driver operating-point and tx_final benches ran again
+on this landing's circuits (commit c274b05); the others were last run before
+this landing's changes. tx_final sends 369 bits with no error at every
+crossing. Some HBTs leave the plan's device window by a few tens of
 millivolts, and each stands in ``signoff/pending``:
 
-- the tree's latches, 0.321 V (ss_cold_high) and 0.324 V (ff_passive_wcs)
-  of internal Vbc against 0.3 V; the tree's largest Vce, 1.353 V on
-  cmos2cml's Vbe multiplier at ss_cold_high, is 47 mV under the device's
-  1.4 V;
-- the driver, 1.228 V of Vce against 1.2 V (device 1.4 V) at ss_cold_high,
-  0.305 V of internal Vbc and a post tail node of 0.783 V against 0.75 V at
-  ff_hot_low, and 0.752 V at ff_passive_wcs;
-- the predrivers, 0.314 V (ss_cold_high) and 0.328 V (ff_passive_wcs) of
+- the tree's latches, 0.317 V of internal Vbc against 0.3 V at ss_cold_high,
+  and the tree's largest Vce, 1.353 V on cmos2cml's Vbe multiplier there,
+  47 mV under the device's 1.4 V; at ff_passive_wcs the tree bench finds no
+  operating point on the present tree (doc/notes/crossed-tree-div2-op.md);
+- the driver, 1.226 V of Vce against 1.2 V (device 1.4 V) at ss_cold_high,
+  and a tail node of 0.777 V against 0.75 V at ff_hot_low;
+- the predrivers, 0.319 V (ss_cold_high) and 0.334 V (ff_passive_wcs) of
   internal Vbc against 0.3 V.
 
 Pins
