@@ -145,8 +145,29 @@ results/signoff-clean-clone.txt), and is 23.93 and 19.21 now. The short-mode
 stretch row asks for 10 pJ/bit and stays missed at 19.21. The cuts are the
 div2 q buffers, the 20 latches at 1.25 GHz on 235 uA in place of 470 uA
 (tree 32.52 to 26.31 mA at tt, results/tree-tt.txt) and the pre and post
-predrivers at 1.30 mA in place of 3.45 mA each. The block powers, from
-`benches/power.py`, are in the datasheet.
+predrivers at 1.30 mA in place of 3.45 mA each. Each block's power from
+`benches/power.py` (`make power`): the mean current at the block's supply
+pins over three whole words in long mode, times the corner's supply voltage,
+the clock input's 50 ohm terminations counted with tx_final and the bench's
+own sources not counted (schematic, tx_final extracted; earlier netlists in
+results/power-24f1675-tt.txt, this landing's in results/power-tt.txt and
+results/power-ff_cold.txt, the corner of most power):
+
+| block (mW) | tt, earlier | tt | ff_cold |
+|---|---|---|---|
+| tx_final, clock input terminations included | 78.40 | 78.39 | 91.00 |
+| terminations | 46.24 | 46.41 | 55.92 |
+| driver | 16.36 | 16.35 | 19.83 |
+| predrivers, pre, main and post | 8.93, 8.94, 8.93 | 3.37, 8.94, 3.37 | 4.08, 10.80, 4.08 |
+| tree latches, 2.5 and 1.25 GHz | 46.12 | 10.65, 23.74 | 12.57, 28.15 |
+| tree muxes | 14.13 | 14.13 | 16.67 |
+| div2, both | 13.58 | 9.72 | 11.55 |
+| cmos2cml | 9.23 | 9.23 | 11.18 |
+| cml2cmos, ring5, ser40to8 | 3.79 | 3.79 | 4.44 |
+| bias | 10.42 | 10.42 | 12.07 |
+| cal_cmp and dcc_det | 0.75 | 0.75 | 1.00 |
+| total | 265.8 | 239.3 | 283.3 |
+| energy per bit (pJ/bit) | 26.58 | 23.93 | 28.33 |
 
 ### The drawn tx_final
 
