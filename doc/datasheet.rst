@@ -57,16 +57,17 @@ together. The specification's ranges also allow the crossings of
 ``signoff/crossed.corners.toml`` (slow and cold with high supplies, fast and
 hot with low supplies, and passives against transistors), at which each
 block's short bench ran outside CI (``make crossed``, results/crossed/,
-schematic). The tree, driver operating-point and tx_final benches ran again
-on this landing's circuits (commit c274b05); the others were last run before
-this landing's changes. tx_final sends 369 bits with no error at every
-crossing. Some HBTs leave the plan's device window by a few tens of
+schematic), on this landing's circuits (commits c274b05 and 34a76dc).
+tx_final sends 369 bits with no error at every crossing, the driver keeps its
+swing (831.6 to 913.5 mVppd) and de-emphasis range at three of the four, and
+idle holds 0.39 mV of residual at most. At ff_passive_wcs the tree and driver
+benches find no operating point on the present circuits
+(doc/notes/crossed-tree-div2-op.md, doc/notes/crossed-driver-ladder-op.md). Some HBTs leave the plan's device window by a few tens of
 millivolts, and each stands in ``signoff/pending``:
 
 - the tree's latches, 0.317 V of internal Vbc against 0.3 V at ss_cold_high,
   and the tree's largest Vce, 1.353 V on cmos2cml's Vbe multiplier there,
-  47 mV under the device's 1.4 V; at ff_passive_wcs the tree bench finds no
-  operating point on the present tree (doc/notes/crossed-tree-div2-op.md);
+  47 mV under the device's 1.4 V;
 - the driver, 1.226 V of Vce against 1.2 V (device 1.4 V) at ss_cold_high,
   and a tail node of 0.777 V against 0.75 V at ff_hot_low;
 - the predrivers, 0.319 V (ss_cold_high) and 0.334 V (ff_passive_wcs) of

@@ -515,9 +515,9 @@ added up by block from the netlists. The findings and what holds each now:
        checks every net's junctions and every group's width.
      - ``tests/test_merge_fingers.py`` (a netlist without .ends, totals by
        hand), and results/ci-clean-clone.txt for the clean-clone run that the
-       README and datasheet cite. The crossed corners ran again for the tree,
-       driver_op and tx_final benches only (results/crossed/, commit
-       c274b05), and ``make reviews`` was not run.
+       README and datasheet cite. ``make crossed`` ran again on this landing's
+       circuits (results/crossed/, commits c274b05 and 34a76dc), and
+       ``make reviews`` was not run.
    * - W7
      - The README said that side runs never crowd busy cores, while 12 bench
        processes ran on 8 cores.
