@@ -43,7 +43,7 @@ import numpy as np
 
 from benches import final, tx_final
 from benches.tx_final import SEGMENTS
-from intrel import netlist, sim
+from intrel import sim
 
 FREQUENCY = 5e9
 # mux output swing, 84 ohm at 2.24 mA, and ck5o swing, 150 ohm at 1.34 mA (cells/tx_final.spice)
@@ -59,9 +59,6 @@ EDGE_FRACTIONS = tuple(k / 20 for k in range(7))
 
 PAIRS = {segment: (f"{segment}_p", f"{segment}_n", MUX_SWING) for segment in SEGMENTS}
 PAIRS["ck5o"] = ("ck5o_p", "ck5o_n", CK5O_SWING)
-
-
-slice_parameters = tx_final.slice_parameters
 
 
 def predriver_lines(ctx, drive=None):

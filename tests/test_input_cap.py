@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from benches import input_cap
+from benches import input_cap, tx_final
 
 CTX = SimpleNamespace(vcc=2.5, vdd=1.2, header="* header", netlist="* netlist")
 
@@ -16,20 +16,20 @@ xcw_prep pre_p gnd cparasitic c=10f
 
 
 def test_slice_parameters_of_each_segment():
-    found = input_cap.slice_parameters(DRIVE)
+    found = tx_final.slice_parameters(DRIVE)
     assert found == {"pre": "nx=4 units=12", "main": "", "post": "nx=6 units=18"}
 
 
 def test_a_missing_predriver_fails():
     text = DRIVE.replace("xprdmain", "xprdspare")
     with pytest.raises(ValueError, match="main"):
-        input_cap.slice_parameters(text)
+        tx_final.slice_parameters(text)
 
 
 def test_a_predriver_of_another_master_fails():
     text = DRIVE.replace("nbh_clk predrv nx=6", "nbh_clk predrv_tap nx=6")
     with pytest.raises(ValueError, match="predrv_tap"):
-        input_cap.slice_parameters(text)
+        tx_final.slice_parameters(text)
 
 
 def test_bench_predrivers_take_the_slice_sizes():
