@@ -61,9 +61,8 @@ def figure_corners(figure):
     return names
 
 
-def corner_header(name):
-    """Model sections, temperature and supplies of a locked corner, for work outside signoff."""
-    corner = corners()[name]
+def header_text(corner):
+    """Model sections, temperature and supplies of CORNER, a corner table of the locked form."""
     keys = {
         "process": corner["process"],
         "res": corner.get("res", "typ"),
@@ -71,7 +70,7 @@ def corner_header(name):
         "hbt": corner.get("hbt", "typ"),
     }
     models = pdk_models()
-    lines = [f"* {name}"]
+    lines = [f"* {corner['name']}"]
     for lib, section in LIB_SECTIONS:
         lines.append(f".lib {models / lib} {section.format(**keys)}")
     lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
@@ -80,7 +79,13 @@ def corner_header(name):
     lines.append(f".param vdd={corner['vdd']}")
     for key, value in corner.get("params", {}).items():
         lines.append(f".param {key}={value}")
-    return "\n".join(lines) + "\n", corner
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(name):
+    """Model sections, temperature and supplies of a locked corner, for work outside signoff."""
+    corner = corners()[name]
+    return header_text(corner), corner
 
 
 def drawn_cells():

@@ -58,27 +58,6 @@ def load_corners(path=CORNERS):
     return corners
 
 
-def header(corner):
-    """Model sections, temperature and supplies in the form of sim.corner_header."""
-    keys = {
-        "process": corner["process"],
-        "res": corner.get("res", "typ"),
-        "cap": corner.get("cap", "typ"),
-        "hbt": corner.get("hbt", "typ"),
-    }
-    models = sim.pdk_models()
-    lines = [f"* {corner['name']}"]
-    for lib, section in sim.LIB_SECTIONS:
-        lines.append(f".lib {models / lib} {section.format(**keys)}")
-    lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
-    lines.append(f".include {models / 'sg13g2_esd.lib'}")
-    lines.append(f".temp {corner['temp']}")
-    lines.append(f".param vdd={corner['vdd']}")
-    for key, value in corner.get("params", {}).items():
-        lines.append(f".param {key}={value}")
-    return "\n".join(lines) + "\n"
-
-
 def cells_for(bench):
     """The bench's own CELLS where it has one, else the list above."""
     if bench not in BENCHES:
@@ -114,7 +93,7 @@ def run_one(bench, corner, head, dirty):
     rundir.mkdir(parents=True, exist_ok=True)
     header_path = rundir / "header.spice"
     netlist_path = rundir / "netlist.spice"
-    header_path.write_text(header(corner))
+    header_path.write_text(sim.header_text(corner))
     netlist_path.write_text(sim.cell_netlist(cells_for(bench)))
 
     env = dict(os.environ)
@@ -187,7 +166,7 @@ def offstate_at(name):
     from benches import offstate
 
     corner = load_corners()[name]
-    text = header(corner)
+    text = sim.header_text(corner)
     offstate.header_for = lambda _name: text
     sys.argv = ["offstate", "--corner", name, "--rundir", os.environ.get("SIGNOFF_DIR", str(RUNS / f"offstate-{name}"))]
     try:
