@@ -130,15 +130,6 @@ def check_balance(currents, rails):
             raise ValueError(f"{supply} gives {rail * 1e3:.6g} mA but its meters read {metered * 1e3:.6g} mA")
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15}[match.group(2)]
-    return float(match.group(1)) * scale
-
-
 # meters
 
 def block_name(instance, master):
@@ -236,7 +227,7 @@ def bench_resistors(deck_text, slice_ports):
             group = "logic"
         else:
             group = "codes"
-        found.append(BenchResistor(words[0].lower(), group, source, pin, spice_number(words[3])))
+        found.append(BenchResistor(words[0].lower(), group, source, pin, netlist.number(words[3])))
     return found
 
 

@@ -8,6 +8,18 @@ from pathlib import Path
 TOP = Path(__file__).resolve().parent.parent / "top"
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def number(text):
+    """A SPICE value (1k, 4.99e3, 0.76p, 1meg) in base units; a unit name after the scale is refused."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
 @dataclass
 class Instance:
     path: str

@@ -101,12 +101,16 @@ def test_rail_must_match_its_meters_either_way():
 
 
 def test_spice_numbers():
-    assert power.spice_number("1k") == pytest.approx(1e3)
-    assert power.spice_number("20400") == pytest.approx(20400)
-    assert power.spice_number("1meg") == pytest.approx(1e6)
-    assert power.spice_number("4.99e3") == pytest.approx(4990)
+    assert netlist.number("1k") == pytest.approx(1e3)
+    assert netlist.number("20400") == pytest.approx(20400)
+    assert netlist.number("1meg") == pytest.approx(1e6)
+    assert netlist.number("4.99e3") == pytest.approx(4990)
+    assert netlist.number("0.76p") == pytest.approx(0.76e-12)
+    assert netlist.number("12a") == pytest.approx(12e-18)
     with pytest.raises(ValueError):
-        power.spice_number("ohm")
+        netlist.number("ohm")
+    with pytest.raises(ValueError):
+        netlist.number("0.7x")
 
 
 # meters

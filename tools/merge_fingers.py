@@ -8,20 +8,17 @@ averaged; every capacitor, resistor, bipolar and MIM device is kept as Magic wro
 
 import argparse
 import math
+import sys
 import re
 from collections import OrderedDict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from intrel.netlist import number  # noqa: E402
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 AVERAGED = ("ad", "as", "pd", "ps")
-UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text)
-    if not match:
-        raise ValueError(f"unread value {text}")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
 
 
 def logical_lines(text):
