@@ -34,6 +34,8 @@ STEP_PS = 4.0
 MAX_STEP_PS = 5.0
 # bound on the run after the clock starts; the word source stops it one word after the window
 CLOCKED_NS = 30.0
+# in the idle run the window opens at the first wclk rise this long after dp_en falls
+IDLE_SETTLE_NS = 6.0
 
 # the vcc rail's current may move this much from the window's first word to its last
 SETTLED_PCT = 1.0
@@ -249,6 +251,16 @@ def setup_for(codes, hold_ns):
     return setup
 
 
+def idle_setup_for(codes, hold_ns):
+    """The same run held in idle, with dp_en dropped where idle would have fallen, as power_down does."""
+    setup = setup_for(codes, hold_ns)
+    setup.dp_en_off_word = setup.idle_exit_word
+    setup.idle_exit_word = setup.done_word + 4 + int(setup.stop_ns / 4)
+    setup.done_word = setup.dp_en_off_word + 3 + WINDOW_WORDS
+    setup.stop_ns += 8.0
+    return setup
+
+
 def power_deck(ctx, setup, meters_text, saves, initial):
     text = slicedeck.deck(ctx, setup, saves, initial=initial)
     for name in ("tree.spice", "tx_slice.spice"):
@@ -282,17 +294,18 @@ def vector(raw, name):
     return np.asarray(values, dtype=float)
 
 
-def word_edges(raw, vdd):
-    """The idle exit, and the wclk rises that bound the window's words from the first that comes EXIT_SETTLE_NS after it."""
+def word_edges(raw, vdd, event="idle", settle_ns=EXIT_SETTLE_NS):
+    """The fall of EVENT (idle, or dp_en in the idle run), and the wclk rises that bound the window's words
+    from the first that comes SETTLE_NS after it."""
     time_s = vector(raw, "time")
-    exits = measure.rising_edges(time_s, -vector(raw, "v(idle)"), -0.5 * vdd)
-    if len(exits) == 0:
-        raise RuntimeError("idle never fell")
+    falls = measure.rising_edges(time_s, -vector(raw, f"v({event})"), -0.5 * vdd)
+    if len(falls) == 0:
+        raise RuntimeError(f"{event} never fell")
     edges = measure.rising_edges(time_s, vector(raw, "v(wclk)"), 0.5 * vdd)
-    edges = edges[edges > exits[0] + EXIT_SETTLE_NS * 1e-9]
+    edges = edges[edges > falls[0] + settle_ns * 1e-9]
     if len(edges) < WINDOW_WORDS + 1:
-        raise RuntimeError(f"wclk rose {len(edges)} times once idle had fallen, {WINDOW_WORDS + 1} needed")
-    return exits[0], edges[:WINDOW_WORDS + 1]
+        raise RuntimeError(f"wclk rose {len(edges)} times once {event} had fallen, {WINDOW_WORDS + 1} needed")
+    return falls[0], edges[:WINDOW_WORDS + 1]
 
 
 def mean_currents(raw, meters, start, stop):
@@ -335,9 +348,15 @@ def clock_termination_current(raw, resistors, start, stop):
                                  start, stop) for r in clock)
 
 
-def analyse(raw, meters, resistors, vcc, vdd):
+def analyse(raw, meters, resistors, vcc, vdd, idle=False):
+    """Each block's power over the window; with IDLE, over a window of the slice held in idle with dp_en low."""
     volts = {"vcc": vcc, "vdd": vdd}
-    exit_s, edges = word_edges(raw, vdd)
+    if idle:
+        exit_s, edges = word_edges(raw, vdd, "dp_en", IDLE_SETTLE_NS)
+        if np.min(vector(raw, "v(idle)")[vector(raw, "time") >= edges[0]]) < 0.5 * vdd:
+            raise RuntimeError("idle fell in the idle run")
+    else:
+        exit_s, edges = word_edges(raw, vdd)
     start, stop = edges[0], edges[-1]
     currents = mean_currents(raw, meters, start, stop)
     rails = rail_currents(raw, start, stop)
@@ -349,7 +368,8 @@ def analyse(raw, meters, resistors, vcc, vdd):
     first, last = rail_currents(raw, edges[0], edges[1]), rail_currents(raw, edges[-2], edges[-1])
     drift = {supply: 100 * (last[supply] - first[supply]) / first[supply] for supply in SUPPLIES}
 
-    figures = {"idle_exit_ns": exit_s * 1e9, "window_start_ns": start * 1e9, "window_ns": (stop - start) * 1e9}
+    event = "dp_en_off_ns" if idle else "idle_exit_ns"
+    figures = {event: exit_s * 1e9, "window_start_ns": start * 1e9, "window_ns": (stop - start) * 1e9}
     for block in sorted(powers):
         figures[f"block_{block}_mw"] = powers[block]
     figures["block_tree_mw"] = sum(value for block, value in powers.items() if in_tree(block))
@@ -361,12 +381,14 @@ def analyse(raw, meters, resistors, vcc, vdd):
         figures[f"current_{supply}_ma"] = rails[supply] * 1e3
         figures[f"power_{supply}_mw"] = power_mw(rails[supply], volts[supply])
     figures["power_total_mw"] = sum(powers.values())
-    for group, value in energies.items():
-        figures[f"energy_{group}_pj"] = value
-    figures["energy_total_pj"] = energy_pj(figures["power_total_mw"])
-    # the lane's own figure on the rails, over the same window
-    figures["energy_rails_pj"] = 1e12 * measure.energy_per_bit(
-        vector(raw, "time"), measure.lane_supplies(raw, vcc, vdd), start, stop, BIT_RATE)
+    # no bits go in idle, so the idle run gives power alone
+    if not idle:
+        for group, value in energies.items():
+            figures[f"energy_{group}_pj"] = value
+        figures["energy_total_pj"] = energy_pj(figures["power_total_mw"])
+        # the lane's own figure on the rails, over the same window
+        figures["energy_rails_pj"] = 1e12 * measure.energy_per_bit(
+            vector(raw, "time"), measure.lane_supplies(raw, vcc, vdd), start, stop, BIT_RATE)
     for group, value in sorted(bench_powers(raw, resistors, start, stop).items()):
         figures[f"bench_{group}_mw"] = value
     for supply in SUPPLIES:
@@ -385,6 +407,8 @@ def main():
     # the lane's integration is trap at 3 ps
     parser.add_argument("--method", choices=["gear", "trap"], default="gear")
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
+    parser.add_argument("--idle", action="store_true",
+                        help="hold the slice in idle with dp_en low, as power_down leaves it")
     parser.add_argument("--netlists", type=Path,
                         help="folder holding cells/ and top/ to read in place of the work tree's")
     args = parser.parse_args()
@@ -395,14 +419,14 @@ def main():
         sim.CELLS, sim.TOP = args.netlists.resolve() / "cells", args.netlists.resolve() / "top"
         netlist.TOP = sim.TOP
 
-    rundir = Path(args.rundir or sim.ROOT / "build" / "run-power" / args.corner)
+    rundir = Path(args.rundir or sim.ROOT / "build" / "run-power" / (args.corner + ("-idle" if args.idle else "")))
     cells = slicedeck.CELLS
     if args.netlists:
         # an older folder lacks the cells added since, and its top level calls none of them
         cells = [cell for cell in cells if (sim.CELLS / f"{cell}.spice").exists()]
     ctx = sim.Context(args.corner, rundir, cells)
     codes = tuple(args.codes) if args.codes else CODES[ctx.corner]
-    setup = setup_for(codes, args.hold_ns)
+    setup = (idle_setup_for if args.idle else setup_for)(codes, args.hold_ns)
     setup.method, setup.max_step_ps = args.method, args.max_step_ps
     for name, value in zip(("term_code", "dcc_code", "pre_code", "main_code", "post_code"), codes):
         print(f"{name} = {value}")
@@ -431,7 +455,7 @@ def main():
         print(f"cpu_power_s = {cpu_power:.6g}", flush=True)
     raw = sim.read_raw(ctx.rundir / "slice.raw")
 
-    figures = analyse(raw, meters, resistors, ctx.vcc, ctx.vdd)
+    figures = analyse(raw, meters, resistors, ctx.vcc, ctx.vdd, idle=args.idle)
     late = slicedeck.slow_nodes(settle_time, settle_nodes, figures["window_start_ns"] * 1e-9)
     for net, value, final in late[:20]:
         print(f"not settled when the window opens: {net} {value:.4f} V, {final:.4f} V settled", file=sys.stderr)

@@ -55,6 +55,8 @@ class Setup:
     clock_running: bool = True
     clock_start_ns: float = 0.0
     static_dp_en: bool = False
+    # the word at which the word source drops dp_en, as the logic does in idle with power_down set
+    dp_en_off_word: int | None = None
     channel: str = "long"
     solver: str = "klu"
     method: str = "trap"
@@ -89,7 +91,8 @@ def write_word_files(rundir, setup):
         # the logic holds d at the zero word while idle is high
         word = [0] * 40 if idle else words[state - 1]
         done = setup.done_word is not None and state >= setup.done_word
-        controls = [state >= setup.reset_word, idle, True, done]
+        dp_en = setup.dp_en_off_word is None or state < setup.dp_en_off_word
+        controls = [state >= setup.reset_word, idle, dp_en, done]
         outputs = " ".join(f"{int(bit)}s" for bit in list(word) + controls)
         lines.append(f"{state} {outputs} 0 -> {min(state + 1, states - 1)}")
     (rundir / "words.state").write_text("\n".join(lines) + "\n")

@@ -181,13 +181,13 @@ def test_bench_resistors_by_pin():
 
 # analysis on a made-up record
 
-def record():
+def record(stop_s=12e-9):
     """Every block at 2 mA of vcc but tx_final, which switches 0 and 20 mA at 1 GHz, and ser40to8 at 1 mA of vdd.
 
     wclk rises every 2 ns from 1 ns and idle falls at 1.5 ns, so the window runs from 5 ns to 11 ns. By hand, vcc gives
     16 * 2 + 10 = 42 mA (105 mW at 2.5 V) and vdd 1 mA (1.2 mW at 1.2 V), 10.62 pJ a bit.
     """
-    time_s = np.linspace(0, 12e-9, 12001)
+    time_s = np.linspace(0, stop_s, int(round(stop_s / 1e-12)) + 1)
     raw = {"time": time_s}
     raw["v(wclk)"] = np.where(((time_s - 1e-9) % 2e-9) < 1e-9, 1.2, 0.0)
     raw["v(idle)"] = np.where(time_s < 1.5e-9, 1.2, 0.0)
@@ -225,6 +225,39 @@ def test_known_record():
     assert figures["energy_serialisation_pj"] == pytest.approx(2.12, rel=1e-3)
     assert figures["bench_clock_mw"] == pytest.approx(-2 * 2.1 * 4e-3 * 1e3)
     assert figures["settling_vcc_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def idle_record():
+    """The same blocks held in idle, with dp_en falling at 1.5 ns: the window runs from the first wclk
+    rise 6 ns later, 9 ns, to 15 ns, at the same 106.2 mW."""
+    raw, meters, resistors = record(20e-9)
+    raw["v(dp_en)"] = raw["v(idle)"]
+    raw["v(idle)"] = np.full_like(raw["time"], 1.2)
+    return raw, meters, resistors
+
+
+def test_known_idle_record():
+    raw, meters, resistors = idle_record()
+    figures = power.analyse(raw, meters, resistors, 2.5, 1.2, idle=True)
+    assert figures["dp_en_off_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["window_start_ns"] == pytest.approx(9.0, abs=0.01)
+    assert figures["window_ns"] == pytest.approx(6.0, abs=0.01)
+    assert figures["power_total_mw"] == pytest.approx(106.2, rel=1e-3)
+    assert not any(name.startswith("energy_") for name in figures)
+
+
+def test_idle_run_whose_dp_en_stays_up_fails():
+    raw, meters, resistors = idle_record()
+    raw["v(dp_en)"] = np.full_like(raw["time"], 1.2)
+    with pytest.raises(RuntimeError, match="dp_en never fell"):
+        power.analyse(raw, meters, resistors, 2.5, 1.2, idle=True)
+
+
+def test_idle_run_that_leaves_idle_fails():
+    raw, meters, resistors = idle_record()
+    raw["v(idle)"] = np.where(raw["time"] < 12e-9, 1.2, 0.0)
+    with pytest.raises(RuntimeError, match="idle fell"):
+        power.analyse(raw, meters, resistors, 2.5, 1.2, idle=True)
 
 
 def test_missing_meter_vector_fails():
