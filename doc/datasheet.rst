@@ -603,6 +603,95 @@ the tails lose about 3.7 mA (doc/notes/idle-steering-overlap.md). It is
 pending as finding_idle_cm_step. The whole OOB burst sequences on the
 transistor drive end are not built yet as a make target.
 
+Idle power comes from ``benches/power.py --idle`` (schematic, tx_final
+extracted): the power bench's slice held in idle, with dp_en dropped at the
+word where the active run leaves idle, as the logic does with power_down set.
+The window holds three words from the first wclk rise 6 ns after dp_en falls,
+and the vcc current moved less than 0.05 % across it
+(results/power-idle-tt.txt and results/power-idle-ff_cold.txt, beside the
+active runs results/power-tt.txt and results/power-ff_cold.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (mW)
+     - tt, active
+     - tt, idle
+     - ff_cold, active
+     - ff_cold, idle
+   * - tx_final, clock input terminations included
+     - 78.39
+     - 41.47
+     - 91.00
+     - 47.51
+   * - terminations
+     - 46.41
+     - 46.41
+     - 55.92
+     - 55.86
+   * - driver
+     - 16.35
+     - 24.21
+     - 19.83
+     - 29.00
+   * - predrivers, pre, main and post
+     - 3.37, 8.94, 3.37
+     - 0.16, 0.18, 0.16
+     - 4.08, 10.80, 4.08
+     - 0.21, 0.22, 0.21
+   * - latches at 2.5 GHz (cml_latch)
+     - 10.65
+     - 3.55
+     - 12.57
+     - 4.28
+   * - latches at 1.25 GHz (cml_latch_slow)
+     - 23.74
+     - 11.84
+     - 28.15
+     - 14.25
+   * - tree muxes (cml_mux2)
+     - 14.13
+     - 3.56
+     - 16.67
+     - 4.28
+   * - div2, both
+     - 9.72
+     - 9.72
+     - 11.55
+     - 11.55
+   * - cmos2cml
+     - 9.23
+     - 1.92
+     - 11.18
+     - 2.35
+   * - cml2cmos, ser40to8 and ring5
+     - 3.79
+     - 3.35
+     - 4.43
+     - 3.96
+   * - bias
+     - 10.42
+     - 9.91
+     - 12.07
+     - 11.47
+   * - cal_cmp and dcc_det
+     - 0.75
+     - 0.75
+     - 1.00
+     - 0.99
+   * - total
+     - 239.3
+     - 157.2
+     - 283.3
+     - 186.1
+
+In idle the tree's tails are off, but its per-cell followers sit on the
+always-on nbh_clk line, so its latches and muxes keep 19.0 mW at tt. The
+terminations carry the same current as in active, since every tail moves to
+its idle pair. The driver draws 7.9 mW more than in active, about what the
+idle pull-downs of the six data-pair bases (cells/driver.spice) draw from vcc
+through the followers; that split was not measured.
+
 Calibration and duty detection
 ------------------------------
 
