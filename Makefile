@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
-.PHONY: setup layout extract lane lane-reference blocks power power-corners logic flow crossed channels plots unit signoff test corners reviews clean
+.PHONY: setup layout extract lane lane-reference blocks power power-corners logic flow crossed channels plots unit signoff test corners reviews oob power-idle clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -103,6 +103,16 @@ reviews:
 		$(foreach corner,$(CORNERS),"r5-$(corner)=$(PYTHON) benches/tree.py --corner $(corner)") \
 		$(foreach corner,$(CORNERS),"r8-$(corner)=$(PYTHON) benches/ser40to8.py --corner $(corner)") \
 		$(foreach corner,$(OFFSTATE_CORNERS),"r7-$(corner)=$(PYTHON) benches/offstate.py --corner $(corner)")
+
+# each block's power in idle with dp_en low, at tt and at the corner of most power
+power-idle:
+	$(RUNS) --summary power-idle-status \
+		$(foreach corner,tt ff_cold,"power-idle-$(corner)=$(PYTHON) benches/power.py --corner $(corner) --idle")
+
+# the whole COMWAKE and COMRESET burst sequences on the drive end, one run after another
+oob:
+	$(RUNS) --summary oob-status \
+		$(foreach sequence,comwake comreset,$(foreach corner,$(CORNERS),"oob-$(sequence)-$(corner)=$(PYTHON) benches/oob.py --sequence $(sequence) --corner $(corner)"))
 
 clean:
 	rm -rf build

@@ -26,3 +26,16 @@ With ring5 clocked from ck1g25 itself, the lane moves came 809 to 861 ps after t
 ## Open
 
 The ff_cold hold margin is 47 ps short. The lane delay spreads by 425 ps between ff_cold and ss_cold, more than the 400 ps that a 800 ps period leaves for two 200 ps margins. No choice of ring clock phase can then meet both margins at every corner. At ss_cold the delay splits into about 330 ps in cml2cmos, 130 ps in ring5 and 300 ps in the selector, with the rest in cmos2cml, against 146, 71 and 156 ps at ff_cold. The spread has to fall by at least 25 ps, most likely in the selector and the cml2cmos inverters, and the lanes then have to move about 50 ps later against ck1g25 (for example through a constant delay in the ring clock path), before both margins reach 200 ps at every corner.
+
+## Trials against the spread
+
+Three changes to the ring clock path were run in `rank1_margins()` on copies (schematic, results/treefind-r1*-CORNER.txt, attempts in results/attempts/rank1_hold-*.txt). The figures before are those of results/r1_clock-ff_cold.txt and results/r1_clock-ss_cold.txt.
+
+| change | hold at ff_cold (ps) | setup at ss_cold (ps) | spread of the lane moves after the capture edge (ps) |
+|---|---|---|---|
+| none | 158.6 | 215.2 | 426.2 |
+| a CML buffer between ck1g25q and cml2cmos | 167.9 | 202.7 | 429.4 |
+| ck1g25q retimed by a cml_latch transparent while ck5 is low | 217.8 | 173.8 | 408.4 |
+| the same, with stages 2 and 3 out of cml2cmos | 192.2 | 201.0 | 406.8 |
+
+Each change moves the lanes by about the same time at both corners, so what it gives the ff_cold hold it takes from the ss_cold setup. The retiming latch cut the spread by 18 ps, because the ck5 edge that releases it comes earlier against ck1g25 where the dividers are slow. Taking two inverters out of cml2cmos cut its delay by 26 to 27 ps at both corners and the spread by only 1.6 ps, and it parted the converter's rise and fall delays at ss_cold. None of them brings the spread under the 400 ps that two 200 ps margins need, so the row stands. A capture clock that follows the CMOS delay, for example rank 1 closing on a clock taken back from ring5's clock through a cmos2cml and handed to the ck1g25 domain by a half-period latch, would cancel the converter's share of the spread; it was not built.

@@ -25,3 +25,9 @@ The latch swing is a mirrored tail current times an rppd load, so it follows the
 ## Proposed fix
 
 The fix given in tree-vbc.md closes this too: a tail current that tracks the rppd value holds the swing, and with it Vbc, over the resistor corners. One more emitter on the latch data and hold pairs would take part of the collector drop out of Vbc. The cell is the clock and tree owner's and was not changed.
+
+## Trials
+
+With the bench start of tree-bench-start.md, the tree as committed gives 0.314 V at ff_passive_wcs, on xback26.xqd1, and the row becomes a Vbc row like ss_cold_high. Three changes were run on copies at both crossings and at ss_hot (tree-vbc.md gives the table). Three emitters on the latch pairs gave 0.301 and 0.307 V. Latch tails 8.75 % lower gave 0.2981 V at ss_cold_high and 0.2998 V at ff_passive_wcs, where the 4:2 mux inputs and the first divider's master hold pair set the figure. Three emitters with every CML tail trimmed by 4 to 5 % gave 0.290 V at ss_cold_high but 0.3036 V at ff_passive_wcs on the rank 1 masters' hold pairs.
+
+The Vbe multiplier of cmos2cml carries 1.6 Vbe across its collector and emitter, 1.353 V at ss_cold_high. A 6.3 kohm rppd between base_low and its collector takes about 0.2 V off that, and the largest tree Vce at ss_cold_high fell to 1.281 V, on an upper cascode (xin0.xqu1) (results/treefind-v3tc-ss_cold_high.txt). It ran only at that corner.
