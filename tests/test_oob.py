@@ -196,6 +196,8 @@ def fake_raw(bursts, far_bursts):
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     def start(raw, bursts):
+        # the made-up run needs no extraction, so the drawn cell is read as its schematic
+        monkeypatch.setattr(oob.sim, "drawn_cells", lambda: {})
         monkeypatch.setattr(oob, "term_codes", lambda ctx, targets: ([13], np.full(32, 50.0)))
         monkeypatch.setattr(oob.drivedeck, "run", lambda ctx, name, make: 1)
         monkeypatch.setattr(oob.sim, "read_raw", lambda path: raw)

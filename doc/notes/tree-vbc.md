@@ -31,4 +31,4 @@ Every tree figure below comes from benches/tree.py on copies of the tree (schema
 
 The results are in results/treefind-*.txt and the attempts in results/attempts/tree_vbc-*.txt, crossed_tree_ss_cold_high-*.txt and crossed_tree_ff_passive_wcs-*.txt.
 
-Three emitters take out less than the collector resistance suggests. The rank 1 masters' hold pairs are then the worst in the 200 ps launch, where the lanes move while the masters hold, so their figure follows the latch swing and the glitch on the held outputs rather than the collector drop. The lower tails alone bring every latch under the 4:2 mux inputs and the first divider, at all three corners, and they keep the openings. That change meets the bound where it failed, with 0.2 mV to spare at ff_passive_wcs on the divider, which it leaves as it is. It is not in the cells: the locked corners, the other crossings, the lane and the off-state bench have to hold with it first.
+Three emitters take out less than the collector resistance suggests. The rank 1 masters' hold pairs are then the worst in the 200 ps launch, where the lanes move while the masters hold, so their figure follows the latch swing and the glitch on the held outputs rather than the collector drop. The lower tails alone bring every latch under the 4:2 mux inputs and the first divider, at all three corners, and they keep the openings. That change meets the bound where it failed, with 0.2 mV to spare at ff_passive_wcs on the divider, which it leaves as it is. The tree bench also ran error-free with it at tt, ss_cold, ff_cold, ff_hot_low and ss_passive_bcs, with the largest internal Vbc 0.251 to 0.284 V and 365 to 405 mV of opening (results/treefind-vtail-CORNER.txt). It is not in the cells, since the lane and the off-state bench were not run on it.
