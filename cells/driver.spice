@@ -229,7 +229,7 @@ xmlsb long_on long_b gnd gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u
 xmlsc long_off long_on vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmlsd long_on long_off vcc vcc sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
-* main dac, 0.32 mA units from nbl_drv behind 8 um code switches
+* main dac, 0.32 mA units at the slow corners, from nbl_drv behind 8 um code switches
 * 22 um rather than 25.6 um, because the narrow 8 um unit of the line carries more current per width
 xmwm0 dm main0 sm0 gnd sg13_lv_nmos w=8u l=0.13u m=1 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 xmwm1 dm main1 sm1 gnd sg13_lv_nmos w=8u l=0.13u m=2 ad=2.7p as=2.7p pd=16.7u ps=16.7u

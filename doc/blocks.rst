@@ -95,7 +95,9 @@ times its load.
    * - ``nbl_drv``
      - ``sg13_lv_nmos w=8u l=0.5u``
      - ibias present
-     - driver tail DACs (0.32 mA units)
+     - driver tail DACs (units of 0.32 mA at the slow corners, 0.365 mA at
+       tt and 0.42 mA at ff_cold, from the main tail current at 31 units in
+       the datasheet's Channel modes table)
    * - ``nbh_idle``
      - ``sg13_hv_nmos w=4u l=0.5u``
      - ibias present
@@ -168,7 +170,9 @@ Port order is as listed.
        pre0 .. pre2 main0 .. main5 post0 .. post3 vcc vdd gnd nbl_drv nbh_clk
        nbh_tap nbh_idle``
      - three segments with followers, cascodes, idle pairs, tail switches and
-       tail DACs in 0.32 mA units. pre and post subtract from main. The tail
+       tail DACs in units of 0.32 mA at the slow corners, 0.365 mA at tt
+       and 0.42 mA at ff_cold (datasheet, Channel modes). pre and post
+       subtract from main. The tail
        switches' gates come from one flipped pMOS follower decoupled by a MIM,
        and the pre and post gates through pMOS passes that mode_long opens,
        so the gates settle within a few ns and short mode turns those tails

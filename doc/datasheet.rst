@@ -111,7 +111,9 @@ Pins
      - all three taps, else main only
    * - pre_code[2:0], main_code[5:0], post_code[3:0]
      - in
-     - tail DAC codes in 0.32 mA units
+     - tail DAC codes, in units of 0.32 mA at the slow corners, 0.365 mA at
+       tt and 0.42 mA at ff_cold (main tail current at 31 units, Channel
+       modes)
    * - term_code[4:0]
      - in
      - termination code, both sides
@@ -729,6 +731,15 @@ so the calibration target is 49.9 ohm a side.
 
 The dcc_det offset at the corners is the resolution of the bench's search
 (0.05 % of duty).
+
+The logic finds term_code once, at bring-up, and then holds it. The
+termination figures above and the output impedance in the Driver section are
+for a code found at the corner where they are read. The rppd legs move the
+code by about four steps over temperature (18 at ss_cold, 22 at ss_hot in the
+Codes table), so a code found cold and held while the die heats leaves the
+termination above its calibrated value. Once the die temperature has moved far
+from its value at bring-up, a restart (CONTROL bit 1) runs the calibration
+again.
 
 Blocks
 ------

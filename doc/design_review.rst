@@ -28,7 +28,8 @@ test. A run marked as later comes with the part that it needs.
      - A 5-bit main code held the tail total to 31 units, so post codes 14
        to 15 stepped 9.5 dB.
      - serious
-     - main_code[5:0], long-mode total 50 units of 0.32 mA.
+     - main_code[5:0], long-mode total 50 units (0.32 mA each at the slow
+       corners).
      - ``benches/driver.py`` runs all 16 post codes: 0 to 7.62 dB, largest
        step 0.74 dB at tt, 0.77 dB at ff_cold. The logic test of main_code
        comes with the logic.

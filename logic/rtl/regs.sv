@@ -37,7 +37,7 @@ module regs (
                            FORCE = 4'h4, FORCED_CODES = 4'h5, FORCED_TAPS = 4'h6,
                            STATUS = 4'h8, RESULTS = 4'h9, CODES = 4'ha;
 
-    // the tail total in long mode is 50 units of 0.32 mA
+    // the tail total in long mode is 50 units
     assign long_main = 6'd50 - {3'd0, long_pre} - {2'd0, long_post};
 
     always_ff @(posedge clk or negedge reset_n)

@@ -60,6 +60,11 @@ highest code still above the reference. A higher dcc_code raises the duty and dc
 duty is above 50 % plus the detector offset, so the duty SAR keeps a bit when dcc_out is low. Each
 compare waits its settling count after the code changes, which includes the two synchroniser flops.
 
+term_code is found once, at bring-up, and then held. The datasheet's output impedance figures are for a
+code found at the operating temperature, and the code moves from 18 at ss_cold to 22 at ss_hot (datasheet,
+Codes). A restart (CONTROL bit 1) calibrates again, and is needed once the die temperature has moved far
+from its value at bring-up.
+
 A loop whose comparator never changes over its code range fails. For the SAR that is a result of all
 ones, or a result of zero after which code 0 is compared once more and still asks for a lower code. A
 failed termination calibration leaves term_code at the TERM register (reset 16) and a failed duty loop
